@@ -1,0 +1,38 @@
+# pohaku-ref: layouts, netlists, own checks and sign-off
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGE = sh .ci/stage
+CONFIGS = signoff/primitives.toml
+GENERATORS = $(wildcard lib/*.tcl)
+
+.PHONY: all layout netlist rings signoff test lock clean
+
+all: signoff
+
+# one Magic run draws every cell and writes its netlist from the parameters
+layout netlist: build/cells/built
+
+build/cells/built: $(GENERATORS)
+	$(STAGE) layout $(MAGIC) lib/build.tcl
+	touch $@
+
+# stands in for signoff's lvs on the ring cells, which hold no device
+rings: build/cells/built
+	$(STAGE) rings $(MAGIC) checks/ring_lvs_run.tcl
+
+signoff: build/cells/built rings
+	for config in $(CONFIGS); do \
+	    $(STAGE) signoff:$$config signoff run $$config || exit 1; \
+	done
+
+test: build/cells/built
+	$(STAGE) tests tclsh tests/run.tcl
+	$(MAKE) all
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,312 @@
+Design review
+=============
+
+The design review of the plan was held on the plan for the bandgap and its
+primitive library before any design work began. Three independent passes
+looked for failures in normal operation, at the limits and in mode changes,
+and in the budgets. A further pass looked at the output filter that the plan
+gained afterwards. The plan was corrected for each of the seventeen findings,
+and no finding eased a limit of the specification. This document keeps the
+project's table of those findings. Each row names the test or run that covers
+the finding and says how far that run exists today.
+
+So far only the first part of the primitive library is signed off alone. It
+holds the common-centroid pnp_05v5 1:8 array with its dummy ring and the
+substrate and n-well guard ring generators. The bandgap schematic, its benches
+and its layout, the gm/ID flow, the mirror, the resistor array and the MIM
+capacitor do not exist yet. Most covering runs therefore belong to a later
+part of the plan, section Order of work. Such a row names the part it waits
+for, and it is completed when that part lands. None of those runs has been
+made.
+
+Findings
+--------
+
+Severity is given as in the design review of the plan. Where a later finding
+changed an earlier fix, the fix column says so, and the plan describes the fix
+that stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The OTA inputs were first wired the wrong way round. Node B presents
+       R1 plus VT/I, about 26.6 kOhm, so a rise in I lowers VA - VB. The loop
+       then had positive feedback and could settle with G near ground and VREF
+       near 1.5 V, which a start check of VREF above 1 V would have accepted.
+     - serious
+     - The polarity is corrected. A goes to the input device whose drain
+       carries the diode side of the NMOS load.
+     - The operating-point bench, which fails when VA - VB exceeds a few
+       millivolts, and the loop-gain bench, which prints the phase margin.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       benches land.
+   * - 2
+     - M8 had no source degeneration while M1 to M3 had 0.15 V of it. M8 ran
+       with more overdrive and took about three times its share, M9 about
+       18 uA and the supply about 30 uA at tt and over 45 uA at 125 C. The
+       first-stage load VGS rose to about 1.35 V and the stage lost its
+       operating point.
+     - serious
+     - M1, M2, M3, M8 and M9 all carry the same I RS. M7 and the load it
+       copies carry the same degeneration per unit current.
+     - The operating-point bench of the schematic at each corner, and the
+       current row.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       benches land.
+   * - 3
+     - A CC of a few pF put the crossover at 230 to 450 kHz, above the pole at
+       G near 85 kHz and the load pole near 120 kHz, so the loop had no phase
+       margin. A Miller CC also coupled VDD into the loop and brought PSRR
+       down to about 27 dB.
+     - serious
+     - CC goes to ground, is sized at the corner with the largest gm5, and is
+       placed as MIM over the arrays with a metal 2 shield between. The first
+       fix lowered the loop transconductance through A2, and finding 16
+       replaced that part.
+     - The loop-gain bench at ss, -40 C and ff, 125 C, which must show at
+       least 45 degrees of phase margin, and the psrr row.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       benches land.
+   * - 4
+     - An OTA load at gm/ID 4 has a VGS of 1.0 to 1.1 V at 125 C. That lifts
+       the first-stage output above the pair's source, near 0.95 V at ff and
+       sf, 125 C, and the OTA loses its gain. The same load would also need a
+       gate of about 120 um, far past the kit's longest model.
+     - serious
+     - The role table holds a headroom rule on the pair, a source-drain
+       voltage of at least 0.15 V at each corner and temperature. The load
+       runs near gm/ID 12 with up to 0.3 V of degeneration, and longer gates
+       are series stacks.
+     - The gm/ID flow, which refuses a size that breaks a headroom rule, and
+       the schematic benches at 125 C.
+     - Not built yet. The row is completed when the gm/ID flow and then the
+       bandgap schematic and its benches land.
+   * - 5
+     - With 0.15 V of degeneration, M3 is left with 0.37 V of source-drain
+       voltage at 125 C and 0.19 V at ff, 125 C and 1.62 V. That is at the
+       edge of saturation, and a cascode, which needs about 0.6 V, cannot fit.
+     - serious
+     - The degeneration is cut to about 0.05 V and the mirror runs at gm/ID 12
+       to 15, where VDSsat is about 0.15 V. M3 takes its output resistance
+       from length.
+     - The headroom rule for M3 in the role table, the psrr row at 125 C and
+       the crossing run at 1.62 V.
+     - Not built yet. The row is completed when the gm/ID flow, the bandgap
+       benches and the crossing runs outside CI land.
+   * - 6
+     - A start-up that lets go when VREF reaches about 0.8 V leaves the loop a
+       step of 36 to 60 %. At a crossover of 10 to 15 kHz that takes 43 to
+       62 us on top of the time from the ramp to the hand-over, which does not
+       fit the settling limit.
+     - serious
+     - The start-up senses a replica of the core current instead of VREF, and
+       the loop may run faster at the slow corner as far as the noise budget
+       allows. Finding 15 moved the trip and the second review of the plan
+       removed the latch.
+     - The settling row with 1 us and 1 ms ramps at each corner and
+       temperature.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       start-up bench land.
+   * - 7
+     - Signing off each primitive parameter set with mismatch samples at all
+       corners and temperatures would add about 3 700 ngspice runs to the
+       bandgap's 530, or 72 to 144 CPU minutes of model loading alone.
+     - serious
+     - Each distinct primitive is signed off once, with its rows at tt and
+       27 C. The corner sweeps move to the runs outside CI, and CI prints the
+       time of each stage.
+     - The CI log.
+     - Partly covered. ``.ci/run`` prints the time each stage takes, and the
+       primitives run their rows at tt and 27 C only. The exception is the
+       locked pnp_dvbe row, which the specification sets at three corners and
+       three temperatures. The rest is completed when the mirror, resistor and
+       capacitor rows and then the bandgap benches land.
+   * - 8
+     - The planted design faults move VREF to about 1 V. With the PNP drawn
+       1:4 it is about 1.05 V at 27 C and 0.98 V at 125 C, and with M3 at
+       half W about 1.0 V. A start check of VREF above 1 V voids the run, and
+       signoff counts that as no catch.
+     - moderate
+     - The benches judge that the core has started from the PTAT branch
+       current, above a third of nominal, and print that current as a
+       separate figure.
+     - The two design faults fail spec:tempco cleanly.
+     - Not built yet. The row is completed when the bandgap layout and its
+       faults land.
+   * - 9
+     - The input-pair cell carries its own well tie, so deleting the n-well
+       ring around it leaves the netlist unchanged and LVS still passes.
+     - moderate
+     - The project's guard-ring rule deck catches both ring-deletion faults.
+     - The guard-ring check and its tests.
+     - Not built yet. The row is completed when the guard-ring check and the
+       bandgap layout with its faults land.
+   * - 10
+     - The primitives lacked ports the bandgap needs. A mirror with one common
+       source cannot carry degeneration per device, and M2's error reaches
+       VREF at about 0.84 V per unit, not 0.26 V. The PMOS mirror's bulk sits
+       on VDD above its sources, and the PNP array had no port for Q3.
+     - moderate
+     - The mirror generator draws two or more devices on one centroid with a
+       source port each, and the mismatch budget is recounted with M2's gain.
+       The gm/ID benches tie the bulk as the circuit does, and the PNP array
+       brings out E3.
+     - The primitive LVS at the bandgap's parameter sets, and the spread row.
+     - Partly covered. E3 (Q3) is a port of its own, checked by the LVS of
+       the cells pnp_array and pnp_array_r2 in ``signoff/primitives.toml``.
+       The mirror with a source port per device, the recounted budget and the
+       gm/ID benches are not built yet, and the row is completed when the
+       mirror, the gm/ID flow and the spread row land.
+   * - 11
+     - The noise budget left out the noise of M7 and M8 at G above the
+       crossover, about 17 uV, and did not count the output capacitor's
+       filtering of the in-loop noise.
+     - moderate
+     - Both terms are in the budget. The budget was redone again for the
+       output filter in finding 14.
+     - The noise row at 125 C.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       noise bench land.
+   * - 12
+     - The kit's PNP model alone puts the core at about 86 uV from Q1 and Q8 at
+       3 uA, and 68 uV at 5 uA with 2 + 16 units, even with a noiseless OTA.
+       That is against the noise limit of 80 uV, and more current breaks the
+       current limit first.
+     - serious
+     - An RC filter at the output, RF and CF, with the switch SF that bypasses
+       RF during start-up.
+     - The noise row. The benches print VCORE's noise as well.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       noise bench land.
+   * - 13
+     - ngspice gives the res_xhigh_po body almost no thermal noise. A 100 kOhm
+       segment showed 1.5 nV/rtHz in .noise, where a plain resistor gives
+       40.7 nV/rtHz.
+     - serious
+     - The noise bench restores the thermal noise by running on a copy of the
+       netlist in which each res_xhigh_po body is a plain resistor of equal
+       value, and it reports that it did.
+     - A test that compares the noise of the kit resistor and of its
+       substitute with 4kTR.
+     - Not built yet. The row is completed when the noise bench and its tests
+       land.
+   * - 14
+     - The first filter, 20 MOhm with 10 pF, was taken for a 0.8 Hz pole. Its
+       pole is at 796 Hz, where it passes about 0.69 of a 1/f spectrum and
+       adds 20 uV of kT/C. A real 0.8 Hz pole needs an RC of 0.2 s, about a
+       hundred times the area.
+     - serious
+     - RF of 50 MOhm with CF of 20 pF, a pole near 160 Hz that passes about
+       0.55 of the 1/f noise and adds 14 uV of kT/C. The noise table is
+       redone.
+     - The noise row at 27 C and 125 C.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       noise bench land.
+   * - 15
+     - A start-up trip at 90 % of the final current does not track it. The
+       final current goes as T / R and a trip from res_xhigh_po and an nfet
+       as VGS / R, so 90 % at 27 C becomes about 135 % at -40 C. The start-up
+       then holds the core 16 to 45 % high and VREF 70 to 200 mV high, and the
+       power-good never opens the filter. With the PNP drawn 1:4 the trip
+       would set the current instead of the ratio.
+     - serious
+     - The trip sits near 40 % of the 27 C current, and the trip-to-final
+       ratio is printed. The power-good is keyed on the OTA output leaving its
+       rail, followed by a delay. The second review of the plan later removed
+       the latch and added M3's headroom to the power-good condition.
+     - The settling row at each corner and temperature, and the two design
+       faults failing tempco for the right reason.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       benches land and then the layout with its faults.
+   * - 16
+     - A2 cannot be lowered to about 0.1, because M7's degeneration must match
+       the load's and the load's is held to about 0.3 V at 125 C. A 30 to
+       50 kHz crossover with 10 pF could not be built, and 50 kHz against the
+       poles at 85 and 120 kHz leaves about 37 degrees.
+     - serious
+     - gm5 is lowered with an OTA tail of about 2 uA, and CC is 15 to 20 pF.
+       The crossover sits near 30 kHz and stays below 40 kHz at the fastest
+       corner. The filter removes the extra white noise of the lower gm5.
+     - The loop-gain bench with phase margin at ss, -40 C and ff, 125 C.
+     - Not built yet. The row is completed when the bandgap schematic and its
+       loop-gain bench land.
+   * - 17
+     - Through RF, VREF becomes a high-impedance node. A DC load of 1 nA at
+       125 C would move it by 50 mV, and no bench draws a DC current.
+     - moderate
+     - The datasheet gives the output resistance and the largest DC load. The
+       tempco, spread and settling benches run once at 125 C with that load,
+       outside CI. A buffered variant is left to a later block.
+     - The run with the datasheet's load, outside CI.
+     - Not built yet. The row is completed when the datasheet and the runs
+       outside CI land.
+
+.. note::
+
+   The kit's models have no bin past L = 20 um on this machine, so gates
+   longer than that are drawn and benched as series stacks of the same width.
+
+Second review
+-------------
+
+The second review of the plan brought two further cases, both about start-up
+and the hand-over to the output filter. Both hold on reading the plan, which
+latches the start-up off and starts the power-good delay on the OTA output
+alone. The fixes below are taken into the plan's description. Neither case has
+been simulated yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 16 26 20
+
+   * - No.
+     - Case
+     - Holds for the plan
+     - Fix taken into the plan
+     - Covered by
+   * - 1
+     - The start-up latches off for good, so a supply dip can leave the core
+       dead. Take the core running at 1.8 V and let VDD sag to 0.5 V until CC
+       has discharged. No branch conducts there, because VBE alone is 0.54 to
+       0.84 V, but the latch keeps its state. When VDD returns, the core sits
+       at zero current with the start-up still off, and VREF stays wrong until
+       a full power-off. The same latch also fails the 1 ms ramp at ss,
+       -40 C. With G at ground the mirror reaches the trip by VDD = 1.35 V,
+       while the OTA needs more than 1.55 V, so the start-up lets go about
+       100 us before the loop can take over. The benches all start from 0 V
+       and would pass.
+     - Yes. The plan, section Loop and start-up, latches the start-up off
+       once the trip is reached.
+     - The latch is removed. The start-up pulls G low whenever the replica
+       current is below its trip. A start-up case is added in which VDD dips
+       to 0.5 V, stays there until CC is empty, and returns.
+     - Not built yet. The start-up and settling benches of the bandgap
+       schematic cover it, with the dip as a case of the start-up bench.
+       Until then it falls under the bandgap's settling rows listed in
+       ``signoff/pending``.
+   * - 2
+     - On a 1 ms ramp at 125 C, SF opens before M3 has headroom and freezes a
+       low VREF. The OTA regulates from about 1.2 V, the pair's source of
+       0.95 V plus I RS and VDSsat. M3 needs VREF plus I RS and VDSsat, about
+       1.47 V, which the ramp reaches 150 us later. The power-good delay is
+       only about 40 us, so SF opens near VDD = 1.27 V with VCORE at most
+       1.2 V, 4 % low. VREF then follows only through RF CF, about 1 ms. It
+       is still about 3 % low at the end of the ramp and needs about another
+       1 ms to come within 1 %, against the settling limit of 50 us.
+     - Yes. The plan, section Budgets, starts the power-good delay when the
+       OTA output leaves its rail and states that SF cannot open partway up
+       the ramp.
+     - The delay starts only when M3 also has headroom, that is when
+       VDD - I RS - VCORE is above M3's VDSsat. It restarts whenever either
+       condition is lost.
+     - Not built yet. The settling bench of the bandgap schematic covers it
+       with the 1 ms ramp at 125 C. Until then it falls under the bandgap's
+       settling rows listed in ``signoff/pending``.

@@ -1,0 +1,33 @@
+# Builds every cell of lib/cells.tcl, or those named in POHAKU_CELLS, into POHAKU_OUT
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+foreach generator {pnp_array sub_ring nwell_ring} {
+    source [file join $here $generator.tcl]
+}
+source [file join $here cells.tcl]
+
+set folder build/cells
+if {[info exists env(POHAKU_OUT)]} {
+    set folder $env(POHAKU_OUT)
+}
+set wanted {}
+if {[info exists env(POHAKU_CELLS)]} {
+    set wanted $env(POHAKU_CELLS)
+}
+
+set status 0
+foreach {cell generator overrides} $cells {
+    if {[llength $wanted] && $cell ni $wanted} {
+        continue
+    }
+    set params [dict merge [${generator}::defaults] $overrides]
+    if {[catch {pohaku::build $generator $cell $params $folder} message]} {
+        puts stderr "build: $cell: $message\n$::errorInfo"
+        set status 1
+    } else {
+        puts "built $cell"
+    }
+}
+quit -noprompt
+exit $status

@@ -1,0 +1,15 @@
+# Cells built by make and signed off in signoff/primitives.toml
+# cell  generator  parameters that differ from the generator's defaults
+
+set cells {
+    pnp_array        pnp_array  {}
+    pnp_array_r2     pnp_array  {ring 2 tap_width 1.0}
+    pnp_array_core   pnp_array  {ring 0 q3 false}
+    pnp_array_noq3   pnp_array  {q3 false}
+    sub_ring         sub_ring   {}
+    sub_ring_pnp     sub_ring   {inner {0 0 36 36} width 1.0}
+    sub_ring_narrow  sub_ring   {inner {0 0 4 20} width 0.41}
+    nwell_ring       nwell_ring {}
+    nwell_ring_pair  nwell_ring {inner {0 0 40 30} width 1.0}
+    nwell_ring_narrow nwell_ring {inner {0 0 4 20} width 0.48}
+}

@@ -1,0 +1,59 @@
+# Runs every test file, prints each failure and the totals
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+
+# file, and the program that runs it
+set files [list \
+    tests/params_test.tcl  $magic \
+    tests/netlist_test.tcl tclsh \
+    tests/dvbe_test.tcl    tclsh \
+    tests/ring_lvs_test.tcl $magic \
+]
+
+set misses {}
+set channel [open tests/known_misses]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*([^#\s]\S*)\s+(.+)$} $line -> name reason]} {
+        dict set misses $name $reason
+    }
+}
+close $channel
+
+set passed 0
+set failed 0
+set unexpected {}
+foreach {file program} $files {
+    set start [clock milliseconds]
+    set code [catch {exec -ignorestderr {*}$program $file 2>@1} output]
+    set closing 0
+    foreach line [split $output \n] {
+        if {[regexp {^pass (\S+)} $line -> name]} {
+            incr passed
+        } elseif {[regexp {^FAIL (\S+):? ?(.*)$} $line -> name detail]} {
+            incr failed
+            if {[dict exists $misses $name]} {
+                puts "known miss $name: $detail"
+            } else {
+                puts "FAIL $name: $detail"
+                lappend unexpected $name
+            }
+        } elseif {[regexp {^\d+ passed, \d+ failed$} $line]} {
+            set closing 1
+        }
+    }
+    # a file that crashed or stopped early fails as a whole
+    if {!$closing} {
+        incr failed
+        lappend unexpected $file
+        puts "FAIL $file: it stopped before its closing line\n[join [lrange [split $output \n] end-15 end] \n]"
+    }
+    puts "[format %-26s $file] [expr {([clock milliseconds] - $start) / 1000.0}] s"
+}
+
+dict for {name reason} $misses {
+    puts "listed miss $name: $reason"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unexpected] > 0}]

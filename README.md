@@ -1,0 +1,39 @@
+# pohaku-ref
+
+pohaku-ref is a low-noise 1.8 V bandgap reference for SKY130, built only from a small library of layout primitives that we draw with our own Magic Tcl generators. The library so far holds a common-centroid pnp_05v5 1:8 array with a ring of dummy units, and substrate and n-well guard rings. Each primitive is signed off alone. The interdigitated mirror, the res_xhigh_po array, the cap_mim_m3_1 filter cap, the gm/ID sizing flow and the bandgap itself follow, and a sub-1 V current-mode reference after them. What is not built or not met yet is listed in `signoff/pending`.
+
+## Setting up and running
+
+On a fresh machine with the tools below, two commands run everything from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make` | The main job. Builds every layout and netlist from source into `build/`, runs the project's own layout checks and signs off each configuration in `signoff/` |
+| `make test` | The project's own tests, then the main job |
+
+`.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| sky130A PDK in `$PDK_ROOT` | device models, Magic technology and DRC decks |
+| Magic 8.3 | drawing the cells, extraction |
+| ngspice | benches and tests |
+| Tcl 8.6 with tcltest | generators, tests |
+| GNU make, rsync | the build |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so those rows are still open.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `lib/` | the Magic Tcl generators, their shared helpers, the list of built cells and the primitives' benches |
+| `checks/` | the project's own layout checks |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
+| `doc/` | design notes and the design review table |
+
+`make lock` copies the locked specification from the shared folder for developers. The copies in `signoff/` must stay equal to it.
