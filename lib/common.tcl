@@ -72,6 +72,21 @@ proc pohaku::check_params {generator table params} {
     return $params
 }
 
+# Checks a ring's box against its smallest side, and the box and the width
+# against the grid
+proc pohaku::check_ring {generator params minimum} {
+    lassign [dict get $params inner] x0 y0 x1 y1
+    if {$x1 - $x0 < $minimum || $y1 - $y0 < $minimum} {
+        error "$generator: parameter 'inner' must be a box at least $minimum um on each side, not '[dict get $params inner]'"
+    }
+    foreach value [concat [dict get $params inner] [dict get $params width]] {
+        if {![pohaku::on_grid $value]} {
+            error "$generator: $value is off the $pohaku::grid um grid"
+        }
+    }
+    return $params
+}
+
 # True when a length in um lies on the manufacturing grid
 proc pohaku::on_grid {value} {
     set steps [expr {$value / $pohaku::grid}]
@@ -99,6 +114,20 @@ proc pohaku::ring {layer x0 y0 x1 y1 width} {
     pohaku::rect $layer $x0 [expr {$y1 - $width}] $x1 $y1
     pohaku::rect $layer $x0 $y0 [expr {$x0 + $width}] $y1
     pohaku::rect $layer [expr {$x1 - $width}] $y0 $x1 $y1
+}
+
+# A tap ring whose outer edge is the box, with local interconnect and metal 1
+# over its whole width. Contacts sit 0.12 um inside both edges of the tap.
+proc pohaku::tap_ring {tap contact x0 y0 x1 y1 width} {
+    foreach layer [list $tap locali metal1] {
+        pohaku::ring $layer $x0 $y0 $x1 $y1 $width
+    }
+    set inset 0.12
+    set cut [expr {$width - 2 * $inset}]
+    foreach layer [list $contact viali] {
+        pohaku::ring $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+            [expr {$x1 - $inset}] [expr {$y1 - $inset}] $cut
+    }
 }
 
 # A port label on a metal layer, centred in the box

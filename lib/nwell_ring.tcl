@@ -17,16 +17,7 @@ proc nwell_ring::defaults {} {
 proc nwell_ring::check {params} {
     variable table
     pohaku::check_params nwell_ring $table $params
-    lassign [dict get $params inner] x0 y0 x1 y1
-    if {$x1 - $x0 < 1.27 || $y1 - $y0 < 1.27} {
-        error "nwell_ring: parameter 'inner' must be a box at least 1.27 um on each side, not '[dict get $params inner]'"
-    }
-    foreach value [concat [dict get $params inner] [dict get $params width]] {
-        if {![pohaku::on_grid $value]} {
-            error "nwell_ring: $value is off the [set pohaku::grid] um grid"
-        }
-    }
-    return $params
+    return [pohaku::check_ring nwell_ring $params 1.27]
 }
 
 # The n-well's inner edge is the box. The tap sits margin inside the well on
@@ -43,15 +34,7 @@ proc nwell_ring::draw {params} {
     set ty0 [expr {$y0 - $margin - $width}]
     set tx1 [expr {$x1 + $margin + $width}]
     set ty1 [expr {$y1 + $margin + $width}]
-    pohaku::ring nsubdiff $tx0 $ty0 $tx1 $ty1 $width
-    pohaku::ring locali $tx0 $ty0 $tx1 $ty1 $width
-    pohaku::ring metal1 $tx0 $ty0 $tx1 $ty1 $width
-    set inset 0.12
-    set cut [expr {$width - 2 * $inset}]
-    foreach layer {nsubdiffcont viali} {
-        pohaku::ring $layer [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] \
-            [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] $cut
-    }
+    pohaku::tap_ring nsubdiff nsubdiffcont $tx0 $ty0 $tx1 $ty1 $width
 
     set middle [expr {($x0 + $x1) / 2.0}]
     pohaku::pin WELL metal1 1 [expr {$middle - 0.2}] $ty0 [expr {$middle + 0.2}] [expr {$ty0 + $width}]

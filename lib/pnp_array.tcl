@@ -86,14 +86,7 @@ proc pnp_array::draw_unit {x y net} {
     set ry0 [expr {$y + $t0}]
     set rx1 [expr {$x + $side - $t0}]
     set ry1 [expr {$y + $side - $t0}]
-    foreach layer {nsubdiff locali metal1} {
-        pohaku::ring $layer $rx0 $ry0 $rx1 $ry1 $tap_width
-    }
-    set cut [expr {$tap_width - 0.24}]
-    foreach layer {nsubdiffcont viali} {
-        pohaku::ring $layer [expr {$rx0 + 0.12}] [expr {$ry0 + 0.12}] \
-            [expr {$rx1 - 0.12}] [expr {$ry1 - 0.12}] $cut
-    }
+    pohaku::tap_ring nsubdiff nsubdiffcont $rx0 $ry0 $rx1 $ry1 $tap_width
 
     pohaku::rect pdiff [expr {$x + $e0}] [expr {$y + $e0}] [expr {$x + $e1}] [expr {$y + $e1}]
     pohaku::rect pdiffc [expr {$x + $e0 + 0.12}] [expr {$y + $e0 + 0.12}] \

@@ -15,35 +15,15 @@ proc sub_ring::defaults {} {
 proc sub_ring::check {params} {
     variable table
     pohaku::check_params sub_ring $table $params
-    lassign [dict get $params inner] x0 y0 x1 y1
-    if {$x1 - $x0 < 1.0 || $y1 - $y0 < 1.0} {
-        error "sub_ring: parameter 'inner' must be a box at least 1 um on each side, not '[dict get $params inner]'"
-    }
-    foreach value [concat [dict get $params inner] [dict get $params width]] {
-        if {![pohaku::on_grid $value]} {
-            error "sub_ring: $value is off the [set pohaku::grid] um grid"
-        }
-    }
-    return $params
+    return [pohaku::check_ring sub_ring $params 1.0]
 }
 
-# Tap, contacts, local interconnect and metal 1 of a ring whose inner edge
-# is the box. Contacts sit 0.12 inside both edges of the tap.
+# The ring's inner edge is the box; returns the outer box
 proc sub_ring::paint_ring {x0 y0 x1 y1 width} {
-    set ox0 [expr {$x0 - $width}]
-    set oy0 [expr {$y0 - $width}]
-    set ox1 [expr {$x1 + $width}]
-    set oy1 [expr {$y1 + $width}]
-    pohaku::ring psubdiff $ox0 $oy0 $ox1 $oy1 $width
-    pohaku::ring locali $ox0 $oy0 $ox1 $oy1 $width
-    pohaku::ring metal1 $ox0 $oy0 $ox1 $oy1 $width
-    set inset 0.12
-    set cut [expr {$width - 2 * $inset}]
-    pohaku::ring psubdiffcont [expr {$ox0 + $inset}] [expr {$oy0 + $inset}] \
-        [expr {$ox1 - $inset}] [expr {$oy1 - $inset}] $cut
-    pohaku::ring viali [expr {$ox0 + $inset}] [expr {$oy0 + $inset}] \
-        [expr {$ox1 - $inset}] [expr {$oy1 - $inset}] $cut
-    return [list $ox0 $oy0 $ox1 $oy1]
+    set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] \
+        [expr {$x1 + $width}] [expr {$y1 + $width}]]
+    pohaku::tap_ring psubdiff psubdiffcont {*}$outer $width
+    return $outer
 }
 
 proc sub_ring::draw {params} {

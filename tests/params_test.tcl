@@ -58,8 +58,8 @@ refused_raw pnp_array/not_a_dict pnp_array {ring 1 q3} "pnp_array: the parameter
 # sub_ring
 refused sub_ring/width_narrow  sub_ring {width 0.405}          "*'width' = 0.405 is outside 0.41 to 10.0*"
 refused sub_ring/width_wide    sub_ring {width 10.005}         "*'width' = 10.005 is outside 0.41 to 10.0*"
-refused sub_ring/inner_small   sub_ring {inner {0 0 0.995 5}}  "*at least 1 um on each side*"
-refused sub_ring/inner_flipped sub_ring {inner {5 5 0 0}}      "*at least 1 um on each side*"
+refused sub_ring/inner_small   sub_ring {inner {0 0 0.995 5}}  "*at least 1.0 um on each side*"
+refused sub_ring/inner_flipped sub_ring {inner {5 5 0 0}}      "*at least 1.0 um on each side*"
 refused sub_ring/inner_short   sub_ring {inner {0 0 10}}       "*'inner' must be a list of 4 to 4 numbers*"
 refused sub_ring/inner_garbled sub_ring {inner {0 0 a 10}}     "*'inner' must be a list of numbers*"
 refused sub_ring/off_grid      sub_ring {inner {0 0 10.002 10}} "*10.002 is off the 0.005 um grid*"

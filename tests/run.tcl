@@ -4,16 +4,24 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 
-# file, and the program that runs it
+# file, and the program that runs it; a caller may name others and another
+# list of known misses
 set files [list \
     tests/params_test.tcl  $magic \
     tests/netlist_test.tcl tclsh \
     tests/dvbe_test.tcl    tclsh \
     tests/ring_lvs_test.tcl $magic \
+    tests/runner_test.tcl  tclsh \
 ]
 
+set misses_file tests/known_misses
+if {[llength $argv] >= 1} {
+    set misses_file [lindex $argv 0]
+    set files [lrange $argv 1 end]
+}
+
 set misses {}
-set channel [open tests/known_misses]
+set channel [open $misses_file]
 foreach line [split [read $channel] \n] {
     if {[regexp {^\s*([^#\s]\S*)\s+(.+)$} $line -> name reason]} {
         dict set misses $name $reason
@@ -31,7 +39,7 @@ foreach {file program} $files {
     foreach line [split $output \n] {
         if {[regexp {^pass (\S+)} $line -> name]} {
             incr passed
-        } elseif {[regexp {^FAIL (\S+):? ?(.*)$} $line -> name detail]} {
+        } elseif {[regexp {^FAIL ([^:\s]+):?\s*(.*)$} $line -> name detail]} {
             incr failed
             if {[dict exists $misses $name]} {
                 puts "known miss $name: $detail"

@@ -1,0 +1,2 @@
+puts "pass one"
+error "stops before its closing line"
