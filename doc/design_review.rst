@@ -260,8 +260,8 @@ Second review
 The second review of the plan brought two further cases, both about start-up
 and the hand-over to the output filter. Both hold on reading the plan, which
 latches the start-up off and starts the power-good delay on the OTA output
-alone. The fixes below are taken into the plan's description. Neither case has
-been simulated yet.
+alone. We take both fixes as rules for the start-up and the power-good, which
+are not designed yet. Neither case has been simulated yet.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ been simulated yet.
    * - No.
      - Case
      - Holds for the plan
-     - Fix taken into the plan
+     - Rule for the design
      - Covered by
    * - 1
      - The start-up latches off for good, so a supply dip can leave the core

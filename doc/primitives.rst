@@ -133,9 +133,9 @@ the guard-ring rule deck, which is not written yet.
 Sign-off
 --------
 
-All figures below are from ``make test`` on the commit that added this page,
-run with signoff 1.6c on 2026-12-25 (``signoff run signoff/primitives.toml``,
-figures from its ``spec/values.csv`` and ``report.json``).
+All figures below are from ``.ci/run`` on a clean clone on 2026-12-25, whose
+``make test`` ran ``signoff run signoff/primitives.toml`` with signoff 1.6c.
+They are read from that run's ``spec/values.csv`` and ``report.json``.
 
 .. list-table:: Checks
    :header-rows: 1
