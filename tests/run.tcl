@@ -32,6 +32,7 @@ close $channel
 set passed 0
 set failed 0
 set unexpected {}
+set seen {}
 foreach {file program} $files {
     set start [clock milliseconds]
     set code [catch {exec -ignorestderr {*}$program $file 2>@1} output]
@@ -42,6 +43,7 @@ foreach {file program} $files {
         } elseif {[regexp {^FAIL ([^:\s]+):?\s*(.*)$} $line -> name detail]} {
             incr failed
             if {[dict exists $misses $name]} {
+                lappend seen $name
                 puts "known miss $name: $detail"
             } else {
                 puts "FAIL $name: $detail"
@@ -60,8 +62,11 @@ foreach {file program} $files {
     puts "[format %-26s $file] [expr {([clock milliseconds] - $start) / 1000.0}] s"
 }
 
+# a listed miss that no longer fails is reported, so that the list is mended
 dict for {name reason} $misses {
-    puts "listed miss $name: $reason"
+    if {$name ni $seen} {
+        puts "listed miss $name did not fail: remove it from $misses_file"
+    }
 }
 puts "$passed passed, $failed failed"
 exit [expr {[llength $unexpected] > 0}]

@@ -5,13 +5,16 @@ source tests/harness.tcl
 proc runner {args} {
     set code [catch {exec tclsh tests/run.tcl tests/cases/runner/known_misses {*}$args 2>@1} output]
     set totals [lsearch -all -inline -regexp [split $output \n] {^\d+ passed, \d+ failed$}]
-    return [list $code [lindex $totals end]]
+    set stale [lsearch -all -inline -glob [split $output \n] "listed miss * did not fail*"]
+    return [list $code [lindex $totals end] $stale]
 }
 
-lassign [runner tests/cases/runner/passing.tcl tclsh] code last
+lassign [runner tests/cases/runner/passing.tcl tclsh] code last stale
 expect_true runner/passing {$code == 0 && $last eq "2 passed, 0 failed"} "$code $last"
-lassign [runner tests/cases/runner/listed_only.tcl tclsh] code last
+expect_true runner/stale_miss_reported {[string match "*listed_case*" $stale]} $stale
+lassign [runner tests/cases/runner/listed_only.tcl tclsh] code last stale
 expect_true runner/known_miss_passes {$code == 0 && $last eq "1 passed, 1 failed"} "$code $last"
+expect_true runner/failing_miss_not_stale {[llength $stale] == 0} $stale
 lassign [runner tests/cases/runner/failing.tcl tclsh] code last
 expect_true runner/unlisted_fails {$code != 0 && $last eq "1 passed, 2 failed"} "$code $last"
 lassign [runner tests/cases/runner/crashing.tcl tclsh] code last
