@@ -2,8 +2,10 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-foreach generator {pnp_array sub_ring nwell_ring} {
-    source [file join $here $generator.tcl]
+foreach file [lsort [glob -directory $here *.tcl]] {
+    if {[file tail $file] ni {build.tcl cells.tcl common.tcl}} {
+        source $file
+    }
 }
 source [file join $here cells.tcl]
 
