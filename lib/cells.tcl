@@ -12,4 +12,9 @@ set cells {
     nwell_ring       nwell_ring {}
     nwell_ring_pair  nwell_ring {inner {0 0 40 30} width 1.0}
     nwell_ring_narrow nwell_ring {inner {0 0 4 20} width 0.48}
+    mirror_pair      mirror_pair {}
+    mirror_pair_pmos5 mirror_pair {device pfet_01v8 w 25 l 20 fingers 1 devices 5 pattern EACBDDBCAE gate shared source separate}
+    mirror_pair_input mirror_pair {device pfet_01v8_lvt w 20 l 3 fingers 6 pattern ABBAABBA gate split source common}
+    mirror_pair_switch mirror_pair {device pfet_01v8_lvt w 1 l 0.35 fingers 1 devices 1 pattern A source common}
+    mirror_pair_stack2 mirror_pair {w 2 l 20 fingers 1 stack 2 source common}
 }
