@@ -178,12 +178,13 @@ proc mirror_pair::dummy_columns {params} {
 # they can, else so that a source ends them; the right half mirrors the left.
 proc mirror_pair::columns {params} {
     set pattern [split [dict get $params pattern] ""]
+    set letters [mirror_pair::letters [dict get $params devices]]
     set count [llength $pattern]
     set half [expr {($count + 1) / 2}]
     set units {}
     set previous ""
     for {set i 0} {$i < $half} {incr i} {
-        set device [expr {[lsearch [mirror_pair::letters 8] [lindex $pattern $i]] + 1}]
+        set device [expr {[lsearch $letters [lindex $pattern $i]] + 1}]
         set normal [mirror_pair::unit $params $device 0]
         set flipped [mirror_pair::unit $params $device 1]
         if {[lindex $normal 0 1] eq $previous} {

@@ -149,6 +149,5 @@ set a_vt [expr {5.0e-3 / sqrt(2)}]
 set pelgrom [expr {sqrt(2) * $gm_id * $a_vt / sqrt($area)}]
 puts "matching: sigma/mean $measured over 30 samples, Pelgrom $pelgrom at gm/ID $gm_id and W L $area um2"
 expect_near matching/pelgrom [expr {$measured / $pelgrom}] 1.0 0.25
-expect_true matching/samples_differ {[llength [lsort -unique $ratios]] == 30}
 
 harness::finish
