@@ -130,6 +130,266 @@ the ring's netlist, no device, and for the substrate ring a port that is the
 substrate node. Whether a ring is closed around the cell it guards is left to
 the guard-ring rule deck, which is not written yet.
 
+Interdigitated mirror
+---------------------
+
+``mirror_pair.tcl`` draws two or more MOS devices of one kind in one row,
+interdigitated around a common centroid, with dummy gates at both ends. It
+draws every transistor group of the bandgap that must match: the OTA's
+nfet_01v8 load mirror (the default cell), the pfet_01v8 array of M1, M2, M3,
+M8 and M9, the pfet_01v8_lvt input pair with its gate strap split, and single
+devices such as the filter's bypass switch.
+
+The pattern gives the units from left to right, one letter per unit, A for the
+first device, B for the second and so on. A unit is ``fingers`` gates of width
+``w`` and length ``l``, so a device is as wide as its letter count times
+fingers times w, and ratios come from the pattern. ABBBBA with one finger, for
+example, makes B twice as wide as A. With ``stack`` above one, each finger is
+that many gates in series in one diffusion. That is how we draw gates longer
+than the kit's models reach (20 um), so a stack of two 20 um gates stands for
+a 40 um gate.
+
+The generator accepts only patterns that read the same backwards. In one row
+that puts the centroid of every device at the centre of the cell, and it gives
+every unit a mirror twin with the same neighbours, so a linear gradient
+cancels and the ends of the row treat all devices alike. A few other patterns
+share a centroid too (ABBABAAB), but their units of one device see different
+neighbours and none of our circuits needs them, so they are refused with the
+rest. A single device is the pattern A.
+
+The row runs horizontally with vertical gates. Between two gates lies a
+contacted source or drain strip 0.5 um wide, and inside a stack an uncontacted
+strip of the same width, so the poly pitch stays even. Two neighbouring units
+share their end strip where both ends are the same net. Otherwise the
+diffusion is cut with a 0.3 um gap, so with separate sources two units of
+different devices never share a diffusion. With an odd number of fingers a
+unit has a source at one end and a drain at the other. Units of the left half
+are then turned to share an end with their left neighbour where they can, or
+else to end on their source, and the right half mirrors the left. The dummies
+at each end sit in a diffusion of their own, with gate, drain and source on B.
+They appear in the netlist as devices whose four terminals are all B, which
+signoff's lvs drops as shorted dummies.
+
+Sources and drains leave on metal 1 downwards to one metal 2 track per net
+below the row. Each gate has a poly contact head above the diffusion and rises
+on metal 1 to its gate track above. The ports are labelled at the left end of
+their tracks. A tap ring of B surrounds the cell, p-tap for nfet_01v8 and
+n-tap for the PMOS, whose n-well covers the whole cell, so every cell carries
+its own bulk tie and is LVS-clean alone. Two more tap rows of B run the length
+of the cell, 0.43 um below the diffusion and 0.865 um above it, because the
+kit's latch-up rules (LU.2, LU.3) want a tap within 15 um of every diffusion.
+This is why ``w`` stops at 25 um. B is wired as the circuit needs it, for
+example the PMOS array's well on VDD while its sources sit I RS lower.
+
+The netlist has one kit device line per gate, with the finger's w and l and
+no m=, and a stacked finger is a chain of devices through nets of its own.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Connection
+   * - D1, D2, ...
+     - metal 2
+     - drain of each device
+   * - S, or S1, S2, ...
+     - metal 2
+     - the common source, or each device's source when ``source`` is separate
+   * - G, or G1, G2, ...
+     - metal 2
+     - the shared gate, or each device's gate when ``gate`` is split
+   * - B
+     - metal 1
+     - bulk: the tap ring and tap rows, and every dummy terminal
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Range
+     - Meaning
+   * - kit
+     - sky130
+     - sky130
+     - process kit
+   * - device
+     - nfet_01v8
+     - nfet_01v8, pfet_01v8, pfet_01v8_lvt
+     - the kit device, without the sky130_fd_pr\_\_ prefix
+   * - w
+     - 2.0
+     - 0.42 to 25 um, on the 0.005 um grid
+     - width of one finger
+   * - l
+     - 8.0
+     - 0.15 um (0.35 um for pfet_01v8_lvt) to 20 um, on the 0.005 um grid
+     - length of one gate
+   * - fingers
+     - 2
+     - 1 to 8
+     - gates of one unit
+   * - devices
+     - 2
+     - 1 to 6
+     - number of devices, named A, B, ... in the pattern
+   * - pattern
+     - ABBA
+     - 1 to 16 letters, a palindrome that names every device
+     - units from left to right
+   * - gate
+     - shared
+     - shared, split
+     - one gate port G, or G1, G2, ... (the differential pair)
+   * - source
+     - separate
+     - common, separate
+     - one source port S, or S1, S2, ... for degeneration
+   * - dummies
+     - 1
+     - 1 to 4
+     - dummy gates at each end of the row
+   * - stack
+     - 1
+     - 1 to 4
+     - gates in series in each finger
+
+A row holds at most 64 gates, counted as pattern length times fingers times
+stack. The lengths bound the kit's model bins, whose shortest gate is 0.15 um
+for nfet_01v8 and pfet_01v8 and 0.35 um for pfet_01v8_lvt, and whose narrowest
+finger is 0.42 um. The plan's circuits use no nfet_01v8_lvt, and the
+generator refuses it like any other device it does not know.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Parameters
+     - Use
+     - Area, um2
+   * - mirror_pair
+     - defaults, W L 64 um2 per device
+     - OTA load mirror
+     - 1088.8
+   * - mirror_pair_pmos5
+     - pfet_01v8, w 25, l 20, fingers 1, devices 5, pattern EACBDDBCAE
+     - PMOS array, A to E being M1, M2, M3, M8 and M9, W L 1000 um2 each
+     - 10553.6
+   * - mirror_pair_input
+     - pfet_01v8_lvt, w 20, l 3, fingers 6, pattern ABBAABBA, gate split,
+       source common
+     - OTA input pair, W L 1440 um2 each
+     - 5399.7
+   * - mirror_pair_switch
+     - pfet_01v8_lvt, w 1, l 0.35, fingers 1, devices 1, pattern A, source
+       common
+     - filter bypass switch SF
+     - 65.3
+   * - mirror_pair_stack2
+     - w 2, l 20, fingers 1, stack 2, source common
+     - an nfet_01v8 pair with 40 um gates
+     - 2293.5
+
+The PMOS array puts the diode M8 in the middle, then M2, M3, M1 and M9
+outwards, in the order of how far each device's error moves VREF. Its sizes
+are estimates that the gm/ID flow will replace. It takes about twice the
+plan's 5500 um2, because one row of 20 um gates leaves long tracks for its
+ten source and drain nets, and its two dummies alone are 1000 um2 of gate.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+Two benches hold the output drains at the diode's voltage with an ideal
+voltage-controlled source. ``lib/bench/mirror.sp`` pushes 2 uA into D1 of the
+default pair, with G on D1 and both sources and B at ground.
+``lib/bench/mirror_array.sp`` draws 2 uA from the diode M8 of the PMOS array,
+with every source and the well on VDD, and compares M1, M2, M3 and M9 with it.
+Each bench prints the ratio of output to input current, its error in percent,
+and the diode's gm/ID from a 1 % step of its current.
+
+The matching limits follow Pelgrom at the bench's gm/ID. Note that the plan's
+A_VT values (5.0 mV um for nfet_01v8, 8.7 mV um for pfet_01v8) are the
+coefficients of the difference of two devices. The kit's own single-device
+coefficients are 3.36 and 5.86 mV um, and sqrt(2) times those is 4.75 and
+8.28 mV um, near the plan's figures before the kit's small geometry factors. The sigma of a current ratio
+is therefore (gm/ID) A_VT / sqrt(W L) with the plan's A_VT, or sqrt(2) times
+that expression with a single-device A_VT, not sqrt(2) times it with the
+plan's. For the default pair this gives 0.85 % and for the array 0.31 %. Each
+limit is 1.4 times its estimate, which is three times the 13 % scatter of a
+sigma taken from 30 samples. The ratio errors must stay within 0.1 %, because
+the devices are drawn alike and nothing systematic should remain.
+
+.. list-table:: Rows, at tt and 27 C
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+   * - mirror_ratio
+     - mirror.ratio_error_pct
+     - -0.1 to 0.1 %
+     - -4.2e-10 %
+   * - mirror_matching
+     - sigma/mean of mirror.ratio, 30 samples
+     - at most 0.012
+     - 0.00918
+   * - mirror_array_ratio
+     - mirror_array.ratio_error_pct, each of M1, M2, M3, M9
+     - -0.1 to 0.1 %
+     - 7.9e-10 to 1.5e-9 %
+   * - mirror_array_matching_m1
+     - sigma/mean of mirror_array.ratio_m1, 30 samples
+     - at most 0.0044
+     - 0.00326
+   * - mirror_array_matching_m2
+     - as above for M2
+     - at most 0.0044
+     - 0.00402
+   * - mirror_array_matching_m3
+     - as above for M3
+     - at most 0.0044
+     - 0.00361
+   * - mirror_array_matching_m9
+     - as above for M9
+     - at most 0.0044
+     - 0.00340
+
+These figures are from ``.ci/run`` on a clean clone on 2026-12-25, whose
+``make test`` ran ``signoff run signoff/primitives.toml`` with signoff 1.6c,
+read from that run's ``build/signoff/primitives/spec/values.csv`` and
+``report.json``. The same run gave a gm/ID of 13.65 for the pair and 11.29
+for the array, and passed drc, lvs and pex on all five mirror cells. The ratio
+errors are zero to the simulator's precision, because the extraction carries
+no stress or well-proximity parameters and wire resistance is not extracted.
+They show that both sides sum to the same devices, and no more. Over 100
+samples outside CI (``signoff sim CONFIG mirror_array --samples 100`` on a
+scratch configuration of the same cell, 2026-12-25) the array's four sigmas
+were 0.307 to 0.337 %, close to the estimate, so the 30-sample figure of M2
+sits high by chance.
+
+``tests/mirror_bench_test.tcl`` compares the benches with hand calculations.
+Square-law devices 2 % wider and 2 % narrower read +2.000 % and -2.000 %
+although they have channel-length modulation, and their gm/ID reads
+2 / (VGS - VT), 14.14 at 2 uA. A square-law array whose M1, M2, M3 and M9 are
+2 % wide, 2 % narrow, equal and 5 % wide reads those four ratios in that
+order. The kit model on the built netlist reads 0, and with m=1.02 on D2's
+fingers it reads 2.000 %. Over 30 fixed seeds on the built schematic netlist
+the pair's sigma/mean was 0.978 % against 0.853 % from Pelgrom, within the
+test's 25 %. A missing or garbled cell gives no figure. Parameter and netlist
+checks are in ``tests/mirror_params_test.tcl`` and
+``tests/mirror_netlist_test.tcl``.
+
+Every range above was drawn at its edges through signoff's drc and lvs: 20
+extreme sets (each range's ends, the largest row of 64 gates of 25 um by
+20 um, the smallest single lvt device, six devices with split gates and
+separate sources, four-gate stacks at the shortest and longest gates) and 8
+sets drawn at random with a fixed seed. All 28 were clean in both on
+2026-12-25, with a scratch configuration that is not committed. The corner
+sweeps and the 200-sample Monte Carlo have not been run, nor pex with wire
+resistance.
+
 Sign-off
 --------
 
