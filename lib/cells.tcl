@@ -12,4 +12,8 @@ set cells {
     nwell_ring       nwell_ring {}
     nwell_ring_pair  nwell_ring {inner {0 0 40 30} width 1.0}
     nwell_ring_narrow nwell_ring {inner {0 0 4 20} width 0.48}
+    mim_cap          mim_cap    {}
+    mim_cap_cf       mim_cap    {rows 5 columns 5}
+    mim_cap_cc       mim_cap    {rows 4 columns 5}
+    mim_cap_unit     mim_cap    {w 2 l 2 rows 1 columns 1 shield false}
 }
