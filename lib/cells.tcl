@@ -17,4 +17,8 @@ set cells {
     mirror_pair_input mirror_pair {device pfet_01v8_lvt w 20 l 3 fingers 6 pattern ABBAABBA gate split source common}
     mirror_pair_switch mirror_pair {device pfet_01v8_lvt w 1 l 0.35 fingers 1 devices 1 pattern A source common}
     mirror_pair_stack2 mirror_pair {w 2 l 20 fingers 1 stack 2 source common}
+    mim_cap          mim_cap    {}
+    mim_cap_cf       mim_cap    {rows 5 columns 5}
+    mim_cap_cc       mim_cap    {rows 4 columns 5}
+    mim_cap_unit     mim_cap    {w 2 l 2 rows 1 columns 1 shield false}
 }

@@ -15,6 +15,9 @@ set files [list \
     tests/mirror_params_test.tcl $magic \
     tests/mirror_netlist_test.tcl tclsh \
     tests/mirror_bench_test.tcl tclsh \
+    tests/mim_params_test.tcl $magic \
+    tests/mim_netlist_test.tcl tclsh \
+    tests/mim_bench_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses
