@@ -210,3 +210,153 @@ VT ln 8, 53.8 mV at 27 C.
    * - nwell_ring_pair
      - inner 40 x 30 um, width 1.0
      - 1397.8
+
+Resistor thermal noise
+----------------------
+
+The kit's res_xhigh_po body is an expression resistor whose value depends on
+the voltage across it, and ngspice gives such a resistor no thermal noise.
+Only the two plain head resistors of the model are noisy. On one 0p35 instance
+13.5 um long, 99.36 kOhm, .noise gives 1.93 nV/rtHz where sqrt(4kTR) is
+40.58 nV/rtHz, about 21 times too low. Without a correction every noise figure
+that holds a resistor would miss its thermal noise, and the bandgap's RF with
+CF would lose its kT/C term.
+
+We restore it by running .noise on a copy of the netlist in which every
+res_xhigh_po instance is a plain resistor of the same value.
+``lib/bench/plain_resistors.tcl`` writes that copy. It reads a flat netlist as
+Magic's extraction writes it (``X0 R1B R1A SUB
+sky130_fd_pr__res_xhigh_po_0p35 l=20``) and our own schematic netlists, which
+may use the generic ``sky130_fd_pr__res_xhigh_po`` with ``w`` and ``l``,
+continuation lines and ``m``. Each distinct model and parameter set is then
+simulated alone in one ngspice run, with the same header as the bench, so the
+corner and the temperature are the bench's own. A DC current of 1 nA through
+one instance gives R, and an AC run at 1 MHz with the other end and the
+substrate grounded gives the capacitance at each end. In the copy each
+instance becomes one resistor and two capacitors to its substrate node, so a
+long resistor keeps its parasitic pole, and the original line is kept as a
+comment. The first line of the copy names the script and says how many
+instances were replaced, and the lines below it list each kind's values. The
+script can be sourced (``plain_resistors::convert HEADER NETLIST OUTPUT``) or
+run as ``tclsh lib/bench/plain_resistors.tcl HEADER NETLIST OUTPUT``.
+
+The copy leaves out the following:
+
+- the body's voltage coefficient at the real bias, because R is found with
+  almost no voltage across it (with 0.1 V across the 99 kOhm of the tests
+  below it moves by 0.005 %)
+- the substrate bias term, because the substrate and one end sit at 0 V
+- mismatch, because each kind is one lone instance, so with mismatch switched
+  on the copy would hold one draw per kind, not one per instance
+- flicker noise, which neither the kit's model nor a plain resistor has
+- temperature, because the plain resistors have no coefficient, so a copy
+  holds only at the temperature it was made for
+
+The script refuses a netlist that it cannot copy faithfully, and then writes
+no copy and removes an old one. It refuses a netlist that cannot be read, one
+with no res_xhigh_po instance, an instance line that it cannot parse (a wrong
+count of nodes, a parameter that is not a number or not one of ``l``, ``w``,
+``m`` and ``mult``), a ``.include`` or ``.lib`` line, whose resistors it would
+not see, and an ngspice run that reports an error or misses a value. It also
+refuses ``m`` other than 1 on the fixed-width models such as
+``sky130_fd_pr__res_xhigh_po_0p35``. In ngspice 45 such an ``m`` was ignored
+unless some instance of the generic model in the same deck also carried ``m``,
+so the value of that instance depends on the rest of the deck. The test
+records this for a 10 um resistor. Repeat the instance, or use the generic
+model with ``w``.
+
+Noise bench
+~~~~~~~~~~~
+
+``lib/bench/res_noise.tcl`` is a signoff command bench. It makes the copy of
+``$SIGNOFF_NETLIST`` in ``$SIGNOFF_DIR``, drives a current of 1 uA with an AC
+source into the first port of one resistor, grounds its second port, SUB and
+every other port, and reads R from the operating point and the output noise
+density at 10 Hz on the same copy. The resistor is the first pair of ports
+other than SUB, or the pair named after the cell:
+
+.. code-block:: sh
+
+   tclsh lib/bench/res_noise.tcl res_array
+   tclsh lib/bench/res_noise.tcl res_array R2A R2B
+
+The bench fails with a message and prints no figure when the copy or an
+ngspice run fails, when a figure is missing, and when the run's temperature
+differs from ``SIGNOFF_TEMP`` by more than 0.1 C.
+
+.. list-table:: Figures of res_noise
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ratio
+     - noise density over sqrt(4kTR), with T the run's own temperature
+   * - density_nv
+     - noise density across the resistor, nV/rtHz
+   * - r_kohm
+     - DC value of the resistor on the copy, kOhm
+   * - temp_c
+     - temperature of the run, C
+
+The row ``res_noise`` asks for a ratio between 0.98 and 1.02 at tt and 27 C on
+the extracted res_array. It waits in ``signoff/res_noise.toml.part`` until the
+res_array generator is in the library.
+
+Tests
+~~~~~
+
+``tests/res_noise_test.tcl`` runs the bench on made-up netlists in
+``tests/cases/``, which have the form of Magic's extraction and of our
+schematic netlists, and compares it with hand calculations. The expected R of
+each case is the kit's value by a second method, 10 mV across a lone instance
+and the current read back, combined by hand in series or in parallel. For the
+kit body alone it is the kit's sheet by hand. The figures below are from ``tclsh
+tests/res_noise_test.tcl`` on 2026-12-25 with ngspice 45, read from
+``build/tests/res_noise/figures.txt``. All 0p35 lengths are in um.
+
+.. list-table:: Resistor noise against hand calculations, tt
+   :header-rows: 1
+
+   * - Case
+     - R, kOhm
+     - Expected R, kOhm
+     - Density, nV/rtHz
+     - sqrt(4kTR) by hand, nV/rtHz
+   * - kit body alone, l 13.5, 27 C
+     - 99.357
+     - 99.362
+     - 1.93
+     - 40.58
+   * - copy, l 13.5, 27 C
+     - 99.3622
+     - 99.3622
+     - 40.5837
+     - 40.5837
+   * - copy, l 13.5, 125 C
+     - 99.3237
+     - 99.3237
+     - 46.7327
+     - 46.7327
+   * - l 10 and 30 in series, both orders
+     - 294.6115
+     - 294.6115
+     - 69.8820
+     - 69.8821
+   * - l 20 and 40 in parallel, both orders
+     - 98.2275
+     - 98.2275
+     - 40.3513
+     - 40.3513
+
+The substituted value of the 13.5 um resistor is 99362.18 Ohm. By hand, the
+kit's sheet of 2000 Ohm per square over an effective width of 0.27115 um and a
+length of 13.4408 um, with two heads of 188.2 / (0.27115 + 1.41) Ohm, gives
+99362.2 Ohm. Note that the value falls by only 0.04 % from 27 to 125 C, because
+ngspice applies no temperature coefficient to the expression body and only
+the heads change.
+
+The test also checks that the first pair is taken when none is named, with
+the longer resistor first and last, that the generic model with ``m = 2``
+gives half the value, and that each refusal above fails with its message. A
+missing figure is planted by ``tests/faults/res_noise_no_density.patch`` on a
+copy of the bench, which must then fail.

@@ -12,6 +12,7 @@ set files [list \
     tests/dvbe_test.tcl    tclsh \
     tests/ring_lvs_test.tcl $magic \
     tests/runner_test.tcl  tclsh \
+    tests/res_noise_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses

@@ -1,0 +1,4 @@
+* res_array with an instance that lost its substrate node, for the resistor-noise tests
+.subckt res_array R1A R1B SUB
+X0 R1B R1A sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+.ends res_array
