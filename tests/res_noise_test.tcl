@@ -325,6 +325,7 @@ proc bench_fails {name pattern args} {
     expect_true $name {$code != 0 && ![dict exists $figures ratio] && [string match $pattern $output]} $output
 }
 bench_fails bench/ngspice_fails "*ngspice run of the resistor values failed*" [header no_models_bench 27 false] res_single.spice 27 -ports {}
+bench_fails bench/floating_dummy "*noise bench failed: Warning: singular matrix:  check node xdut.a_410_*" $header27 res_floating_dummy.spice 27 -ports {}
 bench_fails bench/no_resistor "*holds no res_xhigh_po*" $header27 res_none.spice 27 -ports {}
 bench_fails bench/missing_netlist "*cannot read the netlist*" $header27 res_absent.spice 27 -ports {}
 bench_fails bench/no_netlist_variable "*SIGNOFF_NETLIST is not set*" $header27 res_single.spice 27 -ports {} -unset SIGNOFF_NETLIST

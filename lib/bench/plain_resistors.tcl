@@ -113,8 +113,9 @@ proc plain_resistors::parse_instance {text} {
     return [dict create name $name nodes $nodes model $model params $params]
 }
 
-# Runs a deck and returns its output. A run that exits with an error or
-# prints a line that begins with 'error' raises an error that names the log.
+# Runs a deck and returns its output. A run that exits with an error, prints
+# a line that begins with 'error' or finds no clean operating point raises an
+# error that names the log.
 proc plain_resistors::ngspice {path log what} {
     set failed [catch {exec ngspice -b $path >& $log}]
     set channel [open $log]
@@ -122,6 +123,10 @@ proc plain_resistors::ngspice {path log what} {
     close $channel
     set problem ""
     if {[regexp -line -nocase {^\s*error.*$} $output line]} {
+        set problem [string trim $line]
+    } elseif {[regexp -line -nocase {^.*(singular matrix|stepping failed|timestep too small).*$} $output line]} {
+        # ngspice goes on after these with a shunt of its own, and the
+        # figures then read slightly off
         set problem [string trim $line]
     } elseif {$failed} {
         set problem "ngspice exited with an error"
