@@ -284,9 +284,9 @@ The bench fails with a message and prints no figure when the copy or an
 ngspice run fails, when a figure is missing, and when the run's temperature
 differs from ``SIGNOFF_TEMP`` by more than 0.1 C. It also fails when ngspice
 finds no clean operating point, for example with a dummy resistor whose ends
-float. ngspice then reports a singular matrix, goes on with a shunt of its
-own and gave R 0.05 % high in our case, so a dummy in res_array must have its
-ends tied, for example to SUB.
+float. ngspice then reports a singular matrix and goes on with a shunt of its
+own, so the figures read slightly off. A dummy in res_array must therefore
+have its ends tied, for example to SUB.
 
 .. list-table:: Figures of res_noise
    :header-rows: 1
