@@ -18,6 +18,7 @@ set files [list \
     tests/mim_params_test.tcl $magic \
     tests/mim_netlist_test.tcl tclsh \
     tests/mim_bench_test.tcl tclsh \
+    tests/res_noise_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses
