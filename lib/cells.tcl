@@ -12,4 +12,8 @@ set cells {
     nwell_ring       nwell_ring {}
     nwell_ring_pair  nwell_ring {inner {0 0 40 30} width 1.0}
     nwell_ring_narrow nwell_ring {inner {0 0 4 20} width 0.48}
+    res_array        res_array  {}
+    res_array_bandgap res_array {width 2.85 length 12.5 units 32 dummies 2 resistors {RS1 series {1 32} RS2 series {2 31} RS3 series {3 30} RS4 series {4 29} RS5 series {5 28} R1 series {10 23} R2 series {6-9 11-22 24-27}} matched {R1 R2 RS1 RS2 RS3 RS4 RS5}}
+    res_array_rf     res_array  {width 0.35 length 79.78 units 85 resistors {RF series 1-85} matched {}}
+    res_array_short  res_array  {width 0.35 length 1.0 units 1 resistors {R series 1} matched {}}
 }

@@ -12,6 +12,9 @@ set files [list \
     tests/dvbe_test.tcl    tclsh \
     tests/ring_lvs_test.tcl $magic \
     tests/runner_test.tcl  tclsh \
+    tests/res_params_test.tcl $magic \
+    tests/res_netlist_test.tcl tclsh \
+    tests/res_bench_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses

@@ -1,0 +1,419 @@
+# res_xhigh_po array: unit segments side by side, joined into resistors on metal
+
+source [file join [file dirname [info script]] sub_ring.tcl]
+
+namespace eval res_array {
+    variable table {
+        {kit     kit}
+        {width   real 0.35 5.73}
+        {length  real 1.0 200.0}
+        {units   int  1 200}
+        {dummies int  1 4}
+    }
+    variable widths {0.35 0.69 1.41 2.85 5.73}
+    # characters of the parameters on one line
+    variable longest 2000
+
+    # segment geometry, in um
+    variable head 2.16
+    variable spacing 0.48
+    # Magic extracts l as the drawn body plus this
+    variable body_offset 0.16
+    variable ring_width 0.5
+    variable ring_clearance 0.5
+
+    # Tracks run on metal 2 in the channels above and below the heads. The
+    # track is 0.06 um wider than its vias, for Magic's met2.5 rule.
+    variable track_width 0.38
+    variable via_size 0.32
+    variable track_pitch 0.68
+    variable track_gap 0.2
+    # track length past the outer vias
+    variable track_end 0.29
+    variable channel_gap 0.3
+}
+
+proc res_array::defaults {} {
+    return {kit sky130 width 1.41 length 10.0 units 27 dummies 1 resistors {RS1 series 1 RS2 series 2 R1 parallel {7 20} R2 series {3-6 8-19 21-24} RS3 series 25 RS4 series 26 RS5 series 27} matched {R1 R2}}
+}
+
+proc res_array::check {params} {
+    variable table
+    variable widths
+    variable longest
+    if {[catch {dict size $params}]} {
+        error "res_array: the parameters are not a Tcl dict"
+    }
+    foreach key {resistors matched} {
+        if {![dict exists $params $key]} {
+            error "res_array: parameter '$key' is missing"
+        }
+    }
+    pohaku::check_params res_array $table [dict remove $params resistors matched]
+
+    set width [dict get $params width]
+    if {[lsearch -real $widths $width] < 0} {
+        error "res_array: width $width is not one of the kit's widths [join $widths {, }] um"
+    }
+    set length [dict get $params length]
+    if {![pohaku::on_grid $length]} {
+        error "res_array: length $length is off the $pohaku::grid um grid"
+    }
+    set resistors [res_array::resistors $params]
+    res_array::check_matched $params $resistors
+
+    # one line each, for the netlist's title and the cell's properties
+    foreach key {resistors matched} {
+        dict set params $key [string trim [regsub -all {\s+} [dict get $params $key] " "]]
+    }
+
+    # Magic's command line takes 2048 characters, and build keeps
+    # the parameters as a cell property with one command.
+    if {[string length $params] > $longest} {
+        error "res_array: the parameters take [string length $params] characters on one line, more than the $longest that the cell can keep"
+    }
+    return $params
+}
+
+# Expands one unit list: numbers and ranges such as 3-6 or 6-3, in chain order
+proc res_array::expand {name text units} {
+    if {[catch {llength $text} count]} {
+        error "res_array: resistor '$name' has a garbled unit list '$text'"
+    }
+    if {$count == 0} {
+        error "res_array: resistor '$name' has no unit"
+    }
+    set numbers {}
+    foreach item $text {
+        if {[regexp {^([0-9]+)$} $item -> first]} {
+            set last $first
+        } elseif {![regexp {^([0-9]+)-([0-9]+)$} $item -> first last]} {
+            error "res_array: resistor '$name' has a garbled unit '$item'"
+        }
+        foreach end {first last} {
+            scan [set $end] %d $end
+            if {[set $end] < 1 || [set $end] > $units} {
+                error "res_array: resistor '$name' names unit [set $end], but the units drawn are 1 to $units"
+            }
+        }
+        set step [expr {$last >= $first ? 1 : -1}]
+        for {set unit $first} {$unit != $last + $step} {incr unit $step} {
+            lappend numbers $unit
+        }
+    }
+    return $numbers
+}
+
+# The connection list as {name mode units} rows with the units expanded
+proc res_array::resistors {params} {
+    set text [dict get $params resistors]
+    set units [dict get $params units]
+    if {[catch {llength $text} count]} {
+        error "res_array: parameter 'resistors' is not a Tcl list: '$text'"
+    }
+    if {$count == 0} {
+        error "res_array: parameter 'resistors' is empty"
+    }
+    if {$count % 3} {
+        error "res_array: parameter 'resistors' must hold a name, series or parallel, and units for each resistor, not '$text'"
+    }
+    set rows {}
+    set owner {}
+    set ports {SUB}
+    foreach {name mode list} $text {
+        if {![regexp {^[A-Z][A-Z0-9]*$} $name]} {
+            error "res_array: resistor name '$name' must be a capital letter followed by capitals and digits"
+        }
+        if {$mode ni {series parallel}} {
+            error "res_array: resistor '$name' must be series or parallel, not '$mode'"
+        }
+        foreach port [list ${name}A ${name}B] {
+            if {$port in $ports} {
+                error "res_array: resistor '$name' gives port $port twice"
+            }
+            lappend ports $port
+        }
+        set numbers [res_array::expand $name $list $units]
+        foreach unit $numbers {
+            if {[dict exists $owner $unit]} {
+                error "res_array: unit $unit is named twice, by [dict get $owner $unit] and $name"
+            }
+            dict set owner $unit $name
+        }
+        lappend rows [list $name $mode $numbers]
+    }
+    return $rows
+}
+
+# Resistors named in matched must share one centroid
+proc res_array::check_matched {params resistors} {
+    set text [dict get $params matched]
+    if {[catch {llength $text}]} {
+        error "res_array: parameter 'matched' is not a Tcl list: '$text'"
+    }
+    set known {}
+    foreach row $resistors {
+        lassign $row name mode numbers
+        dict set known $name $numbers
+    }
+    set seen {}
+    foreach name $text {
+        if {![dict exists $known $name]} {
+            error "res_array: matched names resistor '$name', which the connection list does not hold"
+        }
+        if {$name in $seen} {
+            error "res_array: matched names resistor '$name' twice"
+        }
+        lappend seen $name
+    }
+    if {[llength $seen] < 2} {
+        return
+    }
+    # compared as fractions, sum_a / n_a against sum_b / n_b
+    set first [lindex $seen 0]
+    set units_a [dict get $known $first]
+    set sum_a [tcl::mathop::+ {*}$units_a]
+    foreach name [lrange $seen 1 end] {
+        set units_b [dict get $known $name]
+        set sum_b [tcl::mathop::+ {*}$units_b]
+        if {$sum_a * [llength $units_b] != $sum_b * [llength $units_a]} {
+            error [format "res_array: %s and %s do not share a centroid (units centred on %.3f and %.3f)" \
+                $first $name [expr {double($sum_a) / [llength $units_a]}] \
+                [expr {double($sum_b) / [llength $units_b]}]]
+        }
+    }
+}
+
+proc res_array::ports {params} {
+    set ports {}
+    foreach row [res_array::resistors $params] {
+        set name [lindex $row 0]
+        lappend ports ${name}A ${name}B
+    }
+    lappend ports SUB
+    return $ports
+}
+
+# Every drawn segment from the left, as {instance top bottom}. A series
+# chain starts at the bottom of its first unit and turns at each unit, so
+# every inner node joins two heads at the same end.
+proc res_array::segments {params} {
+    set units [dict get $params units]
+    set dummies [dict get $params dummies]
+    set slots {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        dict set slots $unit [list DUMMY_U$unit SUB SUB]
+    }
+    foreach row [res_array::resistors $params] {
+        lassign $row name mode numbers
+        set count [llength $numbers]
+        set index 0
+        foreach unit $numbers {
+            incr index
+            if {$mode eq "parallel"} {
+                dict set slots $unit [list ${name}_$unit ${name}B ${name}A]
+                continue
+            }
+            set in [expr {$index == 1 ? "${name}A" : "${name}_[expr {$index - 1}]"}]
+            set out [expr {$index == $count ? "${name}B" : "${name}_$index"}]
+            if {$index % 2} {
+                dict set slots $unit [list ${name}_$unit $out $in]
+            } else {
+                dict set slots $unit [list ${name}_$unit $in $out]
+            }
+        }
+    }
+    set segments {}
+    for {set i 1} {$i <= $dummies} {incr i} {
+        lappend segments [list DUMMY_L$i SUB SUB]
+    }
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend segments [dict get $slots $unit]
+    }
+    for {set i 1} {$i <= $dummies} {incr i} {
+        lappend segments [list DUMMY_R$i SUB SUB]
+    }
+    return $segments
+}
+
+proc res_array::device {width} {
+    return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $width]]
+}
+
+# Track of every net at one end, by the left-edge rule. nets is a dict of
+# net to the head centres in um; returns a dict of net to {track left right}.
+proc res_array::assign_tracks {nets} {
+    variable track_end
+    variable track_gap
+    set spans {}
+    dict for {net centres} $nets {
+        set centres [lsort -real $centres]
+        lappend spans [list $net [expr {[lindex $centres 0] - $track_end}] \
+            [expr {[lindex $centres end] + $track_end}]]
+    }
+    set spans [lsort -real -index 1 [lsort -index 0 $spans]]
+    set ends {}
+    set tracks {}
+    foreach span $spans {
+        lassign $span net left right
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $track_gap > $left} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $right
+        } else {
+            lset ends $track $right
+        }
+        dict set tracks $net [list $track $left $right]
+    }
+    return $tracks
+}
+
+proc res_array::draw {params} {
+    variable head
+    variable spacing
+    variable body_offset
+    variable ring_width
+    variable ring_clearance
+    variable track_width
+    variable via_size
+    variable track_pitch
+    variable channel_gap
+    set width [dict get $params width]
+    set body [expr {[dict get $params length] - $body_offset}]
+    set pitch [expr {$width + $spacing}]
+    set segments [res_array::segments $params]
+    set count [llength $segments]
+    set extent [expr {$count * $pitch - $spacing}]
+    set stub [expr {min($width - 0.1, 1.0) / 2.0}]
+
+    # head spans, bottom and top
+    set ends [list bottom [list [expr {-$head}] 0] top [list $body [expr {$body + $head}]]]
+
+    # segments
+    set nets {bottom {} top {}}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        set x0 [expr {$slot * $pitch}]
+        set x1 [expr {$x0 + $width}]
+        pohaku::rect uhrpoly $x0 0 $x1 $body
+        dict for {end span} $ends {
+            lassign $span y0 y1
+            pohaku::rect xpc $x0 $y0 $x1 $y1
+            pohaku::rect metal1 [expr {$x0 + 0.05}] [expr {$y0 + 0.03}] [expr {$x1 - 0.05}] [expr {$y1 - 0.03}]
+            pohaku::rect viali [expr {$x0 + 0.08}] [expr {$y0 + 0.09}] [expr {$x1 - 0.08}] [expr {$y1 - 0.09}]
+        }
+        lassign [lindex $segments $slot] instance top bottom
+        set centre [expr {$x0 + $width / 2.0}]
+        foreach end {top bottom} {
+            set net [set $end]
+            if {$net eq "SUB"} {
+                continue
+            }
+            set centres {}
+            if {[dict exists $nets $end $net]} {
+                set centres [dict get $nets $end $net]
+            }
+            dict set nets $end $net [linsert $centres end $centre]
+        }
+    }
+
+    # tracks, and a stub with a via from each head
+    set tracks {bottom {} top {}}
+    set depth {bottom 0 top 0}
+    foreach end {bottom top} {
+        set assigned [res_array::assign_tracks [dict get $nets $end]]
+        dict set tracks $end $assigned
+        dict for {net place} $assigned {
+            dict set depth $end [expr {max([dict get $depth $end], [lindex $place 0] + 1)}]
+        }
+    }
+    set track_y [dict create]
+    dict for {end span} $ends {
+        set sign [expr {$end eq "top" ? 1 : -1}]
+        set edge [lindex $span [expr {$end eq "top" ? 1 : 0}]]
+        for {set track 0} {$track < [dict get $depth $end]} {incr track} {
+            set near [expr {$edge + $sign * ($channel_gap + $track * $track_pitch)}]
+            set far [expr {$near + $sign * $track_width}]
+            dict set track_y $end $track [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
+        }
+    }
+    set bottom_edge [expr {-$head - $channel_gap - [dict get $depth bottom] * $track_pitch}]
+    set top_edge [expr {$body + $head + $channel_gap + [dict get $depth top] * $track_pitch}]
+    set inner [list [expr {-$ring_clearance}] $bottom_edge [expr {$extent + $ring_clearance}] $top_edge]
+
+    foreach end {bottom top} {
+        dict for {net place} [dict get $tracks $end] {
+            lassign $place track left right
+            lassign [dict get $track_y $end $track] y0 y1
+            pohaku::rect metal2 $left $y0 $right $y1
+        }
+    }
+    for {set slot 0} {$slot < $count} {incr slot} {
+        set centre [expr {$slot * $pitch + $width / 2.0}]
+        lassign [lindex $segments $slot] instance top bottom
+        foreach end {bottom top} {
+            set net [set $end]
+            lassign [dict get $ends $end] h0 h1
+            if {$net eq "SUB"} {
+                # to the ring, under every track
+                if {$end eq "bottom"} {
+                    set from [expr {$bottom_edge - $ring_width / 2.0}]
+                    set to [expr {$h0 + 0.03}]
+                } else {
+                    set from [expr {$h1 - 0.03}]
+                    set to [expr {$top_edge + $ring_width / 2.0}]
+                }
+                pohaku::rect metal1 [expr {$centre - $stub}] $from [expr {$centre + $stub}] $to
+                continue
+            }
+            set track [lindex [dict get $tracks $end $net] 0]
+            lassign [dict get $track_y $end $track] y0 y1
+            if {$end eq "bottom"} {
+                pohaku::rect metal1 [expr {$centre - $stub}] $y0 [expr {$centre + $stub}] [expr {$h0 + 0.03}]
+            } else {
+                pohaku::rect metal1 [expr {$centre - $stub}] [expr {$h1 - 0.03}] [expr {$centre + $stub}] $y1
+            }
+            # metal 1 covers the via as the track does
+            set half [expr {$track_width / 2.0}]
+            pohaku::rect metal1 [expr {$centre - $half}] $y0 [expr {$centre + $half}] $y1
+            set inset [expr {($track_width - $via_size) / 2.0}]
+            pohaku::rect via1 [expr {$centre - $via_size / 2.0}] [expr {$y0 + $inset}] \
+                [expr {$centre + $via_size / 2.0}] [expr {$y1 - $inset}]
+        }
+    }
+
+    # substrate ring
+    lassign [sub_ring::paint_ring {*}$inner $ring_width] ox0 oy0 ox1 oy1
+
+    # ports on their tracks, SUB on the ring
+    set index 0
+    foreach port [res_array::ports $params] {
+        incr index
+        if {$port eq "SUB"} {
+            set middle [expr {$extent / 2.0}]
+            pohaku::pin SUB metal1 $index [expr {$middle - 0.3}] $oy0 [expr {$middle + 0.3}] [expr {$oy0 + $ring_width}]
+            continue
+        }
+        foreach end {bottom top} {
+            if {[dict exists $tracks $end $port]} {
+                lassign [dict get $tracks $end $port] track left right
+                lassign [dict get $track_y $end $track] y0 y1
+                pohaku::pin $port metal2 $index $left $y0 $right $y1
+                break
+            }
+        }
+    }
+}
+
+proc res_array::netlist {cell params} {
+    set device [res_array::device [dict get $params width]]
+    set length [format %.3f [dict get $params length]]
+    set lines [list ".subckt $cell [join [res_array::ports $params]]"]
+    foreach segment [res_array::segments $params] {
+        lassign $segment instance top bottom
+        lappend lines "X$instance $top $bottom SUB $device l=$length"
+    }
+    lappend lines ".ends $cell"
+    return "[pohaku::netlist_header res_array $cell $params][join $lines \n]\n"
+}

@@ -1,0 +1,204 @@
+# The resistor bench and the arrays' values against hand values from the kit's model
+
+source tests/harness.tcl
+source lib/common.tcl
+source lib/res_array.tcl
+source lib/cells.tcl
+set root [pwd]
+set scratch [file join $root build tests res_bench]
+file delete -force $scratch
+set library $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+# kit mismatch terms of the body and of each head
+set body_mismatch 0.0464
+set head_mismatch 0.063
+
+# hand values
+
+# Head and body of one unit at tt, in Ohm. ngspice applies no temperature
+# coefficient to the body, whose resistance is an expression, and the
+# heads' coefficient moves a unit by under 0.01 % at 27 C.
+proc unit_parts {width length} {
+    set narrow [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0)}]
+    set head [expr {188.2 / ($narrow + 1.41)}]
+    set body [expr {2000.0 * ($length - 0.0592) / $narrow}]
+    return [list $head $body]
+}
+
+proc unit_ohms {width length} {
+    lassign [unit_parts $width $length] head body
+    return [expr {$body + 2 * $head}]
+}
+
+# sigma / mean of one unit, body and both heads of one instance together
+proc unit_spread {width length} {
+    lassign [unit_parts $width $length] head body
+    set body_sigma [expr {$body * $::body_mismatch / sqrt($width * $length)}]
+    set head_sigma [expr {2 * $head * $::head_mismatch / sqrt($width)}]
+    return [expr {hypot($body_sigma, $head_sigma) / ($body + 2 * $head)}]
+}
+
+proc sigma_over_mean {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sigma needs two values or more, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1)) / $mean}]
+}
+
+# runs
+
+# Writes the lines as a deck after a title, runs ngspice, returns its output
+proc run {case lines} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [linsert $lines 0 "$case for the resistor bench test"] \n]
+    close $channel
+    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
+    set channel [open [file join $folder run.txt] w]
+    puts $channel $output
+    close $channel
+    return $output
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $output -> value] || ![string is double -strict $value]} {
+        error "no $name in the run"
+    }
+    return $value
+}
+
+# The bench deck with the cell renamed, after the model and netlist lines
+proc bench {case cell section includes} {
+    set channel [open lib/bench/res.sp]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set deck [list ".lib $::library $section"]
+    foreach include $includes {
+        lappend deck ".include $include"
+    }
+    foreach line $lines {
+        lappend deck [regsub {\mres_array$} $line $cell]
+    }
+    return [run $case $deck]
+}
+
+# Drives every resistor of a built cell with a current into its A end, its
+# B end and SUB at ground, and returns each resistance in Ohm
+proc measure {case cell current} {
+    set ports [res_array::ports [res_array::check [dict get $::built $cell]]]
+    set deck [list ".lib $::library tt" ".include $::root/build/cells/$cell.spice"]
+    set nodes {}
+    set names {}
+    foreach port $ports {
+        if {$port eq "SUB" || [string match *B $port]} {
+            lappend nodes 0
+            continue
+        }
+        set name [string range $port 0 end-1]
+        lappend nodes [string tolower $port]
+        lappend names $name
+        lappend deck "i_$name 0 [string tolower $port] dc $current"
+    }
+    lappend deck "xdut [join $nodes] $cell" .control op
+    foreach name $names {
+        lappend deck "let ohms_[string tolower $name] = v([string tolower $name]a) / $current"
+        lappend deck "print ohms_[string tolower $name]"
+    }
+    lappend deck .endc .end
+    set output [run $case $deck]
+    set values {}
+    foreach name $names {
+        dict set values $name [figure $output ohms_[string tolower $name]]
+    }
+    return $values
+}
+
+foreach {cell generator overrides} $cells {
+    if {$generator eq "res_array"} {
+        dict set built $cell [dict merge [res_array::defaults] $overrides]
+    }
+}
+set default_params [dict get $built res_array]
+set width [dict get $default_params width]
+set length [dict get $default_params length]
+set unit [unit_ohms $width $length]
+
+# the bench on the default cell: R1 is two units in parallel, R2 twenty in series
+set netlist $root/build/cells/res_array.spice
+set output [bench nominal res_array tt [list $netlist]]
+puts "default cell: [regexp -all -inline -line {^r\S+ = \S+$} $output], hand R1 [expr {$unit / 2}] R2 [expr {$unit * 20}] Ohm"
+expect_near bench/r1_kohm [figure $output r1_kohm] [expr {$unit / 2 / 1000}] [expr {$unit / 2 / 1000 * 0.002}]
+expect_near bench/r2_kohm [figure $output r2_kohm] [expr {$unit * 20 / 1000}] [expr {$unit * 20 / 1000 * 0.002}]
+expect_near bench/ratio [figure $output r2_over_r1] 40.0 0.08
+
+# a missing or garbled array gives no figure
+expect_error bench/missing_array "no r2_over_r1 in the run" {figure [bench missing res_array tt {}] r2_over_r1}
+expect_error bench/garbled_array "no r2_over_r1 in the run" {
+    figure [bench garbled res_garbled tt [list $root/tests/cases/res_garbled.spice]] r2_over_r1
+}
+
+# values of the bandgap's array and of RF
+set parts [measure bandgap res_array_bandgap 3e-6]
+set unit_bandgap [unit_ohms 2.85 12.5]
+puts "res_array_bandgap: $parts Ohm, hand unit $unit_bandgap Ohm"
+foreach name {R1 RS1 RS2 RS3 RS4 RS5} {
+    expect_near bandgap/[string tolower $name] [dict get $parts $name] [expr {2 * $unit_bandgap}] [expr {2 * $unit_bandgap * 0.003}]
+}
+expect_near bandgap/r2 [dict get $parts R2] [expr {20 * $unit_bandgap}] [expr {20 * $unit_bandgap * 0.003}]
+set parts [measure rf res_array_rf 1e-8]
+set unit_rf [unit_ohms 0.35 79.78]
+puts "res_array_rf: $parts Ohm, hand [expr {85 * $unit_rf}] Ohm"
+expect_near rf/value [dict get $parts RF] [expr {85 * $unit_rf}] [expr {85 * $unit_rf * 0.003}]
+
+# mismatch: many copies of the bench circuit in one run, each an
+# independent draw, against the spread of 2 parallel and 20 series units
+set copies 200
+set deck [list ".option seed=1" ".include $netlist"]
+for {set copy 1} {$copy <= $copies} {incr copy} {
+    set nodes {}
+    foreach port [res_array::ports [res_array::check $default_params]] {
+        lappend nodes [expr {$port in {R1A R2A} ? "[string tolower $port]_$copy" : 0}]
+    }
+    lappend deck "x$copy [join $nodes] res_array" "i1_$copy 0 r1a_$copy dc 6e-6" "i2_$copy 0 r2a_$copy dc 3e-6"
+}
+lappend deck .control op
+for {set copy 1} {$copy <= $copies} {incr copy} {
+    lappend deck "let ratio_$copy = 2 * v(r2a_$copy) / v(r1a_$copy)" "print ratio_$copy"
+}
+lappend deck .endc .end
+set hand [expr {[unit_spread $width $length] * sqrt(1 / 2.0 + 1 / 20.0)}]
+foreach {section case} {tt_mm spread tt no_spread} {
+    set output [run $case [linsert $deck 0 ".lib $library $section"]]
+    set ratios {}
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        if {[catch {figure $output ratio_$copy} value]} {
+            break
+        }
+        lappend ratios $value
+    }
+    dict set spread $section [expr {[llength $ratios] == $copies ? [sigma_over_mean $ratios] : "missing"}]
+}
+puts "sigma/mean of R2/R1 over $copies copies: [dict get $spread tt_mm], hand value $hand"
+expect_near mismatch/against_hand [dict get $spread tt_mm] $hand [expr {0.2 * $hand}]
+expect_near mismatch/off_at_tt [dict get $spread tt] 0.0 1e-6
+
+# the statistic itself
+expect_near stats/known [sigma_over_mean {1 2 3 4 5}] [expr {sqrt(2.5) / 3}] 1e-9
+expect_near stats/order [sigma_over_mean {5 4 3 2 1}] [expr {sqrt(2.5) / 3}] 1e-9
+expect_error stats/one_value "sigma needs two values or more, not 1" {sigma_over_mean {3}}
+expect_error stats/garbled "*" {sigma_over_mean {1 a}}
+
+# the hand values: a unit of twice the length has about twice the body
+lassign [unit_parts 1.41 10.0] head body
+lassign [unit_parts 1.41 20.0] head_long body_long
+expect_near hand/body_scales [expr {$body_long / $body}] 2.0 0.02
+expect_true hand/head_small {$head < 0.01 * $body}
+
+harness::finish

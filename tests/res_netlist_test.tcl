@@ -1,0 +1,174 @@
+# Resistor array netlists and track assignment, written from parameters alone
+
+source tests/harness.tcl
+source lib/common.tcl
+source lib/res_array.tcl
+
+# Device lines of a netlist as {instance top bottom substrate device length}
+proc devices {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) l=(\S+)$} $line -> instance top bottom substrate device length]} {
+            lappend rows [list $instance $top $bottom $substrate $device $length]
+        }
+    }
+    return $rows
+}
+
+proc unit_count {rows name} {
+    set count 0
+    foreach row $rows {
+        if {[regexp "^${name}_\[0-9\]+\$" [lindex $row 0]]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc dummy_count {rows} {
+    set count 0
+    foreach row $rows {
+        if {[string match DUMMY_* [lindex $row 0]] && [lrange $row 1 3] eq {SUB SUB SUB}} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Walks a series chain from NAMEA and returns the units passed on the way
+# to NAMEB, or an error. Each inner node must join two heads at one end.
+proc walk {rows name} {
+    set net ${name}A
+    set passed 0
+    set used {}
+    while {$net ne "${name}B"} {
+        set next {}
+        foreach row $rows {
+            lassign $row instance top bottom
+            if {$instance in $used || ![regexp "^${name}_\[0-9\]+\$" $instance]} {
+                continue
+            }
+            if {$top eq $net} {
+                set next [list $instance $bottom top]
+            } elseif {$bottom eq $net} {
+                set next [list $instance $top bottom]
+            }
+            if {[llength $next]} {
+                break
+            }
+        }
+        if {![llength $next]} {
+            error "chain of $name stops at $net"
+        }
+        lassign $next instance net end
+        if {$passed > 0 && $end ne $last_end} {
+            error "node before $instance joins a top head to a bottom head"
+        }
+        set last_end [expr {$end eq "top" ? "bottom" : "top"}]
+        lappend used $instance
+        incr passed
+    }
+    return $passed
+}
+
+# default cell
+set params [res_array::check [res_array::defaults]]
+set text [res_array::netlist cell $params]
+set rows [devices $text]
+expect_true default/ports {[regexp -line {^\.subckt cell RS1A RS1B RS2A RS2B R1A R1B R2A R2B RS3A RS3B RS4A RS4B RS5A RS5B SUB$} $text]}
+expect_true default/r1_units {[unit_count $rows R1] == 2}
+expect_true default/r2_units {[unit_count $rows R2] == 20}
+foreach name {RS1 RS2 RS3 RS4 RS5} {
+    expect_true default/[string tolower $name]_units {[unit_count $rows $name] == 1}
+}
+expect_true default/dummies {[dummy_count $rows] == 2}
+expect_true default/segments {[llength $rows] == 29}
+expect_true default/no_m {![regexp {m\s*=} $text]}
+expect_true default/device {[lsort -unique [lmap row $rows {lindex $row 4}]] eq "sky130_fd_pr__res_xhigh_po_1p41"}
+expect_true default/length {[lsort -unique [lmap row $rows {lindex $row 5}]] eq "10.000"}
+expect_true default/substrate {[lsort -unique [lmap row $rows {lindex $row 3}]] eq "SUB"}
+expect_true default/r2_chain {[walk $rows R2] == 20}
+set ends {}
+foreach row $rows {
+    if {[string match R1_* [lindex $row 0]]} {
+        lappend ends [lrange $row 1 2]
+    }
+}
+expect_true default/r1_parallel {$ends eq {{R1B R1A} {R1B R1A}}}
+expect_true default/lines_known {![regexp -line {^[^*.X]} $text]}
+
+# a list written over several lines still gives one title line each
+set params [res_array::check [dict merge [res_array::defaults] [list units 2 resistors "\n  R1 series 1\n  R2 series 2\n" matched {}]]]
+expect_true multiline/lines_known {![regexp -line {^[^*.X]} [res_array::netlist cell $params]]}
+
+# the end dummies sit at both ends, unused units become dummies
+set rows [devices [res_array::netlist cell [res_array::check [dict merge [res_array::defaults] {dummies 3 units 29}]]]]
+expect_true dummies3/count {[dummy_count $rows] == 8}
+expect_true dummies3/left {[lmap row [lrange $rows 0 2] {lindex $row 0}] eq {DUMMY_L1 DUMMY_L2 DUMMY_L3}}
+expect_true dummies3/right {[lmap row [lrange $rows end-2 end] {lindex $row 0}] eq {DUMMY_R1 DUMMY_R2 DUMMY_R3}}
+expect_true dummies3/unused {[lmap row [lrange $rows end-4 end-3] {lindex $row 0}] eq {DUMMY_U28 DUMMY_U29}}
+
+# chains of odd and even length end at the top and at the bottom
+foreach {count end} {1 top 2 bottom 5 top 6 bottom} {
+    set params [res_array::check [dict merge [res_array::defaults] [list units $count resistors "R series 1-$count" matched {}]]]
+    set rows [devices [res_array::netlist cell $params]]
+    set last [lindex $rows end-1]
+    expect_true chain$count/ends_$end {[lindex $last [expr {$end eq "top" ? 1 : 2}]] eq "RB"
+        && [lindex $rows 1 2] eq "RA"}
+    expect_true chain$count/walk {[walk $rows R] == $count}
+}
+
+# a descending range runs the chain the other way
+set params [res_array::check [dict merge [res_array::defaults] {units 3 resistors {R series 3-1} matched {}}]]
+set rows [devices [res_array::netlist cell $params]]
+expect_true descending/starts_right {[lindex $rows 3 0] eq "R_3" && [lindex $rows 3 2] eq "RA"}
+expect_true descending/ends_left {[lindex $rows 1 0] eq "R_1" && [lindex $rows 1 1] eq "RB"}
+
+# kit device for every width
+foreach {width suffix} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
+    expect_true device/$suffix {[res_array::device $width] eq "sky130_fd_pr__res_xhigh_po_$suffix"}
+}
+
+# cells of lib/cells.tcl that the bandgap uses
+source lib/cells.tcl
+foreach {cell generator overrides} $cells {
+    if {$generator eq "res_array"} {
+        dict set built $cell [dict merge [res_array::defaults] $overrides]
+    }
+}
+set rows [devices [res_array::netlist res_array_bandgap [res_array::check [dict get $built res_array_bandgap]]]]
+expect_true bandgap/r1_units {[unit_count $rows R1] == 2}
+expect_true bandgap/r2_units {[unit_count $rows R2] == 20}
+foreach name {RS1 RS2 RS3 RS4 RS5} {
+    expect_true bandgap/[string tolower $name]_units {[unit_count $rows $name] == 2 && [walk $rows $name] == 2}
+}
+expect_true bandgap/dummies {[dummy_count $rows] == 4}
+set rows [devices [res_array::netlist res_array_rf [res_array::check [dict get $built res_array_rf]]]]
+expect_true rf/units {[unit_count $rows RF] == 85 && [walk $rows RF] == 85}
+expect_true rf/device {[lindex $rows 1 4] eq "sky130_fd_pr__res_xhigh_po_0p35"}
+
+# the walk itself finds a broken and a bent chain
+expect_error walk/broken "chain of R stops at R_1" {walk {{R_1 R_1 RA SUB d 1} {R_2 R_2x RB SUB d 1}} R}
+expect_error walk/bent "*joins a top head to a bottom head" {walk {{R_1 R_1 RA SUB d 1} {R_2 RB R_1 SUB d 1}} R}
+
+# track assignment: nets apart share a track, overlapping or close nets do not
+set gap $res_array::track_gap
+set end $res_array::track_end
+set reach [expr {2 * $end + $gap}]
+set tracks [res_array::assign_tracks [list A {0 1} B [list [expr {1 + $reach}] 5]]]
+expect_true tracks/apart {[lindex [dict get $tracks A] 0] == 0 && [lindex [dict get $tracks B] 0] == 0}
+set tracks [res_array::assign_tracks [list A {0 1} B [list [expr {1 + $reach - 0.005}] 5]]]
+expect_true tracks/close {[lindex [dict get $tracks B] 0] == 1}
+foreach {case nets} {
+    outer_first {A {0 10} B {2 4} C {6 8}}
+    inner_first {C {6 8} B {2 4} A {0 10}}
+} {
+    set tracks [res_array::assign_tracks $nets]
+    expect_true tracks/$case {[lindex [dict get $tracks A] 0] == 0
+        && [lindex [dict get $tracks B] 0] == 1 && [lindex [dict get $tracks C] 0] == 1}
+}
+set tracks [res_array::assign_tracks {A {3 1 2}}]
+expect_true tracks/span {[lrange [dict get $tracks A] 1 2] eq [list [expr {1 - $end}] [expr {3 + $end}]]}
+expect_true tracks/empty {[dict size [res_array::assign_tracks {}]] == 0}
+
+harness::finish
