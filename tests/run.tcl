@@ -19,6 +19,9 @@ set files [list \
     tests/mim_netlist_test.tcl tclsh \
     tests/mim_bench_test.tcl tclsh \
     tests/res_noise_test.tcl tclsh \
+    tests/res_params_test.tcl $magic \
+    tests/res_netlist_test.tcl tclsh \
+    tests/res_bench_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses
