@@ -12,6 +12,7 @@ set files [list \
     tests/dvbe_test.tcl    tclsh \
     tests/ring_lvs_test.tcl $magic \
     tests/runner_test.tcl  tclsh \
+    tests/build_test.tcl   tclsh \
     tests/mirror_params_test.tcl $magic \
     tests/mirror_netlist_test.tcl tclsh \
     tests/mirror_bench_test.tcl tclsh \
