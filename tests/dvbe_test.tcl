@@ -6,31 +6,10 @@ set scratch [file join $root build tests dvbe]
 file delete -force $scratch
 
 # Runs the bench with the array replaced by the named subcircuit, and
-# returns dvbe_ratio. A run that prints no figure raises an error.
+# returns dvbe_ratio
 proc bench {case cell temperature includes} {
-    set folder [file join $::scratch $case]
-    file mkdir $folder
-    set channel [open lib/bench/pnp.sp]
-    set lines [split [read $channel] \n]
-    close $channel
-    set deck [list [lindex $lines 0] ".temp $temperature"]
-    foreach include $includes {
-        lappend deck $include
-    }
-    foreach line [lrange $lines 1 end] {
-        lappend deck [regsub {\mpnp_array$} $line $cell]
-    }
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
-    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
-    set channel [open [file join $folder run.txt] w]
-    puts $channel $output
-    close $channel
-    if {![regexp {dvbe_ratio\s*=\s*(\S+)} $output -> value]} {
-        error "no dvbe_ratio in the run of $case"
-    }
-    return $value
+    set output [harness::run_deck $case lib/bench/pnp.sp pnp_array $cell [list ".temp $temperature" {*}$includes]]
+    return [harness::figure $output dvbe_ratio]
 }
 
 set ideal ".include $root/tests/cases/pnp_ideal.spice"

@@ -43,6 +43,76 @@ proc expect_near {name value want tolerance} {
     }
 }
 
+# generator checks, run inside Magic; each case builds into its own folder
+# under ::scratch
+
+proc harness::folder {name} {
+    return [file join $::scratch [string map {/ _} $name]]
+}
+
+# The build must fail with a message that matches and write nothing
+proc expect_refused_params {name generator params pattern} {
+    set folder [harness::folder $name]
+    expect_error $name $pattern {pohaku::build $generator cell $params $folder}
+    expect_true $name/nothing_written {[llength [glob -nocomplain -directory $folder *]] == 0}
+}
+
+# As above, for the defaults with some keys changed and some dropped
+proc expect_refused {name generator changes pattern {drop {}}} {
+    set params [dict merge [${generator}::defaults] $changes]
+    foreach key $drop {
+        dict unset params $key
+    }
+    expect_refused_params $name $generator $params $pattern
+}
+
+proc expect_builds {name generator changes} {
+    set params [dict merge [${generator}::defaults] $changes]
+    set folder [harness::folder $name]
+    set code [catch {pohaku::build $generator cell $params $folder} message]
+    expect_true $name {$code == 0 && [file exists [file join $folder cell.mag]]
+        && [file exists [file join $folder cell.spice]]} $message
+}
+
+# bench decks
+
+# Runs the lines as an ngspice deck, the first being its title, in a case
+# folder under ::scratch, and returns the output. Deck and output stay there.
+proc harness::run_lines {case lines} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
+    set channel [open [file join $folder run.txt] w]
+    puts $channel $output
+    close $channel
+    return $output
+}
+
+# Runs a bench deck with its cell replaced by another subcircuit and the
+# header lines placed after its title
+proc harness::run_deck {case deck cell replaced header} {
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [list [lindex $lines 0] {*}$header]
+    foreach line [lrange $lines 1 end] {
+        lappend text [regsub "\\m$cell\$" $line $replaced]
+    }
+    return [harness::run_lines $case $text]
+}
+
+# The number a run printed as NAME = VALUE; a run without one raises an error
+proc harness::figure {output name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output -> value]
+            || ![string is double -strict $value]} {
+        error "no $name in the run"
+    }
+    return $value
+}
+
 proc harness::finish {} {
     puts "$harness::passed passed, $harness::failed failed"
 }

@@ -9,31 +9,9 @@ file delete -force $scratch
 file mkdir $scratch
 
 # Runs the bench with the default cell replaced by the named subcircuit, and
-# returns cap_pf. A run that prints no figure raises an error.
+# returns cap_pf
 proc bench {case cell includes} {
-    set folder [file join $::scratch $case]
-    file mkdir $folder
-    set channel [open lib/bench/mim.sp]
-    set lines [split [read $channel] \n]
-    close $channel
-    set deck [list [lindex $lines 0]]
-    foreach include $includes {
-        lappend deck $include
-    }
-    foreach line [lrange $lines 1 end] {
-        lappend deck [regsub {\mmim_cap$} $line $cell]
-    }
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
-    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
-    set channel [open [file join $folder run.txt] w]
-    puts $channel $output
-    close $channel
-    if {![regexp {cap_pf\s*=\s*(\S+)} $output -> value]} {
-        error "no cap_pf in the run of $case"
-    }
-    return $value
+    return [harness::figure [harness::run_deck $case lib/bench/mim.sp mim_cap $cell $includes] cap_pf]
 }
 
 # Writes the netlist of a parameter set and returns its include line

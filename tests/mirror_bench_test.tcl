@@ -23,22 +23,7 @@ proc kit_header {mismatch seed} {
 # every "name = value" it printed as a list. A run that prints none of the
 # wanted names raises an error.
 proc bench {case deck cell replaced header wanted} {
-    set folder [file join $::scratch $case]
-    file mkdir $folder
-    set channel [open $deck]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text [list [lindex $lines 0] {*}$header ".temp 27" ".param vdd=1.8"]
-    foreach line [lrange $lines 1 end] {
-        lappend text [regsub "\\m$cell\$" $line $replaced]
-    }
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $text \n]
-    close $channel
-    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
-    set channel [open [file join $folder run.txt] w]
-    puts $channel $output
-    close $channel
+    set output [harness::run_deck $case $deck $cell $replaced [list {*}$header ".temp 27" ".param vdd=1.8"]]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s*=\s*(\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {

@@ -53,25 +53,12 @@ proc sigma_over_mean {values} {
 
 # runs
 
-# Writes the lines as a deck after a title, runs ngspice, returns its output
 proc run {case lines} {
-    set folder [file join $::scratch $case]
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [linsert $lines 0 "$case for the resistor bench test"] \n]
-    close $channel
-    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output
-    set channel [open [file join $folder run.txt] w]
-    puts $channel $output
-    close $channel
-    return $output
+    return [harness::run_lines $case [linsert $lines 0 "$case for the resistor bench test"]]
 }
 
 proc figure {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $output -> value] || ![string is double -strict $value]} {
-        error "no $name in the run"
-    }
-    return $value
+    return [harness::figure $output $name]
 }
 
 # The bench deck with the cell renamed, after the model and netlist lines

@@ -7,77 +7,58 @@ source lib/res_array.tcl
 set scratch [file join $root build tests res_params]
 file delete -force $scratch
 
-# Builds a cell from the defaults with some keys changed or dropped. The
-# error must match and the folder must stay empty.
-proc refused {name changes pattern {drop {}}} {
-    set params [dict merge [res_array::defaults] $changes]
-    foreach key $drop {
-        dict unset params $key
-    }
-    set folder [file join $::scratch $name]
-    expect_error $name $pattern {pohaku::build res_array $name $params $folder}
-    expect_true $name/nothing_written {[llength [glob -nocomplain -directory $folder *]] == 0}
-}
-
-proc builds {name changes} {
-    set params [dict merge [res_array::defaults] $changes]
-    set folder [file join $::scratch [string map {/ _} $name]]
-    expect_true $name {[catch {pohaku::build res_array cell $params $folder}] == 0
-        && [file exists [file join $folder cell.mag]] && [file exists [file join $folder cell.spice]]}
-}
-
-builds res_array/defaults_build {}
+expect_builds res_array/defaults_build res_array {}
 
 # width
-refused res_array/width_narrow   {width 0.345}  "*'width' = 0.345 is outside 0.35 to 5.73*"
-refused res_array/width_wide     {width 5.735}  "*'width' = 5.735 is outside 0.35 to 5.73*"
-refused res_array/width_not_kit  {width 1.0}    "res_array: width 1.0 is not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um"
-refused res_array/width_near_kit {width 1.415}  "*width 1.415 is not one of the kit's widths*"
-refused res_array/width_garbled  {width wide}   "*'width' must be a number, not 'wide'*"
+expect_refused res_array/width_narrow res_array   {width 0.345}  "*'width' = 0.345 is outside 0.35 to 5.73*"
+expect_refused res_array/width_wide res_array     {width 5.735}  "*'width' = 5.735 is outside 0.35 to 5.73*"
+expect_refused res_array/width_not_kit res_array  {width 1.0}    "res_array: width 1.0 is not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um"
+expect_refused res_array/width_near_kit res_array {width 1.415}  "*width 1.415 is not one of the kit's widths*"
+expect_refused res_array/width_garbled res_array  {width wide}   "*'width' must be a number, not 'wide'*"
 
 # length
-refused res_array/length_short   {length 0.995}   "*'length' = 0.995 is outside 1.0 to 200.0*"
-refused res_array/length_long    {length 200.005} "*'length' = 200.005 is outside 1.0 to 200.0*"
-refused res_array/length_grid    {length 10.002}  "res_array: length 10.002 is off the 0.005 um grid"
-refused res_array/length_garbled {length 10um}    "*'length' must be a number, not '10um'*"
+expect_refused res_array/length_short res_array   {length 0.995}   "*'length' = 0.995 is outside 1.0 to 200.0*"
+expect_refused res_array/length_long res_array    {length 200.005} "*'length' = 200.005 is outside 1.0 to 200.0*"
+expect_refused res_array/length_grid res_array    {length 10.002}  "res_array: length 10.002 is off the 0.005 um grid"
+expect_refused res_array/length_garbled res_array {length 10um}    "*'length' must be a number, not '10um'*"
 
 # units and dummies
-refused res_array/units_none     {units 0}        "*'units' = 0 is outside 1 to 200*"
-refused res_array/units_many     {units 201}      "*'units' = 201 is outside 1 to 200*"
-refused res_array/units_real     {units 27.5}     "*'units' must be a whole number, not '27.5'*"
-refused res_array/dummies_none   {dummies 0}      "*'dummies' = 0 is outside 1 to 4*"
-refused res_array/dummies_many   {dummies 5}      "*'dummies' = 5 is outside 1 to 4*"
-refused res_array/dummies_garbled {dummies one}   "*'dummies' must be a whole number, not 'one'*"
+expect_refused res_array/units_none res_array     {units 0}        "*'units' = 0 is outside 1 to 200*"
+expect_refused res_array/units_many res_array     {units 201}      "*'units' = 201 is outside 1 to 200*"
+expect_refused res_array/units_real res_array     {units 27.5}     "*'units' must be a whole number, not '27.5'*"
+expect_refused res_array/dummies_none res_array   {dummies 0}      "*'dummies' = 0 is outside 1 to 4*"
+expect_refused res_array/dummies_many res_array   {dummies 5}      "*'dummies' = 5 is outside 1 to 4*"
+expect_refused res_array/dummies_garbled res_array {dummies one}   "*'dummies' must be a whole number, not 'one'*"
 
 # connection list
-refused res_array/list_garbled   {resistors "R1 series \{1 2"}  "res_array: parameter 'resistors' is not a Tcl list*"
-refused res_array/list_empty     {resistors {}}                 "res_array: parameter 'resistors' is empty"
-refused res_array/list_short     {resistors {R1 series}}        "*must hold a name, series or parallel, and units for each resistor*"
-refused res_array/name_lower     {resistors {r1 series 1}}      "res_array: resistor name 'r1' must be a capital letter*"
-refused res_array/name_twice     {resistors {R1 series 1 R1 series 2} matched {}} "res_array: resistor 'R1' gives port R1A twice"
-refused res_array/name_clash_sub {resistors {SU series 1} matched {}} "res_array: resistor 'SU' gives port SUB twice"
-refused res_array/mode_garbled   {resistors {R1 serial 1} matched {}} "res_array: resistor 'R1' must be series or parallel, not 'serial'"
-refused res_array/units_empty    {resistors {R1 series {}} matched {}} "res_array: resistor 'R1' has no unit"
-refused res_array/unit_garbled   {resistors {R1 series {1 a}} matched {}} "res_array: resistor 'R1' has a garbled unit 'a'"
-refused res_array/range_garbled  {resistors {R1 series 1-} matched {}}   "res_array: resistor 'R1' has a garbled unit '1-'"
-refused res_array/unit_list_garbled [list resistors [list R1 series "1 \{2"] matched {}] "res_array: resistor 'R1' has a garbled unit list '1 \{2'"
-refused res_array/unit_zero      {resistors {R1 series {0 1}} matched {}} "res_array: resistor 'R1' names unit 0, but the units drawn are 1 to 27"
-refused res_array/unit_unknown   {resistors {R1 series {27 28}} matched {}} "res_array: resistor 'R1' names unit 28, but the units drawn are 1 to 27"
-refused res_array/range_unknown  {resistors {R1 series 20-28} matched {}} "res_array: resistor 'R1' names unit 28, but the units drawn are 1 to 27"
-refused res_array/more_than_drawn {units 3 resistors {R1 series 1-2 R2 series 3-4} matched {}} "*names unit 4, but the units drawn are 1 to 3"
-refused res_array/unit_twice     {resistors {R1 series {1 1}} matched {}} "res_array: unit 1 is named twice, by R1 and R1"
-refused res_array/unit_shared    {resistors {R1 series 1-3 R2 parallel 3-5} matched {}} "res_array: unit 3 is named twice, by R1 and R2"
-refused res_array/range_overlap  {resistors {R1 series {1-3 3-1}} matched {}} "res_array: unit 3 is named twice, by R1 and R1"
+expect_refused res_array/list_garbled res_array   {resistors "R1 series \{1 2"}  "res_array: parameter 'resistors' is not a Tcl list*"
+expect_refused res_array/list_empty res_array     {resistors {}}                 "res_array: parameter 'resistors' is empty"
+expect_refused res_array/list_short res_array     {resistors {R1 series}}        "*must hold a name, series or parallel, and units for each resistor*"
+expect_refused res_array/name_lower res_array     {resistors {r1 series 1}}      "res_array: resistor name 'r1' must be a capital letter*"
+expect_refused res_array/name_twice res_array     {resistors {R1 series 1 R1 series 2} matched {}} "res_array: resistor 'R1' gives port R1A twice"
+expect_refused res_array/name_clash_sub res_array {resistors {SU series 1} matched {}} "res_array: resistor 'SU' gives port SUB twice"
+expect_refused res_array/mode_garbled res_array   {resistors {R1 serial 1} matched {}} "res_array: resistor 'R1' must be series or parallel, not 'serial'"
+expect_refused res_array/units_empty res_array    {resistors {R1 series {}} matched {}} "res_array: resistor 'R1' has no unit"
+expect_refused res_array/unit_garbled res_array   {resistors {R1 series {1 a}} matched {}} "res_array: resistor 'R1' has a garbled unit 'a'"
+expect_refused res_array/range_garbled res_array  {resistors {R1 series 1-} matched {}}   "res_array: resistor 'R1' has a garbled unit '1-'"
+expect_refused res_array/unit_list_garbled res_array [list resistors [list R1 series "1 \{2"] matched {}] "res_array: resistor 'R1' has a garbled unit list '1 \{2'"
+expect_refused res_array/unit_zero res_array      {resistors {R1 series {0 1}} matched {}} "res_array: resistor 'R1' names unit 0, but the units drawn are 1 to 27"
+expect_refused res_array/unit_unknown res_array   {resistors {R1 series {27 28}} matched {}} "res_array: resistor 'R1' names unit 28, but the units drawn are 1 to 27"
+expect_refused res_array/range_unknown res_array  {resistors {R1 series 20-28} matched {}} "res_array: resistor 'R1' names unit 28, but the units drawn are 1 to 27"
+expect_refused res_array/more_than_drawn res_array {units 3 resistors {R1 series 1-2 R2 series 3-4} matched {}} "*names unit 4, but the units drawn are 1 to 3"
+expect_refused res_array/unit_twice res_array     {resistors {R1 series {1 1}} matched {}} "res_array: unit 1 is named twice, by R1 and R1"
+expect_refused res_array/unit_shared res_array    {resistors {R1 series 1-3 R2 parallel 3-5} matched {}} "res_array: unit 3 is named twice, by R1 and R2"
+expect_refused res_array/range_overlap res_array  {resistors {R1 series {1-3 3-1}} matched {}} "res_array: unit 3 is named twice, by R1 and R1"
 
 # matched resistors
-refused res_array/matched_unknown {matched {R1 R9}}        "res_array: matched names resistor 'R9', which the connection list does not hold"
-refused res_array/matched_twice   {matched {R1 R1}}        "res_array: matched names resistor 'R1' twice"
-refused res_array/matched_garbled {matched "R1 \{R2"}      "res_array: parameter 'matched' is not a Tcl list*"
-refused res_array/centroid_r1_r2  {resistors {R1 parallel {8 20} R2 series {3-7 9-19 21-24}} matched {R1 R2}} \
+expect_refused res_array/matched_unknown res_array {matched {R1 R9}}        "res_array: matched names resistor 'R9', which the connection list does not hold"
+expect_refused res_array/matched_twice res_array   {matched {R1 R1}}        "res_array: matched names resistor 'R1' twice"
+expect_refused res_array/matched_garbled res_array {matched "R1 \{R2"}      "res_array: parameter 'matched' is not a Tcl list*"
+expect_refused res_array/centroid_r1_r2 res_array  {resistors {R1 parallel {8 20} R2 series {3-7 9-19 21-24}} matched {R1 R2}} \
     "res_array: R1 and R2 do not share a centroid (units centred on 14.000 and 13.450)"
-refused res_array/centroid_r2_r1  {resistors {R1 parallel {8 20} R2 series {3-7 9-19 21-24}} matched {R2 R1}} \
+expect_refused res_array/centroid_r2_r1 res_array  {resistors {R1 parallel {8 20} R2 series {3-7 9-19 21-24}} matched {R2 R1}} \
     "res_array: R2 and R1 do not share a centroid (units centred on 13.450 and 14.000)"
-refused res_array/centroid_third  {matched {R1 R2 RS1}}    "res_array: R1 and RS1 do not share a centroid*"
+expect_refused res_array/centroid_third res_array  {matched {R1 R2 RS1}}    "res_array: R1 and RS1 do not share a centroid*"
 
 # The parameters on one line, with single-unit resistors and the last name
 # padded to the size
@@ -100,14 +81,14 @@ proc sized {size} {
     dict set params resistors $list
     return $params
 }
-builds res_array/line_longest [sized 2000]
-refused res_array/line_too_long [sized 2001] "res_array: the parameters take 2001 characters on one line, more than the 2000 that the cell can keep"
+expect_builds res_array/line_longest res_array [sized 2000]
+expect_refused res_array/line_too_long res_array [sized 2001] "res_array: the parameters take 2001 characters on one line, more than the 2000 that the cell can keep"
 
 # kit, keys
-refused res_array/nokit        {kit nokit}   "res_array: kit 'nokit' is not supported, only sky130"
-refused res_array/unknown_key  {ratio 10}    "res_array: unknown parameter 'ratio'"
+expect_refused res_array/nokit res_array        {kit nokit}   "res_array: kit 'nokit' is not supported, only sky130"
+expect_refused res_array/unknown_key res_array  {ratio 10}    "res_array: unknown parameter 'ratio'"
 foreach key {kit width length units dummies resistors matched} {
-    refused res_array/missing_$key {} "res_array: parameter '$key' is missing" $key
+    expect_refused res_array/missing_$key res_array {} "res_array: parameter '$key' is missing" $key
 }
 set folder [file join $scratch not_a_dict]
 expect_error res_array/not_a_dict "res_array: the parameters are not a Tcl dict" \
@@ -115,11 +96,11 @@ expect_error res_array/not_a_dict "res_array: the parameters are not a Tcl dict"
 expect_true res_array/not_a_dict/nothing_written {[llength [glob -nocomplain -directory $folder *]] == 0}
 
 # the limits themselves build
-builds res_array/edge_narrow_short {width 0.35 length 1.0 units 1 dummies 1 resistors {R series 1} matched {}}
-builds res_array/edge_wide_long    {width 5.73 length 200.0 units 2 dummies 4 resistors {R parallel 1-2} matched {}}
-builds res_array/edge_units        {width 0.35 length 1.0 units 200 resistors {R series 200-1} matched {}}
-builds res_array/unused_units      {units 30}
-builds res_array/ranges_descending {resistors {R1 parallel {20 7} R2 series {24-21 19-8 6-3}} matched {R2 R1}}
+expect_builds res_array/edge_narrow_short res_array {width 0.35 length 1.0 units 1 dummies 1 resistors {R series 1} matched {}}
+expect_builds res_array/edge_wide_long res_array    {width 5.73 length 200.0 units 2 dummies 4 resistors {R parallel 1-2} matched {}}
+expect_builds res_array/edge_units res_array        {width 0.35 length 1.0 units 200 resistors {R series 200-1} matched {}}
+expect_builds res_array/unused_units res_array      {units 30}
+expect_builds res_array/ranges_descending res_array {resistors {R1 parallel {20 7} R2 series {24-21 19-8 6-3}} matched {R2 R1}}
 
 harness::finish
 quit -noprompt
