@@ -10,11 +10,11 @@ and no finding eased a limit of the specification. This document keeps the
 project's table of those findings. Each row names the test or run that covers
 the finding and says how far that run exists today.
 
-So far only the first part of the primitive library is signed off alone. It
-holds the common-centroid pnp_05v5 1:8 array with its dummy ring and the
-substrate and n-well guard ring generators. The bandgap schematic, its benches
-and its layout, the gm/ID flow, the mirror, the resistor array and the MIM
-capacitor do not exist yet. Most covering runs therefore belong to a later
+So far only the primitive library is signed off alone. It holds the
+common-centroid pnp_05v5 1:8 array with its dummy ring, the substrate and
+n-well guard rings, the interdigitated MOS mirror, the res_xhigh_po array and
+the cap_mim_m3_1 capacitor, and the resistor thermal-noise method. The bandgap
+schematic, its benches and its layout and the gm/ID flow do not exist yet. Most covering runs therefore belong to a later
 part of the plan, section Order of work. Such a row names the part it waits
 for, and it is completed when that part lands. None of those runs has been
 made.
@@ -127,8 +127,10 @@ that stands.
      - Partly covered. ``.ci/run`` prints the time each stage takes, and the
        primitives run their rows at tt and 27 C only. The exception is the
        locked pnp_dvbe row, which the specification sets at three corners and
-       three temperatures. The rest is completed when the mirror, resistor and
-       capacitor rows and then the bandgap benches land.
+       three temperatures. The mirror, resistor and capacitor rows run at tt
+       and 27 C only as well, and the whole ``.ci/run`` that landed them took
+       136 s, 25 s of it in signoff. The rest is completed when the bandgap
+       benches land.
    * - 8
      - The planted design faults move VREF to about 1 V. With the PNP drawn
        1:4 it is about 1.05 V at 27 C and 0.98 V at 125 C, and with M3 at
@@ -162,9 +164,10 @@ that stands.
      - The primitive LVS at the bandgap's parameter sets, and the spread row.
      - Partly covered. E3 (Q3) is a port of its own, checked by the LVS of
        the cells pnp_array and pnp_array_r2 in ``signoff/primitives.toml``.
-       The mirror with a source port per device, the recounted budget and the
-       gm/ID benches are not built yet, and the row is completed when the
-       mirror, the gm/ID flow and the spread row land.
+       The mirror draws M1, M2, M3, M8 and M9 as one cell with a source port
+       each, and the cell mirror_pair_pmos5 matches its netlist in the same
+       run. The recounted budget and the gm/ID benches are not built yet, and
+       the row is completed when the gm/ID flow and the spread row land.
    * - 11
      - The noise budget left out the noise of M7 and M8 at G above the
        crossover, about 17 uV, and did not count the output capacitor's
@@ -196,8 +199,13 @@ that stands.
        value, and it reports that it did.
      - A test that compares the noise of the kit resistor and of its
        substitute with 4kTR.
-     - Not built yet. The row is completed when the noise bench and its tests
-       land.
+     - Partly covered. ``lib/bench/plain_resistors.tcl`` writes the copy,
+       and ``tests/res_noise_test.tcl`` compares a 99.4 kOhm kit resistor
+       (1.93 nV/rtHz) and its substitute (40.58 nV/rtHz) with 4kTR
+       (40.58 nV/rtHz), as the primitives note gives in its section Resistor
+       thermal noise. The row res_noise applies the method to the extracted
+       resistor array. The row is completed when the bandgap's noise bench
+       uses the same method.
    * - 14
      - The first filter, 20 MOhm with 10 pF, was taken for a 0.8 Hz pole. Its
        pole is at 796 Hz, where it passes about 0.69 of a 1/f spectrum and
@@ -310,3 +318,46 @@ are not designed yet. Neither case has been simulated yet.
      - Not built yet. The settling bench of the bandgap schematic covers it
        with the 1 ms ramp at 125 C. Until then it falls under the bandgap's
        settling rows listed in ``signoff/pending``.
+
+Findings from the primitives
+----------------------------
+
+Building and characterising the mirror, the resistor array and the MIM
+capacitor brought four results that bear on the plan's budgets. None of them
+has been worked into the plan yet. The gm/ID flow and the bandgap sizing must
+take them up. The figures are from the primitives note and the landing run
+that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Finding
+     - Bearing on the plan
+   * - 1
+     - The kit's res_xhigh_po mismatch is 4.64 % um on the body, so a
+       2.85 by 12.5 um unit spreads by 0.77 %. In the bandgap's array R2/R1
+       spreads by 0.57 % and each RS by 0.54 %, by the kit's formula.
+     - The mismatch budget carries 0.1 % for R2/R1 (0.6 mV at VREF). With
+       0.57 % that term is about 3.1 mV, and the RS terms, which move the
+       mirror currents, have no line yet. Better matching costs area as
+       1 / sqrt(w l).
+   * - 2
+     - The plan's A_VT figures (5.0 mV um for nfet_01v8, 8.7 mV um for
+       pfet_01v8) are the coefficients of the difference of two devices. The
+       kit's single-device coefficients are 3.36 and 5.86 mV um.
+     - The sigma of a current ratio is (gm/ID) A_VT / sqrt(W L) with the
+       plan's figures. The 30-sample rows of the mirror agree with that, so
+       the budget's mirror terms stand as written.
+   * - 3
+     - The PMOS array of five devices of 1000 um2 each, drawn in one row with
+       its dummies and ten source and drain tracks, takes 10 554 um2.
+     - The plan estimates about 5 500 um2 with dummies. The stretch area row
+       is at more risk than the plan's area budget shows.
+   * - 4
+     - ngspice applies no temperature coefficient to the res_xhigh_po body,
+       which is an expression, so a unit moves by 0.04 % from 27 to 125 C.
+     - This agrees with the plan's supply-current budget, which assumes
+       almost no change of resistance with temperature. It is a property of
+       the model in ngspice, and the datasheet must say so.

@@ -356,10 +356,8 @@ the devices are drawn alike and nothing systematic should remain.
      - at most 0.0044
      - 0.00340
 
-These figures are from ``.ci/run`` on a clean clone on 2026-12-25, whose
-``make test`` ran ``signoff run signoff/primitives.toml`` with signoff 1.6c,
-read from that run's ``build/signoff/primitives/spec/values.csv`` and
-``report.json``. The same run gave a gm/ID of 13.65 for the pair and 11.29
+These figures are from the landing run named in the section Sign-off. The
+same run gave a gm/ID of 13.65 for the pair and 11.29
 for the array, and passed drc, lvs and pex on all five mirror cells. The ratio
 errors are zero to the simulator's precision, because the extraction carries
 no stress or well-proximity parameters and wire resistance is not extracted.
@@ -527,12 +525,9 @@ are long and share one track at each end.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The figures of this section are from ``make test`` in this clone on
-2026-12-25, whose last stage ran ``signoff run signoff/primitives.toml`` with
-signoff 1.6c. The row figures are read from that run's
-``build/signoff/primitives/spec/values.csv`` and the areas from its
-``report.json``. The hand comparisons are printed by
-``tests/res_bench_test.tcl`` of the same run, whose decks and ngspice output
+The row figures and areas of this section are from the landing run named in
+the section Sign-off. The hand comparisons are printed by
+``tests/res_bench_test.tcl`` in the same run, whose decks and ngspice output
 stay in ``build/tests/res_bench/``.
 
 All four resistor cells are clean in the kit's KLayout deck and Magic's full
@@ -755,7 +750,7 @@ for each unit. The 0.15 um edge term adds 1.5 % to a 20 um unit and 16 % to a
 2 um one. The bench column is the capacitance bench below on the extracted
 cell. For CF and CC it comes from ``signoff sim`` on 2026-12-25 with a scratch
 copy of the bench that names the cell, outside CI. The areas are from the
-``make test`` run named below.
+landing run named in the section Sign-off.
 
 Capacitance
 ~~~~~~~~~~~
@@ -788,10 +783,9 @@ BOT exchanged in its instance line gave 3.568 pF, which fails the row.
      - 3.2482
      - 0.1569
 
-The figure is from ``make test`` on the ``mim`` branch on 2026-12-25, whose
-``signoff run signoff/primitives.toml`` (signoff 1.6c) read it into
-``build/signoff/primitives/spec/values.csv``. The wiring is the sum of the
-TOP capacitors in that run's ``build/signoff/primitives/netlists/mim_cap.spice``
+The figure is from the landing run named in the section Sign-off. The wiring
+is the sum of the TOP capacitors in that run's
+``build/signoff/primitives/netlists/mim_cap.spice``
 (0.1486 pF to BOT, 0.0033 pF to the shield and 0.0050 pF to the substrate).
 Outside CI, ``signoff sim`` of the same bench on the same day gave 3.8129 pF
 at ss and 3.0206 pF at ff, which no row judges.
@@ -934,9 +928,10 @@ have its ends tied, for example to SUB.
    * - temp_c
      - temperature of the run, C
 
-The row ``res_noise`` asks for a ratio between 0.98 and 1.02 at tt and 27 C on
-the extracted res_array. It waits in ``signoff/res_noise.toml.part`` until the
-res_array generator is in the library.
+The row ``res_noise`` runs the bench across R2 of the extracted default
+res_array, 20 units of 1.41 by 10 um in series, and asks for a ratio between
+0.98 and 1.02 at tt and 27 C. The landing run named in the section Sign-off
+read 1.0, with R2 at 296.3 kOhm and 70.09 nV/rtHz.
 
 Tests
 ~~~~~
@@ -1000,9 +995,12 @@ copy of the bench, which must then fail.
 Sign-off
 --------
 
-All figures below are from ``.ci/run`` on a clean clone on 2026-12-25, whose
-``make test`` ran ``signoff run signoff/primitives.toml`` with signoff 1.6c.
-They are read from that run's ``spec/values.csv`` and ``report.json``.
+All figures below, and the row figures and areas in the sections above, are
+from ``.ci/run`` on a clean clone of the commit that landed the mirror, the
+resistor array and the MIM capacitor, on 2026-12-25, with an empty HOME.
+Its ``make test`` ran ``signoff run signoff/primitives.toml`` with signoff
+1.6c, and the figures are read from that run's
+``build/signoff/primitives/spec/values.csv`` and ``report.json``.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -1010,15 +1008,19 @@ They are read from that run's ``spec/values.csv`` and ``report.json``.
    * - Check
      - Result
    * - drc
-     - all 10 cells clean in the kit's KLayout deck and Magic's full rules
+     - all 23 cells clean in the kit's KLayout deck and Magic's full rules
    * - lvs
-     - the four PNP arrays match (25, 9, 25 and 49 devices); the six rings
-       are open on the tool row in ``signoff/pending``, and ``make rings``
-       passes on all six
+     - the 17 cells with devices match; the six rings are open on the tool
+       rows in ``signoff/pending``, and ``make rings`` passes on all six
    * - pex
-     - all 10 cells extracted, 59.6 fF of wiring in the default PNP array
+     - all 23 cells extracted, with "c" parasitics
    * - spec
-     - pnp_dvbe met at every corner and temperature
+     - every row met: pnp_dvbe at every corner and temperature, the twelve
+       characterisation rows at tt and 27 C
+
+The characterisation rows of the mirror, the resistor array and the MIM
+capacitor run at tt and 27 C only, to keep CI within its time. Their corner
+sweeps and the 200-sample Monte Carlo run outside CI and have not been made.
 
 The locked row asks for delta-VBE over VT ln 8 between 0.98 and 1.03, with
 2 uA into E1 and 2 uA into the E8 group. The bench ``lib/bench/pnp.sp``
@@ -1077,3 +1079,26 @@ VT ln 8, 53.8 mV at 27 C.
    * - nwell_ring_pair
      - inner 40 x 30 um, width 1.0
      - 1397.8
+
+The areas of the mirror, resistor and capacitor cells are in their own
+sections. The extracted wiring of the cells the bandgap will use is:
+
+.. list-table:: Extracted wiring
+   :header-rows: 1
+
+   * - Cell
+     - Wiring, fF
+   * - pnp_array
+     - 59.6
+   * - mirror_pair_pmos5
+     - 1686.1
+   * - mirror_pair_input
+     - 989.5
+   * - res_array_bandgap
+     - 149.2
+   * - res_array_rf
+     - 79.0
+   * - mim_cap_cf
+     - 2170.0
+   * - mim_cap_cc
+     - 1749.4

@@ -113,10 +113,18 @@ proc plain_resistors::parse_instance {text} {
     return [dict create name $name nodes $nodes model $model params $params]
 }
 
-# Runs a deck and returns its output. A run that exits with an error, prints
+# Writes the lines as NAME.sp in the folder, runs it with its log in
+# NAME.log and returns the output. A run that exits with an error, prints
 # a line that begins with 'error' or finds no clean operating point raises an
 # error that names the log.
-proc plain_resistors::ngspice {path log what} {
+proc plain_resistors::ngspice {folder name lines what} {
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+
     set failed [catch {exec ngspice -b $path >& $log}]
     set channel [open $log]
     set output [read $channel]
@@ -179,14 +187,8 @@ proc plain_resistors::characterise {header kinds folder} {
     }
     lappend deck .endc .end
 
-    file mkdir $folder
-    set path [file join $folder plain_values.sp]
     set log [file join $folder plain_values.log]
-    set channel [open $path w]
-    puts $channel [join $deck \n]
-    close $channel
-
-    set output [plain_resistors::ngspice $path $log "the resistor values"]
+    set output [plain_resistors::ngspice $folder plain_values $deck "the resistor values"]
 
     if {![regexp {TEMP = (\S+)} $output -> temperature]} {
         error "plain_resistors: the ngspice run of the resistor values gave no temperature (see $log)"

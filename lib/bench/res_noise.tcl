@@ -96,13 +96,8 @@ proc res_noise::measure {header netlist cell chosen folder} {
         "let density = onoise_spectrum\[0\]" \
         "print density" \
         .endc .end]
-    file mkdir $folder
-    set path [file join $folder res_noise.sp]
     set log [file join $folder res_noise.log]
-    set channel [open $path w]
-    puts $channel [join $deck \n]
-    close $channel
-    set output [plain_resistors::ngspice $path $log "the noise bench"]
+    set output [plain_resistors::ngspice $folder res_noise $deck "the noise bench"]
 
     foreach name {r_ohm temp_c density} {
         if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]

@@ -1,6 +1,6 @@
 # pohaku-ref
 
-pohaku-ref is a low-noise 1.8 V bandgap reference for SKY130, built only from a small library of layout primitives that we draw with our own Magic Tcl generators. The library so far holds a common-centroid pnp_05v5 1:8 array with a ring of dummy units, and substrate and n-well guard rings. Each primitive is signed off alone. The interdigitated mirror, the res_xhigh_po array, the cap_mim_m3_1 filter cap, the gm/ID sizing flow and the bandgap itself follow, and a sub-1 V current-mode reference after them. What is not built or not met yet is listed in `signoff/pending`.
+pohaku-ref is a low-noise 1.8 V bandgap reference for SKY130, built only from a small library of layout primitives that we draw with our own Magic Tcl generators. The library holds a common-centroid pnp_05v5 1:8 array with a ring of dummy units, substrate and n-well guard rings, an interdigitated MOS mirror of two or more devices on one centroid, a res_xhigh_po array and a cap_mim_m3_1 capacitor with an optional metal 2 shield. Each primitive is signed off alone, with characterisation rows of its own. The gm/ID sizing flow and the bandgap itself follow, and a sub-1 V current-mode reference after them. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -30,7 +30,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 
 | Path | Contents |
 |---|---|
-| `lib/` | the Magic Tcl generators, their shared helpers, the list of built cells and the primitives' benches |
+| `lib/` | the Magic Tcl generators, their shared helpers and the list of built cells |
+| `lib/bench/` | the primitives' benches, and the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise |
 | `checks/` | the project's own layout checks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
