@@ -128,8 +128,9 @@ that stands.
        primitives run their rows at tt and 27 C only. The exception is the
        locked pnp_dvbe row, which the specification sets at three corners and
        three temperatures. The mirror, resistor and capacitor rows run at tt
-       and 27 C only as well, and the whole ``.ci/run`` that landed them took
-       136 s, 25 s of it in signoff. The rest is completed when the bandgap
+       and 27 C only as well. ``.ci/run`` on a clean clone with these rows took
+       114 s on 2026-12-25, 20 s of it in signoff, and 135 s when held to two
+       cores with taskset, 40 s of it in signoff. The rest is completed when the bandgap
        benches land.
    * - 8
      - The planted design faults move VREF to about 1 V. With the PNP drawn
