@@ -907,8 +907,9 @@ other than SUB, or the pair named after the cell:
    tclsh lib/bench/res_noise.tcl res_array R2A R2B
 
 The bench fails with a message and prints no figure when the copy or an
-ngspice run fails, when a figure is missing, and when the run's temperature
-differs from ``SIGNOFF_TEMP`` by more than 0.1 C. It also fails when ngspice
+ngspice run fails, when a figure is missing, when ``SIGNOFF_TEMP`` is unset
+or not a number, and when the run's temperature differs from it by more than
+0.1 C. It also fails when ngspice
 finds no clean operating point, for example with a dummy resistor whose ends
 float. ngspice then reports a singular matrix and goes on with a shunt of its
 own, so the figures read slightly off. A dummy in res_array must therefore

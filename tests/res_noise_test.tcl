@@ -329,6 +329,8 @@ bench_fails bench/floating_dummy "*noise bench failed: Warning: singular matrix:
 bench_fails bench/no_resistor "*holds no res_xhigh_po*" $header27 res_none.spice 27 -ports {}
 bench_fails bench/missing_netlist "*cannot read the netlist*" $header27 res_absent.spice 27 -ports {}
 bench_fails bench/no_netlist_variable "*SIGNOFF_NETLIST is not set*" $header27 res_single.spice 27 -ports {} -unset SIGNOFF_NETLIST
+bench_fails bench/no_temperature_variable "*SIGNOFF_TEMP is not set*" $header27 res_single.spice 27 -ports {} -unset SIGNOFF_TEMP
+bench_fails bench/garbled_temperature "*SIGNOFF_TEMP = 'warm' is not a temperature*" $header27 res_single.spice warm -ports {}
 bench_fails bench/no_sub "*no SUB port*" $header27 res_no_sub.spice 27 -ports {}
 bench_fails bench/unknown_port "*no port 'R9A'*" $header27 res_array_networks.spice 27 -ports {R9A R9B}
 bench_fails bench/same_port "*both 'R1A'*" $header27 res_array_networks.spice 27 -ports {R1A R1A}

@@ -121,10 +121,13 @@ proc res_noise::measure {header netlist cell chosen folder} {
 proc res_noise::run {cell chosen} {
     variable temperature_tolerance
     global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "res_noise: $name is not set"
         }
+    }
+    if {![string is double -strict $env(SIGNOFF_TEMP)]} {
+        error "res_noise: SIGNOFF_TEMP = '$env(SIGNOFF_TEMP)' is not a temperature"
     }
     set folder $env(SIGNOFF_DIR)
     file mkdir $folder
@@ -132,11 +135,9 @@ proc res_noise::run {cell chosen} {
     plain_resistors::convert $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $copy
     set figures [res_noise::measure $env(SIGNOFF_HEADER) $copy $cell $chosen $folder]
 
-    if {[info exists env(SIGNOFF_TEMP)] && $env(SIGNOFF_TEMP) ne ""} {
-        set difference [expr {abs([dict get $figures temp_c] - $env(SIGNOFF_TEMP))}]
-        if {$difference > $temperature_tolerance} {
-            error "res_noise: the bench ran at [dict get $figures temp_c] C, not at SIGNOFF_TEMP = $env(SIGNOFF_TEMP) C"
-        }
+    set difference [expr {abs([dict get $figures temp_c] - $env(SIGNOFF_TEMP))}]
+    if {$difference > $temperature_tolerance} {
+        error "res_noise: the bench ran at [dict get $figures temp_c] C, not at SIGNOFF_TEMP = $env(SIGNOFF_TEMP) C"
     }
     return $figures
 }
