@@ -176,6 +176,14 @@ puts "sigma/mean of R2/R1 over $copies copies: [dict get $spread tt_mm], hand va
 expect_near mismatch/against_hand [dict get $spread tt_mm] $hand [expr {0.2 * $hand}]
 expect_near mismatch/off_at_tt [dict get $spread tt] 0.0 1e-6
 
+# The bandgap's mismatch budget allows 0.1 % for R2/R1. Its array, 2 and 20
+# units of 2.85 x 12.5 um in series, spreads by about 0.57 % by the kit's
+# formula, which the case above ties to a simulation.
+set params [dict get $built res_array_bandgap]
+set bandgap_spread [expr {[unit_spread [dict get $params width] [dict get $params length]] * sqrt(1 / 2.0 + 1 / 20.0)}]
+puts "sigma/mean of R2/R1 in res_array_bandgap by hand: $bandgap_spread"
+expect_true budget/bandgap_r2_over_r1 {$bandgap_spread <= 0.001} "R2/R1 spreads by [format %.3f [expr {100 * $bandgap_spread}]] %, above the budget's 0.1 %"
+
 # the statistic itself
 expect_near stats/known [sigma_over_mean {1 2 3 4 5}] [expr {sqrt(2.5) / 3}] 1e-9
 expect_near stats/order [sigma_over_mean {5 4 3 2 1}] [expr {sqrt(2.5) / 3}] 1e-9
