@@ -379,14 +379,14 @@ test's 25 %. A missing or garbled cell gives no figure. Parameter and netlist
 checks are in ``tests/mirror_params_test.tcl`` and
 ``tests/mirror_netlist_test.tcl``.
 
-Every range above was drawn at its edges through signoff's drc and lvs: 20
-extreme sets (each range's ends, the largest row of 64 gates of 25 um by
-20 um, the smallest single lvt device, six devices with split gates and
-separate sources, four-gate stacks at the shortest and longest gates) and 8
-sets drawn at random with a fixed seed. All 28 were clean in both on
-2026-12-25, with a scratch configuration that is not committed. The corner
-sweeps and the 200-sample Monte Carlo have not been run, nor pex with wire
-resistance.
+``tests/sweeps/mirror_pair.tcl`` draws every range at its edges: 20 sets
+(each range's ends, the largest row of 64 gates of 25 um by 20 um, the
+smallest single lvt device, six devices with split gates and separate
+sources, four-gate stacks at the shortest and longest gates) and 8 sets drawn
+at random with a fixed seed. The section Sign-off gives the run in which all
+28 were clean. Note that only two of the random sets hold more than one
+device. The corner sweeps and the 200-sample Monte Carlo have not been run,
+nor pex with wire resistance.
 
 Resistor array
 --------------
@@ -487,7 +487,12 @@ command of at most 2048 characters. The check therefore refuses parameters
 that take more than 2000 characters on one line, which a list of about 130
 single-unit resistors reaches. The shortest ``length`` is 1.0 um because the
 body of a 0.5 um unit is 0.34 um long, below the 0.35 um minimum width that
-Magic's rules set for the resistor layer.
+Magic's rules set for the resistor layer. A first sweep of the ranges found
+that failure at 0.5 um, and the cell res_array_short now stands at the
+shortest length. ``tests/sweeps/res_array.tcl`` draws 11 sets at the ends of
+the ranges (among them 80 resistors on 200 units, and a chain that crosses
+the row 100 times) and 8 sets at random with a fixed seed. The section
+Sign-off gives the run in which all 19 were clean.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -800,14 +805,10 @@ within 0.2 % of the formula. A missing or garbled cell gives no figure.
 Drawn ranges and run times
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/mim_sweep.tcl`` draws the 32 combinations of the ends of every range
-(w and l at 2 and 30 um, rows and columns at 1 and 16, with and without the
-shield) and eight sets drawn inside the ranges with a fixed seed. On
-2026-12-25, ``signoff run build/mim_sweep/sweep.toml --only drc,lvs,pex``
-found all 40 cells clean in drc (the kit's KLayout deck and Magic's full
-rules), matching in lvs, and extracted, as its
-``build/signoff/mim_sweep/report.json`` shows. It is a score outside CI, not a
-gate.
+``tests/sweeps/mim_cap.tcl`` draws the 32 combinations of the ends of every
+range (w and l at 2 and 30 um, rows and columns at 1 and 16, with and without
+the shield) and eight sets drawn inside the ranges with a fixed seed. The
+section Sign-off gives the run in which all 40 were clean.
 Run alone from a scratch configuration, the largest cell, 256 units of 30 by
 30 um with the shield, took 140 s in drc and 24 s in lvs and pex, with "c"
 parasitics.
@@ -1022,6 +1023,46 @@ Its ``make test`` ran ``signoff run signoff/primitives.toml`` with signoff
 The characterisation rows of the mirror, the resistor array and the MIM
 capacitor run at tt and 27 C only, to keep CI within its time. Their corner
 sweeps and the 200-sample Monte Carlo run outside CI and have not been made.
+
+Range sweeps
+~~~~~~~~~~~~
+
+The cells of ``lib/cells.tcl`` cover a few parameter sets of each generator.
+Every set inside a documented range must also draw a clean cell, so each of
+the three new generators has a sweep in ``tests/sweeps/`` that draws the ends
+of its ranges and a few sets at random with a fixed seed. A sweep runs inside
+Magic and writes its cells and a signoff configuration into
+``build/sweep_GENERATOR/``. It is a score outside CI, not a gate, and a
+failing set is mended and then added to ``lib/cells.tcl``. On 2026-12-25 each
+sweep was built and judged by
+``signoff run build/sweep_GENERATOR/sweep.toml --only drc,lvs,pex``:
+
+.. list-table:: Range sweeps
+   :header-rows: 1
+
+   * - Generator
+     - Sets
+     - drc
+     - lvs and pex
+     - drc time, s
+   * - mirror_pair
+     - 28
+     - 28 clean
+     - 28 match, 28 extracted
+     - 55
+   * - res_array
+     - 19
+     - 19 clean
+     - 19 match, 19 extracted
+     - 36
+   * - mim_cap
+     - 40
+     - 40 clean
+     - 40 match, 40 extracted
+     - 376
+
+The sweeps ran on four cores of a machine shared with other runs, so the times
+are a guide only.
 
 The locked row asks for delta-VBE over VT ln 8 between 0.98 and 1.03, with
 2 uA into E1 and 2 uA into the E8 group. The bench ``lib/bench/pnp.sp``
