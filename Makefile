@@ -8,8 +8,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 STAGE = sh .ci/stage
 CONFIGS = signoff/primitives.toml
 GENERATORS = $(wildcard lib/*.tcl)
+ROLES = blocks/bandgap/roles.tcl
 
-.PHONY: all layout netlist rings signoff test lock clean
+.PHONY: all layout netlist gmid rings signoff test lock clean
 
 all: signoff
 
@@ -18,6 +19,13 @@ layout netlist: build/cells/built
 
 build/cells/built: $(GENERATORS)
 	$(STAGE) layout $(MAGIC) lib/build.tcl
+	touch $@
+
+# device, PNP and core tables of the gm/ID flow, spread over the cores
+gmid: build/gmid/built
+
+build/gmid/built: $(wildcard gmid/*.tcl) $(ROLES)
+	$(STAGE) gmid tclsh gmid/tables.tcl $(ROLES) build/gmid
 	touch $@
 
 # stands in for signoff's lvs on the ring cells, which hold no device
