@@ -10,7 +10,7 @@ CONFIGS = signoff/primitives.toml
 GENERATORS = $(wildcard lib/*.tcl)
 ROLES = blocks/bandgap/roles.tcl
 
-.PHONY: all layout netlist gmid rings signoff test lock clean
+.PHONY: all layout netlist gmid sizes rings signoff test lock clean
 
 all: signoff
 
@@ -28,6 +28,10 @@ build/gmid/built: $(wildcard gmid/*.tcl) $(ROLES)
 	$(STAGE) gmid tclsh gmid/tables.tcl $(ROLES) build/gmid
 	touch $@
 
+# sizes of the bandgap's devices, committed with their tables in doc/
+sizes: build/gmid/built
+	$(STAGE) sizes tclsh gmid/size.tcl $(ROLES) build/gmid blocks/bandgap/sizes.tcl doc/sizing_tables.rst
+
 # stands in for signoff's lvs on the ring cells, which hold no device
 rings: build/cells/built
 	$(STAGE) rings $(MAGIC) checks/ring_lvs_run.tcl
@@ -37,7 +41,7 @@ signoff: build/cells/built rings
 	    $(STAGE) signoff:$$config signoff run $$config || exit 1; \
 	done
 
-test: build/cells/built
+test: build/cells/built build/gmid/built
 	$(STAGE) tests tclsh tests/run.tcl
 	$(MAKE) all
 

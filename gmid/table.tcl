@@ -194,3 +194,31 @@ proc gmid::table::width {table l gmid id_need} {
     }
     return [expr {$id_need / [gmid::table::id_sim $table $l $gmid] * [dict get $table w_tb]}]
 }
+
+# Every column of a device table at one L where the bench device carries id,
+# interpolated in the logarithm of the current between the bracketing points
+proc gmid::table::at_current {table l id} {
+    if {![string is double -strict $id] || $id <= 0} {
+        error "gmid: the current '$id' is not a positive number"
+    }
+    set points [gmid::table::sweep $table $l]
+    set previous {}
+    foreach point $points {
+        set current [dict get $point id]
+        if {$previous ne {} && $current >= $id && [dict get $previous id] < $id && [dict get $previous id] > 0} {
+            set low [dict get $previous id]
+            set t [expr {(log($id) - log($low)) / (log($current) - log($low))}]
+            set result {}
+            foreach column $gmid::table::device_columns {
+                set x [dict get $previous $column]
+                set y [dict get $point $column]
+                dict set result $column [expr {$x + $t * ($y - $x)}]
+            }
+            dict set result id $id
+            dict set result gmid [expr {[dict get $result gm] / $id}]
+            return $result
+        }
+        set previous $point
+    }
+    error "gmid: a current of [format %.4g $id] A is outside the table at L = $l um, which spans [format %.3g [dict get [lindex $points 0] id]] to [format %.3g [dict get [lindex $points end] id]] A"
+}
