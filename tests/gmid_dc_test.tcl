@@ -1,0 +1,334 @@
+# DC device tables of the gm/ID flow against hand values and second simulations
+
+source tests/harness.tcl
+foreach part {kit table run roles dc} {
+    source gmid/$part.tcl
+}
+set root [pwd]
+set scratch [file join $root build tests gmid_dc]
+file delete -force $scratch
+file mkdir $scratch
+set env(GMID_JOBS) [expr {min([gmid::run::cores], 2)}]
+set boltzmann 1.380649e-23
+set charge 1.602176634e-19
+
+# Only tt at 27 C is built here; the other corners and temperatures run the
+# same deck writer with other header lines.
+set gmid::corners [dict filter $gmid::corners key tt]
+set gmid::temperatures 27
+set roles [gmid::roles::load blocks/bandgap/roles.tcl]
+set runs [file join $scratch runs]
+set out [file join $scratch out]
+
+proc build {roles runs out} {
+    gmid::run::all [gmid::dc::jobs $roles $runs]
+    gmid::dc::collect $roles $runs $out
+}
+
+proc gm_over_id {record} {
+    return [expr {[dict get $record gm] / [dict get $record id]}]
+}
+
+# The row of a sweep whose gm/ID lies nearest the target on the falling side
+proc row_near {table l target} {
+    set best {}
+    set found 0
+    foreach record [gmid::table::sweep $table $l] {
+        if {[dict get $record id] < 1e-12} {
+            continue
+        }
+        set gmid [gm_over_id $record]
+        if {$best eq "" || abs($gmid - $target) < abs([gm_over_id $best] - $target)} {
+            set best $record
+        }
+    }
+    return $best
+}
+
+# the tables of the role table
+
+set start [clock milliseconds]
+set code [catch {build $roles $runs $out} message]
+expect_true build/runs {$code == 0} $message
+puts "  [expr {[llength [gmid::dc::jobs $roles [file join $scratch jobs_only]]] / 2}] DC runs in [expr {([clock milliseconds] - $start) / 1000.0}] s"
+set tables {}
+dict for {bench setting} [dict get $roles benches] {
+    set path [gmid::roles::dc_path $out $bench tt 27]
+    set code [catch {gmid::table::read_device $path} table]
+    expect_true read/$bench {$code == 0} $table
+    if {$code == 0} {
+        dict set tables $bench $table
+        set gates [gmid::roles::gates $roles $bench]
+        expect_true lengths/$bench {[llength [gmid::table::lengths $table]] == [llength $gates]} [gmid::table::lengths $table]
+        foreach gate $gates {
+            lassign $gate l count unit
+            set points [llength [gmid::table::sweep $table $l]]
+            if {$count == 1} {
+                expect_true points/$bench/$l {$points == 361} "$points points"
+            } else {
+                expect_true points/$bench/$l {$points > 200 && $points < 361} "$points points"
+            }
+        }
+    }
+}
+if {[dict size $tables] != [dict size [dict get $roles benches]]} {
+    harness::finish
+    exit 1
+}
+
+# gm of a single against the derivative of its id: central differences over
+# the 5 mV sweep, where the current is above 1 pA and gm/ID at least 5. The
+# model's gm leaves out the kit's fixed diffusion resistance (about 6 Ohm at
+# 10 um), which the terminal current sees, so the two part by up to 1.2 %.
+dict for {bench table} $tables {
+    set worst 0.0
+    foreach l [dict get $roles lengths] {
+        set points [gmid::table::sweep $table $l]
+        for {set i 1} {$i < [llength $points] - 1} {incr i} {
+            set point [lindex $points $i]
+            if {[dict get $point id] < 1e-12 || [gm_over_id $point] < 5} {
+                continue
+            }
+            set below [lindex $points [expr {$i - 1}]]
+            set above [lindex $points [expr {$i + 1}]]
+            set slope [expr {([dict get $above id] - [dict get $below id]) / ([dict get $above vgs] - [dict get $below vgs])}]
+            set error [expr {abs([dict get $point gm] / $slope - 1)}]
+            if {$error > $worst} {
+                set worst $error
+                set where "L = $l um, VGS = [dict get $point vgs]"
+            }
+        }
+    }
+    puts "  $bench: gm against d(id)/dVGS, worst [format %.2f [expr {100 * $worst}]] % at $where"
+    expect_true derivative/$bench {$worst < 0.02} "[format %.2f [expr {100 * $worst}]] % at $where"
+}
+
+# a stack of one, benched by differences, against the single
+foreach {kind vds vsb} {nfet_01v8 0.5 0.2 pfet_01v8 0.5 0.05} {
+    set run [file join $scratch stack_of_one $kind]
+    set lines [gmid::dc::deck sky130A $kind {{20 1 20} {20 1 20 difference}} 10 $vds $vsb tt 27 "stack of one against a single, $kind"]
+    set code [catch {gmid::run::all [list $run $lines]} message]
+    expect_true stack_of_one/$kind/runs {$code == 0} $message
+    if {$code} {
+        continue
+    }
+    set gates {{20 1 20} {20 1 20}}
+    set rows [gmid::dc::rows $run $gates]
+    set single [lrange $rows 0 360]
+    set stack [lrange $rows 361 end]
+    expect_true stack_of_one/$kind/points {[llength $stack] == 361} "[llength $stack] points"
+    set worst {gm 0.0 gds 0.0}
+    set same 1
+    foreach a $single b $stack {
+        foreach column {id vth vdsat cgg} index {3 6 7 8} {
+            if {[lindex $a $index] != [lindex $b $index]} {
+                set same 0
+            }
+        }
+        if {[lindex $a 3] < 1e-12 || [lindex $a 4] / [lindex $a 3] < 5} {
+            continue
+        }
+        foreach column {gm gds} index {4 5} {
+            set error [expr {abs([lindex $b $index] / [lindex $a $index] - 1)}]
+            if {$error > [dict get $worst $column]} {
+                dict set worst $column $error
+            }
+        }
+    }
+    puts "  $kind 1 x 20 um: stack against single, gm [format %.3f [expr {100 * [dict get $worst gm]}]] %, gds [format %.3f [expr {100 * [dict get $worst gds]}]] %"
+    expect_true stack_of_one/$kind/same_op {$same}
+    expect_true stack_of_one/$kind/gm {[dict get $worst gm] < 0.01} [dict get $worst gm]
+    expect_true stack_of_one/$kind/gds {[dict get $worst gds] < 0.01} [dict get $worst gds]
+}
+
+# second simulation: a lone device or stack at one table point, its current
+# read from an ammeter and its gm from the real part of a 10 Hz response
+proc alone {case kind count unit vgs vds vsb} {
+    set polarity [gmid::polarity $kind]
+    if {$polarity eq "n"} {
+        set bulk 0
+        set source $vsb
+        set gate [expr {$source + $vgs}]
+        set drain [expr {$source + $vds}]
+    } else {
+        set bulk 1.8
+        set source [expr {1.8 - $vsb}]
+        set gate [expr {$source - $vgs}]
+        set drain [expr {$source - $vds}]
+    }
+    set lines [list "$case, a lone gate at one table point" {*}[gmid::header sky130A tt] ".temp 27" \
+        "vb b 0 dc $bulk" "vs s 0 dc $source" "vg g 0 dc $gate ac 1" "vd d 0 dc $drain" "vmeter d top dc 0"]
+    set below s
+    for {set device 1} {$device <= $count} {incr device} {
+        set above [expr {$device == $count ? "top" : "n$device"}]
+        lappend lines "x$device $above g $below b sky130_fd_pr__$kind w=10 l=$unit"
+        set below $above
+    }
+    lappend lines .control "set num_threads=1" op "print i(vmeter)" "ac lin 1 10 10" \
+        "let transconductance = real(i(vmeter))" "print transconductance" .endc .end
+    set output [harness::run_lines $case $lines]
+    return [list [expr {abs([harness::figure $output i\\(vmeter\\)])}] [expr {abs([harness::figure $output transconductance])}]]
+}
+
+foreach {bench l count unit} {mirror 4 1 4 load 40 2 20} {
+    set table [dict get $tables $bench]
+    set point [row_near $table $l 15]
+    set setting [dict get $roles benches $bench]
+    set code [catch {alone second_$bench [dict get $setting kind] $count $unit [dict get $point vgs] \
+        [dict get $setting vds] [dict get $setting vsb]} figures]
+    expect_true second/$bench/runs {$code == 0} $figures
+    if {$code} {
+        continue
+    }
+    lassign $figures id gm
+    puts "  $bench $count x $unit um at VGS = [dict get $point vgs] V: table id [dict get $point id] gm [dict get $point gm], alone id $id gm $gm"
+    expect_near second/$bench/id [expr {[dict get $point id] / $id}] 1.0 0.01
+    expect_near second/$bench/gm [expr {[dict get $point gm] / $gm}] 1.0 0.01
+}
+
+# hand value: gm/ID at the weakest-inversion point of every gate against
+# 1/(n VT), with n between 1.1 and 1.8
+set thermal [expr {$boltzmann * 300.15 / $charge}]
+dict for {bench table} $tables {
+    set slopes {}
+    foreach l [gmid::table::lengths $table] {
+        set point [lindex [gmid::table::sweep $table $l] 0]
+        set n [expr {1.0 / ([gm_over_id $point] * $thermal)}]
+        lappend slopes $n
+        expect_true weak_inversion/$bench/$l {$n >= 1.1 && $n <= 1.8} "n = $n at VGS = [dict get $point vgs]"
+    }
+    puts "  $bench: n from the weakest point of each L: [lmap n $slopes {format %.2f $n}]"
+}
+
+# figures: id/W and gm/ID at VGS - Vth = 0 for L = 1, 4 and 20 um
+dict for {bench table} $tables {
+    foreach l {1 4 20} {
+        set points [gmid::table::sweep $table $l]
+        set previous {}
+        foreach point $points {
+            if {[dict get $point vgs] >= [dict get $point vth]} {
+                break
+            }
+            set previous $point
+        }
+        set over0 [expr {[dict get $previous vgs] - [dict get $previous vth]}]
+        set over1 [expr {[dict get $point vgs] - [dict get $point vth]}]
+        set t [expr {-$over0 / ($over1 - $over0)}]
+        set density [expr {exp(log([dict get $previous id]) + $t * (log([dict get $point id]) - log([dict get $previous id]))) / 10.0}]
+        set gmid [expr {[gm_over_id $previous] + $t * ([gm_over_id $point] - [gm_over_id $previous])}]
+        puts [format "  figure %s L = %s um at VGS = Vth: id/W %.3g A/um, gm/ID %.1f 1/V" $bench $l $density $gmid]
+    }
+}
+
+# the signed PMOS fault: the writer patched in a copy, run in its own interpreter
+set patched [file join $scratch patched]
+file mkdir [file join $patched gmid]
+foreach part {kit table run roles dc} {
+    file copy gmid/$part.tcl [file join $patched gmid]
+}
+set failed [catch {exec patch -p1 -d $patched -i [file join $root tests faults gmid_dc_signed_pmos.patch]} message]
+expect_true signed/patch_applies {!$failed} $message
+set child [interp create]
+$child eval [list set env(GMID_JOBS) $env(GMID_JOBS)]
+foreach part {kit table run roles dc} {
+    $child eval [list source [file join $patched gmid $part.tcl]]
+}
+$child eval [list set gmid::corners $gmid::corners]
+$child eval [list set gmid::temperatures $gmid::temperatures]
+set mirror_only [dict replace $roles benches [dict filter [dict get $roles benches] key mirror]]
+set code [catch {$child eval [list gmid::run::all [$child eval [list gmid::dc::jobs $mirror_only [file join $scratch signed runs]]]]} message]
+expect_true signed/runs {$code == 0} $message
+set code [catch {$child eval [list gmid::dc::collect $mirror_only [file join $scratch signed runs] [file join $scratch signed out]]} message]
+expect_true signed/collects {$code == 0} $message
+interp delete $child
+expect_error signed/refused "*holds a negative g*" {
+    gmid::table::read_device [gmid::roles::dc_path [file join $scratch signed out] mirror tt 27]
+}
+
+# broken run output, each on a copy of the good runs; nothing may be written
+proc broken {case change} {
+    set copy [file join $::scratch broken $case]
+    file mkdir [file dirname $copy]
+    file copy $::runs $copy
+    set gate [file join $copy [file tail [gmid::dc::folder $::runs load tt 27]] gate3.txt]
+    apply [list {path} $change] $gate
+    set out [file join $::scratch broken ${case}_out]
+    expect_error broken/$case "*DC run *load_tt_27, gate 3*" {gmid::dc::collect $::roles $copy $out}
+    expect_true broken/$case/nothing_written {![file exists $out]}
+}
+
+proc rewrite {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc lines_of {path} {
+    set channel [open $path]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+broken missing {file delete $path}
+broken short {rewrite $path [lrange [lines_of $path] 0 100]}
+broken garbled {
+    set lines [lines_of $path]
+    set fields [lindex $lines 50]
+    lset fields 3 1.2.3e-5
+    lset lines 50 $fields
+    rewrite $path $lines
+}
+broken nan {
+    set lines [lines_of $path]
+    set fields [lindex $lines 50]
+    lset fields 2 nan
+    lset lines 50 $fields
+    rewrite $path $lines
+}
+broken off_grid {
+    set lines [lines_of $path]
+    set fields [lindex $lines 50]
+    lset fields 0 0.2501
+    lset lines 50 $fields
+    rewrite $path $lines
+}
+
+# refused set-ups
+set bad [dict replace $roles kit nokit]
+expect_error refused/nokit "*kit 'nokit'*" {gmid::dc::jobs $bad [file join $scratch refused]}
+set bad $roles
+dict set bad benches load kind nfet_nokind
+expect_error refused/unknown_kind "*unknown device 'nfet_nokind'*" {gmid::dc::jobs $bad [file join $scratch refused]}
+expect_error refused/stack_by_op "*cannot be benched by 'op'*" {gmid::dc::method {40 2 20 op}}
+expect_error refused/unknown_method "*cannot be benched by 'guess'*" {gmid::dc::method {20 1 20 guess}}
+
+# the stack rule: points below the last disagreement are dropped, a point
+# 1.1 % apart drops what came before, one 0.9 % apart is kept
+proc synthetic {case sources} {
+    set run [file join $::scratch synthetic $case]
+    file mkdir $run
+    set lines [list " v-sweep id gm gds vth vdsat cgg source"]
+    for {set point 0} {$point <= 360} {incr point} {
+        set id [expr {1e-9 * exp($point * 0.01)}]
+        set source [expr {[dict exists $sources $point] ? $id * [dict get $sources $point] : $id}]
+        lappend lines [format "%.8e %.8e %.8e 1e-12 0.5 0.1 1e-14 %.8e" [expr {$point * 0.005}] $id [expr {2 * $id}] $source]
+    }
+    rewrite [file join $run gate1.txt] $lines
+    return [gmid::dc::rows $run {{40 2 20}}]
+}
+expect_true agreement/kept {[llength [synthetic kept {100 0.991 101 1.009}]] == 361}
+set rows [synthetic dropped {100 1.011}]
+expect_true agreement/dropped_above {[llength $rows] == 260 && [lindex $rows 0 2] eq "0.505"} "[llength $rows] rows from [lindex $rows 0 2]"
+set rows [synthetic dropped_below {100 0.989}]
+expect_true agreement/dropped_below {[llength $rows] == 260} "[llength $rows] rows"
+set rows [synthetic last_of_two {50 1.5 200 0.5}]
+expect_true agreement/last_of_two {[llength $rows] == 160 && [lindex $rows 0 2] eq "1.005"} "[llength $rows] rows from [lindex $rows 0 2]"
+expect_error agreement/never "*never carries one current*" {synthetic never {359 2.0 360 2.0}}
+
+# the finite test
+foreach {name value want} {number 1.5 1 negative -2e-3 1 nan nan 0 minus_nan -nan 0 inf inf 0 huge 1e31 0 word abc 0 empty {} 0} {
+    expect_true finite/$name {[gmid::dc::finite $value] == $want}
+}
+
+harness::finish
