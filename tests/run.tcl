@@ -23,6 +23,8 @@ set files [list \
     tests/res_params_test.tcl $magic \
     tests/res_netlist_test.tcl tclsh \
     tests/res_bench_test.tcl tclsh \
+    tests/gmid_dc_test.tcl tclsh \
+    tests/gmid_noise_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses
