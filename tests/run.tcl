@@ -23,6 +23,9 @@ set files [list \
     tests/res_params_test.tcl $magic \
     tests/res_netlist_test.tcl tclsh \
     tests/res_bench_test.tcl tclsh \
+    tests/gmid_pnp_test.tcl tclsh \
+    tests/gmid_core_test.tcl tclsh \
+    tests/gmid_mismatch_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses

@@ -1,0 +1,198 @@
+# Bandgap core node voltages with an ideal loop, at every corner, temperature and supply
+
+namespace eval gmid::core {
+    variable pnp sky130_fd_pr__pnp_05v5_W3p40L3p40
+    variable resistor sky130_fd_pr__res_xhigh_po
+    variable supplies {1.8 1.62}
+    variable gain 1e6
+    variable columns {temp vdd current va vb vref r1 r2}
+    # largest loop error and least share of the PTAT current that a row may show
+    variable loop_error 1e-3
+    variable started 0.33
+}
+
+# The core section of a role table, checked
+proc gmid::core::settings {roles} {
+    if {![dict exists $roles core]} {
+        error "gmid: the role table has no 'core' section"
+    }
+    set section [dict get $roles core]
+    foreach key {current ratio unit r1_units r2_units} {
+        if {![dict exists $section $key]} {
+            error "gmid: the role table's core section has no '$key'"
+        }
+    }
+    set current [dict get $section current]
+    if {![string is double -strict $current] || $current <= 0} {
+        error "gmid: the role table's core current '$current' is not a positive number of A"
+    }
+    foreach key {ratio r1_units r2_units} {
+        set value [dict get $section $key]
+        if {![string is entier -strict $value] || $value < 1} {
+            error "gmid: the role table's core $key '$value' is not a whole number of at least 1"
+        }
+    }
+    if {[dict get $section ratio] < 2} {
+        error "gmid: the role table's core ratio '[dict get $section ratio]' is below 2"
+    }
+    set unit [dict get $section unit]
+    if {[catch {dict size $unit}]} {
+        error "gmid: the role table's core unit '$unit' is not a dict of w and l"
+    }
+    foreach key {w l} {
+        if {![dict exists $unit $key]} {
+            error "gmid: the role table's core unit has no '$key'"
+        }
+        set value [dict get $unit $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "gmid: the role table's core unit $key '$value' is not a positive number of um"
+        }
+    }
+    return $section
+}
+
+proc gmid::core::point_name {temp vdd} {
+    return [format op_%s_%s.txt [string map {- m} $temp] $vdd]
+}
+
+# A series string of kit resistors from node first to node last
+proc gmid::core::string_lines {name first last count unit} {
+    variable resistor
+    set lines {}
+    set from $first
+    for {set i 1} {$i <= $count} {incr i} {
+        set to [expr {$i == $count ? $last : "${name}_$i"}]
+        lappend lines "x${name}_$i $from $to 0 $resistor w=[dict get $unit w] l=[dict get $unit l]"
+        set from $to
+    }
+    return $lines
+}
+
+# The mirror's common current is the start current times exp of the
+# amplifier output. No finite output gives zero current, so the operating
+# point cannot settle in the core's zero-current state.
+proc gmid::core::deck {kit corner settings} {
+    variable pnp
+    variable supplies
+    variable gain
+    set ratio [dict get $settings ratio]
+    set unit [dict get $settings unit]
+    set lines [list "Bandgap core with an ideal loop at the $corner corner"]
+    lappend lines {*}[gmid::header $kit $corner]
+    lappend lines "vdd vdd 0 dc [lindex $supplies 0]" \
+        "xq1 0 0 a $pnp m=1" \
+        "xq8 0 0 e8 $pnp m=$ratio" \
+        "xq3 0 0 e3 $pnp m=1" \
+        {*}[gmid::core::string_lines r1 b e8 [dict get $settings r1_units] $unit] \
+        {*}[gmid::core::string_lines r2 vref e3 [dict get $settings r2_units] $unit] \
+        "eamp control 0 a b $gain" \
+        "bmirror mirror 0 v=[dict get $settings current]*(v(control) > 0 ? 1 + v(control) : exp(v(control)))" \
+        "ga vdd a mirror 0 1" \
+        "gb vdd b mirror 0 1" \
+        "gref vdd vref mirror 0 1" \
+        ".nodeset v(control)=0" \
+        .control "set num_threads=1" set\ wr_singlescale set\ wr_vecnames
+    foreach temp $gmid::temperatures {
+        lappend lines "" "option temp = $temp"
+        foreach vdd $supplies {
+            lappend lines "alter vdd dc = $vdd" op \
+                "wrdata [gmid::core::point_name $temp $vdd] v(mirror) v(a) v(b) v(vref) v(e8) v(e3) v(vdd)"
+        }
+    }
+    lappend lines .endc .end
+    return $lines
+}
+
+proc gmid::core::jobs {roles folder} {
+    set settings [gmid::core::settings $roles]
+    set jobs {}
+    foreach corner [dict keys $gmid::corners] {
+        lappend jobs [file join $folder $corner] [gmid::core::deck [dict get $roles kit] $corner $settings]
+    }
+    return $jobs
+}
+
+# One row from one operating point. A row off the PTAT state, with the loop
+# open or the current near zero, is refused.
+proc gmid::core::row {run temp vdd ratio} {
+    variable loop_error
+    variable started
+    set name "core run $run at $temp C and $vdd V"
+    if {[catch {gmid::run::data [file join $run [gmid::core::point_name $temp $vdd]] 8} data]} {
+        error "gmid: $name: $data"
+    }
+    if {[llength $data] != 1} {
+        error "gmid: $name: the operating point holds [llength $data] rows, not one"
+    }
+    lassign [lindex $data 0] -> current va vb vref e8 e3 supply
+    if {abs($supply - $vdd) > 1e-6} {
+        error "gmid: $name: the supply reads $supply V"
+    }
+    if {$current <= 0} {
+        error "gmid: $name: the branch current is $current A, so the core is off"
+    }
+    if {abs($va - $vb) > $loop_error} {
+        error "gmid: $name: v(a) - v(b) is [format %.3g [expr {$va - $vb}]] V, so the loop is not closed"
+    }
+    set r1 [expr {($vb - $e8) / $current}]
+    set r2 [expr {($vref - $e3) / $current}]
+    set ptat [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19 * log($ratio) / $r1}]
+    if {$current < $started * $ptat} {
+        error "gmid: $name: the branch current [format %.3g $current] A is below a third of VT ln($ratio) / R1 = [format %.3g $ptat] A, so the core is not in its PTAT state"
+    }
+    set values [list $temp $vdd [format %.6e $current]]
+    foreach value [list $va $vb $vref $r1 $r2] {
+        lappend values [format %.9g $value]
+    }
+    return $values
+}
+
+proc gmid::core::collect {roles folder out} {
+    variable supplies
+    variable columns
+    set settings [gmid::core::settings $roles]
+    set ratio [dict get $settings ratio]
+    set tables {}
+    foreach corner [dict keys $gmid::corners] {
+        set run [file join $folder $corner]
+        set rows {}
+        foreach temp $gmid::temperatures {
+            foreach vdd $supplies {
+                lappend rows [gmid::core::row $run $temp $vdd $ratio]
+            }
+        }
+        dict set tables $corner $rows
+    }
+    dict for {corner rows} $tables {
+        gmid::table::write [file join $out core $corner.tbl] gmid/core.tcl \
+            [dict create corner $corner ratio $ratio] $columns $rows
+    }
+}
+
+# One row of a corner's table as a dict
+proc gmid::core::at {out corner temp vdd} {
+    variable columns
+    if {![dict exists $gmid::corners $corner]} {
+        error "gmid: unknown corner '$corner'; the core table holds [join [dict keys $gmid::corners] {, }]"
+    }
+    foreach {name value} [list temperature $temp supply $vdd] {
+        if {![string is double -strict $value]} {
+            error "gmid: the core $name '$value' is not a number"
+        }
+    }
+    set path [file join $out core $corner.tbl]
+    set table [gmid::table::read $path $columns]
+    if {![dict exists $table corner] || [dict get $table corner] ne $corner} {
+        error "gmid: table $path is not the core table of corner $corner"
+    }
+    set temps {}
+    set supplies {}
+    foreach record [gmid::table::records $table] {
+        if {abs([dict get $record temp] - $temp) < 1e-6 && abs([dict get $record vdd] - $vdd) < 1e-6} {
+            return $record
+        }
+        lappend temps [dict get $record temp]
+        lappend supplies [dict get $record vdd]
+    }
+    error "gmid: the core table of $corner has no row at $temp C and $vdd V; it holds [join [lsort -unique -real $temps] {, }] C at [join [lsort -unique -real $supplies] {, }] V"
+}

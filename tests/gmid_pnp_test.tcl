@@ -1,0 +1,168 @@
+# The PNP noise table of the gm/ID flow against hand values, and its lookups
+
+source tests/gmid_harness.tcl
+source gmid/pnp.tcl
+set root [pwd]
+set scratch [file join $root build tests gmid_pnp]
+file delete -force $scratch
+file mkdir $scratch
+
+# kit values of the pnp_05v5 W3p40L3p40 model
+set flicker_exponent 1.30180
+set boltzmann 1.380649e-23
+set charge 1.602176634e-19
+
+set roles [gmid::roles::load blocks/bandgap/roles.tcl]
+set out [gmid_harness::build pnp $roles]
+set table [gmid::pnp::read [file join $out pnp.tbl]]
+set ratio [dict get $table ratio]
+set vt [expr {$boltzmann * ([dict get $table temp] + 273.15) / $charge}]
+set units_counts [dict get $roles pnp units]
+set currents [dict get $roles pnp currents]
+
+proc row {units current} {
+    return [gmid::pnp::at $::table $units [expr {$current * 1e-6}]]
+}
+
+# figures at 3 uA
+foreach units $units_counts {
+    set record [row $units 3]
+    puts [format "  %d units at 3 uA: sv_10 %.3e V^2/Hz, vn %.2f uV, dvbe / VT ln %d %.4f" $units \
+        [dict get $record sv_10] [expr {[dict get $record vn] * 1e6}] $ratio \
+        [expr {[dict get $record dvbe] / ($vt * log($ratio))}]]
+}
+
+# table shape
+expect_true table/rows {[llength [dict get $table rows]] == [llength $units_counts] * [llength $currents]}
+expect_true table/header {[dict get $table corner] eq "tt" && [dict get $table temp] == 27 && $ratio == 8}
+
+# delta-VBE against VT ln(ratio) within 2 % at every current
+foreach units $units_counts {
+    set worst 0.0
+    set where {}
+    foreach current $currents {
+        set error [expr {[dict get [row $units $current] dvbe] / ($vt * log($ratio)) - 1}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+            set where $current
+        }
+    }
+    expect_true pnp/dvbe_units_$units {abs($worst) <= 0.02} \
+        "delta-VBE is [format %+.2f [expr {100 * $worst}]] % off VT ln $ratio at $where uA"
+}
+
+# vbe is the single side: u units at 2I carry what u/2 units carry at I
+expect_near vbe/single_side [dict get [row 2 2] vbe] [dict get [row 1 1] vbe] 1e-6
+expect_true vbe/falls_with_units {[dict get [row 4 3] vbe] < [dict get [row 2 3] vbe]
+    && [dict get [row 2 3] vbe] < [dict get [row 1 3] vbe]}
+
+# Base-current flicker of u units sharing I goes as u^(1 - AF), on both sides
+# alike, while the white floor does not change with u
+foreach {more fewer} {2 1 4 2} {
+    set measured [expr {[dict get [row $more 3] sv_10] / [dict get [row $fewer 3] sv_10]}]
+    set hand [expr {($more / double($fewer)) ** (1 - $flicker_exponent)}]
+    expect_near flicker/units_${more}_over_$fewer $measured $hand [expr {0.05 * $hand}]
+}
+
+# The flicker density goes as Ib^AF (VT/I)^2, so as I^(AF - 2) at a fixed beta
+set measured [expr {[dict get [row 1 7] sv_10] / [dict get [row 1 3] sv_10]}]
+set hand [expr {(7.0 / 3) ** ($flicker_exponent - 2)}]
+expect_near flicker/current_slope $measured $hand [expr {0.05 * $hand}]
+
+# 1/f between 10 and 100 Hz, where white noise is far below
+set record [row 1 3]
+expect_near flicker/frequency_slope [expr {[dict get $record sv_10] / [dict get $record sv_100]}] 10.0 0.2
+
+# Shot noise 2qI of each side through VT/I sets the floor, which 100 kHz
+# nears: the density there must lie above both sides' shot noise and below
+# that plus the flicker extrapolated from 10 Hz
+set shot [expr {2 * 2 * $charge * $vt ** 2 / 3e-6}]
+set flicker [expr {[dict get $record sv_10] / 1e4}]
+expect_true white/floor {[dict get $record sv_100k] > $shot && [dict get $record sv_100k] < 1.3 * ($shot + $flicker)} \
+    "sv_100k [dict get $record sv_100k], shot $shot, flicker $flicker V^2/Hz"
+
+# rms against the trapezoidal integral of the stored densities over ln f
+foreach units $units_counts {
+    set worst 0.0
+    foreach current $currents {
+        set record [row $units $current]
+        set sum 0.0
+        set previous {}
+        foreach column {sv_10 sv_100 sv_1k sv_10k sv_100k} frequency {10 100 1e3 1e4 1e5} {
+            set value [expr {[dict get $record $column] * $frequency}]
+            if {$previous ne ""} {
+                set sum [expr {$sum + 0.5 * ($previous + $value) * log(10)}]
+            }
+            set previous $value
+        }
+        set error [expr {[dict get $record vn] / sqrt($sum) - 1}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    expect_true rms/units_$units {abs($worst) <= 0.2} "vn is [format %+.1f [expr {100 * $worst}]] % off the integral"
+}
+
+# lookups
+foreach record [gmid::table::records $table] {
+    if {[dict get $record units] == 2 && abs([dict get $record current] - 5e-6) < 1e-12} {
+        set stored [dict get $record sv_10]
+    }
+}
+expect_near at/exact [dict get [row 2 5] sv_10] $stored 1e-20
+set low [row 1 3]
+set high [row 1 5]
+set middle [gmid::pnp::at $table 1 [expr {sqrt(3e-6 * 5e-6)}]]
+expect_near at/log_current_vbe [dict get $middle vbe] [expr {([dict get $low vbe] + [dict get $high vbe]) / 2}] 1e-9
+expect_near at/log_log_density [dict get $middle sv_10] [expr {sqrt([dict get $low sv_10] * [dict get $high sv_10])}] 1e-18
+expect_error at/below_table "*outside the PNP table*" {gmid::pnp::at $table 1 0.9e-6}
+expect_error at/above_table "*outside the PNP table*" {gmid::pnp::at $table 1 21e-6}
+expect_error at/unknown_units "*holds no units count '3'*" {gmid::pnp::at $table 3 3e-6}
+expect_error at/garbled_units "*holds no units count 'two'*" {gmid::pnp::at $table two 3e-6}
+expect_error at/garbled_current "*not a positive number*" {gmid::pnp::at $table 1 3u}
+
+# Interpolation with rows out of order and values that fall or rise with I
+set synthetic [file join $scratch synthetic.tbl]
+set rising {1 4e-6 0.70 0.050 4e-12 4e-13 4e-14 4e-15 4e-16 4e-5}
+set falling {1 1e-6 0.60 0.060 1e-12 1e-13 1e-14 1e-15 1e-16 1e-5}
+foreach {case rows} [list descending [list $rising $falling] ascending [list $falling $rising]] {
+    gmid::table::write $synthetic tests/gmid_pnp_test.tcl {corner tt temp 27 ratio 8} $gmid::pnp::columns $rows
+    set record [gmid::pnp::at [gmid::pnp::read $synthetic] 1 2e-6]
+    expect_near at/$case/vbe [dict get $record vbe] 0.65 1e-9
+    expect_near at/$case/dvbe [dict get $record dvbe] 0.055 1e-9
+    expect_near at/$case/sv_10 [dict get $record sv_10] 2e-12 1e-20
+    expect_near at/$case/vn [dict get $record vn] 2e-5 1e-12
+}
+
+# a table without its header or with a garbled row is refused
+gmid::table::write $synthetic tests/gmid_pnp_test.tcl {corner tt temp 27} $gmid::pnp::columns [list $rising]
+expect_error read/no_ratio "*has no 'ratio'*" {gmid::pnp::read $synthetic}
+gmid_harness::write_file $synthetic "# garbled\ncorner tt temp 27 ratio 8\ncolumns {$gmid::pnp::columns}\nrows {{1 1e-6 0.6}}\n"
+expect_error read/short_row "*row 1 has not 10 values*" {gmid::pnp::read $synthetic}
+expect_error read/missing "*is missing*" {gmid::pnp::read [file join $scratch none.tbl]}
+
+# damaged run output: the run is named and no table is written
+set runs [gmid_harness::copy_runs pnp missing]
+file delete [file join $runs units_2 spectrum_3.txt]
+gmid_harness::expect_refused_collect collect/missing pnp $roles $runs "*units_2 at 3 uA*wrote no*spectrum_3.txt*" pnp.tbl
+set runs [gmid_harness::copy_runs pnp short]
+gmid_harness::keep_lines [file join $runs units_4 spectrum_8.txt] 30
+gmid_harness::expect_refused_collect collect/short pnp $roles $runs "*units_4 at 20 uA*holds 29 points, not 41*" pnp.tbl
+set runs [gmid_harness::copy_runs pnp garbled]
+gmid_harness::edit_line [file join $runs units_1 op_1.txt] 2 " 6.79e-01  6.79e-01  garbled"
+gmid_harness::expect_refused_collect collect/garbled pnp $roles $runs "*units_1 at 1 uA*'garbled'*" pnp.tbl
+set runs [gmid_harness::copy_runs pnp empty]
+gmid_harness::write_file [file join $runs units_1 total_2.txt] ""
+gmid_harness::expect_refused_collect collect/empty pnp $roles $runs "*units_1 at 2 uA*holds no data*" pnp.tbl
+set runs [gmid_harness::copy_runs pnp frequency]
+gmid_harness::edit_line [file join $runs units_1 spectrum_1.txt] 12 " 1.10000000e+02  1.0e-07"
+gmid_harness::expect_refused_collect collect/frequency pnp $roles $runs "*1.1*e+02 Hz where 100 Hz was expected*" pnp.tbl
+
+# role tables just past each limit, and a kit the flow does not know
+expect_error settings/units_0 "*units count '0'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp units {0 1}] $scratch}
+expect_error settings/ratio_1 "*ratio '1'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp ratio 1] $scratch}
+expect_error settings/one_current "*lists 1 currents*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp currents 3] $scratch}
+expect_error settings/current_0 "*current '0'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp currents {0 3}] $scratch}
+expect_error settings/nokit "*'nokit'*" {gmid::pnp::jobs [dict replace $roles kit nokit] $scratch}
+
+harness::finish
