@@ -9,10 +9,13 @@ namespace eval gmid::core {
     # largest loop error and least share of the PTAT current that a row may show
     variable loop_error 1e-3
     variable started 0.33
+    # documented ranges: start current in A, counts, unit size in um
+    variable ranges {current {1e-6 2e-5} ratio {2 16} r1_units {1 8} r2_units {1 64} w {0.35 5.73} l {1 100}}
 }
 
 # The core section of a role table, checked
 proc gmid::core::settings {roles} {
+    variable ranges
     if {![dict exists $roles core]} {
         error "gmid: the role table has no 'core' section"
     }
@@ -22,19 +25,6 @@ proc gmid::core::settings {roles} {
             error "gmid: the role table's core section has no '$key'"
         }
     }
-    set current [dict get $section current]
-    if {![string is double -strict $current] || $current <= 0} {
-        error "gmid: the role table's core current '$current' is not a positive number of A"
-    }
-    foreach key {ratio r1_units r2_units} {
-        set value [dict get $section $key]
-        if {![string is entier -strict $value] || $value < 1} {
-            error "gmid: the role table's core $key '$value' is not a whole number of at least 1"
-        }
-    }
-    if {[dict get $section ratio] < 2} {
-        error "gmid: the role table's core ratio '[dict get $section ratio]' is below 2"
-    }
     set unit [dict get $section unit]
     if {[catch {dict size $unit}]} {
         error "gmid: the role table's core unit '$unit' is not a dict of w and l"
@@ -43,9 +33,16 @@ proc gmid::core::settings {roles} {
         if {![dict exists $unit $key]} {
             error "gmid: the role table's core unit has no '$key'"
         }
-        set value [dict get $unit $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "gmid: the role table's core unit $key '$value' is not a positive number of um"
+    }
+    set values [dict merge [dict remove $section unit] $unit]
+    foreach key {current ratio r1_units r2_units w l} {
+        set value [dict get $values $key]
+        lassign [dict get $ranges $key] least most
+        if {![string is double -strict $value] || $value < $least || $value > $most} {
+            error "gmid: the role table's core $key '$value' is not a number from $least to $most"
+        }
+        if {$key in {ratio r1_units r2_units} && ![string is entier -strict $value]} {
+            error "gmid: the role table's core $key '$value' is not a whole number"
         }
     }
     return $section

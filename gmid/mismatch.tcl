@@ -3,11 +3,14 @@
 namespace eval gmid::mismatch {
     variable columns {w l samples sigma_vgs sigma_vth avt_single avt_pair}
     # sweep of the current per square (W/L), as log10 of A: first, last, step
-    variable sweep {-10 -5 0.05}
+    variable sweep {-11 -4 0.05}
+    # documented ranges; L runs from each kind's shortest to the kit's longest
+    variable ranges {samples {10 1000} gmid {8 20} w {0.42 100}}
 }
 
 # The mismatch section of a role table, checked against every kind
 proc gmid::mismatch::settings {roles} {
+    variable ranges
     if {![dict exists $roles mismatch]} {
         error "gmid: the role table has no 'mismatch' section"
     }
@@ -18,16 +21,18 @@ proc gmid::mismatch::settings {roles} {
         }
     }
     set samples [dict get $section samples]
-    if {![string is entier -strict $samples] || $samples < 10} {
-        error "gmid: the role table's mismatch samples '$samples' is not a whole number of at least 10"
+    lassign [dict get $ranges samples] least most
+    if {![string is entier -strict $samples] || $samples < $least || $samples > $most} {
+        error "gmid: the role table's mismatch samples '$samples' is not a whole number from $least to $most"
     }
     set seed [dict get $section seed]
     if {![string is entier -strict $seed] || $seed < 1} {
         error "gmid: the role table's mismatch seed '$seed' is not a whole number of at least 1"
     }
     set gmid [dict get $section gmid]
-    if {![string is double -strict $gmid] || $gmid <= 0} {
-        error "gmid: the role table's mismatch gm/ID '$gmid' is not a positive number"
+    lassign [dict get $ranges gmid] least most
+    if {![string is double -strict $gmid] || $gmid < $least || $gmid > $most} {
+        error "gmid: the role table's mismatch gm/ID '$gmid' is not a number from $least to $most"
     }
     set geometries [dict get $section geometries]
     if {[llength $geometries] == 0} {
@@ -38,8 +43,9 @@ proc gmid::mismatch::settings {roles} {
             error "gmid: the role table's mismatch geometry '$geometry' is not a pair {W L}"
         }
         lassign $geometry w l
-        if {![string is double -strict $w] || $w <= 0 || ![string is double -strict $l] || $l <= 0} {
-            error "gmid: the role table's mismatch geometry '$geometry' does not hold a positive W and L in um"
+        lassign [dict get $ranges w] least most
+        if {![string is double -strict $w] || $w < $least || $w > $most || ![string is double -strict $l]} {
+            error "gmid: the role table's mismatch geometry '$geometry' does not hold a W from $least to $most um and a number for L"
         }
         dict for {kind properties} $gmid::kinds {
             if {$l < [dict get $properties lmin] || $l > $gmid::lmax} {

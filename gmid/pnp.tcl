@@ -8,10 +8,13 @@ namespace eval gmid::pnp {
     variable decades {10 100 1k 10k 100k}
     variable points 10
     variable columns {units current vbe dvbe sv_10 sv_100 sv_1k sv_10k sv_100k vn}
+    # documented ranges: current per side in uA, units of the single side, ratio
+    variable ranges {current {1 20} units {1 8} ratio {2 16}}
 }
 
 # The pnp section of a role table, checked: currents in uA, units, ratio
 proc gmid::pnp::settings {roles} {
+    variable ranges
     if {![dict exists $roles pnp]} {
         error "gmid: the role table has no 'pnp' section"
     }
@@ -25,9 +28,10 @@ proc gmid::pnp::settings {roles} {
     if {[llength $currents] < 2} {
         error "gmid: the role table's pnp section lists [llength $currents] currents; interpolation needs two or more"
     }
+    lassign [dict get $ranges current] least most
     foreach current $currents {
-        if {![string is double -strict $current] || $current <= 0} {
-            error "gmid: the role table's pnp current '$current' is not a positive number of uA"
+        if {![string is double -strict $current] || $current < $least || $current > $most} {
+            error "gmid: the role table's pnp current '$current' is not a number from $least to $most uA"
         }
     }
     if {[llength [lsort -unique -real $currents]] != [llength $currents]} {
@@ -37,14 +41,16 @@ proc gmid::pnp::settings {roles} {
     if {[llength $units] == 0} {
         error "gmid: the role table's pnp section lists no units counts"
     }
+    lassign [dict get $ranges units] least most
     foreach count $units {
-        if {![string is entier -strict $count] || $count < 1} {
-            error "gmid: the role table's pnp units count '$count' is not a whole number of at least 1"
+        if {![string is entier -strict $count] || $count < $least || $count > $most} {
+            error "gmid: the role table's pnp units count '$count' is not a whole number from $least to $most"
         }
     }
     set ratio [dict get $section ratio]
-    if {![string is entier -strict $ratio] || $ratio < 2} {
-        error "gmid: the role table's pnp ratio '$ratio' is not a whole number of at least 2"
+    lassign [dict get $ranges ratio] least most
+    if {![string is entier -strict $ratio] || $ratio < $least || $ratio > $most} {
+        error "gmid: the role table's pnp ratio '$ratio' is not a whole number from $least to $most"
     }
     return [dict create currents [lsort -real $currents] units [lsort -integer -unique $units] ratio $ratio]
 }

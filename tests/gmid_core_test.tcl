@@ -167,7 +167,13 @@ gmid_harness::expect_refused_collect collect/garbled core $roles $runs "*tt at 2
 # role tables just past each limit, and a kit the flow does not know
 expect_error settings/ratio_1 "*core ratio '1'*" {gmid::core::jobs [gmid_harness::roles_with $roles core ratio 1] $scratch}
 expect_error settings/r1_units_0 "*core r1_units '0'*" {gmid::core::jobs [gmid_harness::roles_with $roles core r1_units 0] $scratch}
-expect_error settings/current_0 "*core current '0'*" {gmid::core::jobs [gmid_harness::roles_with $roles core current 0] $scratch}
+expect_error settings/ratio_17 "*core ratio '17'*" {gmid::core::jobs [gmid_harness::roles_with $roles core ratio 17] $scratch}
+expect_error settings/ratio_2.5 "*core ratio '2.5' is not a whole number*" {gmid::core::jobs [gmid_harness::roles_with $roles core ratio 2.5] $scratch}
+expect_error settings/r2_units_65 "*core r2_units '65'*" {gmid::core::jobs [gmid_harness::roles_with $roles core r2_units 65] $scratch}
+expect_error settings/current_0.9u "*core current '0.9e-6'*" {gmid::core::jobs [gmid_harness::roles_with $roles core current 0.9e-6] $scratch}
+expect_error settings/current_21u "*core current '21e-6'*" {gmid::core::jobs [gmid_harness::roles_with $roles core current 21e-6] $scratch}
+expect_error settings/w_0.34 "*core w '0.34'*" {gmid::core::jobs [gmid_harness::roles_with $roles core unit {w 0.34 l 12.5}] $scratch}
+expect_error settings/l_101 "*core l '101'*" {gmid::core::jobs [gmid_harness::roles_with $roles core unit {w 2.85 l 101}] $scratch}
 expect_error settings/no_unit_l "*unit has no 'l'*" {gmid::core::jobs [gmid_harness::roles_with $roles core unit {w 2.85}] $scratch}
 expect_error settings/nokit "*'nokit'*" {gmid::core::jobs [dict replace $roles kit nokit] $scratch}
 

@@ -117,7 +117,7 @@ file delete [file join $runs pfet_01v8 w20_l8 vth.txt]
 gmid_harness::expect_refused_collect collect/missing mismatch $roles $runs "*pfet_01v8/w20_l8*wrote no*vth.txt*" $tables
 set runs [gmid_harness::copy_runs mismatch short]
 gmid_harness::keep_lines [file join $runs pfet_01v8_lvt w10_l2 vgs.txt] 50
-gmid_harness::expect_refused_collect collect/short mismatch $roles $runs "*pfet_01v8_lvt/w10_l2*vgs.txt holds 49 sweep points, not 101*" $tables
+gmid_harness::expect_refused_collect collect/short mismatch $roles $runs "*pfet_01v8_lvt/w10_l2*vgs.txt holds 49 sweep points, not 141*" $tables
 set runs [gmid_harness::copy_runs mismatch garbled]
 set path [file join $runs nfet_01v8 w10_l2 vgs.txt]
 set lines [split [gmid_harness::read_file $path] \n]
@@ -134,7 +134,10 @@ proc jobs_with {key value} {
 expect_error settings/samples_9 "*samples '9'*" {jobs_with samples 9}
 expect_error settings/short_lvt "*L outside 0.35 to 20.0 um for pfet_01v8_lvt*" {jobs_with geometries {{10 0.34}}}
 expect_error settings/too_long "*L outside*" {jobs_with geometries {{10 20.5}}}
-expect_error settings/gmid_0 "*gm/ID '0'*" {jobs_with gmid 0}
+expect_error settings/samples_1001 "*samples '1001'*" {jobs_with samples 1001}
+expect_error settings/gmid_7.9 "*gm/ID '7.9'*" {jobs_with gmid 7.9}
+expect_error settings/gmid_20.1 "*gm/ID '20.1'*" {jobs_with gmid 20.1}
+expect_error settings/narrow "*'0.41 2' does not hold a W from 0.42*" {jobs_with geometries {{0.41 2}}}
 expect_error settings/garbled_geometry "*not a pair*" {jobs_with geometries {{10 2 3}}}
 expect_error settings/nokit "*'nokit'*" {gmid::mismatch::jobs [dict replace $roles kit nokit] $scratch}
 

@@ -162,7 +162,10 @@ gmid_harness::expect_refused_collect collect/frequency pnp $roles $runs "*1.1*e+
 expect_error settings/units_0 "*units count '0'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp units {0 1}] $scratch}
 expect_error settings/ratio_1 "*ratio '1'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp ratio 1] $scratch}
 expect_error settings/one_current "*lists 1 currents*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp currents 3] $scratch}
-expect_error settings/current_0 "*current '0'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp currents {0 3}] $scratch}
+expect_error settings/units_9 "*units count '9'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp units {1 9}] $scratch}
+expect_error settings/ratio_17 "*ratio '17'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp ratio 17] $scratch}
+expect_error settings/current_0.9 "*current '0.9'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp currents {0.9 3}] $scratch}
+expect_error settings/current_20.5 "*current '20.5'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp currents {3 20.5}] $scratch}
 expect_error settings/nokit "*'nokit'*" {gmid::pnp::jobs [dict replace $roles kit nokit] $scratch}
 
 harness::finish
