@@ -2,7 +2,7 @@
 #   tclsh gmid/size.tcl ROLES TABLES SIZES REPORT
 
 set here [file dirname [file normalize [info script]]]
-foreach part {kit table roles noise mismatch pnp core} {
+foreach part {kit table run roles dc noise mismatch pnp core} {
     source [file join $here $part.tcl]
 }
 
@@ -63,8 +63,8 @@ proc gmid::size::scales {roles tables core corner temp vdd} {
 # expressions of the role table
 
 proc gmid::size::evaluate {what text core sized} {
-    set names {}
-    set expression [regsub -all {id\((\w+)\)} $text {[gmid::size::sized_current {\1}]}]
+    set expression [regsub -all {\m(vt|i|r1|r2|ln_ratio)\M} $text {$\1}]
+    set expression [regsub -all {id\((\w+)\)} $expression {[gmid::size::sized_current {\1}]}]
     set ::gmid::size::sized $sized
     if {[catch {
         set value [apply [list {vt i r1 r2 ln_ratio} [list expr $expression]] \
@@ -263,7 +263,7 @@ proc gmid::size::group {state members} {
     }
     if {$chosen eq {}} {
         if {$last eq {}} {
-            error "gmid: no bench length sizes the group of [join $members {, }]: [join [lmap item $passed {lindex $item 1}] {; }]"
+            error "gmid: no bench length sizes the group of [join $members {, }]: [join [lsort -unique [lmap item $passed {lindex $item 1}]] {; }]"
         }
         dict for {name size} $last {
             dict set last $name unmet 1
@@ -430,7 +430,7 @@ proc gmid::size::resistor_model {kit} {
         set channel [open $file]
         set text [read $channel]
         close $channel
-        if {![regexp "\\m$name\\s*=\\s*\\{?(\[0-9.eE+-\]+)" $text -> value]} {
+        if {![regexp "\\m$name\\s*=\\s*\\x7b?(\[0-9.eE+-\]+)" $text -> value]} {
             error "gmid: no $name in $file"
         }
         dict set model $key $value
