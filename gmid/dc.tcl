@@ -20,7 +20,9 @@ proc gmid::dc::folder {folder bench corner temp} {
 }
 
 # PMOS values go through abs(), so every table holds magnitudes whatever
-# sign the simulator gives a p-channel quantity
+# sign the simulator gives a p-channel quantity. The copies of a stack sit
+# above and below it in node voltage, so a PMOS stack's differences come
+# out negative before abs().
 proc gmid::dc::magnitude {polarity expression} {
     if {$polarity eq "p"} {
         return "abs($expression)"
@@ -28,8 +30,9 @@ proc gmid::dc::magnitude {polarity expression} {
     return $expression
 }
 
-# Bias sources of a bench. Each node is placed relative to the one below it,
-# so that for a PMOS the same values count down from the bulk at the supply.
+# Bias sources of a bench. Each source sets a node against its neighbour
+# towards the bulk, so a PMOS bench counts the same values down from the
+# bulk at the supply.
 proc gmid::dc::sources {polarity vds vsb} {
     variable supply
     variable gate_step
