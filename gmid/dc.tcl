@@ -186,10 +186,6 @@ proc gmid::dc::jobs {roles folder} {
 }
 
 # ngspice writes nan or inf where a model fails, and Tcl reads both as doubles
-proc gmid::dc::finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e30}]
-}
-
 # The rows of one run in table order: each gate's sweep in rising VGS. At
 # low VGS the inner nodes of a stack float on their junctions' leakage and
 # its devices carry different currents, so the gate no longer sets the
@@ -223,7 +219,7 @@ proc gmid::dc::rows {run gates} {
                 error "gmid: $name has VGS = $vgs at point $number, off the sweep's grid"
             }
             foreach value [lrange $point 1 end] column [list {*}$values source] {
-                if {![gmid::dc::finite $value]} {
+                if {![gmid::table::finite $value]} {
                     error "gmid: $name holds $column = $value at VGS = $vgs"
                 }
             }

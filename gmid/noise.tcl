@@ -148,7 +148,7 @@ proc gmid::noise::rows {run gate w_tb} {
     foreach total $totals gain $gains vgs $biases {
         incr number
         foreach value [list {*}$total {*}$gain] {
-            if {![gmid::dc::finite $value]} {
+            if {![gmid::table::finite $value]} {
                 error "gmid: $name holds '$value' at VGS = $vgs"
             }
         }
@@ -161,7 +161,7 @@ proc gmid::noise::rows {run gate w_tb} {
         for {set decade 0} {$decade <= $decades} {incr decade} {
             lassign [lindex $spectra [expr {$number * $block + $decade * $points_per_decade}]] frequency output
             set want [expr {$low * 10 ** $decade}]
-            if {![gmid::dc::finite $frequency] || ![gmid::dc::finite $output] || $output < 0} {
+            if {![gmid::table::finite $frequency] || ![gmid::table::finite $output] || $output < 0} {
                 error "gmid: $name holds '$frequency $output' in its spectrum at VGS = $vgs"
             }
             if {abs($frequency / $want - 1) > 1e-6} {
@@ -224,7 +224,7 @@ proc gmid::noise::read {path} {
     foreach row [dict get $table rows] {
         incr number
         foreach value $row column [dict get $table columns] {
-            if {![gmid::dc::finite $value] || $value < 0} {
+            if {![gmid::table::finite $value] || $value < 0} {
                 error "gmid: table $path, row $number holds $column = $value; a noise table holds finite values of at least 0"
             }
         }

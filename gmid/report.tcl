@@ -11,7 +11,7 @@ proc gmid::report::sizes {state roles_path path} {
     lappend lines "devices \{"
     dict for {name size} [dict get $state sized] {
         set fields {}
-        foreach key {kind l stack unit w id gmid degeneration} {
+        foreach key {kind l stack unit w fingers finger_w id gmid degeneration} {
             set value [dict get $size $key]
             lappend fields $key [expr {$key eq "kind" ? $value : [gmid::report::number $value]}]
         }
@@ -95,13 +95,13 @@ proc gmid::report::document {state roles_path path} {
         set flag [expr {[dict exists $size unmet] ? " (unmet)" : ""}]
         lappend rows [list $name [dict get $size kind] [dict get $role what] \
             [gmid::report::micro [dict get $size id]] [dict get $size gmid] \
-            [gmid::report::length $size] [format %.2f [dict get $size w]] [format %.0f [dict get $size area]] \
+            [gmid::report::length $size] "[format %.2f [dict get $size w]], [dict get $size fingers] x [format %.2f [dict get $size finger_w]]" [format %.0f [dict get $size area]] \
             "[gmid::report::micro [dict get $size vn_ref]] ([expr {$noise eq "none" ? "none" : [gmid::report::micro $noise]}])" \
             "[format %.3f [expr {[dict get $size offset] * 1e3}]] ([expr {$offset eq "none" ? "none" : [gmid::report::milli $offset]}])$flag" \
             $headroom]
     }
     lappend lines {*}[gmid::report::table "Device sizes at tt and 27 C" \
-        {Device Kind Role "ID (uA)" gm/ID "L (um)" "W (um)" "W L (um2)" "Noise at VREF, uVrms (budget)" "Sigma at VREF, mV (budget)" "Worst headroom"} $rows]
+        {Device Kind Role "ID (uA)" gm/ID "L (um)" "W (um), fingers x width" "W L (um2)" "Noise at VREF, uVrms (budget)" "Sigma at VREF, mV (budget)" "Worst headroom"} $rows]
 
     # resistors and capacitors
     set resistors [dict get $state resistors]
@@ -115,9 +115,18 @@ proc gmid::report::document {state roles_path path} {
     set loop [dict get $state loop]
     set design [dict get $roles design]
     lappend lines {*}[gmid::report::table "Capacitors and loop" {Item Value} [list \
-        [list "CC" "[format %.2f [expr {[dict get $loop cc] * 1e12}]] pF, set at [join [dict get $loop fastest] {, }] C"] \
-        [list "crossover at tt, 27 C" "[format %.1f [expr {[dict get $loop crossover] / 1e3}]] kHz"] \
-        [list "gm5, A2, k at tt, 27 C" "[gmid::report::micro [dict get $loop gm5]] uS, [format %.3f [dict get $loop a2]], [format %.3f [dict get $loop k]]"] \
+        [list "CC" "[format %.2f [expr {[dict get $loop cc] * 1e12}]] pF, set at [join [dict get $loop set_at] {, }] C"] \
+        {*}[lmap {label key} {"tt, 27 C" nominal "least phase margin" worst} {
+            set row [dict get $loop $key]
+            list "crossover and phase margin, $label" \
+                "[format %.1f [expr {[dict get $row crossover] / 1e3}]] kHz, [format %.1f [dict get $row phase_margin]] degrees at [dict get $row corner], [dict get $row temp] C"
+        }] \
+        {*}[lmap {label key} {"tt, 27 C" nominal "least phase margin" worst} {
+            set row [dict get $loop $key]
+            list "poles at G and at the load diode, $label" \
+                "[format %.1f [expr {[dict get $row pole_g] / 1e3}]] kHz on [format %.1f [expr {[dict get $row gate_capacitance] * 1e12}]] pF, [format %.1f [expr {[dict get $row pole_load] / 1e3}]] kHz on [format %.1f [expr {[dict get $row load_capacitance] * 1e12}]] pF"
+        }] \
+        [list "gm5, A2, k at tt, 27 C" "[gmid::report::micro [dict get $loop nominal gm5]] uS, [format %.3f [dict get $loop nominal a2]], [format %.3f [dict get $loop nominal k]]"] \
         [list "CF" "[format %.1f [expr {[dict get $design filter cf] * 1e12}]] pF"] \
         [list "RF" "[format %.1f [expr {[dict get $design filter rf] / 1e6}]] MOhm, pole [format %.0f [dict get $state pole]] Hz"]]]
 
@@ -134,6 +143,13 @@ proc gmid::report::document {state roles_path path} {
         [list "noise at VCORE, 27 C" "[gmid::report::micro [dict get $noise vcore]] uVrms" "none" "not a limit"] \
         [list "supply current, tt and 27 C" "[gmid::report::micro [dict get $current nominal]] uA" "[gmid::report::micro [dict get $current limit]] uA" [gmid::report::verdict [dict get $current nominal] [dict get $current limit]]] \
         [list "supply current, worst ($corner, $temp C)" "[gmid::report::micro $worst] uA" "[gmid::report::micro [dict get $current limit]] uA" [gmid::report::verdict $worst [dict get $current limit]]]]
+    set resistors [dict get $state resistors]
+    set ratio_budget [dict get $roles design ratio_budget]
+    lappend rows [list "R2/R1 term of the sigma, at [dict get $resistors width] um" "[gmid::report::milli [dict get $resistors ratio_offset]] mV" "[gmid::report::milli $ratio_budget] mV" [gmid::report::verdict [dict get $resistors ratio_offset] $ratio_budget]]
+    set loop [dict get $state loop]
+    set margin [dict get $loop worst phase_margin]
+    set target [dict get $roles design phase_margin]
+    lappend rows [list "phase margin, least at [dict get $loop worst corner], [dict get $loop worst temp] C" "[format %.1f $margin] degrees" "$target degrees" [gmid::report::verdict $target $margin]]
     dict for {name size} [dict get $state sized] {
         if {[dict exists $size headroom]} {
             lassign [dict get $size headroom] rule margin corner temp text

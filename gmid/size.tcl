@@ -148,6 +148,10 @@ proc gmid::size::device {state name gate} {
     set point [gmid::table::at $table $l $gmid]
     set w [expr {$id / [dict get $point id] * [dict get $table w_tb]}]
     set area [expr {$w * $l}]
+    # The layout draws W as fingers near the bench width, because the kit's
+    # models carry a width effect: a pfet_01v8 at L = 12 um carries 7.5 %
+    # less current per um at W = 128 um than at 10 um
+    set fingers [expr {max(1, int(round($w / [dict get $table w_tb])))}]
     set vd [dict get $role degeneration]
     set loop [expr {$gmid * $vd}]
 
@@ -188,7 +192,7 @@ proc gmid::size::device {state name gate} {
     set vn_ref [expr {sqrt([gmid::size::integrate $spectrum $pole])}]
 
     set result [dict create kind $kind bench $bench l $l stack $stack unit $unit \
-        w $w area $area id $id gmid $gmid gm [expr {$gmid * $id}] \
+        w $w fingers $fingers finger_w [expr {$w / $fingers}] area $area id $id gmid $gmid gm [expr {$gmid * $id}] \
         vgs [dict get $point vgs] vth [dict get $point vth] \
         degeneration $vd sensitivity $sensitivity resistor_factor $resistor_factor \
         gain $gain avt $avt offset $offset vn_core $vn_core vn_ref $vn_ref spectrum $spectrum]
@@ -289,7 +293,8 @@ proc gmid::size::bias {state name corner temp vdd} {
     set gmid [dict get $point gmid]
     set vdsat [expr {max(2.0 / $gmid, 4.0 * [gmid::size::vt $temp])}]
     set drop [expr {[dict get $size degeneration] * [dict get $scales drop]}]
-    return [dict create vgs [dict get $point vgs] gmid $gmid vdsat $vdsat drop $drop id $id]
+    set cgg [expr {[dict get $point cgg] * [dict get $size w] / [dict get $table w_tb]}]
+    return [dict create vgs [dict get $point vgs] gmid $gmid vdsat $vdsat drop $drop id $id cgg $cgg]
 }
 
 # Each rule returns its margin in V, which must not be negative, and a line
@@ -430,7 +435,9 @@ proc gmid::size::resistor_model {kit} {
         set channel [open $file]
         set text [read $channel]
         close $channel
-        if {![regexp "\\m$name\\s*=\\s*\\x7b?(\[0-9.eE+-\]+)" $text -> value]} {
+        # the number alone: the sheet value is written {2000.0+corner_factor*0.0}
+        set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+        if {![regexp "\\m$name\\s*=\\s*\\x7b?($number)" $text -> value]} {
             error "gmid: no $name in $file"
         }
         dict set model $key $value
@@ -483,14 +490,98 @@ proc gmid::size::vbe3 {state} {
 
 # loop
 
-# CC to ground sets the crossover gm5 A2 k / (2 pi CC), so CC is taken at the
-# corner with the largest loop transconductance to hold the crossover at
-# crossover_max there
+# The two poles after CC's: node G, where M8's degenerated gm drives the
+# gates of the PMOS array, and the diode of the first-stage load, where M10's
+# degenerated gm drives the gates of M10 and M11. Gate capacitances are the
+# tables' cgg at each device's bias.
+proc gmid::size::poles {state corner temp vdd} {
+    set roles [dict get $state roles]
+    set two_pi [expr {2 * acos(-1)}]
+    set group [dict get $roles roles M8 group]
+    set gate 0.0
+    dict for {name role} [dict get $roles roles] {
+        if {[dict get $role group] eq $group} {
+            set gate [expr {$gate + [dict get [gmid::size::bias $state $name $corner $temp $vdd] cgg]}]
+        }
+    }
+    set master [gmid::size::bias $state M8 $corner $temp $vdd]
+    set load [gmid::size::bias $state M10 $corner $temp $vdd]
+    set other [gmid::size::bias $state M11 $corner $temp $vdd]
+    set gm8 [gmid::size::degenerated $master]
+    set gm10 [gmid::size::degenerated $load]
+    return [dict create g [expr {$gm8 / ($two_pi * $gate)}] load [expr {$gm10 / ($two_pi * ([dict get $load cgg] + [dict get $other cgg]))}] \
+        gate_capacitance $gate load_capacitance [expr {[dict get $load cgg] + [dict get $other cgg]}]]
+}
+
+proc gmid::size::degenerated {bias} {
+    set gm [expr {[dict get $bias gmid] * [dict get $bias id]}]
+    return [expr {$gm / (1.0 + [dict get $bias gmid] * [dict get $bias drop])}]
+}
+
+# Phase margin of a loop whose dominant pole gives 90 degrees, at crossover f
+proc gmid::size::phase_margin {f poles} {
+    set margin 90.0
+    foreach pole $poles {
+        set margin [expr {$margin - atan($f / $pole) * 180.0 / acos(-1)}]
+    }
+    return $margin
+}
+
+# The highest crossover up to crossover_max with the role table's phase
+# margin, found by bisection, since the margin falls as the crossover rises
+proc gmid::size::crossover {limit target poles} {
+    if {[gmid::size::phase_margin $limit $poles] >= $target} {
+        return $limit
+    }
+    set low 0.0
+    set high $limit
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[gmid::size::phase_margin $middle $poles] >= $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# The CC that every row of corner, temperature, loop transconductance and
+# poles needs, and the row that sets it: the largest of gm_loop / (2 pi f),
+# with f the row's crossover from gmid::size::crossover
+proc gmid::size::capacitor {rows limit target} {
+    set cc 0.0
+    set setting {}
+    foreach row $rows {
+        lassign $row corner temp gm_loop poles
+        set f [gmid::size::crossover $limit $target $poles]
+        if {$f <= 0} {
+            error "gmid: no crossover gives $target degrees of phase margin at $corner, $temp C"
+        }
+        set need [expr {$gm_loop / (2 * acos(-1) * $f)}]
+        if {$need > $cc} {
+            set cc $need
+            set setting [list $corner $temp]
+        }
+    }
+    if {$setting eq {}} {
+        error "gmid: no corner gives the loop a transconductance to size CC from"
+    }
+    return [list $cc $setting]
+}
+
+# CC to ground sets the crossover gm5 A2 k / (2 pi CC). At each corner and
+# temperature the crossover may rise to crossover_max or to where the phase
+# margin falls to its target, whichever is lower, and CC is the largest that
+# any corner needs.
 proc gmid::size::loop {state} {
     set roles [dict get $state roles]
-    set vdd [dict get $roles design vdd]
-    set worst {}
-    set nominal {}
+    set design [dict get $roles design]
+    set vdd [dict get $design vdd]
+    set limit [dict get $design crossover_max]
+    set target [dict get $design phase_margin]
+    set two_pi [expr {2 * acos(-1)}]
+    set rows {}
     foreach corner [dict keys $gmid::corners] {
         foreach temp $gmid::temperatures {
             set scales [dict get $state scales $corner,$temp,$vdd]
@@ -499,24 +590,34 @@ proc gmid::size::loop {state} {
             set second [gmid::size::bias $state M7 $corner $temp $vdd]
             set master [gmid::size::bias $state M8 $corner $temp $vdd]
             set gm5 [expr {[dict get $pair gmid] * [dict get $pair id]}]
-            set k [expr {[dict get $mirror gmid] * [dict get $mirror id] * [dict get $scales r1] \
-                / (1.0 + [dict get $mirror gmid] * [dict get $mirror drop])}]
-            set gm7 [expr {[dict get $second gmid] * [dict get $second id] / (1.0 + [dict get $second gmid] * [dict get $second drop])}]
-            set gm8 [expr {[dict get $master gmid] * [dict get $master id] / (1.0 + [dict get $master gmid] * [dict get $master drop])}]
-            set gm_loop [expr {$gm5 * $gm7 / $gm8 * $k}]
-            set row [list $gm_loop $corner $temp $gm5 [expr {$gm7 / $gm8}] $k]
-            if {$worst eq {} || $gm_loop > [lindex $worst 0]} {
-                set worst $row
-            }
-            if {$corner eq "tt" && $temp == 27} {
-                set nominal $row
-            }
+            set k [expr {[gmid::size::degenerated $mirror] * [dict get $scales r1]}]
+            set a2 [expr {[gmid::size::degenerated $second] / [gmid::size::degenerated $master]}]
+            set gm_loop [expr {$gm5 * $a2 * $k}]
+            set poles [gmid::size::poles $state $corner $temp $vdd]
+            lappend rows [list $corner $temp $gm_loop $gm5 $a2 $k $poles]
         }
     }
-    set cc [expr {[lindex $worst 0] / (2 * acos(-1) * [dict get $roles design crossover_max])}]
-    return [dict create cc $cc fastest [lrange $worst 1 2] gm_loop [lindex $worst 0] \
-        gm5 [lindex $nominal 3] a2 [lindex $nominal 4] k [lindex $nominal 5] \
-        crossover [expr {[lindex $nominal 0] / (2 * acos(-1) * $cc)}]]
+    lassign [gmid::size::capacitor [lmap row $rows {
+        lassign $row corner temp gm_loop gm5 a2 k poles
+        list $corner $temp $gm_loop [list [dict get $poles g] [dict get $poles load]]
+    }] $limit $target] cc setting
+    set worst {}
+    set nominal {}
+    foreach row $rows {
+        lassign $row corner temp gm_loop gm5 a2 k poles
+        set f [expr {$gm_loop / ($two_pi * $cc)}]
+        set margin [gmid::size::phase_margin $f [list [dict get $poles g] [dict get $poles load]]]
+        set entry [dict create corner $corner temp $temp crossover $f phase_margin $margin \
+            gm5 $gm5 a2 $a2 k $k pole_g [dict get $poles g] pole_load [dict get $poles load] \
+            gate_capacitance [dict get $poles gate_capacitance] load_capacitance [dict get $poles load_capacitance]]
+        if {$worst eq {} || $margin < [dict get $worst phase_margin]} {
+            set worst $entry
+        }
+        if {$corner eq "tt" && $temp == 27} {
+            set nominal $entry
+        }
+    }
+    return [dict create cc $cc set_at $setting nominal $nominal worst $worst]
 }
 
 # totals

@@ -6,6 +6,12 @@
 
 namespace eval gmid::table {}
 
+# A number that a table may hold: not a word, NaN, an infinity or a value
+# too large to be a device quantity
+proc gmid::table::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e30}]
+}
+
 proc gmid::table::write {path writer header columns rows} {
     file mkdir [file dirname $path]
     set channel [open $path.part w]
@@ -52,8 +58,8 @@ proc gmid::table::read {path {required {}}} {
             error "gmid: table $path, row $number has not $count values"
         }
         foreach value $row column $columns {
-            if {![string is double -strict $value]} {
-                error "gmid: table $path, row $number: $column is '$value', not a number"
+            if {![gmid::table::finite $value]} {
+                error "gmid: table $path, row $number: $column is '$value', not a finite number"
             }
         }
     }
@@ -87,7 +93,7 @@ proc gmid::table::read_device {path} {
     }
     gmid::kind [dict get $table kind]
     set w_tb [dict get $table w_tb]
-    if {![string is double -strict $w_tb] || $w_tb <= 0} {
+    if {![gmid::table::finite $w_tb] || $w_tb <= 0} {
         error "gmid: table $path has a bench width of '$w_tb'"
     }
 
@@ -134,7 +140,7 @@ proc gmid::table::sweep {table l} {
 # gm/ID peak where gm/ID falls as VGS rises. The current is interpolated in
 # its logarithm and the rest linearly in gm/ID.
 proc gmid::table::at {table l gmid} {
-    if {![string is double -strict $gmid] || $gmid <= 0} {
+    if {![gmid::table::finite $gmid] || $gmid <= 0} {
         error "gmid: gm/ID '$gmid' is not a positive number"
     }
     set points [gmid::table::sweep $table $l]
@@ -143,7 +149,7 @@ proc gmid::table::at {table l gmid} {
         if {[dict get $point id] <= 0} {
             lappend values 0.0
         } else {
-            lappend values [expr {[dict get $point gm] / [dict get $point id]}]
+            lappend values [expr {double([dict get $point gm]) / [dict get $point id]}]
         }
     }
     set peak 0
@@ -157,6 +163,8 @@ proc gmid::table::at {table l gmid} {
     if {$gmid > $highest || $gmid < $lowest} {
         error "gmid: gm/ID $gmid is outside the table at L = $l um, which spans [format %.3g $lowest] to [format %.3g $highest]"
     }
+    # the sweep runs from the peak down to the last point, so it crosses
+    # every gm/ID between them
     for {set i $peak} {$i < [llength $values] - 1} {incr i} {
         set upper [lindex $values $i]
         set lower [lindex $values [expr {$i + 1}]]
@@ -189,7 +197,7 @@ proc gmid::table::id_sim {table l gmid} {
 
 # The width that carries id_need at that gm/ID and L
 proc gmid::table::width {table l gmid id_need} {
-    if {![string is double -strict $id_need] || $id_need <= 0} {
+    if {![gmid::table::finite $id_need] || $id_need <= 0} {
         error "gmid: the current '$id_need' is not a positive number"
     }
     return [expr {$id_need / [gmid::table::id_sim $table $l $gmid] * [dict get $table w_tb]}]
@@ -198,7 +206,7 @@ proc gmid::table::width {table l gmid id_need} {
 # Every column of a device table at one L where the bench device carries id,
 # interpolated in the logarithm of the current between the bracketing points
 proc gmid::table::at_current {table l id} {
-    if {![string is double -strict $id] || $id <= 0} {
+    if {![gmid::table::finite $id] || $id <= 0} {
         error "gmid: the current '$id' is not a positive number"
     }
     set points [gmid::table::sweep $table $l]
@@ -215,7 +223,7 @@ proc gmid::table::at_current {table l id} {
                 dict set result $column [expr {$x + $t * ($y - $x)}]
             }
             dict set result id $id
-            dict set result gmid [expr {[dict get $result gm] / $id}]
+            dict set result gmid [expr {double([dict get $result gm]) / $id}]
             return $result
         }
         set previous $point

@@ -328,7 +328,7 @@ expect_error agreement/never "*never carries one current*" {synthetic never {359
 
 # the finite test
 foreach {name value want} {number 1.5 1 negative -2e-3 1 nan nan 0 minus_nan -nan 0 inf inf 0 huge 1e31 0 word abc 0 empty {} 0} {
-    expect_true finite/$name {[gmid::dc::finite $value] == $want}
+    expect_true finite/$name {[gmid::table::finite $value] == $want}
 }
 
 harness::finish

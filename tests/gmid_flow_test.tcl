@@ -42,31 +42,79 @@ expect_true flow/sizes_named {[string match "# Written by gmid/size.tcl*" [read_
 
 # second simulation
 
-# M5 alone at the flow's W, L and VGS on its own bench bias must carry
-# Id_need within 2 % and give 1.2 times its gm target within 2 %
-set size [dict get $state sized M5]
-set role [dict get $state roles roles M5]
-set bench [dict get $state roles benches pair]
-set kind [dict get $size kind]
-set inner [gmid::inner xm $kind]
-set source [expr {1.8 - [dict get $bench vsb]}]
-set lines [list "Second simulation of the sized M5" {*}[gmid::header sky130A tt]]
-lappend lines \
-    "vs s 0 $source" \
-    "vg g 0 [expr {$source - [dict get $size vgs]}]" \
-    "vd d 0 [expr {$source - [dict get $bench vds]}]" \
-    "vb b 0 1.8" \
-    "xm d g s b [gmid::subckt $kind] w=[dict get $size w] l=[dict get $size l]" \
-    ".control" "set num_threads=1" "op" \
-    "print abs($inner\[id\]) abs($inner\[gm\])" \
-    ".endc" ".end"
-set output [harness::run_lines second_simulation $lines]
-if {[regexp {abs\([^)]*\[id\]\)\s*=\s*(\S+)} $output -> id] && [regexp {abs\([^)]*\[gm\]\)\s*=\s*(\S+)} $output -> gm]} {
+# A sized device alone at the flow's fingers, L and VGS, on its bench's bias:
+# returns its id, gm and cgg, or reports the run as failed
+proc second_run {state name} {
+    set size [dict get $state sized $name]
+    set bench [dict get $state roles benches [dict get $size bench]]
+    set kind [dict get $size kind]
+    if {[dict get $size stack] != 1} {
+        harness::report second/$name/single 0 "$name is a stack of [dict get $size stack]; this bench draws one device"
+        return {}
+    }
+    set vsb [dict get $bench vsb]
+    set vgs [dict get $size vgs]
+    set vds [dict get $bench vds]
+    if {[gmid::polarity $kind] eq "p"} {
+        set source [expr {1.8 - $vsb}]
+        set nodes [list $source [expr {$source - $vgs}] [expr {$source - $vds}] 1.8]
+    } else {
+        set nodes [list $vsb [expr {$vsb + $vgs}] [expr {$vsb + $vds}] 0]
+    }
+    lassign $nodes vs vg vd vb
+    set lines [list "Second simulation of the sized $name" {*}[gmid::header sky130A tt]]
+    lappend lines "vs s 0 $vs" "vg g 0 $vg" "vd d 0 $vd" "vb b 0 $vb"
+    # the fingers as the layout draws them, one kit device each
+    set sums {}
+    for {set finger 1} {$finger <= [dict get $size fingers]} {incr finger} {
+        lappend lines "xm$finger d g s b [gmid::subckt $kind] w=[dict get $size finger_w] l=[dict get $size l]"
+        foreach column {id gm cgg} {
+            dict lappend sums $column "[gmid::inner xm$finger $kind]\[$column\]"
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    foreach column {id gm cgg} {
+        lappend lines "let $column = abs([join [dict get $sums $column] { + }])"
+    }
+    lappend lines "print id gm cgg" ".endc" ".end"
+    set output [harness::run_lines second_$name $lines]
+    set values {}
+    foreach column {id gm cgg} {
+        if {![regexp -line "^$column\\s*=\\s*(\\S+)" $output -> value]} {
+            harness::report second/$name/ran 0 "no $column in the run: [string range $output end-400 end]"
+            return {}
+        }
+        dict set values $column $value
+    }
+    return $values
+}
+
+# M5 must carry Id_need within 2 % and give 1.2 times its gm target within 2 %
+set run [second_run $state M5]
+if {$run ne {}} {
+    set role [dict get $state roles roles M5]
     set id_need [expr {1.2 * [dict get $role gm] / [dict get $role gmid]}]
-    expect_near second/id [expr {$id / $id_need}] 1.0 0.02
-    expect_near second/gm [expr {$gm / (1.2 * [dict get $role gm])}] 1.0 0.02
-} else {
-    harness::report second/ran 0 "no id or gm in the run: [string range $output end-400 end]"
+    puts [format "second simulation of M5: id %.4g A against Id_need %.4g A, gm %.4g S against %.4g S" \
+        [dict get $run id] $id_need [dict get $run gm] [expr {1.2 * [dict get $role gm]}]]
+    expect_near second/M5/id [expr {[dict get $run id] / $id_need}] 1.0 0.02
+    expect_near second/M5/gm [expr {[dict get $run gm] / (1.2 * [dict get $role gm])}] 1.0 0.02
+}
+
+# M8 and M10, whose gm and gate capacitance set the poles at G and at the
+# load diode: gm within 2 % of gm/ID times ID, and cgg within 3 % of the
+# table's, which the flow scales from the bench width
+foreach name {M8 M10} {
+    set run [second_run $state $name]
+    if {$run eq {}} {
+        continue
+    }
+    set bias [gmid::size::bias $state $name tt 27 1.8]
+    puts [format "second simulation of %s: id %.4g A against %.4g A, gm %.4g S against %.4g S, cgg %.4g F against %.4g F" $name \
+        [dict get $run id] [dict get $bias id] [dict get $run gm] [expr {[dict get $bias gmid] * [dict get $bias id]}] \
+        [dict get $run cgg] [dict get $bias cgg]]
+    expect_near second/$name/id [expr {[dict get $run id] / [dict get $bias id]}] 1.0 0.02
+    expect_near second/$name/gm [expr {[dict get $run gm] / ([dict get $bias gmid] * [dict get $bias id])}] 1.0 0.02
+    expect_near second/$name/cgg [expr {[dict get $run cgg] / [dict get $bias cgg]}] 1.0 0.03
 }
 
 # refusals
@@ -83,8 +131,16 @@ set path [variant m3_room {"current {i} gmid 15 degeneration 0.05\n        mode 
 expect_error refuse/m3 {*M3 is refused: it breaks the m3 headroom rule at * C, 1.8 V*} {gmid::size::run $path $tables}
 
 # a load at gm/ID 5 sits too high under the pair
-set path [variant load_low {"current {id(M5)} gmid 12" "current {id(M5)} gmid 5"}]
+set path [variant load_low {"current {id(M5)} gmid 22" "current {id(M5)} gmid 5"}]
 expect_error refuse/pair {*M5 is refused: it breaks the pair headroom rule at *} {gmid::size::run $path $tables}
+
+# a pair at gm/ID 8 puts its source above the tail's room at -40 C
+set path [variant pair_strong {"gm 16e-6 gmid 13" "gm 16e-6 gmid 8"}]
+expect_error refuse/tail {*M9 is refused: it breaks the tail headroom rule at *, -40 C*} {gmid::size::run $path $tables}
+
+# M7 with 0.9 V of degeneration has no room under G
+set path [variant second_room {"current {i} gmid 22 degeneration 0.05" "current {i} gmid 22 degeneration 0.9"}]
+expect_error refuse/second {*M7 is refused: it breaks the second headroom rule at *} {gmid::size::run $path $tables}
 
 set path [variant nokit {"kit sky130A" "kit nokit"}]
 expect_error refuse/nokit {*kit 'nokit'*} {gmid::size::run $path $tables}

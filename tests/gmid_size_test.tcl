@@ -59,10 +59,18 @@ proc example_text {} {
 expect_error table/missing {*is missing*} {gmid::table::read_device $scratch/none.tbl}
 write_file $scratch/garbled.tbl "kind nfet_01v8 columns \{l vgs"
 expect_error table/garbled {*is garbled*} {gmid::table::read_device $scratch/garbled.tbl}
-write_file $scratch/short.tbl [string map {"{0.5 1 0.60 9.00e-6" "{0.5 1 0.60"} [example_text]]
+write_file $scratch/short.tbl [string map {"\{0.5 1 0.60 9.00e-6" "\{0.5 1 0.60"} [example_text]]
 expect_error table/short_row {*row 4 has not 9 values*} {gmid::table::read_device $scratch/short.tbl}
 write_file $scratch/word.tbl [string map {"0.45 0.10" "vth 0.10"} [example_text]]
-expect_error table/word {*row 4: vth is 'vth', not a number*} {gmid::table::read_device $scratch/word.tbl}
+expect_error table/word {*row 4: vth is 'vth', not a finite number*} {gmid::table::read_device $scratch/word.tbl}
+write_file $scratch/nan.tbl [string map {"0.45 0.10" "nan 0.10"} [example_text]]
+expect_error table/nan {*row 4: vth is 'nan', not a finite number*} {gmid::table::read_device $scratch/nan.tbl}
+write_file $scratch/inf.tbl [string map {"9.00e-6" "inf"} [example_text]]
+expect_error table/inf {*row 4: id is 'inf', not a finite number*} {gmid::table::read_device $scratch/inf.tbl}
+expect_error example/gmid_nan {*gm/ID 'nan' is not a positive number*} {gmid::table::at $example 0.5 nan}
+# whole-number gm and ID must not divide as integers: gm/ID 3 / 2 is 1.5
+write_file $scratch/whole.tbl [string map {"0.40 2.00e-6 32.0e-6" "0.40 2 3" "0.30 0.50e-6 10.0e-6" "0.30 1 4" "0.50 5.01e-6 70.14e-6" "0.50 4 4" "0.60 9.00e-6 90.0e-6" "0.60 8 4"} [example_text]]
+expect_near example/whole_numbers [dict get [gmid::table::at [gmid::table::read_device $scratch/whole.tbl] 0.5 1.25] vgs] 0.45 1e-9
 write_file $scratch/no_width.tbl [string map {"w_tb 1\n" ""} [example_text]]
 expect_error table/no_width {*has no 'w_tb'*} {gmid::table::read_device $scratch/no_width.tbl}
 write_file $scratch/no_rows.tbl [regsub {rows \{.*\}} [example_text] "rows {}"]
@@ -282,5 +290,41 @@ foreach {name vdd ok} [list just_past [expr {1.25 + 0.05 + $vdsat - 0.002}] 0 ju
     expect_true headroom/m3_$name {($margin >= 0) == $ok} "margin $margin: $text"
 }
 expect_error headroom/unknown_rule {*headroom rule 'cascode'*} {gmid::size::rule $state A cascode {} tt 27 $vdd}
+
+# loop: phase margin and crossover by hand
+
+# one pole at the crossover takes 45 degrees, two take 90
+expect_near loop/margin_one_pole [gmid::size::phase_margin 100e3 {100e3}] 45.0 1e-9
+expect_near loop/margin_two_poles [gmid::size::phase_margin 100e3 {100e3 100e3}] 0.0 1e-9
+expect_near loop/crossover_one_pole [gmid::size::crossover 1e6 45 {100e3}] 100e3 1e-3
+expect_near loop/crossover_at_limit [gmid::size::crossover 40e3 45 {1e9 1e9}] 40e3 1e-9
+# poles at 50 and 200 kHz take 45 degrees where f/50k + f/200k = 1 - f^2/1e10,
+# at f = 35.078 kHz, in either order
+expect_near loop/crossover_two_poles_0 [gmid::size::crossover 1e6 45 {50e3 200e3}] 35078 1.0
+expect_near loop/crossover_two_poles_1 [gmid::size::crossover 1e6 45 {200e3 50e3}] 35078 1.0
+expect_error loop/no_crossover {*no crossover gives 95 degrees*} {gmid::size::capacitor {{tt 27 1e-5 {1e9}}} 40e3 95}
+expect_error loop/no_rows {*no corner gives the loop*} {gmid::size::capacitor {} 40e3 45}
+
+# CC is the largest that a row needs, in both orders: by transconductance at
+# the crossover limit, 2e-5 / (2 pi 40 kHz) = 79.58 pF at ff, 125 C ...
+set rows {{tt 27 1e-5 {1e9 1e9}} {ff 125 2e-5 {1e9 1e9}}}
+foreach order {0 1} {
+    if {$order} {
+        set rows [lreverse $rows]
+    }
+    lassign [gmid::size::capacitor $rows 40e3 45] cc setting
+    expect_near loop/cc_largest_$order $cc 79.577e-12 0.01e-12
+    expect_true loop/cc_corner_$order {$setting eq {ff 125}} "set at $setting"
+}
+# ... and by a low pole, whose crossover of 10 kHz asks 1e-5 / (2 pi 10 kHz) = 159.2 pF
+set rows {{tt 27 1e-5 {10e3 1e12}} {ff 125 2e-5 {1e9 1e9}}}
+foreach order {0 1} {
+    if {$order} {
+        set rows [lreverse $rows]
+    }
+    lassign [gmid::size::capacitor $rows 40e3 45] cc setting
+    expect_near loop/cc_pole_$order $cc 159.15e-12 0.1e-12
+    expect_true loop/cc_pole_corner_$order {$setting eq {tt 27}} "set at $setting"
+}
 
 harness::finish

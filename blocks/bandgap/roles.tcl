@@ -12,8 +12,8 @@ w_tb 10
 benches {
     mirror {kind pfet_01v8     vds 0.5 vsb 0.05 stacks {2 3}}
     pair   {kind pfet_01v8_lvt vds 0.3 vsb 0    stacks {}}
-    load   {kind nfet_01v8     vds 0.5 vsb 0.2  stacks {2 3}}
-    second {kind nfet_01v8     vds 0.6 vsb 0.2  stacks {2 3}}
+    load   {kind nfet_01v8     vds 0.5 vsb 0.05 stacks {2 3}}
+    second {kind nfet_01v8     vds 0.6 vsb 0.05 stacks {2 3}}
 }
 
 # PNP noise table: current per side in uA, units of the single side
@@ -31,6 +31,7 @@ design {
     vdd 1.8
     filter {rf 50e6 cf 20e-12}
     crossover_max 40e3
+    phase_margin 45
     start_up_current 1e-6
     resistor_widths {0.35 0.69 1.41 2.85 5.73}
     ratio_budget 0.6e-3
@@ -57,7 +58,7 @@ roles {
     M5 {
         kind pfet_01v8_lvt bench pair group pair
         what "OTA input, on A"
-        gm 22e-6 gmid 22 degeneration 0
+        gm 16e-6 gmid 13 degeneration 0
         mode input gain {(r2 + vt / i) / r1}
         mismatch 2.97e-3 noise 7e-6
         headroom {pair {load M10}}
@@ -65,28 +66,28 @@ roles {
     M6 {
         kind pfet_01v8_lvt bench pair group pair
         what "OTA input, on B"
-        gm 22e-6 gmid 22 degeneration 0
+        gm 16e-6 gmid 13 degeneration 0
         mode input gain {(r2 + vt / i) / r1}
         mismatch 2.97e-3 noise 7e-6
     }
     M10 {
         kind nfet_01v8 bench load group load
         what "first-stage load, diode side"
-        current {id(M5)} gmid 12 degeneration 0.2
+        current {id(M5)} gmid 22 degeneration 0.05
         mode load pair M5 gain {(r2 + vt / i) / r1}
-        mismatch 0.21e-3 noise 4e-6
+        mismatch 1.0e-3 noise 10e-6
     }
     M11 {
         kind nfet_01v8 bench load group load
         what "first-stage load, output side"
-        current {id(M6)} gmid 12 degeneration 0.2
+        current {id(M6)} gmid 22 degeneration 0.05
         mode load pair M5 gain {(r2 + vt / i) / r1}
-        mismatch 0.21e-3 noise 4e-6
+        mismatch 1.0e-3 noise 10e-6
     }
     M7 {
         kind nfet_01v8 bench second group load
         what "second stage"
-        current {i / 3} gmid 12 degeneration 0.2
+        current {i} gmid 22 degeneration 0.05
         mode current gain 0
         mismatch none noise none
         headroom {second {master M8}}
@@ -119,7 +120,7 @@ roles {
     M8 {
         kind pfet_01v8 bench mirror group mirror
         what "mirror master, load of M7"
-        current {i / 3} gmid 15 degeneration 0.05
+        current {i} gmid 15 degeneration 0.05
         mode current gain 0
         mismatch none noise none
         supply 1
