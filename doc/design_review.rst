@@ -13,11 +13,12 @@ the finding and says how far that run exists today.
 So far only the primitive library is signed off alone. It holds the
 common-centroid pnp_05v5 1:8 array with its dummy ring, the substrate and
 n-well guard rings, the interdigitated MOS mirror, the res_xhigh_po array and
-the cap_mim_m3_1 capacitor, and the resistor thermal-noise method. The bandgap
-schematic, its benches and its layout and the gm/ID flow do not exist yet. Most covering runs therefore belong to a later
-part of the plan, section Order of work. Such a row names the part it waits
-for, and it is completed when that part lands. None of those runs has been
-made.
+the cap_mim_m3_1 capacitor, and the resistor thermal-noise method. The gm/ID
+flow has sized every transistor of the core and the OTA, as the sizing note
+describes. The bandgap schematic, its benches and its layout do not exist
+yet. Most covering runs therefore belong to a later part of the plan, section
+Order of work. Such a row names the part it waits for, and it is completed
+when that part lands. None of those runs has been made.
 
 Findings
 --------
@@ -59,8 +60,11 @@ that stands.
        copies carry the same degeneration per unit current.
      - The operating-point bench of the schematic at each corner, and the
        current row.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       benches land.
+     - Partly covered. The role table gives M1, M2, M3, M8 and M9 0.05 V of
+       degeneration each, and M7 the load's per unit current, and the gm/ID
+       flow predicts 16.1 uA at tt, 27 C and 24.7 uA at ff, 125 C. The
+       operating-point bench is not built yet, and the row is completed when
+       the bandgap schematic and its benches land.
    * - 3
      - A CC of a few pF put the crossover at 230 to 450 kHz, above the pole at
        G near 85 kHz and the load pole near 120 kHz, so the loop had no phase
@@ -87,8 +91,13 @@ that stands.
        are series stacks.
      - The gm/ID flow, which refuses a size that breaks a headroom rule, and
        the schematic benches at 125 C.
-     - Not built yet. The row is completed when the gm/ID flow and then the
-       bandgap schematic and its benches land.
+     - Partly covered. The flow holds the pair rule at every corner and
+       temperature and refuses a load at gm/ID 5 in the test
+       ``refuse/pair``. The lvt pair's VSG falls to about 0.2 V at fs,
+       125 C, so the plan's 0.3 V of load degeneration did not fit either.
+       The load now runs at gm/ID 22 with 0.05 V, and the pair rule keeps
+       86 mV at fs, 125 C. The schematic benches are not built yet, and the
+       row is completed when they land.
    * - 5
      - With 0.15 V of degeneration, M3 is left with 0.37 V of source-drain
        voltage at 125 C and 0.19 V at ff, 125 C and 1.62 V. That is at the
@@ -99,8 +108,10 @@ that stands.
        from length.
      - The headroom rule for M3 in the role table, the psrr row at 125 C and
        the crossing run at 1.62 V.
-     - Not built yet. The row is completed when the gm/ID flow, the bandgap
-       benches and the crossing runs outside CI land.
+     - Partly covered. The flow holds the M3 rule with 330 mV to spare at
+       ff, 125 C and 150 mV at 1.62 V, and refuses 0.45 V of degeneration
+       in the test ``refuse/m3``. The psrr row and the crossing runs are not
+       built yet, and the row is completed when they land.
    * - 6
      - A start-up that lets go when VREF reaches about 0.8 V leaves the loop a
        step of 36 to 60 %. At a crossover of 10 to 15 kHz that takes 43 to
@@ -168,7 +179,9 @@ that stands.
        The mirror draws M1, M2, M3, M8 and M9 as one cell with a source port
        each, and the cell mirror_pair_pmos5 matches its netlist in the same
        run. The recounted budget and the gm/ID benches are not built yet, and
-       the row is completed when the gm/ID flow and the spread row land.
+       the row is completed when the spread row lands. The gm/ID benches tie
+       the bulk as the circuit does, and the flow counts M2 with its own
+       gain. It predicts a sigma of VREF of 4.65 mV against 6.25 mV.
    * - 11
      - The noise budget left out the noise of M7 and M8 at G above the
        crossover, about 17 uV, and did not count the output capacitor's
@@ -188,8 +201,11 @@ that stands.
      - An RC filter at the output, RF and CF, with the switch SF that bypasses
        RF during start-up.
      - The noise row. The benches print VCORE's noise as well.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       noise bench land.
+     - Partly covered. The gm/ID flow's PNP table puts Q1 and Q8 at
+       107.9 uV at VCORE and 54.2 uV at VREF at 3.03 uA, and its total
+       is 58.7 uV at VREF at 27 C. The noise bench is not built yet, and
+       the row is completed when the bandgap schematic and its noise bench
+       land.
    * - 13
      - ngspice gives the res_xhigh_po body almost no thermal noise. A 100 kOhm
        segment showed 1.5 nV/rtHz in .noise, where a plain resistor gives
@@ -245,8 +261,12 @@ that stands.
        The crossover sits near 30 kHz and stays below 40 kHz at the fastest
        corner. The filter removes the extra white noise of the lower gm5.
      - The loop-gain bench with phase margin at ss, -40 C and ff, 125 C.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       loop-gain bench land.
+     - Partly covered, and the fix did not hold as planned. With the load's
+       degeneration held to 0.05 V, A2 is 1.22, and the gm/ID flow sizes CC
+       at 54.4 pF for 45 degrees at every corner and a crossover of at most
+       40 kHz, with a tt, 27 C crossover of 32 kHz and 64 degrees from a
+       two-pole model. That CC exceeds the plan's area. The loop-gain bench
+       is not built yet, and the row is completed when it lands.
    * - 17
      - Through RF, VREF becomes a high-impedance node. A DC load of 1 nA at
        125 C would move it by 50 mV, and no bench draws a DC current.
@@ -324,10 +344,10 @@ Findings from the primitives
 ----------------------------
 
 Building and characterising the mirror, the resistor array and the MIM
-capacitor brought four results that bear on the plan's budgets. None of them
-has been worked into the plan yet. The gm/ID flow and the bandgap sizing must
-take them up. The figures are from the primitives note and the landing run
-that it names.
+capacitor brought four results that bear on the plan's budgets. The gm/ID
+flow has taken up the first three, as the last sentences of each row say,
+with figures from the sizing note. The other figures are from the
+primitives note and the landing run that it names.
 
 .. list-table::
    :header-rows: 1
@@ -343,19 +363,24 @@ that it names.
      - The mismatch budget carries 0.1 % for R2/R1 (0.6 mV at VREF). With
        0.57 % that term is about 3.1 mV, and the RS terms, which move the
        mirror currents, have no line yet. Better matching costs area as
-       1 / sqrt(w l).
+       1 / sqrt(w l). The flow draws the array 5.73 um wide, where R2/R1
+       spreads by 0.28 % and gives 1.47 mV at VREF, and counts each RS. The
+       total sigma is 4.65 mV against 6.25 mV.
    * - 2
      - The plan's A_VT figures (5.0 mV um for nfet_01v8, 8.7 mV um for
        pfet_01v8) are the coefficients of the difference of two devices. The
        kit's single-device coefficients are 3.36 and 5.86 mV um.
      - The sigma of a current ratio is (gm/ID) A_VT / sqrt(W L) with the
        plan's figures. The 30-sample rows of the mirror agree with that, so
-       the budget's mirror terms stand as written.
+       the budget's mirror terms stand as written. The flow's 200-sample runs
+       give single-device figures of 3.62, 6.29 and 9.87 mV um for
+       nfet_01v8, pfet_01v8 and pfet_01v8_lvt and uses them per device.
    * - 3
      - The PMOS array of five devices of 1000 um2 each, drawn in one row with
        its dummies and ten source and drain tracks, takes 10 554 um2.
      - The plan estimates about 5 500 um2 with dummies. The stretch area row
-       is at more risk than the plan's area budget shows.
+       is at more risk than the plan's area budget shows. The flow's sizes
+       give the five devices 7 626 um2 of gate, and CC comes out at 54 pF.
    * - 4
      - ngspice applies no temperature coefficient to the res_xhigh_po body,
        which is an expression, so a unit moves by 0.04 % from 27 to 125 C.

@@ -283,7 +283,7 @@ lset negative 0 3 -28
 expect_error read/negative_gmid "*gmid = -28*" {gmid::noise::read [table_file negative_gmid $header $negative]}
 set nan $good
 lset nan 1 10 nan
-expect_error read/nan "*vn2 = nan*" {gmid::noise::read [table_file nan $header $nan]}
+expect_error read/nan "*vn2 is 'nan', not a finite number*" {gmid::noise::read [table_file nan $header $nan]}
 expect_error read/no_header_key "*has no 'w_tb'*" {gmid::noise::read [table_file no_key [dict remove $header w_tb] $good]}
 expect_error read/nokit_kind "*unknown device 'nokit'*" {gmid::noise::read [table_file bad_kind [dict replace $header kind nokit] $good]}
 expect_error read/missing_column "*has no column 'vn2'*" {

@@ -1,6 +1,6 @@
 # pohaku-ref
 
-pohaku-ref is a low-noise 1.8 V bandgap reference for SKY130, built only from a small library of layout primitives that we draw with our own Magic Tcl generators. The library holds a common-centroid pnp_05v5 1:8 array with a ring of dummy units, substrate and n-well guard rings, an interdigitated MOS mirror of two or more devices on one centroid, a res_xhigh_po array and a cap_mim_m3_1 capacitor with an optional metal 2 shield. Each primitive is signed off alone, with characterisation rows of its own. The gm/ID sizing flow and the bandgap itself follow, and a sub-1 V current-mode reference after them. What is not built or not met yet is listed in `signoff/pending`.
+pohaku-ref is a low-noise 1.8 V bandgap reference for SKY130, built only from a small library of layout primitives that we draw with our own Magic Tcl generators. The library holds a common-centroid pnp_05v5 1:8 array with a ring of dummy units, substrate and n-well guard rings, an interdigitated MOS mirror of two or more devices on one centroid, a res_xhigh_po array and a cap_mim_m3_1 capacitor with an optional metal 2 shield. Each primitive is signed off alone, with characterisation rows of its own. A gm/ID flow written in Tcl sizes every transistor of the bandgap from tables of the kit's devices. The bandgap itself follows, and a sub-1 V current-mode reference after it. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -10,6 +10,8 @@ On a fresh machine with the tools below, two commands run everything from the pr
 |---|---|
 | `make` | The main job. Builds every layout and netlist from source into `build/`, runs the project's own layout checks and signs off each configuration in `signoff/` |
 | `make test` | The project's own tests, then the main job |
+
+`make gmid` builds the gm/ID tables into `build/gmid/` (123 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. A test fails when they differ from what the flow writes.
 
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
@@ -33,6 +35,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 | `lib/` | the Magic Tcl generators, their shared helpers and the list of built cells |
 | `lib/bench/` | the primitives' benches, and the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise |
 | `checks/` | the project's own layout checks |
+| `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
+| `blocks/bandgap/` | the bandgap's role table and the sizes the flow writes from it |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
 | `doc/` | design notes and the design review table |
