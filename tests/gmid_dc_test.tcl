@@ -257,41 +257,28 @@ proc broken {case change} {
     expect_true broken/$case/nothing_written {![file exists $out]}
 }
 
-proc rewrite {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-proc lines_of {path} {
-    set channel [open $path]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    return $lines
-}
-
 broken missing {file delete $path}
-broken short {rewrite $path [lrange [lines_of $path] 0 100]}
+broken short {harness::rewrite $path [lrange [harness::lines_of $path] 0 100]}
 broken garbled {
-    set lines [lines_of $path]
+    set lines [harness::lines_of $path]
     set fields [lindex $lines 50]
     lset fields 3 1.2.3e-5
     lset lines 50 $fields
-    rewrite $path $lines
+    harness::rewrite $path $lines
 }
 broken nan {
-    set lines [lines_of $path]
+    set lines [harness::lines_of $path]
     set fields [lindex $lines 50]
     lset fields 2 nan
     lset lines 50 $fields
-    rewrite $path $lines
+    harness::rewrite $path $lines
 }
 broken off_grid {
-    set lines [lines_of $path]
+    set lines [harness::lines_of $path]
     set fields [lindex $lines 50]
     lset fields 0 0.2501
     lset lines 50 $fields
-    rewrite $path $lines
+    harness::rewrite $path $lines
 }
 
 # refused set-ups
@@ -314,7 +301,7 @@ proc synthetic {case sources} {
         set source [expr {[dict exists $sources $point] ? $id * [dict get $sources $point] : $id}]
         lappend lines [format "%.8e %.8e %.8e 1e-12 0.5 0.1 1e-14 %.8e" [expr {$point * 0.005}] $id [expr {2 * $id}] $source]
     }
-    rewrite [file join $run gate1.txt] $lines
+    harness::rewrite [file join $run gate1.txt] $lines
     return [gmid::dc::rows $run {{40 2 20}}]
 }
 expect_true agreement/kept {[llength [synthetic kept {100 0.991 101 1.009}]] == 361}

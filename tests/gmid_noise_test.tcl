@@ -17,19 +17,6 @@ set roles [gmid::roles::load blocks/bandgap/roles.tcl]
 set runs [file join $scratch runs]
 set out [file join $scratch out]
 
-proc rewrite {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-proc lines_of {path} {
-    set channel [open $path]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    return $lines
-}
-
 # The row of a sweep whose gm/ID lies nearest the target
 proc row_near {table l target} {
     set best {}
@@ -207,9 +194,9 @@ proc synthetic {case {change {}}} {
         }
         lappend gains " frequency gain" [format "10 %g" [expr {20 * $current * 1e6}]]
     }
-    rewrite [file join $run totals.txt] $totals
-    rewrite [file join $run spectra.txt] $spectra
-    rewrite [file join $run gains.txt] $gains
+    harness::rewrite [file join $run totals.txt] $totals
+    harness::rewrite [file join $run spectra.txt] $spectra
+    harness::rewrite [file join $run gains.txt] $gains
     if {$change ne ""} {
         apply [list {run} $change] $run
     }
@@ -230,19 +217,19 @@ expect_true synthetic/stack {$l == 40 && $stack == 2 && $vgs eq "0.500"} $row
 foreach {case change pattern} {
     missing_totals {file delete [file join $run totals.txt]} "*noise run *missing_totals*wrote no*"
     missing_gains {file delete [file join $run gains.txt]} "*noise run *missing_gains*wrote no*"
-    short_spectra {rewrite [file join $run spectra.txt] [lrange [lines_of [file join $run spectra.txt]] 0 50]} "*noise run *short_spectra*spectrum points*"
-    garbled_totals {rewrite [file join $run totals.txt] [string map {2e-06 2x-06} [lines_of [file join $run totals.txt]]]} "*noise run *garbled_totals*"
-    nan_spectrum {rewrite [file join $run spectra.txt] [string map {1.00000000e-06 nan} [lines_of [file join $run spectra.txt]]]} "*noise run *nan_spectrum*"
-    wrong_bias {rewrite [file join $run totals.txt] [string map {0.525 0.625} [lines_of [file join $run totals.txt]]]} "*noise run *wrong_bias*VGS = 0.625*"
-    shifted_grid {rewrite [file join $run spectra.txt] [string map {1.00000000e+03 1.1e+03} [lines_of [file join $run spectra.txt]]]} "*noise run *shifted_grid*1.1e+03 Hz*"
+    short_spectra {harness::rewrite [file join $run spectra.txt] [lrange [harness::lines_of [file join $run spectra.txt]] 0 50]} "*noise run *short_spectra*spectrum points*"
+    garbled_totals {harness::rewrite [file join $run totals.txt] [string map {2e-06 2x-06} [harness::lines_of [file join $run totals.txt]]]} "*noise run *garbled_totals*"
+    nan_spectrum {harness::rewrite [file join $run spectra.txt] [string map {1.00000000e-06 nan} [harness::lines_of [file join $run spectra.txt]]]} "*noise run *nan_spectrum*"
+    wrong_bias {harness::rewrite [file join $run totals.txt] [string map {0.525 0.625} [harness::lines_of [file join $run totals.txt]]]} "*noise run *wrong_bias*VGS = 0.625*"
+    shifted_grid {harness::rewrite [file join $run spectra.txt] [string map {1.00000000e+03 1.1e+03} [harness::lines_of [file join $run spectra.txt]]]} "*noise run *shifted_grid*1.1e+03 Hz*"
 } {
     expect_error broken/$case $pattern [list synthetic $case $change]
 }
 
 # the stack rule, just inside and just past 1 %
-set rows [synthetic inside {rewrite [file join $run totals.txt] [string map {{2e-06 2e-06} {2e-06 2.0198e-06}} [lines_of [file join $run totals.txt]]]}]
+set rows [synthetic inside {harness::rewrite [file join $run totals.txt] [string map {{2e-06 2e-06} {2e-06 2.0198e-06}} [harness::lines_of [file join $run totals.txt]]]}]
 expect_true agreement/inside {[llength $rows] == 4} "[llength $rows] rows"
-set rows [synthetic past {rewrite [file join $run totals.txt] [string map {{2e-06 2e-06} {2e-06 2.0202e-06}} [lines_of [file join $run totals.txt]]]}]
+set rows [synthetic past {harness::rewrite [file join $run totals.txt] [string map {{2e-06 2e-06} {2e-06 2.0202e-06}} [harness::lines_of [file join $run totals.txt]]]}]
 expect_true agreement/past {[llength $rows] == 2 && [lindex $rows 0 2] eq "0.550"} $rows
 set gmid::noise::start 0.1
 set gmid::noise::top 1.8
@@ -273,7 +260,7 @@ set good {
 expect_true read/good {![catch {gmid::noise::read [table_file good $header $good]}]}
 expect_error read/missing "*is missing*" {gmid::noise::read [file join $scratch tables none.tbl]}
 set path [file join $scratch tables garbled.tbl]
-rewrite $path [list "# garbled" "kind pfet_01v8" "columns \{l stack" "rows"]
+harness::rewrite $path [list "# garbled" "kind pfet_01v8" "columns \{l stack" "rows"]
 expect_error read/garbled "*garbled*" {gmid::noise::read $path}
 set negative $good
 lset negative 1 7 -4e-13

@@ -306,25 +306,20 @@ expect_error loop/no_crossover {*no crossover gives 95 degrees*} {gmid::size::ca
 expect_error loop/no_rows {*no corner gives the loop*} {gmid::size::capacitor {} 40e3 45}
 
 # CC is the largest that a row needs, in both orders: by transconductance at
-# the crossover limit, 2e-5 / (2 pi 40 kHz) = 79.58 pF at ff, 125 C ...
-set rows {{tt 27 1e-5 {1e9 1e9}} {ff 125 2e-5 {1e9 1e9}}}
-foreach order {0 1} {
-    if {$order} {
-        set rows [lreverse $rows]
+# the crossover limit, 2e-5 / (2 pi 40 kHz) = 79.58 pF at ff, 125 C, and by a
+# low pole, whose crossover of 10 kHz asks 1e-5 / (2 pi 10 kHz) = 159.2 pF
+foreach {case rows want corner tolerance} {
+    largest {{tt 27 1e-5 {1e9 1e9}} {ff 125 2e-5 {1e9 1e9}}} 79.577e-12 {ff 125} 0.01e-12
+    pole {{tt 27 1e-5 {10e3 1e12}} {ff 125 2e-5 {1e9 1e9}}} 159.15e-12 {tt 27} 0.1e-12
+} {
+    foreach order {0 1} {
+        if {$order} {
+            set rows [lreverse $rows]
+        }
+        lassign [gmid::size::capacitor $rows 40e3 45] cc setting
+        expect_near loop/cc_${case}_$order $cc $want $tolerance
+        expect_true loop/cc_${case}_corner_$order {$setting eq $corner} "set at $setting"
     }
-    lassign [gmid::size::capacitor $rows 40e3 45] cc setting
-    expect_near loop/cc_largest_$order $cc 79.577e-12 0.01e-12
-    expect_true loop/cc_corner_$order {$setting eq {ff 125}} "set at $setting"
-}
-# ... and by a low pole, whose crossover of 10 kHz asks 1e-5 / (2 pi 10 kHz) = 159.2 pF
-set rows {{tt 27 1e-5 {10e3 1e12}} {ff 125 2e-5 {1e9 1e9}}}
-foreach order {0 1} {
-    if {$order} {
-        set rows [lreverse $rows]
-    }
-    lassign [gmid::size::capacitor $rows 40e3 45] cc setting
-    expect_near loop/cc_pole_$order $cc 159.15e-12 0.1e-12
-    expect_true loop/cc_pole_corner_$order {$setting eq {tt 27}} "set at $setting"
 }
 
 harness::finish

@@ -113,6 +113,21 @@ proc harness::figure {output name} {
     return $value
 }
 
+# a file written as lines, and read back as lines
+
+proc harness::rewrite {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc harness::lines_of {path} {
+    set channel [open $path]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
 proc harness::finish {} {
     puts "$harness::passed passed, $harness::failed failed"
 }
