@@ -106,8 +106,9 @@ proc gmid::dc::deck {kit kind gates w_tb vds vsb corner temp title} {
         }
     }
 
-    # sweep
+    # saves before the sweep, values of each gate after it
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    set after {}
     set index 0
     foreach gate $gates {
         lassign $gate l count unit
@@ -116,50 +117,31 @@ proc gmid::dc::deck {kit kind gates w_tb vds vsb corner temp title} {
         set drain [gmid::inner [gmid::dc::instance $index]d$count $kind]
         if {[gmid::dc::method $gate] eq "op"} {
             set saves [lmap value $values {string cat $source \[ $value \]}]
+            set expressions $saves
         } else {
-            set saves [list "$drain\[id\]" "$source\[id\]" "$source\[vth\]" "$source\[vdsat\]"]
-            for {set device 1} {$device <= $count} {incr device} {
-                lappend saves "[gmid::inner [gmid::dc::instance $index]d$device $kind]\[cgg\]"
-            }
-            foreach copy {gup gdown dup ddown} {
-                lappend saves "[gmid::inner [gmid::dc::instance $index $copy]d$count $kind]\[id\]"
-            }
-        }
-        lappend lines "save [join $saves]"
-    }
-    lappend lines "dc vgate 0 $top $step"
-
-    # values per gate
-    set index 0
-    foreach gate $gates {
-        lassign $gate l count unit
-        incr index
-        set source [gmid::inner [gmid::dc::instance $index]d1 $kind]
-        set drain [gmid::inner [gmid::dc::instance $index]d$count $kind]
-        if {[gmid::dc::method $gate] eq "op"} {
-            set expressions [lmap value $values {string cat $source \[ $value \]}]
-        } else {
-            set up [gmid::inner [gmid::dc::instance $index gup]d$count $kind]
-            set down [gmid::inner [gmid::dc::instance $index gdown]d$count $kind]
-            set gm "($up\[id\] - $down\[id\]) / [expr {2 * $gate_step}]"
-            set up [gmid::inner [gmid::dc::instance $index dup]d$count $kind]
-            set down [gmid::inner [gmid::dc::instance $index ddown]d$count $kind]
-            set gds "($up\[id\] - $down\[id\]) / [expr {2 * $drain_step}]"
             set cgg {}
             for {set device 1} {$device <= $count} {incr device} {
                 lappend cgg "[gmid::inner [gmid::dc::instance $index]d$device $kind]\[cgg\]"
             }
+            set copies {}
+            foreach copy {gup gdown dup ddown} {
+                dict set copies $copy "[gmid::inner [gmid::dc::instance $index $copy]d$count $kind]\[id\]"
+            }
+            set saves [list "$drain\[id\]" "$source\[id\]" "$source\[vth\]" "$source\[vdsat\]" {*}$cgg {*}[dict values $copies]]
+            set gm "([dict get $copies gup] - [dict get $copies gdown]) / [expr {2 * $gate_step}]"
+            set gds "([dict get $copies dup] - [dict get $copies ddown]) / [expr {2 * $drain_step}]"
             set expressions [list "$drain\[id\]" $gm $gds "$source\[vth\]" "$source\[vdsat\]" "([join $cgg { + }])"]
         }
+        lappend lines "save [join $saves]"
         lappend expressions "$source\[id\]"
         set names {}
         foreach name [list {*}$values source] expression $expressions {
-            lappend lines "let ${name}_$index = [gmid::dc::magnitude $polarity $expression]"
+            lappend after "let ${name}_$index = [gmid::dc::magnitude $polarity $expression]"
             lappend names ${name}_$index
         }
-        lappend lines "wrdata gate$index.txt [join $names]"
+        lappend after "wrdata gate$index.txt [join $names]"
     }
-    lappend lines .endc .end
+    lappend lines "dc vgate 0 $top $step" {*}$after .endc .end
     return $lines
 }
 
