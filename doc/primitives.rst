@@ -35,6 +35,13 @@ crosses the collector strips on local interconnect. The emitters go up on
 metal 2 tracks, one for each net in a column, and the three E8 tracks are
 joined on metal 3 above the array.
 
+Where a strip meets the ring, the contacts of the strip stop 0.17 um (the
+licon.2 spacing) short of the ring's, which sit 0.12 um inside the ring.
+Magic places the contact cuts of each contact area on its own, so the two
+sets of cuts are only kept apart by the space between the areas. With less
+than 0.17 um there, a ring whose contact area is too narrow for Magic's cut
+grid, such as one of 0.41 um, put its cuts 0.14 um from the strip's.
+
 Note that each unit has a base well of its own, where the first plan put all
 units in one n-well. Magic extracts one device for each connected base region:
 with one common well it found a single PNP for the whole array, and LVS
@@ -1028,9 +1035,10 @@ Range sweeps
 ~~~~~~~~~~~~
 
 The cells of ``lib/cells.tcl`` cover a few parameter sets of each generator.
-Every set inside a documented range must also draw a clean cell, so each of
-the three new generators has a sweep in ``tests/sweeps/`` that draws the ends
-of its ranges and a few sets at random with a fixed seed. A sweep runs inside
+Every set inside a documented range must also draw a clean cell, so the PNP
+array, the mirror, the resistor array and the MIM capacitor each have a sweep
+in ``tests/sweeps/`` that draws the ends of its ranges and a few sets at
+random with a fixed seed. A sweep runs inside
 Magic and writes its cells and a signoff configuration into
 ``build/sweep_GENERATOR/``. It is a score outside CI, not a gate, and a
 failing set is mended and then added to ``lib/cells.tcl``. On 2026-12-25 each
@@ -1060,9 +1068,21 @@ sweep was built and judged by
      - 40 clean
      - 40 match, 40 extracted
      - 376
+   * - pnp_array
+     - 57
+     - 57 clean
+     - 57 match, 57 extracted
+     - 153
 
-The sweeps ran on four cores of a machine shared with other runs, so the times
-are a guide only.
+The first three sweeps ran on four cores of a machine shared with other runs,
+so the times are a guide only. The PNP array's sweep ran later on the same
+day on two cores, after the repair of its collector contacts. It holds every
+ring and q3 setting at tap_width 0.41, 0.415, 0.42, 0.5, 1.0, 3.26 and 5.0 um
+and eight sets drawn with seed 8. Before the repair, a draw of 20 random sets
+(seed 12251013) and a short sweep of tap_width found licon.2 errors at
+tap_width 0.41 and 0.415 with ring 1, 3.26 with ring 2 and 0.41 with ring 3
+and Q3. Those four sets are now cells of ``lib/cells.tcl`` and are signed off
+in CI.
 
 The locked row asks for delta-VBE over VT ln 8 between 0.98 and 1.03, with
 2 uA into E1 and 2 uA into the E8 group. The bench ``lib/bench/pnp.sp``
@@ -1115,6 +1135,18 @@ VT ln 8, 53.8 mV at 27 C.
    * - pnp_array_noq3
      - q3 false
      - 1205.4
+   * - pnp_array_tap041
+     - q3 false, tap_width 0.41
+     - 1192.9
+   * - pnp_array_tap0415
+     - q3 false, tap_width 0.415
+     - 1193.6
+   * - pnp_array_r2_tap326
+     - ring 2, q3 false, tap_width 3.26
+     - 2850.0
+   * - pnp_array_r3_tap041
+     - ring 3, tap_width 0.41
+     - 3699.9
    * - sub_ring_pnp
      - inner 36 x 36 um, width 1.0
      - 1463.1

@@ -6,6 +6,10 @@ set cells {
     pnp_array_r2     pnp_array  {ring 2 tap_width 1.0}
     pnp_array_core   pnp_array  {ring 0 q3 false}
     pnp_array_noq3   pnp_array  {q3 false}
+    pnp_array_tap041 pnp_array  {q3 false tap_width 0.41}
+    pnp_array_tap0415 pnp_array {q3 false tap_width 0.415}
+    pnp_array_r2_tap326 pnp_array {ring 2 q3 false tap_width 3.26}
+    pnp_array_r3_tap041 pnp_array {ring 3 tap_width 0.41}
     sub_ring         sub_ring   {}
     sub_ring_pnp     sub_ring   {inner {0 0 36 36} width 1.0}
     sub_ring_narrow  sub_ring   {inner {0 0 4 20} width 0.41}

@@ -21,6 +21,8 @@ namespace eval pnp_array {
     variable track_width 0.6
     # p-tap clearance to a base well
     variable clearance 0.45
+    # diffusion contact spacing, licon.2
+    variable contact_space 0.17
 }
 
 proc pnp_array::defaults {} {
@@ -116,6 +118,7 @@ proc pnp_array::draw {params} {
     variable track_width
     variable clearance
     variable collector_width
+    variable contact_space
     set pitch [expr {$side + $gap}]
     set count [expr {3 + 2 * [dict get $params ring]}]
     set extent [expr {$count * $pitch - $gap}]
@@ -144,9 +147,17 @@ proc pnp_array::draw {params} {
     set width [dict get $params tap_width]
     set inner [list [expr {-$clearance}] [expr {-$clearance}] \
         [expr {$extent + $clearance}] [expr {$extent + $clearance}]]
-    lassign [sub_ring::paint_ring {*}$inner $width] cx0 cy0 cx1 cy1
+    set outer [sub_ring::paint_ring {*}$inner $width]
+    set cy0 [lindex $outer 1]
+    set cy1 [lindex $outer 3]
     set low [expr {-$clearance - 0.1}]
     set high [expr {$extent + $clearance + 0.1}]
+
+    # The strips' contacts stop licon.2 short of the ring's, which sit 0.12 um
+    # inside the ring. Magic cuts each contact area on its own, and a ring
+    # too narrow for its cut grid puts its cuts off the strips' grid.
+    set reach0 [expr {-$clearance - 0.12 + $contact_space}]
+    set reach1 [expr {$extent + $clearance + 0.12 - $contact_space}]
     for {set j 0} {$j < $count - 1} {incr j} {
         set s0 [expr {$j * $pitch + $side + $clearance}]
         set s1 [expr {$s0 + $collector_width}]
@@ -154,8 +165,8 @@ proc pnp_array::draw {params} {
             pohaku::rect $layer $s0 $low $s1 $high
             pohaku::rect $layer $low $s0 $high $s1
         }
-        pohaku::rect psubdiffcont [expr {$s0 + 0.12}] [expr {$low + 0.12}] [expr {$s1 - 0.12}] [expr {$high - 0.12}]
-        pohaku::rect psubdiffcont [expr {$low + 0.12}] [expr {$s0 + 0.12}] [expr {$high - 0.12}] [expr {$s1 - 0.12}]
+        pohaku::rect psubdiffcont [expr {$s0 + 0.12}] $reach0 [expr {$s1 - 0.12}] $reach1
+        pohaku::rect psubdiffcont $reach0 [expr {$s0 + 0.12}] $reach1 [expr {$s1 - 0.12}]
     }
 
     # emitter tracks on metal 2, one for each net in a column
