@@ -141,7 +141,10 @@ that stands.
        three temperatures. The mirror, resistor and capacitor rows run at tt
        and 27 C only as well. ``.ci/run`` on a clean clone with these rows took
        114 s on 2026-12-25, 20 s of it in signoff, and 135 s when held to two
-       cores with taskset, 40 s of it in signoff. The rest is completed when the bandgap
+       cores with taskset, 40 s of it in signoff. With the gm/ID tables
+       (27 s) and four more PNP cells it took 148 s on two cores later that
+       day, 37 s of it in signoff, at the commit that repaired the PNP
+       array's collector contacts. The rest is completed when the bandgap
        benches land.
    * - 8
      - The planted design faults move VREF to about 1 V. With the PNP drawn
