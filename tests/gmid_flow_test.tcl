@@ -117,6 +117,19 @@ foreach name {M8 M10} {
     expect_near second/$name/cgg [expr {[dict get $run cgg] / [dict get $bias cgg]}] 1.0 0.03
 }
 
+# supply current by hand: the start-up's allowance and the five PMOS
+# mirror devices, each of which takes its current from VDD
+set start_up [dict get $state roles design start_up_current]
+set hand $start_up
+foreach name {M1 M2 M3 M8 M9} {
+    set hand [expr {$hand + [dict get $state sized $name id]}]
+}
+set current [dict get $state totals current]
+expect_near totals/current_hand [expr {[dict get $current nominal] / $hand}] 1.0 1e-6
+lassign [dict get $current worst] worst corner temp
+set scale [dict get $state scales $corner,$temp,1.8 current]
+expect_near totals/current_worst_hand [expr {$worst / ($start_up + ($hand - $start_up) * $scale)}] 1.0 1e-6
+
 # refusals
 
 proc variant {name map} {

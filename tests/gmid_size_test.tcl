@@ -289,6 +289,45 @@ foreach {name vdd ok} [list just_past [expr {1.25 + 0.05 + $vdsat - 0.002}] 0 ju
     lassign [gmid::size::rule $state A m3 {} tt 27 $vdd] margin text
     expect_true headroom/m3_$name {($margin >= 0) == $ok} "margin $margin: $text"
 }
+# The pair, tail and second rules by hand, with A at gm/ID 15 and B at gm/ID 10
+# with 0.05 V of degeneration: on the EKV table VGS = VTH + 2 n VT x(gm/ID),
+# and VDSsat is 2 / (gm/ID)
+set state [state_for $scratch/order0 [roles_for [dict create A [role 1 none] B [role 1 none {gmid 10 degeneration 0.05}]]]]
+dict set state sized A [gmid::size::device $state A {2 1 2}]
+dict set state sized B [gmid::size::device $state B {2 1 2}]
+set vgs_a [expr {$vth + 2 * $n * $vt * [ekv_x 15]}]
+set vgs_b [expr {$vth + 2 * $n * $vt * [ekv_x 10]}]
+set vdd 1.8
+# each rule's margin at VA = 0, which VA then shifts one for one, up for the
+# pair rule and down for the tail rule
+set hand [dict create \
+    pair [list A {load B} [expr {$vgs_a - $vgs_b - 0.05 - 0.15}] 1] \
+    tail [list B {pair A} [expr {$vdd - 0.05 - 2.0 / 10 - $vgs_a}] -1] \
+    second [list A {master B} [expr {$vdd - $vgs_b - 0.05 - 2.0 / 15}] 0]]
+dict for {rule case} $hand {
+    lassign $case self others zero slope
+    foreach {name shift ok} {just_past -0.003 0 just_inside 0.003 1} {
+        set va [expr {$slope == 0 ? 0.7 : ($shift - $zero) / $slope}]
+        set expected [expr {$slope == 0 ? $zero : $shift}]
+        dict set state scales tt,27,$vdd [dict create current 1.0 drop 1.0 va $va vref 1.25 r1 18e3 i 3e-6]
+        lassign [gmid::size::rule $state $self $rule $others tt 27 $vdd] margin text
+        if {$slope == 0} {
+            expect_near headroom/${rule}_hand $margin $expected 0.002
+            break
+        }
+        expect_near headroom/${rule}_$name $margin $expected 0.002
+        expect_true headroom/${rule}_${name}_sign {($margin >= 0) == $ok} "margin $margin: $text"
+    }
+}
+# the second rule just past and just inside its limit, moved by VDD
+set zero [expr {$vgs_b + 0.05 + 2.0 / 15}]
+foreach {name shift ok} {just_past -0.003 0 just_inside 0.003 1} {
+    set supply [expr {$zero + $shift}]
+    dict set state scales tt,27,$supply [dict create current 1.0 drop 1.0 va 0.7 vref 1.25 r1 18e3 i 3e-6]
+    lassign [gmid::size::rule $state A second {master B} tt 27 $supply] margin text
+    expect_near headroom/second_$name $margin $shift 0.002
+    expect_true headroom/second_${name}_sign {($margin >= 0) == $ok} "margin $margin: $text"
+}
 expect_error headroom/unknown_rule {*headroom rule 'cascode'*} {gmid::size::rule $state A cascode {} tt 27 $vdd}
 
 # loop: phase margin and crossover by hand
