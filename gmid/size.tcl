@@ -367,6 +367,11 @@ proc gmid::size::run {roles_path tables} {
         if {[dict get $roles benches [dict get $role bench] kind] ne [dict get $role kind]} {
             error "gmid: device $name is a [dict get $role kind] on a bench of [dict get $roles benches [dict get $role bench] kind]"
         }
+        # the bench's source sits I RS from the bulk, as the device's does
+        set vsb [dict get $roles benches [dict get $role bench] vsb]
+        if {abs($vsb - [dict get $role degeneration]) > 1e-9} {
+            error "gmid: device $name has [dict get $role degeneration] V of degeneration, but its bench [dict get $role bench] has a VSB of $vsb V"
+        }
         dict lappend groups [dict get $role group] $name
     }
     dict for {group members} $groups {

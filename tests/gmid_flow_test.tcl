@@ -139,8 +139,11 @@ proc variant {name map} {
     return $path
 }
 
-# M3 with 0.45 V of degeneration has no room under VREF at 125 C
-set path [variant m3_room {"current {i} gmid 15 degeneration 0.05\n        mode current gain {vt + i * r2}" "current {i} gmid 15 degeneration 0.45\n        mode current gain {vt + i * r2}"}]
+# the mirror with 0.35 V of degeneration leaves M3 no room under VREF at
+# 125 C. The role table's VSB follows it, while the tables stay those of
+# 0.05 V, which moves VSG a little and the drop not at all.
+set mirror_bench "mirror \{kind pfet_01v8     vds 0.5 vsb"
+set path [variant m3_room [list "gmid 15 degeneration 0.05" "gmid 15 degeneration 0.35" "$mirror_bench 0.05" "$mirror_bench 0.35"]]
 expect_error refuse/m3 {*M3 is refused: it breaks the m3 headroom rule at * C, 1.8 V*} {gmid::size::run $path $tables}
 
 # a load at gm/ID 5 sits too high under the pair
@@ -152,8 +155,13 @@ set path [variant pair_strong {"gm 16e-6 gmid 13" "gm 16e-6 gmid 8"}]
 expect_error refuse/tail {*M9 is refused: it breaks the tail headroom rule at *, -40 C*} {gmid::size::run $path $tables}
 
 # M7 with 0.9 V of degeneration has no room under G
-set path [variant second_room {"current {i} gmid 22 degeneration 0.05" "current {i} gmid 22 degeneration 0.9"}]
+set second_bench "second \{kind nfet_01v8     vds 0.6 vsb"
+set path [variant second_room [list "current {i} gmid 22 degeneration 0.05" "current {i} gmid 22 degeneration 0.9" "$second_bench 0.05" "$second_bench 0.9"]]
 expect_error refuse/second {*M7 is refused: it breaks the second headroom rule at *} {gmid::size::run $path $tables}
+
+# a degeneration that the bench's VSB does not follow
+set path [variant load_bench {"current {id(M5)} gmid 22 degeneration 0.05" "current {id(M5)} gmid 22 degeneration 0.1"}]
+expect_error refuse/bench_vsb {*M10 has 0.1 V of degeneration, but its bench load has a VSB of 0.05 V*} {gmid::size::run $path $tables}
 
 set path [variant nokit {"kit sky130A" "kit nokit"}]
 expect_error refuse/nokit {*kit 'nokit'*} {gmid::size::run $path $tables}
