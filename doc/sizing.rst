@@ -51,6 +51,9 @@ are benched as stacks.
      - 0.05
      - M7
 
+The VSB of a bench is the I RS drop of the devices on it, and the flow
+refuses a role table in which the two differ.
+
 Each bench records gm, ID, gds, Vth, VDSsat and the gate capacitance, with
 abs() taken of every PMOS quantity, at tt, ss, ff, sf and fs and at -40, 27
 and 125 C. A .noise run of each bench at tt and 27 C gives the input noise
