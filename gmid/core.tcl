@@ -16,15 +16,7 @@ namespace eval gmid::core {
 # The core section of a role table, checked
 proc gmid::core::settings {roles} {
     variable ranges
-    if {![dict exists $roles core]} {
-        error "gmid: the role table has no 'core' section"
-    }
-    set section [dict get $roles core]
-    foreach key {current ratio unit r1_units r2_units} {
-        if {![dict exists $section $key]} {
-            error "gmid: the role table's core section has no '$key'"
-        }
-    }
+    set section [gmid::roles::section $roles core {current ratio unit r1_units r2_units}]
     set unit [dict get $section unit]
     if {[catch {dict size $unit}]} {
         error "gmid: the role table's core unit '$unit' is not a dict of w and l"

@@ -11,15 +11,7 @@ namespace eval gmid::mismatch {
 # The mismatch section of a role table, checked against every kind
 proc gmid::mismatch::settings {roles} {
     variable ranges
-    if {![dict exists $roles mismatch]} {
-        error "gmid: the role table has no 'mismatch' section"
-    }
-    set section [dict get $roles mismatch]
-    foreach key {samples seed geometries gmid} {
-        if {![dict exists $section $key]} {
-            error "gmid: the role table's mismatch section has no '$key'"
-        }
-    }
+    set section [gmid::roles::section $roles mismatch {samples seed geometries gmid}]
     set samples [dict get $section samples]
     lassign [dict get $ranges samples] least most
     if {![string is entier -strict $samples] || $samples < $least || $samples > $most} {

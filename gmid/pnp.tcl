@@ -15,15 +15,7 @@ namespace eval gmid::pnp {
 # The pnp section of a role table, checked: currents in uA, units, ratio
 proc gmid::pnp::settings {roles} {
     variable ranges
-    if {![dict exists $roles pnp]} {
-        error "gmid: the role table has no 'pnp' section"
-    }
-    set section [dict get $roles pnp]
-    foreach key {currents units ratio} {
-        if {![dict exists $section $key]} {
-            error "gmid: the role table's pnp section has no '$key'"
-        }
-    }
+    set section [gmid::roles::section $roles pnp {currents units ratio}]
     set currents [dict get $section currents]
     if {[llength $currents] < 2} {
         error "gmid: the role table's pnp section lists [llength $currents] currents; interpolation needs two or more"

@@ -54,6 +54,20 @@ proc gmid::roles::load {path} {
     return $text
 }
 
+# One section of a role table, which must hold every key of keys
+proc gmid::roles::section {roles name keys} {
+    if {![dict exists $roles $name]} {
+        error "gmid: the role table has no '$name' section"
+    }
+    set section [dict get $roles $name]
+    foreach key $keys {
+        if {![dict exists $section $key]} {
+            error "gmid: the role table's $name section has no '$key'"
+        }
+    }
+    return $section
+}
+
 # Every length a bench covers, as {l stack unit} rows: single devices at each
 # bench length, then stacks of the longest
 proc gmid::roles::gates {roles bench} {
