@@ -334,10 +334,10 @@ proc gmid::size::rule {state name rule others corner temp vdd} {
 # the flow
 
 proc gmid::size::run {roles_path tables} {
-    variable decades
     set ::gmid::size::cache {}
     set roles [gmid::roles::load $roles_path]
-    gmid::models [dict get $roles kit]
+    gmid::roles::section $roles design {units vdd filter crossover_max phase_margin start_up_current resistor_widths ratio_budget}
+    gmid::roles::section $roles budgets {mismatch noise current}
     set core [gmid::size::core $roles $tables]
     set filter [dict get $roles design filter]
     set pole [expr {1.0 / (2 * acos(-1) * [dict get $filter rf] * [dict get $filter cf])}]

@@ -163,6 +163,10 @@ expect_error refuse/second {*M7 is refused: it breaks the second headroom rule a
 set path [variant load_bench {"current {id(M5)} gmid 22 degeneration 0.05" "current {id(M5)} gmid 22 degeneration 0.1"}]
 expect_error refuse/bench_vsb {*M10 has 0.1 V of degeneration, but its bench load has a VSB of 0.05 V*} {gmid::size::run $path $tables}
 
+# a design section without the phase margin CC is sized for
+set path [variant no_margin {"    phase_margin 45\n" ""}]
+expect_error refuse/no_phase_margin {*role table's design section has no 'phase_margin'*} {gmid::size::run $path $tables}
+
 set path [variant nokit {"kit sky130A" "kit nokit"}]
 expect_error refuse/nokit {*kit 'nokit'*} {gmid::size::run $path $tables}
 set path [variant unknown_device {"kind pfet_01v8_lvt bench pair group pair" "kind pfet_05v0 bench pair group pair"}]
