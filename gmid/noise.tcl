@@ -229,7 +229,7 @@ proc gmid::noise::read {path} {
             }
         }
     }
-    return $table
+    return [gmid::table::indexed $table]
 }
 
 # Every column at one L and gm/ID, taken on the side of the gm/ID peak where

@@ -105,35 +105,44 @@ proc gmid::table::read_device {path} {
             }
         }
     }
+    return [gmid::table::indexed $table]
+}
+
+# The rows of each L in rising VGS, kept in the table under 'sweeps', so
+# that the lookups of a sizing run do not rebuild them from the rows
+proc gmid::table::indexed {table} {
+    set sweeps {}
+    foreach record [gmid::table::records $table] {
+        dict lappend sweeps [dict get $record l] $record
+    }
+    dict for {l points} $sweeps {
+        dict set sweeps $l [lsort -real -command {apply {{a b} {
+            expr {[dict get $a vgs] < [dict get $b vgs] ? -1 : [dict get $a vgs] > [dict get $b vgs]}
+        }}} $points]
+    }
+    dict set table sweeps $sweeps
     return $table
 }
 
 # The lengths of a device table, shortest first
 proc gmid::table::lengths {table} {
-    set lengths {}
-    foreach record [gmid::table::records $table] {
-        set l [dict get $record l]
-        if {$l ni $lengths} {
-            lappend lengths $l
-        }
+    if {![dict exists $table sweeps]} {
+        set table [gmid::table::indexed $table]
     }
-    return [lsort -real $lengths]
+    return [lsort -real [dict keys [dict get $table sweeps]]]
 }
 
 # The rows of one L, in rising VGS
 proc gmid::table::sweep {table l} {
-    set points {}
-    foreach record [gmid::table::records $table] {
-        if {abs([dict get $record l] - $l) < 1e-9} {
-            lappend points $record
+    if {![dict exists $table sweeps]} {
+        set table [gmid::table::indexed $table]
+    }
+    dict for {length points} [dict get $table sweeps] {
+        if {abs($length - $l) < 1e-9} {
+            return $points
         }
     }
-    if {[llength $points] == 0} {
-        error "gmid: L = $l um is outside the table; it holds L = [join [gmid::table::lengths $table] {, }] um"
-    }
-    return [lsort -real -command {apply {{a b} {
-        expr {[dict get $a vgs] < [dict get $b vgs] ? -1 : [dict get $a vgs] > [dict get $b vgs]}
-    }}} $points]
+    error "gmid: L = $l um is outside the table; it holds L = [join [gmid::table::lengths $table] {, }] um"
 }
 
 # Every column of a device table at one L and gm/ID, taken on the side of the
