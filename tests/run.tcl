@@ -30,6 +30,8 @@ set files [list \
     tests/gmid_mismatch_test.tcl tclsh \
     tests/gmid_size_test.tcl tclsh \
     tests/gmid_flow_test.tcl tclsh \
+    tests/loop_gain_test.tcl tclsh \
+    tests/gmid_loop_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses

@@ -33,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 | Path | Contents |
 |---|---|
 | `lib/` | the Magic Tcl generators, their shared helpers and the list of built cells |
-| `lib/bench/` | the primitives' benches, and the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise |
+| `lib/bench/` | the primitives' benches, the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise, and the loop-gain bench by double injection |
 | `checks/` | the project's own layout checks |
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
 | `blocks/bandgap/` | the bandgap's role table and the sizes the flow writes from it |
