@@ -341,15 +341,19 @@ expect_near loop/crossover_at_limit [gmid::size::crossover 40e3 45 {1e9 1e9}] 40
 # at f = 35.078 kHz, in either order
 expect_near loop/crossover_two_poles_0 [gmid::size::crossover 1e6 45 {50e3 200e3}] 35078 1.0
 expect_near loop/crossover_two_poles_1 [gmid::size::crossover 1e6 45 {200e3 50e3}] 35078 1.0
-expect_error loop/no_crossover {*no crossover gives 95 degrees*} {gmid::size::capacitor {{tt 27 1e-5 {1e9}}} 40e3 95}
+expect_error loop/no_crossover {*no crossover gives 95 degrees*} {gmid::size::capacitor {{tt 27 1e-5 {1e9} 0}} 40e3 95}
 expect_error loop/no_rows {*no corner gives the loop*} {gmid::size::capacitor {} 40e3 45}
 
 # CC is the largest that a row needs, in both orders: by transconductance at
 # the crossover limit, 2e-5 / (2 pi 40 kHz) = 79.58 pF at ff, 125 C, and by a
-# low pole, whose crossover of 10 kHz asks 1e-5 / (2 pi 10 kHz) = 159.2 pF
+# low pole, whose crossover of 10 kHz asks 1e-5 / (2 pi 10 kHz) = 159.2 pF.
+# The gates and drains at X come off each row's need: 50 pF of them at
+# ff, 125 C leave 29.58 pF there, so tt, 27 C sets CC at 39.79 pF.
 foreach {case rows want corner tolerance} {
-    largest {{tt 27 1e-5 {1e9 1e9}} {ff 125 2e-5 {1e9 1e9}}} 79.577e-12 {ff 125} 0.01e-12
-    pole {{tt 27 1e-5 {10e3 1e12}} {ff 125 2e-5 {1e9 1e9}}} 159.15e-12 {tt 27} 0.1e-12
+    largest {{tt 27 1e-5 {1e9 1e9} 0} {ff 125 2e-5 {1e9 1e9} 0}} 79.577e-12 {ff 125} 0.01e-12
+    pole {{tt 27 1e-5 {10e3 1e12} 0} {ff 125 2e-5 {1e9 1e9} 0}} 159.15e-12 {tt 27} 0.1e-12
+    parts {{tt 27 1e-5 {1e9 1e9} 0} {ff 125 2e-5 {1e9 1e9} 50e-12}} 39.789e-12 {tt 27} 0.01e-12
+    parts_hand {{tt 27 1e-5 {1e9 1e9} 16.3e-12} {ff 125 2e-5 {1e9 1e9} 16.3e-12}} 63.277e-12 {ff 125} 0.01e-12
 } {
     foreach order {0 1} {
         if {$order} {
@@ -360,5 +364,14 @@ foreach {case rows want corner tolerance} {
         expect_true loop/cc_${case}_corner_$order {$setting eq $corner} "set at $setting"
     }
 }
+
+# Gates and drains of more than the whole CX leave no room for CC: just
+# past that the flow refuses, just inside it sizes a small CC
+set need [expr {1e-5 / (2 * acos(-1) * 40e3)}]
+expect_error loop/cc_negative {*CC would be -0.0398 pF*already give 39.8 pF at tt, 27 C*} {
+    gmid::size::capacitor [list [list tt 27 1e-5 {1e9 1e9} [expr {1.001 * $need}]]] 40e3 45
+}
+lassign [gmid::size::capacitor [list [list tt 27 1e-5 {1e9 1e9} [expr {0.999 * $need}]]] 40e3 45] cc setting
+expect_near loop/cc_just_inside $cc [expr {0.001 * $need}] 1e-16
 
 harness::finish

@@ -10,10 +10,10 @@ w_tb 10
 # magnitudes, so a PMOS source sits vsb below its bulk and its drain vds
 # below its source.
 benches {
-    mirror {kind pfet_01v8     vds 0.5 vsb 0.05 stacks {2 3}}
-    pair   {kind pfet_01v8_lvt vds 0.3 vsb 0    stacks {}}
-    load   {kind nfet_01v8     vds 0.5 vsb 0.05 stacks {2 3}}
-    second {kind nfet_01v8     vds 0.6 vsb 0.05 stacks {2 3}}
+    mirror {kind pfet_01v8     vds 0.5 vsb 0.054 stacks {2 3}}
+    pair   {kind pfet_01v8_lvt vds 0.3 vsb 0     stacks {}}
+    load   {kind nfet_01v8     vds 0.5 vsb 0.054 stacks {2 3}}
+    second {kind nfet_01v8     vds 0.6 vsb 0.054 stacks {2 3}}
 }
 
 # PNP noise table: current per side in uA, units of the single side
@@ -25,16 +25,29 @@ core {current 3e-6 ratio 8 unit {w 2.85 l 12.5} r1_units 2 r2_units 20}
 # fixed-seed mismatch run of each kind
 mismatch {samples 200 seed 11 geometries {{10 2} {20 8}} gmid 15}
 
-# the core as built: PNP units of the single side, R2/R1 from the core table
+# The core as built: PNP units of the single side, and R1 drawn as r1_units
+# units of the resistor array, whose unit then sets R2 and every RS. The
+# filter is first sized against the plan's RF and CF, then against its own
+# choice until that repeats. Node X carries CC, the gates and the drains.
 design {
     units 1
     vdd 1.8
-    filter {rf 50e6 cf 20e-12}
+    r1_units 4
+    filter {
+        start {rf 150e6 cf 25e-12}
+        noise_target 64e-6
+        capacitors {10e-12 60e-12 1e-12}
+        rf_width 0.35
+        rf_pitch 0.83
+        mim_density 2e-15
+    }
+    node_x {gates {M7} drains {M6 M11}}
     crossover_max 40e3
     phase_margin 45
     start_up_current 1e-6
     resistor_widths {0.35 0.69 1.41 2.85 5.73}
     ratio_budget 0.6e-3
+    degeneration_tolerance 0.1
 }
 
 # Limits the totals are held against, in V and A
@@ -58,7 +71,7 @@ roles {
     M5 {
         kind pfet_01v8_lvt bench pair group pair
         what "OTA input, on A"
-        gm 16e-6 gmid 13 degeneration 0
+        current {i / 2} gmid 13 degeneration 0
         mode input gain {(r2 + vt / i) / r1}
         mismatch 2.97e-3 noise 7e-6
         headroom {pair {load M10}}
@@ -66,28 +79,28 @@ roles {
     M6 {
         kind pfet_01v8_lvt bench pair group pair
         what "OTA input, on B"
-        gm 16e-6 gmid 13 degeneration 0
+        current {i / 2} gmid 13 degeneration 0
         mode input gain {(r2 + vt / i) / r1}
         mismatch 2.97e-3 noise 7e-6
     }
     M10 {
         kind nfet_01v8 bench load group load
         what "first-stage load, diode side"
-        current {id(M5)} gmid 22 degeneration 0.05
+        current {id(M5)} gmid 22 degeneration 0.054
         mode load pair M5 gain {(r2 + vt / i) / r1}
         mismatch 1.0e-3 noise 10e-6
     }
     M11 {
         kind nfet_01v8 bench load group load
         what "first-stage load, output side"
-        current {id(M6)} gmid 22 degeneration 0.05
+        current {id(M6)} gmid 22 degeneration 0.054
         mode load pair M5 gain {(r2 + vt / i) / r1}
         mismatch 1.0e-3 noise 10e-6
     }
     M7 {
         kind nfet_01v8 bench second group load
         what "second stage"
-        current {i} gmid 22 degeneration 0.05
+        current {i} gmid 22 degeneration 0.054
         mode current gain 0
         mismatch none noise none
         headroom {second {master M8}}
@@ -95,7 +108,7 @@ roles {
     M1 {
         kind pfet_01v8 bench mirror group mirror
         what "branch source of Q1"
-        current {i} gmid 15 degeneration 0.05
+        current {i} gmid 15 degeneration 0.054
         mode current gain {(vt + i * r2) / ln_ratio}
         mismatch 0.6e-3 noise 3e-6
         supply 1
@@ -103,7 +116,7 @@ roles {
     M2 {
         kind pfet_01v8 bench mirror group mirror
         what "branch source of R1 and Q8"
-        current {i} gmid 15 degeneration 0.05
+        current {i} gmid 15 degeneration 0.054
         mode current gain {-(vt + i * r2) / ln_ratio - (vt + i * r2)}
         mismatch 2.0e-3 noise 6e-6
         supply 1
@@ -111,7 +124,7 @@ roles {
     M3 {
         kind pfet_01v8 bench mirror group mirror
         what "source of R2 and Q3"
-        current {i} gmid 15 degeneration 0.05
+        current {i} gmid 15 degeneration 0.054
         mode current gain {vt + i * r2}
         mismatch 1.3e-3 noise 4e-6
         supply 1
@@ -120,7 +133,7 @@ roles {
     M8 {
         kind pfet_01v8 bench mirror group mirror
         what "mirror master, load of M7"
-        current {i} gmid 15 degeneration 0.05
+        current {i} gmid 15 degeneration 0.054
         mode current gain 0
         mismatch none noise none
         supply 1
@@ -128,7 +141,7 @@ roles {
     M9 {
         kind pfet_01v8 bench mirror group mirror
         what "OTA tail"
-        current {id(M5) + id(M6)} gmid 15 degeneration 0.05
+        current {i} gmid 15 degeneration 0.054
         mode current gain 0
         mismatch none noise none
         supply 1
