@@ -54,16 +54,19 @@ are benched as stacks.
 The VSB of a bench is the I RS drop of the devices on it, and the flow
 refuses a role table in which the two differ.
 
-Each bench records gm, ID, gds, Vth, VDSsat and the gate capacitance, with
-abs() taken of every PMOS quantity, at tt, ss, ff, sf and fs and at -40, 27
-and 125 C. A .noise run of each bench at tt and 27 C gives the input noise
-per unit gate area at 10 Hz to 100 kHz, a 200-sample mismatch run with seed
-11 gives A_VT for each kind, and a PNP bench gives the delta-VBE noise of
-the 1:8 pair against the current per side (1 to 20 uA) and the units per
-side (1, 2 and 4). A core bench with an ideal loop at every corner,
-temperature and supply gives the branch current, VA and VREF for the
-headroom rules. The whole set is 123 ngspice runs, one thread each, spread
-over the cores. It took 26 s of run time (31 s wall) on two cores.
+Each bench records gm, ID, gds, Vth, VDSsat, the gate capacitance and the
+capacitance at the drain end, with abs() taken of every PMOS quantity, at
+tt, ss, ff, sf and fs and at -40, 27 and 125 C. A .noise run of each bench
+at tt and at each of the three temperatures gives the input noise per unit
+gate area at 10 Hz to 100 kHz, a 200-sample mismatch run with seed 11 gives
+A_VT for each kind, and a PNP bench at every corner and temperature gives
+the delta-VBE noise of the 1:8 pair against the current per side (1 to
+20 uA) and the units per side (1, 2 and 4). A core bench with an ideal loop
+at every corner, temperature and supply gives the branch current, VA and
+VREF for the headroom rules, and sweeps each corner from -40 to 125 C in
+1 C steps at 1.8 V for VBE of Q3 and delta-VBE. The whole set is 257
+ngspice runs, one thread each, spread over the cores. It took 25 s of run
+time (28 s wall) on two cores.
 
 .. list-table:: A_VT of the 200-sample runs at gm/ID 15, W/L = 10/2 um
    :header-rows: 1

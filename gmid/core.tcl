@@ -6,6 +6,9 @@ namespace eval gmid::core {
     variable supplies {1.8 1.62}
     variable gain 1e6
     variable columns {temp vdd current va vb vref r1 r2}
+    # box temperature sweep at the first supply: first, last and step in C
+    variable grid {-40 125 1}
+    variable sweep_columns {temp current vbe3 dvbe}
     # largest loop error and least share of the PTAT current that a row may show
     variable loop_error 1e-3
     variable started 0.33
@@ -44,6 +47,10 @@ proc gmid::core::point_name {temp vdd} {
     return [format op_%s_%s.txt [string map {- m} $temp] $vdd]
 }
 
+proc gmid::core::sweep_path {out corner} {
+    return [file join $out core ${corner}_sweep.tbl]
+}
+
 # A series string of kit resistors from node first to node last
 proc gmid::core::string_lines {name first last count unit} {
     variable resistor
@@ -64,6 +71,7 @@ proc gmid::core::deck {kit corner settings} {
     variable pnp
     variable supplies
     variable gain
+    variable grid
     set ratio [dict get $settings ratio]
     set unit [dict get $settings unit]
     set lines [list "Bandgap core with an ideal loop at the $corner corner"]
@@ -88,6 +96,12 @@ proc gmid::core::deck {kit corner settings} {
                 "wrdata [gmid::core::point_name $temp $vdd] v(mirror) v(a) v(b) v(vref) v(e8) v(e3) v(vdd)"
         }
     }
+
+    # Each sweep point starts from the last one's solution, and at the
+    # default reltol it stops 44 uV off the op at 125 C. The tighter reltol
+    # is set after the operating points, so that they do not move.
+    lappend lines "" "alter vdd dc = [lindex $supplies 0]" "option reltol = 1e-5" \
+        "dc temp [join $grid]" "wrdata sweep.txt v(mirror) v(e3) v(b) v(e8)"
     lappend lines .endc .end
     return $lines
 }
@@ -136,9 +150,32 @@ proc gmid::core::row {run temp vdd ratio} {
     return $values
 }
 
+# The rows of one corner's temperature sweep. The sweep writes the
+# temperature first, then v(mirror), v(e3), v(b) and v(e8).
+proc gmid::core::sweep_rows {run ratio} {
+    variable sweep_columns
+    set name "core run $run, temperature sweep"
+    if {[catch {gmid::run::data [file join $run sweep.txt] 5} data]} {
+        error "gmid: $name: $data"
+    }
+    set rows {}
+    foreach point $data {
+        lassign $point temp current e3 b e8
+        foreach value $point {
+            if {![gmid::table::finite $value]} {
+                error "gmid: $name holds $value at [lindex $point 0] C"
+            }
+        }
+        lappend rows [list [format %.6g $temp] [format %.6e $current] [format %.9g $e3] [format %.9g [expr {$b - $e8}]]]
+    }
+    gmid::core::check_sweep $name $ratio $sweep_columns $rows
+    return $rows
+}
+
 proc gmid::core::collect {roles folder out} {
     variable supplies
     variable columns
+    variable sweep_columns
     set settings [gmid::core::settings $roles]
     set ratio [dict get $settings ratio]
     set tables {}
@@ -150,11 +187,12 @@ proc gmid::core::collect {roles folder out} {
                 lappend rows [gmid::core::row $run $temp $vdd $ratio]
             }
         }
-        dict set tables $corner $rows
+        lappend tables [file join $out core $corner.tbl] [dict create corner $corner ratio $ratio] $columns $rows
+        lappend tables [gmid::core::sweep_path $out $corner] \
+            [dict create corner $corner ratio $ratio vdd [lindex $supplies 0]] $sweep_columns [gmid::core::sweep_rows $run $ratio]
     }
-    dict for {corner rows} $tables {
-        gmid::table::write [file join $out core $corner.tbl] gmid/core.tcl \
-            [dict create corner $corner ratio $ratio] $columns $rows
+    foreach {path header names rows} $tables {
+        gmid::table::write $path gmid/core.tcl $header $names $rows
     }
 }
 
@@ -184,4 +222,90 @@ proc gmid::core::at {out corner temp vdd} {
         lappend supplies [dict get $record vdd]
     }
     error "gmid: the core table of $corner has no row at $temp C and $vdd V; it holds [join [lsort -unique -real $temps] {, }] C at [join [lsort -unique -real $supplies] {, }] V"
+}
+
+# sweep
+
+# The rows of a sweep as records in rising temperature, refused unless they
+# hold one row at each step of gmid::core::grid, a positive delta-VBE and at
+# least a third of the PTAT current VT ln(ratio) / R1 at every temperature
+proc gmid::core::check_sweep {name ratio columns rows} {
+    variable grid
+    variable started
+    lassign $grid first last step
+    set records {}
+    foreach row $rows {
+        set record {}
+        foreach column $columns value $row {
+            dict set record $column $value
+        }
+        lappend records $record
+    }
+    set records [lsort -real -command {apply {{a b} {
+        expr {[dict get $a temp] < [dict get $b temp] ? -1 : [dict get $a temp] > [dict get $b temp]}
+    }}} $records]
+
+    # grid
+    set count [expr {int(round(($last - $first) / double($step))) + 1}]
+    set seen {}
+    foreach record $records {
+        set temp [dict get $record temp]
+        set point [expr {round(($temp - $first) / double($step))}]
+        if {abs($temp - ($first + $point * $step)) > 1e-6 || $point < 0 || $point >= $count} {
+            error "gmid: $name has a row at $temp C, off the sweep's grid of $step C from $first to $last C"
+        }
+        if {[dict exists $seen $point]} {
+            error "gmid: $name has two rows at $temp C"
+        }
+        dict set seen $point 1
+    }
+    for {set point 0} {$point < $count} {incr point} {
+        if {![dict exists $seen $point]} {
+            error "gmid: $name has no row at [expr {$first + $point * $step}] C"
+        }
+    }
+
+    # PTAT state
+    foreach record $records {
+        set temp [dict get $record temp]
+        set current [dict get $record current]
+        set dvbe [dict get $record dvbe]
+        if {$current <= 0} {
+            error "gmid: $name: the branch current at $temp C is $current A, so the core is off"
+        }
+        if {$dvbe <= 0} {
+            error "gmid: $name: delta-VBE at $temp C is $dvbe V, not positive"
+        }
+        set r1 [expr {$dvbe / $current}]
+        set ptat [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19 * log($ratio) / $r1}]
+        if {$current < $started * $ptat} {
+            error "gmid: $name: the branch current [format %.3g $current] A at $temp C is below a third of VT ln($ratio) / R1 = [format %.3g $ptat] A, so the core is not in its PTAT state"
+        }
+    }
+    return $records
+}
+
+# A corner's sweep as records {temp current vbe3 dvbe} in rising temperature
+proc gmid::core::sweep {out corner} {
+    variable sweep_columns
+    variable ranges
+    if {![dict exists $gmid::corners $corner]} {
+        error "gmid: unknown corner '$corner'; the core sweeps hold [join [dict keys $gmid::corners] {, }]"
+    }
+    set path [gmid::core::sweep_path $out $corner]
+    set table [gmid::table::read $path $sweep_columns]
+    foreach key {corner ratio} {
+        if {![dict exists $table $key]} {
+            error "gmid: table $path has no '$key'"
+        }
+    }
+    if {[dict get $table corner] ne $corner} {
+        error "gmid: table $path is the sweep of corner [dict get $table corner], not $corner"
+    }
+    set ratio [dict get $table ratio]
+    lassign [dict get $ranges ratio] least most
+    if {![string is entier -strict $ratio] || $ratio < $least || $ratio > $most} {
+        error "gmid: table $path has a ratio of '$ratio', not a whole number from $least to $most"
+    }
+    return [gmid::core::check_sweep "table $path" $ratio [dict get $table columns] [dict get $table rows]]
 }

@@ -8,7 +8,7 @@ namespace eval gmid::dc {
     # whose gate or drain sits this far above and below the bench's
     variable gate_step 0.001
     variable drain_step 0.001
-    variable values {id gm gds vth vdsat cgg}
+    variable values {id gm gds vth vdsat cgg cdd}
     # greatest difference of the currents at a stack's two ends, over its current
     variable agreement 0.01
     variable supply 1.8
@@ -80,6 +80,19 @@ proc gmid::dc::instance {index {copy ""}} {
     return "xg$index$copy"
 }
 
+# The capacitance at a device's drain with its gate, source and bulk held:
+# the intrinsic cdd, the overlap cgdo and the junction capbd, each in F for
+# the instance. The kit's subcircuits pass ad and pd of zero, so capbd holds
+# only the gate-edge sidewall of the drain junction, which scales with W.
+proc gmid::dc::drain_terms {instance} {
+    return [lmap term {cdd cgdo capbd} {string cat $instance \[ $term \]}]
+}
+
+proc gmid::dc::drain_capacitance {instance} {
+    lassign [gmid::dc::drain_terms $instance] cdd cgdo capbd
+    return "(abs($cdd) + $cgdo + $capbd)"
+}
+
 # One DC deck: every gate side by side, the gate swept from 0 to 1.8 V, one
 # data file per gate with VGS, the columns of gmid::dc::values and the
 # channel current of the device at the source end
@@ -116,8 +129,17 @@ proc gmid::dc::deck {kit kind gates w_tb vds vsb corner temp title} {
         set source [gmid::inner [gmid::dc::instance $index]d1 $kind]
         set drain [gmid::inner [gmid::dc::instance $index]d$count $kind]
         if {[gmid::dc::method $gate] eq "op"} {
-            set saves [lmap value $values {string cat $source \[ $value \]}]
-            set expressions $saves
+            set saves {}
+            set expressions {}
+            foreach value $values {
+                if {$value eq "cdd"} {
+                    lappend saves {*}[gmid::dc::drain_terms $source]
+                    lappend expressions [gmid::dc::drain_capacitance $source]
+                } else {
+                    lappend saves "$source\[$value\]"
+                    lappend expressions "$source\[$value\]"
+                }
+            }
         } else {
             set cgg {}
             for {set device 1} {$device <= $count} {incr device} {
@@ -127,10 +149,12 @@ proc gmid::dc::deck {kit kind gates w_tb vds vsb corner temp title} {
             foreach copy {gup gdown dup ddown} {
                 dict set copies $copy "[gmid::inner [gmid::dc::instance $index $copy]d$count $kind]\[id\]"
             }
-            set saves [list "$drain\[id\]" "$source\[id\]" "$source\[vth\]" "$source\[vdsat\]" {*}$cgg {*}[dict values $copies]]
+            set saves [list "$drain\[id\]" "$source\[id\]" "$source\[vth\]" "$source\[vdsat\]" {*}$cgg \
+                {*}[gmid::dc::drain_terms $drain] {*}[dict values $copies]]
             set gm "([dict get $copies gup] - [dict get $copies gdown]) / [expr {2 * $gate_step}]"
             set gds "([dict get $copies dup] - [dict get $copies ddown]) / [expr {2 * $drain_step}]"
-            set expressions [list "$drain\[id\]" $gm $gds "$source\[vth\]" "$source\[vdsat\]" "([join $cgg { + }])"]
+            set expressions [list "$drain\[id\]" $gm $gds "$source\[vth\]" "$source\[vdsat\]" "([join $cgg { + }])" \
+                [gmid::dc::drain_capacitance $drain]]
         }
         lappend lines "save [join $saves]"
         lappend expressions "$source\[id\]"

@@ -2,7 +2,6 @@
 
 namespace eval gmid::noise {
     variable corner tt
-    variable temp 27
     # bias points in VGS, from the weak-inversion plateau of every kind up to
     # the supply, which reaches gm/ID below 5 at every bench length
     variable start 0.1
@@ -20,12 +19,17 @@ namespace eval gmid::noise {
     variable keys {kind bench corner temp vds vsb w_tb}
 }
 
-proc gmid::noise::path {out bench} {
-    return [file join $out noise $bench.tbl]
+# The name of a bench at one temperature, with a minus written as m
+proc gmid::noise::name {bench temp} {
+    return [format %s_%s $bench [string map {- m} $temp]]
 }
 
-proc gmid::noise::folder {folder bench index} {
-    return [file join $folder $bench gate$index]
+proc gmid::noise::path {out bench temp} {
+    return [file join $out noise [gmid::noise::name $bench $temp].tbl]
+}
+
+proc gmid::noise::folder {folder bench temp index} {
+    return [file join $folder [gmid::noise::name $bench $temp] gate$index]
 }
 
 proc gmid::noise::biases {} {
@@ -43,9 +47,8 @@ proc gmid::noise::biases {} {
 # The drain current is sensed by a zero-volt source and turned into a voltage
 # by a transresistance, so the output noise is the drain noise current and the
 # gain from the gate source is gm times that resistance
-proc gmid::noise::deck {kit kind gate w_tb vds vsb title} {
+proc gmid::noise::deck {kit kind gate w_tb vds vsb temp title} {
     variable corner
-    variable temp
     variable points_per_decade
     variable low
     variable high
@@ -93,23 +96,24 @@ proc gmid::noise::deck {kit kind gate w_tb vds vsb title} {
 
 proc gmid::noise::jobs {roles folder} {
     variable corner
-    variable temp
     set kit [dict get $roles kit]
     set w_tb [dict get $roles w_tb]
     set jobs {}
     dict for {bench setting} [dict get $roles benches] {
         set kind [dict get $setting kind]
-        set index 0
-        foreach gate [gmid::roles::gates $roles $bench] {
-            incr index
-            set run [gmid::noise::folder $folder $bench $index]
+        foreach temp $gmid::temperatures {
+            set index 0
+            foreach gate [gmid::roles::gates $roles $bench] {
+                incr index
+                set run [gmid::noise::folder $folder $bench $temp $index]
 
-            # appended files of an earlier build must not add to this one's
-            file delete -force {*}[lmap file {totals spectra gains} {file join $run $file.txt}]
-            lassign $gate l count unit
-            set title "gm/ID noise bench $bench ($kind), $count x $unit um at $corner, $temp C"
-            lappend jobs $run [gmid::noise::deck $kit $kind $gate $w_tb \
-                [dict get $setting vds] [dict get $setting vsb] $title]
+                # appended files of an earlier build must not add to this one's
+                file delete -force {*}[lmap file {totals spectra gains} {file join $run $file.txt}]
+                lassign $gate l count unit
+                set title "gm/ID noise bench $bench ($kind), $count x $unit um at $corner, $temp C"
+                lappend jobs $run [gmid::noise::deck $kit $kind $gate $w_tb \
+                    [dict get $setting vds] [dict get $setting vsb] $temp $title]
+            }
         }
     }
     return $jobs
@@ -184,20 +188,21 @@ proc gmid::noise::rows {run gate w_tb} {
 
 proc gmid::noise::collect {roles folder out} {
     variable corner
-    variable temp
     variable columns
     set w_tb [dict get $roles w_tb]
     set tables {}
     dict for {bench setting} [dict get $roles benches] {
-        set rows {}
-        set index 0
-        foreach gate [gmid::roles::gates $roles $bench] {
-            incr index
-            lappend rows {*}[gmid::noise::rows [gmid::noise::folder $folder $bench $index] $gate $w_tb]
+        foreach temp $gmid::temperatures {
+            set rows {}
+            set index 0
+            foreach gate [gmid::roles::gates $roles $bench] {
+                incr index
+                lappend rows {*}[gmid::noise::rows [gmid::noise::folder $folder $bench $temp $index] $gate $w_tb]
+            }
+            set header [dict create kind [dict get $setting kind] bench $bench corner $corner temp $temp \
+                vds [dict get $setting vds] vsb [dict get $setting vsb] w_tb $w_tb]
+            lappend tables [gmid::noise::path $out $bench $temp] $header $rows
         }
-        set header [dict create kind [dict get $setting kind] bench $bench corner $corner temp $temp \
-            vds [dict get $setting vds] vsb [dict get $setting vsb] w_tb $w_tb]
-        lappend tables [gmid::noise::path $out $bench] $header $rows
     }
     foreach {path header rows} $tables {
         gmid::table::write $path gmid/noise.tcl $header $columns $rows
@@ -228,6 +233,21 @@ proc gmid::noise::read {path} {
                 error "gmid: table $path, row $number holds $column = $value; a noise table holds finite values of at least 0"
             }
         }
+    }
+    return $table
+}
+
+# The table of one bench and temperature, which must say so in its header
+proc gmid::noise::table {out bench temp} {
+    variable corner
+    if {![string is double -strict $temp]} {
+        error "gmid: the noise table's temperature '$temp' is not a number"
+    }
+    set path [gmid::noise::path $out $bench $temp]
+    set table [gmid::noise::read $path]
+    if {[dict get $table bench] ne $bench || [dict get $table corner] ne $corner
+            || ![string is double -strict [dict get $table temp]] || [dict get $table temp] != $temp} {
+        error "gmid: table $path holds bench [dict get $table bench] at [dict get $table corner], [dict get $table temp] C, not bench $bench at $corner, $temp C"
     }
     return $table
 }

@@ -2,8 +2,6 @@
 
 namespace eval gmid::pnp {
     variable device sky130_fd_pr__pnp_05v5_W3p40L3p40
-    variable corner tt
-    variable temp 27
     # spectrum from 10 Hz to 100 kHz, with a point on each decade
     variable decades {10 100 1k 10k 100k}
     variable points 10
@@ -47,18 +45,25 @@ proc gmid::pnp::settings {roles} {
     return [dict create currents [lsort -real $currents] units [lsort -integer -unique $units] ratio $ratio]
 }
 
-proc gmid::pnp::folder_name {units} {
-    return units_$units
+# The name of a corner and temperature, with a minus written as m
+proc gmid::pnp::name {corner temp} {
+    return [format %s_%s $corner [string map {- m} $temp]]
 }
 
-# One deck per units count: the pair is set to each current in turn, with an
-# operating point and a noise run at each
-proc gmid::pnp::deck {kit units ratio currents} {
+proc gmid::pnp::path {out corner temp} {
+    return [file join $out pnp [gmid::pnp::name $corner $temp].tbl]
+}
+
+proc gmid::pnp::folder {folder corner temp units} {
+    return [file join $folder [gmid::pnp::name $corner $temp] units_$units]
+}
+
+# One deck per units count, corner and temperature: the pair is set to each
+# current in turn, with an operating point and a noise run at each
+proc gmid::pnp::deck {kit units ratio currents corner temp} {
     variable device
-    variable corner
-    variable temp
     variable points
-    set lines [list "PNP pair delta-VBE noise, $units and [expr {$ratio * $units}] units"]
+    set lines [list "PNP pair delta-VBE noise, $units and [expr {$ratio * $units}] units at $corner, $temp C"]
     lappend lines {*}[gmid::header $kit $corner]
     lappend lines ".temp $temp" \
         "xq1 0 0 e1 $device m=$units" \
@@ -87,9 +92,13 @@ proc gmid::pnp::jobs {roles folder} {
     set settings [gmid::pnp::settings $roles]
     set kit [dict get $roles kit]
     set jobs {}
-    foreach units [dict get $settings units] {
-        lappend jobs [file join $folder [gmid::pnp::folder_name $units]] \
-            [gmid::pnp::deck $kit $units [dict get $settings ratio] [dict get $settings currents]]
+    foreach corner [dict keys $gmid::corners] {
+        foreach temp $gmid::temperatures {
+            foreach units [dict get $settings units] {
+                lappend jobs [gmid::pnp::folder $folder $corner $temp $units] \
+                    [gmid::pnp::deck $kit $units [dict get $settings ratio] [dict get $settings currents] $corner $temp]
+            }
+        }
     }
     return $jobs
 }
@@ -138,22 +147,30 @@ proc gmid::pnp::row {run index units current} {
     return $values
 }
 
+# Every run is parsed before any table is written, so that a bad run leaves
+# no table of this part behind
 proc gmid::pnp::collect {roles folder out} {
-    variable corner
-    variable temp
     variable columns
     set settings [gmid::pnp::settings $roles]
-    set rows {}
-    foreach units [dict get $settings units] {
-        set run [file join $folder [gmid::pnp::folder_name $units]]
-        set index 0
-        foreach current [dict get $settings currents] {
-            incr index
-            lappend rows [gmid::pnp::row $run $index $units $current]
+    set tables {}
+    foreach corner [dict keys $gmid::corners] {
+        foreach temp $gmid::temperatures {
+            set rows {}
+            foreach units [dict get $settings units] {
+                set run [gmid::pnp::folder $folder $corner $temp $units]
+                set index 0
+                foreach current [dict get $settings currents] {
+                    incr index
+                    lappend rows [gmid::pnp::row $run $index $units $current]
+                }
+            }
+            set header [dict create corner $corner temp $temp ratio [dict get $settings ratio]]
+            lappend tables [gmid::pnp::path $out $corner $temp] $header $rows
         }
     }
-    set header [dict create corner $corner temp $temp ratio [dict get $settings ratio]]
-    gmid::table::write [file join $out pnp.tbl] gmid/pnp.tcl $header $columns $rows
+    foreach {path header rows} $tables {
+        gmid::table::write $path gmid/pnp.tcl $header $columns $rows
+    }
 }
 
 # lookups
@@ -175,6 +192,23 @@ proc gmid::pnp::read {path} {
                 error "gmid: table $path holds $column = [dict get $record $column] at [dict get $record current] A"
             }
         }
+    }
+    return $table
+}
+
+# The table of one corner and temperature, which must say so in its header
+proc gmid::pnp::table {out corner temp} {
+    if {![dict exists $gmid::corners $corner]} {
+        error "gmid: unknown corner '$corner'; the PNP tables hold [join [dict keys $gmid::corners] {, }]"
+    }
+    if {![string is double -strict $temp]} {
+        error "gmid: the PNP table's temperature '$temp' is not a number"
+    }
+    set path [gmid::pnp::path $out $corner $temp]
+    set table [gmid::pnp::read $path]
+    if {[dict get $table corner] ne $corner || ![string is double -strict [dict get $table temp]]
+            || [dict get $table temp] != $temp} {
+        error "gmid: table $path holds corner [dict get $table corner] at [dict get $table temp] C, not $corner at $temp C"
     }
     return $table
 }

@@ -14,7 +14,10 @@ proc gmid::run::cores {} {
         }
         return $env(GMID_JOBS)
     }
-    if {[catch {exec nproc} count] || ![string is entier -strict $count]} {
+    # GNU nproc reports OMP_NUM_THREADS when it is set, and gmid::run::all
+    # sets it to 1 for ngspice, so nproc is asked without the OMP variables.
+    # It still counts only the CPUs of this process's affinity.
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is entier -strict $count]} {
         return 1
     }
     return $count

@@ -211,9 +211,9 @@ proc gmid::size::dc_table {state bench corner temp} {
 }
 
 proc gmid::size::noise_table {state bench} {
-    set path [file join [dict get $state tables] noise $bench.tbl]
+    set path [gmid::noise::path [dict get $state tables] $bench 27]
     if {![dict exists $::gmid::size::cache $path]} {
-        dict set ::gmid::size::cache $path [gmid::noise::read $path]
+        dict set ::gmid::size::cache $path [gmid::noise::table [dict get $state tables] $bench 27]
     }
     return [dict get $::gmid::size::cache $path]
 }
@@ -655,7 +655,7 @@ proc gmid::size::totals {state} {
     set mismatch [dict create terms $terms total [expr {sqrt($sum)}] limit [dict get $roles budgets mismatch]]
 
     # noise at VREF, 27 C
-    set pnp_table [gmid::pnp::read [file join $tables pnp.tbl]]
+    set pnp_table [gmid::pnp::table $tables tt 27]
     set units [dict get $design units]
     set pnp [gmid::pnp::at $pnp_table $units [dict get $core i]]
     set pnp_double [gmid::pnp::at $pnp_table [expr {$units * 2}] [dict get $core i]]

@@ -82,7 +82,7 @@ proc gmid::table::records {table} {
 
 # device tables
 
-set gmid::table::device_columns {l stack vgs id gm gds vth vdsat cgg}
+set gmid::table::device_columns {l stack vgs id gm gds vth vdsat cgg cdd}
 
 proc gmid::table::read_device {path} {
     set table [gmid::table::read $path $gmid::table::device_columns]
@@ -99,7 +99,7 @@ proc gmid::table::read_device {path} {
 
     # PMOS values are stored as magnitudes, so a sign shows a wrong writer
     foreach record [gmid::table::records $table] {
-        foreach column {id gm gds cgg} {
+        foreach column {id gm gds cgg cdd} {
             if {[dict get $record $column] < 0} {
                 error "gmid: table $path holds a negative $column ([dict get $record $column]) at L = [dict get $record l], VGS = [dict get $record vgs]; a table holds abs() values"
             }

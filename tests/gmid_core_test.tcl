@@ -121,7 +121,10 @@ proc damage {case corner file change} {
     gmid_harness::edit_line $path 2 " [join $values {  }]"
     return $runs
 }
-set tables {core/tt.tbl core/ss.tbl core/ff.tbl core/sf.tbl core/fs.tbl}
+set tables {}
+foreach corner [dict keys $gmid::corners] {
+    lappend tables core/$corner.tbl core/${corner}_sweep.tbl
+}
 
 # Loop error limit of 1 mV, just past it and just inside
 proc loop_error {offset values} {
@@ -163,6 +166,108 @@ gmid_harness::write_file [file join $runs tt op_27_1.8.txt] " mirror v(mirror) v
 gmid_harness::expect_refused_collect collect/short core $roles $runs "*tt at 27 C and 1.8 V*line of 3 values, not 8*" $tables
 set runs [damage garbled tt op_27_1.8.txt {apply {values {lreplace $values 4 4 1.25x}}}]
 gmid_harness::expect_refused_collect collect/garbled core $roles $runs "*tt at 27 C and 1.8 V*'1.25x'*" $tables
+
+# temperature sweep
+
+foreach temp {-40 27 125} {
+    set record [lindex [gmid::core::sweep $out tt] [expr {$temp + 40}]]
+    puts [format "  sweep tt %4d C: vbe3 %.4f V, dvbe %.3f mV, current %.3f uA" $temp \
+        [dict get $record vbe3] [expr {[dict get $record dvbe] * 1e3}] [expr {[dict get $record current] * 1e6}]]
+}
+
+# Every corner's sweep holds the operating points of its table: Q3's VBE is
+# VREF - I R2 and delta-VBE is I R1
+foreach corner [dict keys $gmid::corners] {
+    set records [gmid::core::sweep $out $corner]
+    expect_true sweep/$corner/rows {[llength $records] == 166 && [dict get [lindex $records 0] temp] == -40
+        && [dict get [lindex $records end] temp] == 125} "[llength $records] rows"
+    set worst 0.0
+    foreach temp $gmid::temperatures {
+        set row [gmid::core::at $out $corner $temp 1.8]
+        set record [lindex $records [expr {$temp + 40}]]
+        set vbe3 [expr {[dict get $row vref] - [dict get $row current] * [dict get $row r2]}]
+        set dvbe [expr {[dict get $row current] * [dict get $row r1]}]
+        set worst [expr {max($worst, abs([dict get $record vbe3] - $vbe3), abs([dict get $record dvbe] - $dvbe))}]
+    }
+    expect_true sweep/$corner/at_op {$worst < 1e-6} "the sweep is [format %.3g $worst] V off the operating points"
+
+    # VBE falls and delta-VBE rises at every step, and delta-VBE stays
+    # within 2 % of VT ln(ratio) as in the PNP table
+    set steady 1
+    set previous {}
+    set error 0.0
+    foreach record $records {
+        if {$previous ne {} && ([dict get $record vbe3] >= [dict get $previous vbe3] || [dict get $record dvbe] <= [dict get $previous dvbe])} {
+            set steady 0
+        }
+        set error [expr {max($error, abs([dict get $record dvbe] / ([vt [dict get $record temp]] * log($ratio)) - 1))}]
+        set previous $record
+    }
+    expect_true sweep/$corner/monotonic {$steady}
+    expect_true sweep/$corner/dvbe_ptat {$error <= 0.02} "delta-VBE is [format %.2f [expr {100 * $error}]] % off VT ln $ratio"
+}
+
+# The reader on tables written here from the built tt sweep
+set good [dict get [gmid::table::read [gmid::core::sweep_path $out tt]] rows]
+proc sweep_case {case rows {header {corner tt ratio 8 vdd 1.8}}} {
+    set folder [file join $::scratch sweep $case]
+    gmid::table::write [gmid::core::sweep_path $folder tt] tests/gmid_core_test.tcl $header $gmid::core::sweep_columns $rows
+    return $folder
+}
+set records [gmid::core::sweep [sweep_case reversed [lreverse $good]] tt]
+expect_true sweep/read/reversed {[dict get [lindex $records 0] temp] == -40 && [dict get [lindex $records end] temp] == 125}
+expect_error sweep/read/missing "*core/tt_sweep.tbl is missing*" {gmid::core::sweep [file join $scratch sweep none] tt}
+set garbled [file join $scratch sweep garbled]
+file mkdir [file join $garbled core]
+gmid_harness::write_file [gmid::core::sweep_path $garbled tt] "# garbled
+corner tt
+columns \{temp current
+rows
+"
+expect_error sweep/read/garbled "*is garbled*" {gmid::core::sweep $garbled tt}
+expect_error sweep/read/short_row "*row 3 has not 4 values*" {gmid::core::sweep [sweep_case short [lreplace $good 2 2 {-38 2.37e-06 0.818}]] tt}
+expect_error sweep/read/word "*dvbe is 'hot', not a finite number*" {gmid::core::sweep [sweep_case word [lreplace $good 2 2 {-38 2.37e-06 0.818 hot}]] tt}
+expect_error sweep/read/other_corner "*is the sweep of corner ss, not tt*" {gmid::core::sweep [sweep_case other_corner $good {corner ss ratio 8 vdd 1.8}] tt}
+expect_error sweep/read/no_ratio "*has no 'ratio'*" {gmid::core::sweep [sweep_case no_ratio $good {corner tt vdd 1.8}] tt}
+expect_error sweep/read/ratio_1 "*ratio of '1'*" {gmid::core::sweep [sweep_case ratio_1 $good {corner tt ratio 1 vdd 1.8}] tt}
+expect_error sweep/read/unknown_corner "*unknown corner 'xx'*" {gmid::core::sweep $out xx}
+
+# grid: a missing, a repeated and an off-grid step, and a step past each end
+expect_error sweep/grid/missing "*has no row at 27 C*" {gmid::core::sweep [sweep_case gap [lreplace $good 67 67]] tt}
+expect_error sweep/grid/repeated "*has two rows at 27 C*" {gmid::core::sweep [sweep_case twice [linsert $good 67 [lindex $good 67]]] tt}
+expect_error sweep/grid/off_grid "*row at 27.5 C, off the sweep's grid*" {gmid::core::sweep [sweep_case off_grid [lreplace $good 67 67 [lreplace [lindex $good 67] 0 0 27.5]]] tt}
+expect_error sweep/grid/below "*row at -41 C, off the sweep's grid*" {gmid::core::sweep [sweep_case below [linsert $good 0 [lreplace [lindex $good 0] 0 0 -41]]] tt}
+expect_error sweep/grid/above "*row at 126 C, off the sweep's grid*" {gmid::core::sweep [sweep_case above [linsert $good end [lreplace [lindex $good end] 0 0 126]]] tt}
+
+# delta-VBE of zero and below, and the start limit just past and just inside
+expect_error sweep/dvbe_zero "*delta-VBE at 27 C is 0 V*" {gmid::core::sweep [sweep_case dvbe_zero [lreplace $good 67 67 [lreplace [lindex $good 67] 3 3 0]]] tt}
+expect_error sweep/dvbe_negative "*delta-VBE at 27 C is -0.05 V*" {gmid::core::sweep [sweep_case dvbe_negative [lreplace $good 67 67 [lreplace [lindex $good 67] 3 3 -0.05]]] tt}
+expect_error sweep/current_zero "*current at 27 C is 0 A*" {gmid::core::sweep [sweep_case current_zero [lreplace $good 67 67 [lreplace [lindex $good 67] 1 1 0]]] tt}
+proc sweep_share {fraction row} {
+    lassign $row temp current vbe3 dvbe
+    set r1 [expr {$dvbe / $current}]
+    set current [expr {$fraction * [vt $temp] * log($::ratio) / $r1}]
+    return [list $temp $current $vbe3 [expr {$r1 * $current}]]
+}
+expect_error sweep/not_started "*current * A at 125 C is below a third of VT ln(8) / R1*" {
+    gmid::core::sweep [sweep_case not_started [lreplace $good end end [sweep_share 0.32 [lindex $good end]]]] tt
+}
+set code [catch {gmid::core::sweep [sweep_case started [lreplace $good end end [sweep_share 0.34 [lindex $good end]]]] tt} message]
+expect_true sweep/started {$code == 0} $message
+
+# damaged sweep output: the run is named and no table is written
+set runs [gmid_harness::copy_runs core sweep_missing]
+file delete [file join $runs fs sweep.txt]
+gmid_harness::expect_refused_collect collect/sweep_missing core $roles $runs "*fs, temperature sweep*wrote no*sweep.txt*" $tables
+set runs [gmid_harness::copy_runs core sweep_short]
+gmid_harness::edit_line [file join $runs ss sweep.txt] 100 ""
+gmid_harness::expect_refused_collect collect/sweep_short core $roles $runs "*ss, temperature sweep has no row at 58 C*" $tables
+set runs [gmid_harness::copy_runs core sweep_garbled]
+gmid_harness::edit_line [file join $runs tt sweep.txt] 50 " 4.70000000e+00  2.5e-06  garbled  0.78  0.73"
+gmid_harness::expect_refused_collect collect/sweep_garbled core $roles $runs "*tt, temperature sweep*'garbled'*" $tables
+set runs [gmid_harness::copy_runs core sweep_nan]
+gmid_harness::edit_line [file join $runs sf sweep.txt] 50 " 8.00000000e+00  nan  0.75  0.78  0.73"
+gmid_harness::expect_refused_collect collect/sweep_nan core $roles $runs "*sf, temperature sweep holds nan at 8*" $tables
 
 # role tables just past each limit, and a kit the flow does not know
 expect_error settings/ratio_1 "*core ratio '1'*" {gmid::core::jobs [gmid_harness::roles_with $roles core ratio 1] $scratch}

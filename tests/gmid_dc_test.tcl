@@ -8,7 +8,45 @@ set root [pwd]
 set scratch [file join $root build tests gmid_dc]
 file delete -force $scratch
 file mkdir $scratch
-set env(GMID_JOBS) [expr {min([gmid::run::cores], 2)}]
+
+# runner cores: the OMP_NUM_THREADS that the runner sets for ngspice must
+# not cap the count, while the process's affinity and GMID_JOBS still do
+proc without_omp {script} {
+    global env
+    set saved {}
+    foreach name {OMP_NUM_THREADS OMP_THREAD_LIMIT} {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+            unset env($name)
+        }
+    }
+    set code [catch {uplevel 1 $script} result]
+    dict for {name value} $saved {
+        set env($name) $value
+    }
+    return -code $code $result
+}
+unset -nocomplain env(GMID_JOBS)
+set all [without_omp {exec nproc}]
+set pair [without_omp {exec taskset -c 0,1 nproc}]
+set env(OMP_NUM_THREADS) 1
+expect_true cores/omp_ignored {[gmid::run::cores] == $all} "[gmid::run::cores] cores against nproc's $all"
+gmid::run::all {}
+expect_true cores/after_run_all {[gmid::run::cores] == $all && $env(OMP_NUM_THREADS) == 1} \
+    "[gmid::run::cores] cores against nproc's $all, OMP_NUM_THREADS $env(OMP_NUM_THREADS)"
+set child [file join $scratch cores.tcl]
+harness::rewrite $child [list "source gmid/run.tcl" "puts \[gmid::run::cores\]"]
+set limited [exec taskset -c 0,1 tclsh $child]
+expect_true cores/affinity {$limited == $pair} "$limited cores under taskset -c 0,1 against nproc's $pair"
+set env(GMID_JOBS) 3
+expect_true cores/jobs_win {[gmid::run::cores] == 3} [gmid::run::cores]
+set env(GMID_JOBS) 1
+expect_true cores/jobs_1 {[gmid::run::cores] == 1} [gmid::run::cores]
+set env(GMID_JOBS) 0
+expect_error cores/jobs_0 "*GMID_JOBS is '0'*" {gmid::run::cores}
+set env(GMID_JOBS) 1.5
+expect_error cores/jobs_garbled "*GMID_JOBS is '1.5'*" {gmid::run::cores}
+set env(GMID_JOBS) [expr {min($all, 2)}]
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
 
@@ -120,7 +158,7 @@ foreach {kind vds vsb} {nfet_01v8 0.5 0.2 pfet_01v8 0.5 0.05} {
     set worst {gm 0.0 gds 0.0}
     set same 1
     foreach a $single b $stack {
-        foreach column {id vth vdsat cgg} index {3 6 7 8} {
+        foreach column {id vth vdsat cgg cdd} index {3 6 7 8 9} {
             if {[lindex $a $index] != [lindex $b $index]} {
                 set same 0
             }
@@ -184,6 +222,43 @@ foreach {bench l count unit} {mirror 4 1 4 load 40 2 20} {
     puts "  $bench $count x $unit um at VGS = [dict get $point vgs] V: table id [dict get $point id] gm [dict get $point gm], alone id $id gm $gm"
     expect_near second/$bench/id [expr {[dict get $point id] / $id}] 1.0 0.01
     expect_near second/$bench/gm [expr {[dict get $point gm] / $gm}] 1.0 0.01
+}
+
+# Second simulation of cdd: a lone device at a table point, its drain driven
+# by 1 mV of AC at 1 kHz with gate, source and bulk held, so that the
+# imaginary part of the drain current over 2 pi f V is the drain
+# capacitance. At gm/ID 15 the overlap and junction terms carry nearly all
+# of it, and at VGS = 1.8 V, in triode, the intrinsic cdd does.
+proc drain_alone {case kind l w vgs vds vsb} {
+    if {[gmid::polarity $kind] eq "n"} {
+        set nodes [list 0 $vsb [expr {$vsb + $vgs}] [expr {$vsb + $vds}]]
+    } else {
+        set source [expr {1.8 - $vsb}]
+        set nodes [list 1.8 $source [expr {$source - $vgs}] [expr {$source - $vds}]]
+    }
+    lassign $nodes bulk source gate drain
+    set lines [list "$case, a lone device for its drain capacitance" {*}[gmid::header sky130A tt] ".temp 27" \
+        "vb b 0 dc $bulk" "vs s 0 dc $source" "vg g 0 dc $gate" "vd d 0 dc $drain ac 1e-3" \
+        "x1 d g s b sky130_fd_pr__$kind w=$w l=$l" \
+        .control "set num_threads=1" "ac lin 1 1e3 1e3" \
+        "let capacitance = abs(imag(i(vd))) / (2 * pi * 1e3 * 1e-3)" "print capacitance" .endc .end]
+    return [harness::figure [harness::run_lines $case $lines] capacitance]
+}
+
+foreach bench {mirror load} {
+    set table [dict get $tables $bench]
+    set setting [dict get $roles benches $bench]
+    foreach {bias point} [list gmid_15 [row_near $table 4 15] top [lindex [gmid::table::sweep $table 4] end]] {
+        set case cdd_${bench}_$bias
+        set code [catch {drain_alone $case [dict get $setting kind] 4 [dict get $table w_tb] [dict get $point vgs] \
+            [dict get $setting vds] [dict get $setting vsb]} capacitance]
+        expect_true second/$bench/cdd_$bias/runs {$code == 0} $capacitance
+        if {$code} {
+            continue
+        }
+        puts [format "  %s 1 x 4 um at VGS = %s V: table cdd %.4g F, alone %.4g F" $bench [dict get $point vgs] [dict get $point cdd] $capacitance]
+        expect_near second/$bench/cdd_$bias [expr {[dict get $point cdd] / $capacitance}] 1.0 0.1
+    }
 }
 
 # hand value: gm/ID at the weakest-inversion point of every gate against
@@ -295,11 +370,11 @@ expect_error refused/unknown_method "*cannot be benched by 'guess'*" {gmid::dc::
 proc synthetic {case sources} {
     set run [file join $::scratch synthetic $case]
     file mkdir $run
-    set lines [list " v-sweep id gm gds vth vdsat cgg source"]
+    set lines [list " v-sweep id gm gds vth vdsat cgg cdd source"]
     for {set point 0} {$point <= 360} {incr point} {
         set id [expr {1e-9 * exp($point * 0.01)}]
         set source [expr {[dict exists $sources $point] ? $id * [dict get $sources $point] : $id}]
-        lappend lines [format "%.8e %.8e %.8e 1e-12 0.5 0.1 1e-14 %.8e" [expr {$point * 0.005}] $id [expr {2 * $id}] $source]
+        lappend lines [format "%.8e %.8e %.8e 1e-12 0.5 0.1 1e-14 4e-15 %.8e" [expr {$point * 0.005}] $id [expr {2 * $id}] $source]
     }
     harness::rewrite [file join $run gate1.txt] $lines
     return [gmid::dc::rows $run {{40 2 20}}]

@@ -40,7 +40,7 @@ expect_true build/runs {$code == 0} $message
 puts "  noise and DC runs in [expr {([clock milliseconds] - $start) / 1000.0}] s"
 set tables {}
 dict for {bench setting} [dict get $roles benches] {
-    set code [catch {gmid::noise::read [gmid::noise::path $out $bench]} table]
+    set code [catch {gmid::noise::table $out $bench 27} table]
     expect_true read/$bench {$code == 0} $table
     if {$code == 0} {
         dict set tables $bench $table
@@ -56,9 +56,9 @@ if {[dict size $tables] != [dict size [dict get $roles benches]]} {
 # id and gm/ID of the noise rows against the DC table's at the same VGS,
 # above 0.1 nA and at gm/ID of 5 or more. The DC table's gm of a single is
 # the model's, which leaves out the kit's fixed diffusion resistance.
-dict for {bench table} $tables {
-    set dc [gmid::table::read_device [gmid::roles::dc_path $out $bench tt 27]]
-    set worst 0.0
+proc against_dc {out bench temp table} {
+    set dc [gmid::table::read_device [gmid::roles::dc_path $out $bench tt $temp]]
+    set worst {id 0.0 gmid 0.0}
     foreach l [gmid::table::lengths $table] {
         set sweep [gmid::table::sweep $dc $l]
         foreach record [gmid::table::sweep $table $l] {
@@ -68,16 +68,50 @@ dict for {bench table} $tables {
             foreach point $sweep {
                 if {abs([dict get $point vgs] - [dict get $record vgs]) < 1e-6} {
                     set error [expr {abs([dict get $record gmid] * [dict get $point id] / [dict get $point gm] - 1)}]
-                    set worst [expr {max($worst, $error)}]
+                    dict set worst gmid [expr {max([dict get $worst gmid], $error)}]
                     set error [expr {abs([dict get $record id] / [dict get $point id] - 1)}]
-                    set worst [expr {max($worst, $error)}]
+                    dict set worst id [expr {max([dict get $worst id], $error)}]
                 }
             }
         }
     }
+    return $worst
+}
+dict for {bench table} $tables {
+    set worst [tcl::mathfunc::max {*}[dict values [against_dc $out $bench 27 $table]]]
     puts "  $bench: id and gm/ID against the DC table, worst [format %.3f [expr {100 * $worst}]] %"
     expect_true against_dc/$bench {$worst < 0.015} "[format %.2f [expr {100 * $worst}]] %"
 }
+
+# The pair bench at the other two temperatures, on six lengths, against the
+# DC tables at the same temperature
+set pair_only [dict replace $roles benches [dict filter [dict get $roles benches] key pair] lengths {0.5 1 2 4 8 20}]
+set gmid::temperatures {-40 125}
+set hot_cold [file join $scratch hot_cold]
+set code [catch {
+    gmid::run::all [list {*}[gmid::noise::jobs $pair_only [file join $hot_cold runs noise]] {*}[gmid::dc::jobs $pair_only [file join $hot_cold runs dc]]]
+    gmid::noise::collect $pair_only [file join $hot_cold runs noise] [file join $hot_cold out]
+    gmid::dc::collect $pair_only [file join $hot_cold runs dc] [file join $hot_cold out]
+} message]
+set gmid::temperatures 27
+expect_true temperatures/runs {$code == 0} $message
+foreach temp {-40 125} {
+    set code [catch {gmid::noise::table [file join $hot_cold out] pair $temp} table]
+    expect_true temperatures/$temp/reads {$code == 0} $table
+    if {$code} {
+        continue
+    }
+    expect_true temperatures/$temp/header {[dict get $table temp] == $temp && [llength [gmid::table::lengths $table]] == 6}
+    set worst [against_dc [file join $hot_cold out] pair $temp $table]
+    puts [format "  pair at %d C against the DC table: id worst %.3f %%, gm/ID worst %.3f %%" $temp \
+        [expr {100 * [dict get $worst id]}] [expr {100 * [dict get $worst gmid]}]]
+    foreach column {id gmid} {
+        expect_true temperatures/$temp/against_dc_$column {[dict get $worst $column] < 0.015} \
+            "[format %.2f [expr {100 * [dict get $worst $column]}]] %"
+    }
+}
+expect_true temperatures/paths {[file tail [gmid::noise::path $out pair -40]] eq "pair_m40.tbl"
+    && [file exists [file join $hot_cold out noise pair_m40.tbl]] && [file exists [file join $hot_cold out noise pair_125.tbl]]}
 
 # Second simulation: a lone device written here, its drain noise current
 # read up to 10 GHz. At 10 Hz its density over gm squared times W L must
@@ -242,7 +276,7 @@ dict set bad benches pair kind pfet_nokind
 expect_error refused/unknown_kind "*unknown device 'pfet_nokind'*" {gmid::noise::jobs $bad [file join $scratch refused]}
 set copy [file join $scratch broken_build]
 file copy [file join $runs noise] $copy
-file delete [file join $copy second gate4 spectra.txt]
+file delete [file join $copy second_27 gate4 spectra.txt]
 expect_error refused/partial_build "*noise run *second*gate4*" {gmid::noise::collect $roles $copy [file join $scratch broken_out]}
 expect_true refused/nothing_written {![file exists [file join $scratch broken_out]]}
 
@@ -278,6 +312,31 @@ expect_error read/missing_column "*has no column 'vn2'*" {
     gmid::table::write $path tests/gmid_noise_test.tcl $header [lrange $gmid::noise::columns 0 end-1] [lmap row $good {lrange $row 0 end-1}]
     gmid::noise::read $path
 }
+
+# the table of one bench and temperature: missing, garbled, and a header
+# that names another bench, corner or temperature
+proc bench_table {case header rows} {
+    set folder [file join $::scratch benches $case]
+    gmid::table::write [gmid::noise::path $folder pair -40] tests/gmid_noise_test.tcl $header $gmid::noise::columns $rows
+    return $folder
+}
+set cold [dict replace $header temp -40]
+expect_true table/good {[dict get [gmid::noise::table [bench_table good $cold $good] pair -40] temp] == -40}
+expect_error table/missing "*noise/pair_m40.tbl is missing*" {gmid::noise::table [file join $scratch benches none] pair -40}
+set folder [file join $scratch benches garbled]
+file mkdir [file join $folder noise]
+harness::rewrite [gmid::noise::path $folder pair -40] [list "# garbled" "kind pfet_01v8_lvt" "columns \{l stack" "rows"]
+expect_error table/garbled "*garbled*" {gmid::noise::table $folder pair -40}
+expect_error table/other_temp "*holds bench pair at tt, 27 C, not bench pair at tt, -40 C*" {
+    gmid::noise::table [bench_table other_temp $header $good] pair -40
+}
+expect_error table/other_bench "*holds bench mirror at tt, -40 C, not bench pair*" {
+    gmid::noise::table [bench_table other_bench [dict replace $cold bench mirror] $good] pair -40
+}
+expect_error table/other_corner "*holds bench pair at sf, -40 C, not bench pair at tt, -40 C*" {
+    gmid::noise::table [bench_table other_corner [dict replace $cold corner sf] $good] pair -40
+}
+expect_error table/garbled_temp "*temperature 'cold' is not a number*" {gmid::noise::table [bench_table good $cold $good] pair cold}
 
 # lookups on a hand table: gm/ID rises to a peak of 30 at 0.3 V, then falls
 set rising {

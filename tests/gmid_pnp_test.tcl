@@ -9,12 +9,13 @@ file mkdir $scratch
 
 # kit values of the pnp_05v5 W3p40L3p40 model
 set flicker_exponent 1.30180
+set flicker_coefficient 4.9435066e-11
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
 
 set roles [gmid::roles::load blocks/bandgap/roles.tcl]
 set out [gmid_harness::build pnp $roles]
-set table [gmid::pnp::read [file join $out pnp.tbl]]
+set table [gmid::pnp::table $out tt 27]
 set ratio [dict get $table ratio]
 set vt [expr {$boltzmann * ([dict get $table temp] + 273.15) / $charge}]
 set units_counts [dict get $roles pnp units]
@@ -32,9 +33,57 @@ foreach units $units_counts {
         [expr {[dict get $record dvbe] / ($vt * log($ratio))}]]
 }
 
-# table shape
-expect_true table/rows {[llength [dict get $table rows]] == [llength $units_counts] * [llength $currents]}
-expect_true table/header {[dict get $table corner] eq "tt" && [dict get $table temp] == 27 && $ratio == 8}
+# table shape, at every corner and temperature
+set tables {}
+foreach corner [dict keys $gmid::corners] {
+    foreach temp $gmid::temperatures {
+        set name ${corner}_$temp
+        set code [catch {gmid::pnp::table $out $corner $temp} other]
+        expect_true table/$name/reads {$code == 0} $other
+        if {$code} {
+            continue
+        }
+        lappend tables [file join pnp [file tail [gmid::pnp::path $out $corner $temp]]]
+        expect_true table/$name/rows {[llength [dict get $other rows]] == [llength $units_counts] * [llength $currents]}
+        expect_true table/$name/header {[dict get $other corner] eq $corner && [dict get $other temp] == $temp && [dict get $other ratio] == 8}
+    }
+}
+expect_true table/paths {[file tail [gmid::pnp::path $out sf -40]] eq "sf_m40.tbl" && [llength $tables] == 15} $tables
+
+# Second simulation: the base currents of one unit and of eight at 3 uA,
+# from a lone pair at each corner and temperature. Base-current flicker
+# KF Ib^AF, through VT / I on each side, must give the table's density at
+# 10 Hz within 5 %. Eight units share their current, so that side carries
+# 8^(1 - AF) times the flicker of one unit at the whole current.
+proc base_currents {corner temp} {
+    set lines [list "PNP base currents at $corner, $temp C" {*}[gmid::header sky130A $corner] ".temp $temp" \
+        "xq1 0 b1 e1 $gmid::pnp::device m=1" "xq8 0 b8 e8 $gmid::pnp::device m=8" \
+        "vb1 b1 0 dc 0" "vb8 b8 0 dc 0" "i1 0 e1 dc 3u" "i8 0 e8 dc 3u" \
+        .control "set num_threads=1" op "let single = abs(i(vb1))" "let eight = abs(i(vb8))" "print single eight" .endc .end]
+    set output [harness::run_lines base_${corner}_[string map {- m} $temp] $lines]
+    return [list [harness::figure $output single] [harness::figure $output eight]]
+}
+foreach corner [dict keys $gmid::corners] {
+    foreach temp $gmid::temperatures {
+        set name ${corner}_$temp
+        if {[catch {base_currents $corner $temp} bases]} {
+            harness::report flicker/hand_$name 0 $bases
+            continue
+        }
+        if {[catch {gmid::pnp::table $out $corner $temp} other]} {
+            harness::report flicker/hand_$name 0 $other
+            continue
+        }
+        lassign $bases single eight
+        set thermal [expr {$boltzmann * ($temp + 273.15) / $charge}]
+        set hand [expr {($thermal / 3e-6) ** 2 * $flicker_coefficient / 10
+            * ($single ** $flicker_exponent + 8 ** (1 - $flicker_exponent) * $eight ** $flicker_exponent)}]
+        set record [gmid::pnp::at $other 1 3e-6]
+        puts [format "  %s %4d C, 1 unit at 3 uA: beta %.2f, vn %.2f uV, sv_10 %.3e V^2/Hz against %.3e by hand" $corner $temp \
+            [expr {(3e-6 - $single) / $single}] [expr {[dict get $record vn] * 1e6}] [dict get $record sv_10] $hand]
+        expect_near flicker/hand_$name [expr {[dict get $record sv_10] / $hand}] 1.0 0.05
+    }
+}
 
 # delta-VBE against VT ln(ratio) within 2 % at every current
 foreach units $units_counts {
@@ -141,22 +190,46 @@ gmid_harness::write_file $synthetic "# garbled\ncorner tt temp 27 ratio 8\ncolum
 expect_error read/short_row "*row 1 has not 10 values*" {gmid::pnp::read $synthetic}
 expect_error read/missing "*is missing*" {gmid::pnp::read [file join $scratch none.tbl]}
 
+# the table of one corner and temperature: missing, garbled, and a header
+# that names another corner or temperature
+proc table_case {case header rows} {
+    set folder [file join $::scratch tables $case]
+    gmid::table::write [gmid::pnp::path $folder sf -40] tests/gmid_pnp_test.tcl $header $gmid::pnp::columns $rows
+    return $folder
+}
+set good [table_case good {corner sf temp -40 ratio 8} [list $falling $rising]]
+expect_true table/read_good {[dict get [gmid::pnp::table $good sf -40] temp] == -40}
+expect_error table/missing "*pnp/sf_m40.tbl is missing*" {gmid::pnp::table [file join $scratch tables none] sf -40}
+set garbled [file join $scratch tables garbled]
+file mkdir [file join $garbled pnp]
+gmid_harness::write_file [gmid::pnp::path $garbled sf -40] "# garbled\ncorner sf temp -40\ncolumns \{units current\nrows\n"
+expect_error table/garbled "*is garbled*" {gmid::pnp::table $garbled sf -40}
+expect_error table/other_corner "*holds corner tt at -40 C, not sf at -40 C*" {
+    gmid::pnp::table [table_case other_corner {corner tt temp -40 ratio 8} [list $falling $rising]] sf -40
+}
+expect_error table/other_temp "*holds corner sf at 27 C, not sf at -40 C*" {
+    gmid::pnp::table [table_case other_temp {corner sf temp 27 ratio 8} [list $falling $rising]] sf -40
+}
+expect_error table/no_temp "*has no 'temp'*" {gmid::pnp::table [table_case no_temp {corner sf ratio 8} [list $falling $rising]] sf -40}
+expect_error table/unknown_corner "*unknown corner 'xx'*" {gmid::pnp::table $good xx -40}
+expect_error table/garbled_temp "*temperature 'cold' is not a number*" {gmid::pnp::table $good sf cold}
+
 # damaged run output: the run is named and no table is written
 set runs [gmid_harness::copy_runs pnp missing]
-file delete [file join $runs units_2 spectrum_3.txt]
-gmid_harness::expect_refused_collect collect/missing pnp $roles $runs "*units_2 at 3 uA*wrote no*spectrum_3.txt*" pnp.tbl
+file delete [file join $runs tt_27 units_2 spectrum_3.txt]
+gmid_harness::expect_refused_collect collect/missing pnp $roles $runs "*tt_27*units_2 at 3 uA*wrote no*spectrum_3.txt*" $tables
 set runs [gmid_harness::copy_runs pnp short]
-gmid_harness::keep_lines [file join $runs units_4 spectrum_8.txt] 30
-gmid_harness::expect_refused_collect collect/short pnp $roles $runs "*units_4 at 20 uA*holds 29 points, not 41*" pnp.tbl
+gmid_harness::keep_lines [file join $runs sf_m40 units_4 spectrum_8.txt] 30
+gmid_harness::expect_refused_collect collect/short pnp $roles $runs "*sf_m40*units_4 at 20 uA*holds 29 points, not 41*" $tables
 set runs [gmid_harness::copy_runs pnp garbled]
-gmid_harness::edit_line [file join $runs units_1 op_1.txt] 2 " 6.79e-01  6.79e-01  garbled"
-gmid_harness::expect_refused_collect collect/garbled pnp $roles $runs "*units_1 at 1 uA*'garbled'*" pnp.tbl
+gmid_harness::edit_line [file join $runs ff_125 units_1 op_1.txt] 2 " 6.79e-01  6.79e-01  garbled"
+gmid_harness::expect_refused_collect collect/garbled pnp $roles $runs "*ff_125*units_1 at 1 uA*'garbled'*" $tables
 set runs [gmid_harness::copy_runs pnp empty]
-gmid_harness::write_file [file join $runs units_1 total_2.txt] ""
-gmid_harness::expect_refused_collect collect/empty pnp $roles $runs "*units_1 at 2 uA*holds no data*" pnp.tbl
+gmid_harness::write_file [file join $runs fs_m40 units_1 total_2.txt] ""
+gmid_harness::expect_refused_collect collect/empty pnp $roles $runs "*fs_m40*units_1 at 2 uA*holds no data*" $tables
 set runs [gmid_harness::copy_runs pnp frequency]
-gmid_harness::edit_line [file join $runs units_1 spectrum_1.txt] 12 " 1.10000000e+02  1.0e-07"
-gmid_harness::expect_refused_collect collect/frequency pnp $roles $runs "*1.1*e+02 Hz where 100 Hz was expected*" pnp.tbl
+gmid_harness::edit_line [file join $runs ss_27 units_1 spectrum_1.txt] 12 " 1.10000000e+02  1.0e-07"
+gmid_harness::expect_refused_collect collect/frequency pnp $roles $runs "*ss_27*1.1*e+02 Hz where 100 Hz was expected*" $tables
 
 # role tables just past each limit, and a kit the flow does not know
 expect_error settings/units_0 "*units count '0'*" {gmid::pnp::jobs [gmid_harness::roles_with $roles pnp units {0 1}] $scratch}

@@ -60,7 +60,7 @@ expect_error table/missing {*is missing*} {gmid::table::read_device $scratch/non
 write_file $scratch/garbled.tbl "kind nfet_01v8 columns \{l vgs"
 expect_error table/garbled {*is garbled*} {gmid::table::read_device $scratch/garbled.tbl}
 write_file $scratch/short.tbl [string map {"\{0.5 1 0.60 9.00e-6" "\{0.5 1 0.60"} [example_text]]
-expect_error table/short_row {*row 4 has not 9 values*} {gmid::table::read_device $scratch/short.tbl}
+expect_error table/short_row {*row 4 has not 10 values*} {gmid::table::read_device $scratch/short.tbl}
 write_file $scratch/word.tbl [string map {"0.45 0.10" "vth 0.10"} [example_text]]
 expect_error table/word {*row 4: vth is 'vth', not a finite number*} {gmid::table::read_device $scratch/word.tbl}
 write_file $scratch/nan.tbl [string map {"0.45 0.10" "nan 0.10"} [example_text]]
@@ -86,6 +86,8 @@ write_file $scratch/pmos_signed_id.tbl [string map {"0.40 2.00e-6" "0.40 -2.00e-
 expect_error table/pmos_signed_id {*negative id*abs()*} {gmid::table::read_device $scratch/pmos_signed_id.tbl}
 write_file $scratch/pmos_signed_gm.tbl [string map {"70.14e-6" "-70.14e-6"} $pmos]
 expect_error table/pmos_signed_gm {*negative gm*abs()*} {gmid::table::read_device $scratch/pmos_signed_gm.tbl}
+write_file $scratch/pmos_signed_cdd.tbl [string map {"2e-15 5e-16" "2e-15 -5e-16"} $pmos]
+expect_error table/pmos_signed_cdd {*negative cdd*abs()*} {gmid::table::read_device $scratch/pmos_signed_cdd.tbl}
 
 # kit and device names
 expect_error kit/nokit {*kit 'nokit'*} {gmid::models nokit}
@@ -135,7 +137,7 @@ proc ekv_rows {lengths {reverse 0}} {
             set x [expr {($vgs - $vth) / (2 * $n * $vt)}]
             set id [ekv_id 10 $l $x]
             set gm [expr {$id / (1 + exp(-$x)) / ($n * $vt * log(1 + exp($x)))}]
-            lappend rows [list $l 1 $vgs $id $gm [expr {$id * 0.01}] $vth 0.1 1e-14]
+            lappend rows [list $l 1 $vgs $id $gm [expr {$id * 0.01}] $vth 0.1 1e-14 4e-15]
         }
     }
     if {$reverse} {
@@ -159,7 +161,7 @@ proc synthetic {folder kind lengths noise avt {reverse 0}} {
     if {$reverse} {
         set rows [lreverse $rows]
     }
-    gmid::table::write [file join $folder noise bench.tbl] test \
+    gmid::table::write [gmid::noise::path $folder bench 27] test \
         [dict create kind $kind bench bench corner tt temp 27 vds 0.5 vsb 0 w_tb 10] \
         {l stack vgs gmid id sv_10 sv_100 sv_1k sv_10k sv_100k vn2} $rows
     gmid::table::write [file join $folder mismatch $kind.tbl] test \
@@ -216,7 +218,7 @@ foreach l {1 2 4 8} {
         lappend rows [list $l 1 [expr {0.3 + (25 - $gmid) * 0.02}] $gmid 1e-6 1e-10 1e-10 1e-10 1e-10 1e-10 [expr {1e-10 * 99990}]]
     }
 }
-gmid::table::write [file join $flat_folder noise bench.tbl] test \
+gmid::table::write [gmid::noise::path $flat_folder bench 27] test \
     [dict create kind nfet_01v8 bench bench corner tt temp 27 vds 0.5 vsb 0 w_tb 10] \
     {l stack vgs gmid id sv_10 sv_100 sv_1k sv_10k sv_100k vn2} $rows
 set size [gmid::size::device [state_for $flat_folder [roles_for [dict create A [role 1 none]]]] A {2 1 2}]
