@@ -216,7 +216,10 @@ proc gmid::size::dc_table {state bench corner temp} {
 }
 
 proc gmid::size::noise_table {state bench temp} {
-    return [gmid::size::cached [gmid::noise::path [dict get $state tables] $bench $temp] gmid::noise::read]
+    set tables [dict get $state tables]
+    return [gmid::size::cached [gmid::noise::path $tables $bench $temp] [list apply {{tables bench temp path} {
+        gmid::noise::table $tables $bench $temp
+    }} $tables $bench $temp]]
 }
 
 set gmid::size::cache {}
