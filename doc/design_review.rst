@@ -5,8 +5,9 @@ The design review of the plan was held on the plan for the bandgap and its
 primitive library before any design work began. Three independent passes
 looked for failures in normal operation, at the limits and in mode changes,
 and in the budgets. A further pass looked at the output filter that the plan
-gained afterwards. The plan was corrected for each of the seventeen findings,
-and no finding eased a limit of the specification. This document keeps the
+gained afterwards, and a last pass and a transistor-level study looked at
+the circuit as the gm/ID flow sized it. The plan was corrected for each
+finding, and no finding eased a limit of the specification. This document keeps the
 project's table of those findings. Each row names the test or run that covers
 the finding and says how far that run exists today.
 
@@ -62,7 +63,7 @@ that stands.
        current row.
      - Partly covered. The role table gives M1, M2, M3, M8 and M9 0.05 V of
        degeneration each, and M7 the load's per unit current, and the gm/ID
-       flow predicts 16.1 uA at tt, 27 C and 24.7 uA at ff, 125 C. The
+       flow predicts 16.15 uA at tt, 27 C and 24.77 uA at ff, 125 C. The
        operating-point bench is not built yet, and the row is completed when
        the bandgap schematic and its benches land.
    * - 3
@@ -77,8 +78,11 @@ that stands.
        replaced that part.
      - The loop-gain bench at ss, -40 C and ff, 125 C, which must show at
        least 45 degrees of phase margin, and the psrr row.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       benches land.
+     - Partly covered. The loop-gain bench by double injection,
+       ``lib/bench/loop_gain.tcl``, reads 29.0 kHz and 76.7 degrees on the
+       sized core and OTA at tt, 27 C, with CC of 44.35 pF to ground. The
+       row is completed when the bandgap schematic's loop-gain bench runs at
+       ss, -40 C and ff, 125 C and its psrr row lands.
    * - 4
      - An OTA load at gm/ID 4 has a VGS of 1.0 to 1.1 V at 125 C. That lifts
        the first-stage output above the pair's source, near 0.95 V at ff and
@@ -96,7 +100,7 @@ that stands.
        ``refuse/pair``. The lvt pair's VSG falls to about 0.2 V at fs,
        125 C, so the plan's 0.3 V of load degeneration did not fit either.
        The load now runs at gm/ID 22 with 0.05 V, and the pair rule keeps
-       86 mV at fs, 125 C. The schematic benches are not built yet, and the
+       79 mV at fs, 125 C. The schematic benches are not built yet, and the
        row is completed when they land.
    * - 5
      - With 0.15 V of degeneration, M3 is left with 0.37 V of source-drain
@@ -108,8 +112,8 @@ that stands.
        from length.
      - The headroom rule for M3 in the role table, the psrr row at 125 C and
        the crossing run at 1.62 V.
-     - Partly covered. The flow holds the M3 rule with 330 mV to spare at
-       ff, 125 C and 150 mV at 1.62 V, and refuses 0.45 V of degeneration
+     - Partly covered. The flow holds the M3 rule with 325 mV to spare at
+       ff, 125 C and 145 mV at 1.62 V, and refuses 0.35 V of degeneration
        in the test ``refuse/m3``. The psrr row and the crossing runs are not
        built yet, and the row is completed when they land.
    * - 6
@@ -184,7 +188,7 @@ that stands.
        run. The recounted budget and the gm/ID benches are not built yet, and
        the row is completed when the spread row lands. The gm/ID benches tie
        the bulk as the circuit does, and the flow counts M2 with its own
-       gain. It predicts a sigma of VREF of 4.65 mV against 6.25 mV.
+       gain. It predicts a sigma of VREF of 4.90 mV against 6.25 mV.
    * - 11
      - The noise budget left out the noise of M7 and M8 at G above the
        crossover, about 17 uV, and did not count the output capacitor's
@@ -204,9 +208,10 @@ that stands.
      - An RC filter at the output, RF and CF, with the switch SF that bypasses
        RF during start-up.
      - The noise row. The benches print VCORE's noise as well.
-     - Partly covered. The gm/ID flow's PNP table puts Q1 and Q8 at
-       107.9 uV at VCORE and 54.2 uV at VREF at 3.03 uA, and its total
-       is 58.7 uV at VREF at 27 C. The noise bench is not built yet, and
+     - Partly covered. The gm/ID flow's PNP tables put Q1 and Q8 at
+       107.7 uV at VCORE and 38.3 uV at VREF at tt, 27 C, and its total at
+       VREF is 41.6 uV there and 64.0 uV at sf, -40 C, the worst point,
+       with the filter of finding 19. The noise bench is not built yet, and
        the row is completed when the bandgap schematic and its noise bench
        land.
    * - 13
@@ -265,11 +270,14 @@ that stands.
        corner. The filter removes the extra white noise of the lower gm5.
      - The loop-gain bench with phase margin at ss, -40 C and ff, 125 C.
      - Partly covered, and the fix did not hold as planned. With the load's
-       degeneration held to 0.05 V, A2 is 1.22, and the gm/ID flow sizes CC
-       at 54.4 pF for 45 degrees at every corner and a crossover of at most
-       40 kHz, with a tt, 27 C crossover of 32 kHz and 64 degrees from a
-       two-pole model. That CC exceeds the plan's area. The loop-gain bench
-       is not built yet, and the row is completed when it lands.
+       degeneration held to 54 mV, A2 is 1.21, and the gm/ID flow sizes CC
+       at 44.35 pF for 45 degrees at every corner and a crossover of at most
+       40 kHz, with a tt, 27 C crossover of 32.1 kHz and 76.4 degrees from a
+       two-pole model (finding 20). That CC exceeds the plan's area. The
+       loop-gain bench of the sized core at tt, 27 C
+       (``tests/gmid_loop_test.tcl``) reads 29.0 kHz with 76.7 degrees. The
+       row is completed when the schematic's loop-gain bench runs at ss,
+       -40 C and ff, 125 C.
    * - 17
      - Through RF, VREF becomes a high-impedance node. A DC load of 1 nA at
        125 C would move it by 50 mV, and no bench draws a DC current.
@@ -343,6 +351,109 @@ are not designed yet. Neither case has been simulated yet.
        with the 1 ms ramp at 125 C. Until then it falls under the bandgap's
        settling rows listed in ``signoff/pending``.
 
+The sized circuit
+-----------------
+
+After the gm/ID flow sized every device, a further pass read the sized
+circuit and a study simulated it at transistor level with kit devices,
+every finger its own instance and plain resistors. It found six more
+cases. The flow was mended at the cause of findings 19, 20 and 23, and the
+figures below are from its run of 2026-12-25 on the commit that wrote
+``doc/sizing_tables.rst``. The others wait for the schematic and its
+benches, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - A start-up that pulls G low and lets go at 40 % of the branch current
+       leaves X, CC's node, near ground after a 1 us ramp, because the pair
+       puts only 0.2 to 0.3 uA into CC (108 us to reach M7's gate voltage at
+       tt, 27 C, 190 us at ss, -40 C). M7 stays off, G rises through M8 and
+       the core falls back to 39 nA. A power-good keyed on X leaving its rail
+       opens SF far from the final value.
+     - serious
+     - X is preset from an nfet diode replica of M7 while the start-up runs,
+       and the power-good is keyed on VA - VB within a few millivolts and
+       M3's headroom, followed by a delay.
+     - The settling row with 1 us and 1 ms ramps at each corner and
+       temperature, and the supply-dip case of the start-up bench.
+     - Not built yet. The start-up, the preset and the power-good come with
+       the bandgap schematic, and the row is completed when its start-up
+       and settling benches land.
+   * - 19
+     - The kit's PNP beta falls to 4.1 at sf, -40 C (14.5 at tt, 27 C), so
+       the base current's flicker rises. The sized circuit gave 89.1 uV at
+       VREF there with the 50 MOhm and 20 pF filter, against 80 uV, while
+       the flow's noise tables were at tt, 27 C only.
+     - serious
+     - PNP noise tables at every corner and temperature, MOS noise tables at
+       each temperature, and RF and CF chosen by the flow for a worst noise
+       of at most 64 uV at VREF, at the least area.
+     - The flow's noise at every corner and temperature, with the hand case
+       ``noise/sf_m40_*_hand`` of ``tests/gmid_flow_test.tcl``, and the noise
+       row at every corner and temperature.
+     - Partly covered. The flow picks CF = 35 pF and RF = 117.4 MOhm, a
+       pole of 38.7 Hz and RF CF of 4.11 ms, for 34 552 um2, and predicts
+       64.0 uV at sf, -40 C as the worst point and 41.6 uV at tt, 27 C. Its
+       PNP term at sf, -40 C reads 62.2 uV at VREF against 62.2 uV by hand.
+       The noise bench of the schematic is not built yet.
+   * - 20
+     - CC was oversized. The flow counted CC alone at X and left out M7's
+       gate, 16.3 pF, so CC came out at 54.4 pF and the loop crossed at
+       22.8 kHz instead of the flow's 32.1 kHz. The larger CC also slows X
+       during start-up.
+     - moderate
+     - CX is CC plus M7's gate plus the drains on X, and CC is the largest
+       need less those parts; the flow refuses a CC that would be negative.
+     - The loop-gain bench, and a flow test against it.
+     - Covered for the flow at tt, 27 C. CC is now 44.35 pF, and CX at tt,
+       27 C is 53.52 pF with 9.11 pF of M7's gate and 0.07 pF of drains
+       (``loop/cx_hand``). The loop-gain bench of the sized core,
+       ``tests/gmid_loop_test.tcl``, reads 29.0 kHz against the flow's
+       32.1 kHz, within its 15 %; on the old sizes it read 22.9 kHz and
+       failed. The schematic's loop-gain bench at ss, -40 C and ff, 125 C
+       comes with the schematic.
+   * - 21
+     - At fs, 125 C the pair sits 75 mV above VDSsat and the DC loop gain
+       falls from 41 to 24 dB. The offset stays small.
+     - risk
+     - Margins are printed by the benches at every corner, and extraction
+       must not eat them.
+     - The operating-point bench, which prints VDS - VDSsat of M5 and M9.
+     - Not built yet. The flow's pair rule keeps 79 mV at fs, 125 C and its
+       tail rule 30 mV at sf, -40 C, and the loop-gain bench reads 40.8 dB
+       of DC loop gain at tt, 27 C only. The row is completed when the
+       operating-point bench lands.
+   * - 22
+     - Thirty samples gave sigma / mean of 0.0041 with a 90 % range up to
+       0.0053, most of it the pair's offset.
+     - risk
+     - The 200-sample run outside CI decides, and the pair gets more area if
+       it misses.
+     - The spread row and the 200-sample study.
+     - Not built yet. The flow predicts a sigma of 4.90 mV against 6.25 mV.
+       The 200-sample study is pending as ``release:study:monte_carlo``.
+   * - 23
+     - VREF peaks at 15 to 20 C, so the 125 C end sets the box (29 ppm/C).
+     - minor
+     - R2/R1 is chosen for the least box tempco over -40 to 125 C.
+     - The tempco row, and the box pick's hand cases in
+       ``tests/gmid_choice_test.tcl``.
+     - Partly covered. The flow takes the least box of the ideal-loop core
+       at tt, 9.517, drawn as 38 units over 4, which gives 19.3 ppm/C at tt
+       and 21.1 ppm/C at fs, the worst corner. That ratio equals the one
+       that gives equal ends, which the flow took before, so the lopsided
+       curve must come from parts the ideal loop leaves out. The tempco row
+       of the schematic decides.
+
 Findings from the primitives
 ----------------------------
 
@@ -368,7 +479,7 @@ primitives note and the landing run that it names.
        mirror currents, have no line yet. Better matching costs area as
        1 / sqrt(w l). The flow draws the array 5.73 um wide, where R2/R1
        spreads by 0.28 % and gives 1.47 mV at VREF, and counts each RS. The
-       total sigma is 4.65 mV against 6.25 mV.
+       total sigma is 4.90 mV against 6.25 mV.
    * - 2
      - The plan's A_VT figures (5.0 mV um for nfet_01v8, 8.7 mV um for
        pfet_01v8) are the coefficients of the difference of two devices. The
@@ -383,7 +494,8 @@ primitives note and the landing run that it names.
        its dummies and ten source and drain tracks, takes 10 554 um2.
      - The plan estimates about 5 500 um2 with dummies. The stretch area row
        is at more risk than the plan's area budget shows. The flow's sizes
-       give the five devices 7 626 um2 of gate, and CC comes out at 54 pF.
+       give the five devices 3 404 um2 of gate, and CC comes out at
+       44.35 pF.
    * - 4
      - ngspice applies no temperature coefficient to the res_xhigh_po body,
        which is an expression, so a unit moves by 0.04 % from 27 to 125 C.

@@ -11,7 +11,7 @@ wrote them. The test ``flow/sizes_current`` reruns the flow on the tables
 that CI has just built and fails when either file differs from what it
 writes, so every figure below is the figure of the latest ``make gmid`` and
 ``make sizes``. The figures quoted in the text are from that pair of runs
-on 2026-12-25, on the commit that adds this note.
+on 2026-12-25, on the commit that last changed this note.
 
 Tables
 ------
@@ -33,7 +33,7 @@ are benched as stacks.
    * - mirror
      - pfet_01v8
      - 0.5
-     - 0.05, bulk on VDD
+     - 0.054, bulk on VDD
      - M1, M2, M3, M8, M9
    * - pair
      - pfet_01v8_lvt
@@ -43,12 +43,12 @@ are benched as stacks.
    * - load
      - nfet_01v8
      - 0.5
-     - 0.05
+     - 0.054
      - M10, M11
    * - second
      - nfet_01v8
      - 0.6
-     - 0.05
+     - 0.054
      - M7
 
 The VSB of a bench is the I RS drop of the devices on it, and the flow
@@ -104,8 +104,10 @@ no length takes the longest and is marked unmet.
 
 The kit's pfet_01v8 carries a width effect. At L = 12 um a 128 um device
 carries 7.5 % less current per um than a 10 um one at the same VSG. The
-layout therefore draws each W as fingers close to W_tb, and the sizes give
-the finger count and width.
+layout therefore draws each W as fingers close to W_tb. The count is even,
+so that a common-centroid pattern puts half of each device on either side,
+and each finger width lies on the 5 nm grid. The sizes give the count and
+the width, and W is their product.
 
 Each sized device is then biased at every corner and temperature with the
 core table's current, and the four headroom rules of the plan are held:
@@ -132,15 +134,88 @@ core table's current, and the four headroom rules of the plan are held:
 VDSsat is taken as 2 / (gm/ID), or 4 VT in weak inversion. A size that
 breaks a rule anywhere is refused with the rule, the corner and the terms.
 
+R2/R1
+~~~~~
+
+The core bench sweeps each corner from -40 to 125 C in 1 C steps with an
+ideal loop, and gives VBE of Q3 and delta-VBE, which is I R1. VREF is then
+VBE3 + (R2/R1) delta-VBE for any ratio. The flow takes the ratio of least
+box tempco at tt, (VREF max - VREF min) / (VREF at 27 C x 165 C), as the
+specification measures it. Since the spread of curves that are linear in
+the ratio is convex in it, a grid of 200 ratios brackets the least box and
+a golden-section search finds it.
+
+For this core the least box lies where the two ends are equal, at 9.517,
+which is the ratio the flow took before from the operating points at -40
+and 125 C. That is to be expected, because the curve bends one way only,
+so its spread is least when the ends meet. The lopsided curve of the
+sized circuit, with its peak near 15 to 20 C and the 125 C end setting the
+box, therefore comes from what the ideal loop leaves out: the OTA's offset,
+the mirror's errors and the PNP base currents. The tempco row of the
+schematic measures it.
+
 The resistors of the core and the degeneration are drawn in one
-res_xhigh_po array. The flow takes the narrowest width whose R2/R1 term at
-VREF meets its budget, using the kit's own mismatch coefficient. CC goes
-to ground and sets the crossover gm5 A2 k / (2 pi CC). The flow finds the
-poles at G, where M8's degenerated gm drives the gates of the whole PMOS
-array, and at the load's diode, from the tables' gate capacitance. At each
-corner and temperature the crossover may rise to 40 kHz or to where the
-phase margin falls to 45 degrees, whichever is lower, and CC is the largest
-that any corner needs.
+res_xhigh_po array of equal units. R1 is four units, so the ratio is drawn
+in quarter units and R2 takes the nearest whole number of them. Each RS
+takes the whole number of units nearest its value, and the flow refuses a
+device whose I RS then lies more than 10 % from its role's. The role table
+sets the degeneration at 54 mV for this reason: that is I R1 at tt, 27 C,
+so every RS of the branch current is exactly R1, four units, and the
+first-stage load at half that current takes eight. The array's width is
+the narrowest whose R2/R1 term at VREF meets its budget by the kit's own
+mismatch coefficient.
+
+Node X and CC
+~~~~~~~~~~~~~
+
+CC goes from the first-stage output X to ground. Everything else at X
+counts as well: M7's gate, and the drains of M6 and M11, each taken from
+its table at its bias and scaled by its width. With CX the total, the
+crossover is gm5 A2 k / (2 pi CX). The flow finds the poles at G, where
+M8's degenerated gm drives the gates of the whole PMOS array, and at the
+load's diode, from the tables' gate capacitance. At each corner and
+temperature the crossover may rise to 40 kHz or to where the phase margin
+falls to 45 degrees, whichever is lower. That sets the CX each corner
+needs, and CC is the largest need less the gates and drains at that corner.
+When the gates and drains alone exceed the need the flow stops with an
+error, because CC would be negative.
+
+Noise at every corner and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's PNP beta falls to about 4 at sf, -40 C, against 14.5 at tt,
+27 C, and the base current's flicker rises with it. The flow therefore
+predicts the noise at each of the five corners and three temperatures:
+
+* the PNP pair from that corner's PNP table at its own branch current,
+  times the input gain (R2 + VT / I) / R1 squared, and Q3 from the same
+  table through the flicker exponent of one and two units,
+* each MOS device from the tt noise table of that temperature at its tt
+  bias, through its gain to VCORE,
+* the thermal noise of R1, R2 and every RS at that temperature and
+  resistor corner,
+* RF's own thermal noise, which reaches VREF alone.
+
+The noise at VREF is the sum of the first three through the pole of RF and
+CF, plus RF's. The res_xhigh_po body has no thermal noise in ngspice, so
+these resistor terms are written in, as the noise method of the primitives
+note restores them on a bench.
+
+RF and CF
+~~~~~~~~~
+
+The filter is chosen so that the worst noise at VREF over corners and
+temperatures stays within 64 uV, 0.8 of the specification's 80 uV, which
+leaves room for extraction and for what the flow leaves out. For each CF
+from 10 to 60 pF in 1 pF steps the flow finds the smallest RF, in steps of
+0.1 MOhm, that meets the target. It costs each pair its area, RF as
+0.35 um res_xhigh_po bodies across a unit pitch of 0.83 um and CF as MIM at
+2 fF/um2, and takes the pair of least area.
+
+Devices are sized against their noise budgets through the filter, and the
+filter is chosen from the sized devices, so the two alternate. The first
+round uses the plan's 150 MOhm and 25 pF, and the flow stops when its
+choice repeats, or with an error after four rounds.
 
 Choices the study forced
 ------------------------
@@ -158,32 +233,38 @@ A sweep of pair gm/ID from 12 to 22, load gm/ID from 12 to 22 and load
 degeneration from 0.05 to 0.2 V left a narrow window, and the role table
 now holds:
 
-* the pair at gm/ID 13 with a gm target of 16 uS, which puts M5 and M6 at
-  L = 16 um, where the tail rule keeps 33 mV at sf, -40 C,
-* the first-stage load and M7 in weak inversion, at gm/ID 22 with 0.05 V of
-  degeneration, where the pair rule keeps 86 mV at fs, 125 C,
-* M8 and M7 at the branch current of 3.03 uA instead of a third of it,
-  because M8 drives 33 pF of PMOS gates at G and at 1 uA that pole fell to
-  about 45 kHz,
+* the pair at gm/ID 13 on half the branch current each, which puts M5 and
+  M6 at L = 16 um, where the tail rule keeps 30 mV at sf, -40 C,
+* the first-stage load and M7 in weak inversion, at gm/ID 22 with 54 mV of
+  degeneration, where the pair rule keeps 79 mV at fs, 125 C,
+* M8 and M7 at the branch current instead of a third of it, because M8
+  drives the PMOS gates at G, and at 1 uA that pole fell to about 45 kHz,
+* the tail M9 at the branch current too, so that the five devices of the
+  PMOS array are alike and one finger width draws them all,
 * budgets of 1.0 mV and 10 uV for each load device instead of 0.21 mV and
-  4 uV, because the load can no longer be degenerated by 0.2 V. The totals
-  below still meet the specification's limits.
+  4 uV, because the load can no longer be degenerated by 0.2 V.
 
-With light degeneration of the load, A2 = gm7 / gm8 is 1.22 at tt, 27 C
-instead of the plan's 0.4 to 0.5, so the loop transconductance is higher and
-CC comes out at 54.4 pF, set at sf, 125 C. The tt, 27 C crossover is then
-32.1 kHz with 64.0 degrees of margin, and the least margin is 62.2 degrees
-at ss, 125 C. This CC takes about 27 000 um2 of MIM, so the area of the
-plan's floorplan, 40 000 um2 in all, will be exceeded. The area row is a
-stretch row and gates nothing.
+With light degeneration of the load, A2 = gm7 / gm8 is 1.21 at tt, 27 C
+instead of the plan's 0.4 to 0.5, so the loop transconductance is higher
+than planned. CC comes out at 44.35 pF, set at sf, 125 C, where the
+crossover reaches its limit of 40 kHz. M7's gate adds 9.11 pF at tt, 27 C
+and the drains 0.07 pF. Before CX counted M7's gate the flow put CC at
+54.4 pF, and the loop-gain bench then read 22.9 kHz against the flow's
+32.1 kHz.
+
+The filter that meets 64 uV everywhere has its pole near 39 Hz for any CF
+of the list, and the least area lies between 30 and 45 pF, where it is
+flat within 1 000 um2. The flow takes 35 pF with 117.4 MOhm. The noise at
+the worst point, sf at -40 C, is nearly all the PNP pair's. The lower pole
+also loosens the OTA's and the mirror's noise budgets at VREF, so the
+mirror now meets them at L = 8 um and the load and M7 at L = 12 um.
 
 Results
 -------
 
-The predicted totals of the run at tt and 27 C against the specification's
-limits are:
+The predicted figures of the run against the specification's limits are:
 
-.. list-table:: Predicted totals
+.. list-table:: Predicted figures
    :header-rows: 1
 
    * - Figure
@@ -191,23 +272,36 @@ limits are:
      - Limit or budget
      - Met
    * - sigma of VREF from mismatch
-     - 4.65 mV (3 sigma 1.12 % of 1.227 V)
+     - 4.90 mV (3 sigma 1.20 % of 1.226 V)
      - 6.25 mV (3 sigma 1.5 %)
      - yes
-   * - noise at VREF, 10 Hz to 100 kHz, 27 C
-     - 58.7 uVrms, of which the PNP pair gives 54.2
+   * - noise at VREF, 10 Hz to 100 kHz, worst
+     - 63.99 uVrms at sf, -40 C, 62.2 uV of it from the PNP pair
+     - 64 uVrms, 0.8 of the 80 uVrms limit
+     - yes
+   * - noise at VREF, tt, 27 C
+     - 41.58 uVrms
      - 80 uVrms
      - yes
    * - supply current, tt, 27 C
-     - 16.1 uA, with 1 uA allowed for the start-up and power-good
+     - 16.15 uA, with 1 uA allowed for the start-up and power-good
      - 30 uA
      - yes
    * - supply current, worst at ff, 125 C
-     - 24.7 uA, with the same 1 uA
+     - 24.77 uA, with the same 1 uA
      - 30 uA
      - yes
+   * - box tempco of the ideal-loop core
+     - 19.3 ppm/C at tt with R2/R1 = 38/4, 21.1 ppm/C at fs, the worst
+       corner; the least box at tt is 17.9 ppm/C at 9.517
+     - 50 ppm/C
+     - yes
+   * - loop at tt, 27 C
+     - 32.1 kHz and 76.4 degrees; least margin 75.4 degrees at ss, 125 C
+     - 45 degrees
+     - yes
    * - least headroom margin
-     - 33 mV, tail rule at sf, -40 C
+     - 30 mV, tail rule at sf, -40 C
      - 0 mV
      - yes
    * - R2/R1 term of the sigma of VREF
@@ -215,20 +309,44 @@ limits are:
      - 0.6 mV, the plan's budget
      - no
 
+The filter and CC cost 34 552 um2 together (17 052 um2 of RF and 17 500 um2
+of CF) and CC another 22 175 um2 of MIM, so with the arrays the stretch
+area row of 40 000 um2 will be missed unless the MIM sits over them.
+
 The R2/R1 term is over its own budget because the kit's res_xhigh_po
 mismatch coefficient gives R1 (18 kOhm, 295 um2 of body) a sigma of 0.27 %,
 where the plan assumed 0.1 % for the ratio. The total still closes. The
 term is the known miss ``budget/bandgap_r2_over_r1`` of the resistor bench.
 
-A second simulation of three sized devices alone on their benches, in
-``tests/gmid_flow_test.tcl``, checks the tables and the scaling by width.
-M5 carries 1.477 uA against Id_need of 1.477 uA, with gm 19.20 uS against
-1.2 times its 16 uS target. M8, drawn as its 13 fingers, carries 3.035 uA
-against 3.030 uA with a gate capacitance of 6.69 pF against the flow's
-6.69 pF, and M10 agrees as closely. The EKV cases and the worked example of
-the reference document "gm/ID sizing with simulation automated through
+The box tempco above is that of the core with an ideal loop. The OTA's
+offset, the mirror's errors and the PNP base currents move the real curve,
+and the tempco row of the schematic decides.
+
+Second simulations
+------------------
+
+Three sized devices alone on their benches, in ``tests/gmid_flow_test.tcl``,
+check the tables and the scaling by width. M5 carries 1.513 uA against its
+1.515 uA. M8, drawn as its 8 fingers, carries 3.016 uA against 3.030 uA
+with a gate capacitance of 2.980 pF against the flow's 2.981 pF, and M10
+and M7 agree as closely. The EKV cases and the worked example of the
+reference document "gm/ID sizing with simulation automated through
 virtuoso-cli" (Step 3, W = 2.7 um for Id_need = 13.5 uA) check the width,
 offset, noise and loop arithmetic by hand in ``tests/gmid_size_test.tcl``.
+The box, the filter choice, the fingers and the drawn degeneration have
+hand cases in ``tests/gmid_choice_test.tcl``.
+
+The flow's PNP term at sf, -40 C is checked against a hand integral of a
+1/f density taken from that corner's table at 100 Hz: 164.2 uV at VCORE
+against 160.2 uV by hand, and 62.2 uV at VREF against 62.2 uV.
+
+The crossover is checked by a loop-gain simulation of the sized core and
+OTA at tt, 27 C, ``tests/gmid_loop_test.tcl``: kit devices with every
+finger its own instance, plain resistors, a .nodeset in place of the
+start-up and Middlebrook's double injection at G. It reads 29.0 kHz with
+76.7 degrees and a DC loop gain of 40.8 dB, against the flow's 32.1 kHz and
+76.4 degrees, within the case's 15 %. On the sizes before CX counted M7's
+gate the same bench read 22.9 kHz against 32.1 kHz.
 
 .. include:: sizing_tables.rst
 
@@ -237,20 +355,23 @@ What the flow does not do
 
 These are open and are not covered by the figures above.
 
-* The noise tables are at 27 C only, so the noise at 125 C is not
-  predicted beyond RF's kT/C share.
+* The MOS noise is taken at tt at each temperature, not at the other
+  corners. The PNP pair dominates at every point.
 * Q3's share of the PNP noise is estimated from the flicker exponent of the
   PNP table, not simulated.
 * The start-up, the power-good circuit and the switch SF are not sized.
-* The phase margin comes from a model with two poles after CC. The mirror's
-  doublet, the pole at M7's gate and the zeros are left out. The loop-gain
-  bench of the schematic replaces these figures.
+* The phase margin comes from a model with two poles after X. The mirror's
+  doublet and the zeros are left out. The loop-gain bench checks it at tt,
+  27 C only.
+* The drains at X carry no junction area in the tables, because the kit's
+  devices take none by default, so extraction will add to them.
 * The headroom rules read VA and VREF from the ideal-loop core bench, so
   the OTA's offset and the mirror's errors are not in the margins. The
-  margins of 33 mV at the tail and 86 mV at the pair are thin against the
+  margins of 30 mV at the tail and 79 mV at the pair are thin against the
   offsets of the table above.
 * The gm/ID of a pfet_01v8 device at L = 0.5 um rises again above its first
   peak, and the flow takes the crossing nearest the peak. The operating-point
   gm leaves out the diffusion resistance and reads up to 1.3 % high at
-  L = 0.5 um. Noise rows below about 1 pA of current are unusable, and
-  stacks drop their lowest VGS points, where the stack's inner nodes float.
+  L = 0.5 um, and up to 1.7 % at -40 C. Noise rows below about 1 pA of
+  current are unusable, and stacks drop their lowest VGS points, where the
+  stack's inner nodes float.
