@@ -44,7 +44,7 @@ proc gmid::core::settings {roles} {
 }
 
 proc gmid::core::point_name {temp vdd} {
-    return [format op_%s_%s.txt [string map {- m} $temp] $vdd]
+    return [gmid::name op $temp $vdd].txt
 }
 
 proc gmid::core::sweep_path {out corner} {

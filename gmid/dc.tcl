@@ -16,7 +16,7 @@ namespace eval gmid::dc {
 
 # The job folder of one bench, corner and temperature
 proc gmid::dc::folder {folder bench corner temp} {
-    return [file join $folder [format %s_%s_%s $bench $corner [string map {- m} $temp]]]
+    return [file join $folder [gmid::name $bench $corner $temp]]
 }
 
 # PMOS values go through abs(), so every table holds magnitudes whatever

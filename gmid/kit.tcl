@@ -31,6 +31,12 @@ proc gmid::polarity {kind} {
     return [dict get [gmid::kind $kind] polarity]
 }
 
+# A name from its parts joined by underscores, a minus written as m, so
+# that -40 C reads m40 in a file name
+proc gmid::name {args} {
+    return [join [lmap part $args {string map {- m} $part}] _]
+}
+
 # The folder of the kit's combined ngspice models, which must exist
 proc gmid::models {kit} {
     global env

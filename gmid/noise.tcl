@@ -21,7 +21,7 @@ namespace eval gmid::noise {
 
 # The name of a bench at one temperature, with a minus written as m
 proc gmid::noise::name {bench temp} {
-    return [format %s_%s $bench [string map {- m} $temp]]
+    return [gmid::name $bench $temp]
 }
 
 proc gmid::noise::path {out bench temp} {

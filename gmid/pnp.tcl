@@ -47,7 +47,7 @@ proc gmid::pnp::settings {roles} {
 
 # The name of a corner and temperature, with a minus written as m
 proc gmid::pnp::name {corner temp} {
-    return [format %s_%s $corner [string map {- m} $temp]]
+    return [gmid::name $corner $temp]
 }
 
 proc gmid::pnp::path {out corner temp} {

@@ -85,5 +85,5 @@ proc gmid::roles::gates {roles bench} {
 
 # The file name of a device table
 proc gmid::roles::dc_path {out bench corner temp} {
-    return [file join $out dc [format %s_%s_%s.tbl $bench $corner [string map {- m} $temp]]]
+    return [file join $out dc [gmid::name $bench $corner $temp].tbl]
 }

@@ -1,6 +1,6 @@
 # DC device tables of the gm/ID flow against hand values and second simulations
 
-source tests/harness.tcl
+source tests/gmid_harness.tcl
 foreach part {kit table run roles dc} {
     source gmid/$part.tcl
 }
@@ -230,13 +230,7 @@ foreach {bench l count unit} {mirror 4 1 4 load 40 2 20} {
 # capacitance. At gm/ID 15 the overlap and junction terms carry nearly all
 # of it, and at VGS = 1.8 V, in triode, the intrinsic cdd does.
 proc drain_alone {case kind l w vgs vds vsb} {
-    if {[gmid::polarity $kind] eq "n"} {
-        set nodes [list 0 $vsb [expr {$vsb + $vgs}] [expr {$vsb + $vds}]]
-    } else {
-        set source [expr {1.8 - $vsb}]
-        set nodes [list 1.8 $source [expr {$source - $vgs}] [expr {$source - $vds}]]
-    }
-    lassign $nodes bulk source gate drain
+    lassign [gmid_harness::lone_nodes $kind $vgs $vds $vsb] bulk source gate drain
     set lines [list "$case, a lone device for its drain capacitance" {*}[gmid::header sky130A tt] ".temp 27" \
         "vb b 0 dc $bulk" "vs s 0 dc $source" "vg g 0 dc $gate" "vd d 0 dc $drain ac 1e-3" \
         "x1 d g s b sky130_fd_pr__$kind w=$w l=$l" \

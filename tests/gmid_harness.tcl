@@ -79,3 +79,13 @@ proc gmid_harness::roles_with {roles section key value} {
     dict set roles $section $key $value
     return $roles
 }
+
+# Node voltages {bulk source gate drain} of a lone device on a bench's bias,
+# a PMOS counted down from its bulk at 1.8 V
+proc gmid_harness::lone_nodes {kind vgs vds vsb} {
+    if {[gmid::polarity $kind] eq "n"} {
+        return [list 0 $vsb [expr {$vsb + $vgs}] [expr {$vsb + $vds}]]
+    }
+    set source [expr {1.8 - $vsb}]
+    return [list 1.8 $source [expr {$source - $vgs}] [expr {$source - $vds}]]
+}

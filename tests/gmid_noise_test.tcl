@@ -1,6 +1,6 @@
 # Noise tables of the gm/ID flow against hand values, a second simulation and the DC tables
 
-source tests/harness.tcl
+source tests/gmid_harness.tcl
 foreach part {kit table run roles dc noise} {
     source gmid/$part.tcl
 }
@@ -120,13 +120,7 @@ expect_true temperatures/paths {[file tail [gmid::noise::path $out pair -40]] eq
 # so the white floor is read at 10 GHz and must give 4 k T gamma / gm with
 # gamma between 0.5 and 2, and lie at or below the table's 100 kHz figure.
 proc alone {case kind l vgs vds vsb} {
-    if {[gmid::polarity $kind] eq "n"} {
-        set nodes [list 0 $vsb [expr {$vsb + $vgs}] [expr {$vsb + $vds}]]
-    } else {
-        set source [expr {1.8 - $vsb}]
-        set nodes [list 1.8 $source [expr {$source - $vgs}] [expr {$source - $vds}]]
-    }
-    lassign $nodes bulk source gate drain
+    lassign [gmid_harness::lone_nodes $kind $vgs $vds $vsb] bulk source gate drain
     set lines [list "$case, a lone device for its noise" {*}[gmid::header sky130A tt] ".temp 27" \
         "vb b 0 dc $bulk" "vs s 0 dc $source" "vg g 0 dc $gate ac 1" "vd d 0 dc $drain" "vmeter d top dc 0" \
         "hmeter out 0 vmeter 1" "x1 top g s b sky130_fd_pr__$kind w=10 l=$l" \
