@@ -48,7 +48,7 @@
      - 81.04, 8 x 10.13
      - 972
      - 54.49 mV
-     - 6.92 (10.0)
+     - 6.93 (10.0)
      - 0.895 (1.0)
      - none
    * - M11
@@ -60,7 +60,7 @@
      - 81.04, 8 x 10.13
      - 972
      - 54.49 mV
-     - 6.92 (10.0)
+     - 6.93 (10.0)
      - 0.895 (1.0)
      - none
    * - M7
@@ -74,51 +74,51 @@
      - 54.49 mV
      - 0.00 (none)
      - 0.000 (none)
-     - second, 383.69 mV at sf, -40 C
+     - second, 383.95 mV at sf, -40 C
    * - M1
      - pfet_01v8
      - branch source of Q1
      - 3.03
      - 15
-     - 8
-     - 85.08, 8 x 10.635
-     - 681
+     - 12
+     - 127.62, 12 x 10.635
+     - 1531
      - 54.49 mV
-     - 1.49 (3.0)
-     - 0.522 (0.6)
+     - 1.03 (3.0)
+     - 0.348 (0.6)
      - none
    * - M2
      - pfet_01v8
      - branch source of R1 and Q8
      - 3.03
      - 15
-     - 8
-     - 85.08, 8 x 10.635
-     - 681
+     - 12
+     - 127.62, 12 x 10.635
+     - 1531
      - 54.49 mV
-     - 4.59 (6.0)
-     - 1.609 (2.0)
+     - 3.18 (6.0)
+     - 1.073 (1.5)
      - none
    * - M3
      - pfet_01v8
      - source of R2 and Q3
      - 3.03
      - 15
-     - 8
-     - 85.08, 8 x 10.635
-     - 681
+     - 12
+     - 127.62, 12 x 10.635
+     - 1531
      - 54.49 mV
-     - 3.10 (4.0)
-     - 1.086 (1.3)
-     - m3, 325.44 mV at ff, 125 C
+     - 2.15 (4.0)
+     - 0.724 (1.3)
+     - m3, 325.43 mV at ff, 125 C
    * - M8
      - pfet_01v8
      - mirror master, load of M7
      - 3.03
      - 15
-     - 8
-     - 85.08, 8 x 10.635
-     - 681
+     - 12
+     - 127.62, 12 x 10.635
+     - 1531
      - 54.49 mV
      - 0.00 (none)
      - 0.000 (none)
@@ -128,9 +128,9 @@
      - OTA tail
      - 3.03
      - 15
-     - 8
-     - 85.08, 8 x 10.635
-     - 681
+     - 12
+     - 127.62, 12 x 10.635
+     - 1531
      - 54.49 mV
      - 0.00 (none)
      - 0.000 (none)
@@ -206,10 +206,10 @@
      - 295
      - 0.270
    * - RF
-     - 1.174e+05
+     - 1.168e+05
      - apart
      - 0.35
-     - 7191
+     - 7154
      - 0.055
 
 .. list-table:: Capacitors and loop
@@ -222,21 +222,21 @@
    * - CX at tt, 27 C
      - 53.52 pF: CC, 9.11 pF of gates (M7) and 0.07 pF of drains (M6, M11)
    * - crossover and phase margin, tt, 27 C
-     - 32.1 kHz, 76.4 degrees at tt, 27 C
+     - 32.1 kHz, 68.2 degrees at tt, 27 C
    * - crossover and phase margin, least phase margin
-     - 32.0 kHz, 75.4 degrees at ss, 125 C
+     - 32.0 kHz, 66.8 degrees at ss, 125 C
    * - crossover and phase margin, highest crossover
-     - 40.0 kHz, 75.8 degrees at sf, 125 C
+     - 40.0 kHz, 67.3 degrees at sf, 125 C
    * - poles at G and at the load diode, tt, 27 C
-     - 268.2 kHz on 14.91 pF, 269.3 kHz on 9.01 pF
+     - 119.6 kHz on 33.41 pF, 269.3 kHz on 9.01 pF
    * - poles at G and at the load diode, least phase margin
-     - 254.0 kHz on 14.04 pF, 244.3 kHz on 8.79 pF
+     - 113.3 kHz on 31.48 pF, 244.3 kHz on 8.79 pF
    * - gm5, A2, k at tt, 27 C
      - 19.70 uS, 1.214, 0.452
    * - CF
      - 35.00 pF, 17500 um2 of MIM
    * - RF
-     - 117.4 MOhm, 17052 um2 of res_xhigh_po, pole 38.7 Hz, RF CF 4.11 ms
+     - 116.8 MOhm, 16965 um2 of res_xhigh_po, pole 38.9 Hz, RF CF 4.09 ms
 
 .. list-table:: Filters that keep the worst noise at VREF within 64.00 uVrms
    :header-rows: 1
@@ -249,82 +249,82 @@
      - Area (um2)
      - Worst noise (uVrms)
    * - 10.00
-     - 440.4
-     - 36.1
-     - 63968
+     - 438.3
+     - 36.3
+     - 63663
      - 5000
-     - 68968
+     - 68663
      - 64.00 at sf, -40 C
    * - 15.00
-     - 284.2
-     - 37.3
-     - 41280
+     - 282.9
+     - 37.5
+     - 41091
      - 7500
-     - 48780
+     - 48591
      - 64.00 at sf, -40 C
    * - 20.00
-     - 209.7
-     - 37.9
-     - 30459
+     - 208.7
+     - 38.1
+     - 30314
      - 10000
-     - 40459
+     - 40314
      - 64.00 at sf, -40 C
    * - 25.00
-     - 166.2
-     - 38.3
-     - 24141
+     - 165.4
+     - 38.5
+     - 24024
      - 12500
-     - 36641
+     - 36524
      - 63.99 at sf, -40 C
    * - 30.00
-     - 137.6
-     - 38.6
-     - 19986
+     - 136.9
+     - 38.8
+     - 19885
      - 15000
-     - 34986
+     - 34885
      - 63.99 at sf, -40 C
    * - 35.00 (chosen)
-     - 117.4
-     - 38.7
-     - 17052
+     - 116.8
+     - 38.9
+     - 16965
      - 17500
-     - 34552
+     - 34465
      - 63.99 at sf, -40 C
    * - 40.00
-     - 102.4
-     - 38.9
-     - 14874
+     - 101.9
+     - 39.0
+     - 14801
      - 20000
-     - 34874
+     - 34801
      - 63.98 at sf, -40 C
    * - 45.00
-     - 90.7
-     - 39.0
-     - 13174
+     - 90.3
+     - 39.2
+     - 13116
      - 22500
-     - 35674
-     - 64.00 at sf, -40 C
+     - 35616
+     - 63.99 at sf, -40 C
    * - 50.00
-     - 81.5
-     - 39.1
-     - 11838
+     - 81.1
+     - 39.2
+     - 11780
      - 25000
-     - 36838
+     - 36780
      - 63.98 at sf, -40 C
    * - 55.00
-     - 74.0
-     - 39.1
-     - 10748
+     - 73.6
+     - 39.3
+     - 10690
      - 27500
-     - 38248
-     - 63.97 at sf, -40 C
-   * - 60.00
-     - 67.7
-     - 39.2
-     - 9833
-     - 30000
-     - 39833
+     - 38190
      - 63.98 at sf, -40 C
+   * - 60.00
+     - 67.4
+     - 39.4
+     - 9790
+     - 30000
+     - 39790
+     - 63.97 at sf, -40 C
 
 .. list-table:: Noise at VREF (at VCORE), uVrms from 10 Hz to 100 kHz
    :header-rows: 1
@@ -334,25 +334,25 @@
      - 27 C
      - 125 C
    * - tt
-     - 45.32 (206.73)
-     - 41.58 (224.32)
-     - 37.78 (246.44)
+     - 45.25 (206.46)
+     - 41.44 (224.01)
+     - 37.54 (246.06)
    * - ss
-     - 42.37 (206.47)
-     - 38.82 (225.69)
-     - 35.34 (249.42)
+     - 42.29 (206.20)
+     - 38.66 (225.38)
+     - 35.08 (249.05)
    * - ff
-     - 47.42 (205.94)
-     - 43.66 (222.25)
-     - 39.67 (242.92)
+     - 47.36 (205.67)
+     - 43.53 (221.93)
+     - 39.45 (242.54)
    * - sf
-     - 63.99 (233.87)
-     - 59.43 (245.45)
-     - 53.83 (260.57)
+     - 63.99 (233.64)
+     - 59.38 (245.16)
+     - 53.71 (260.21)
    * - fs
-     - 36.02 (198.19)
-     - 33.19 (219.51)
-     - 30.64 (245.10)
+     - 35.89 (197.91)
+     - 32.98 (219.19)
+     - 30.32 (244.72)
 
 .. list-table:: Box tempco of the ideal-loop core with R2/R1 = 38 / 4
    :header-rows: 1
@@ -390,11 +390,11 @@
      - Budget
      - Verdict
    * - mismatch, sigma of VREF
-     - 4.90 mV
+     - 4.66 mV
      - 6.25 mV
      - met
    * - noise at VREF, tt, 27 C
-     - 41.58 uVrms
+     - 41.44 uVrms
      - 64.00 uVrms
      - met
    * - noise at VREF, worst (sf, -40 C)
@@ -402,7 +402,7 @@
      - 64.00 uVrms
      - met
    * - noise at VCORE, tt, 27 C
-     - 224.32 uVrms
+     - 224.01 uVrms
      - none
      - not a limit
    * - supply current, tt and 27 C
@@ -426,7 +426,7 @@
      - 0.60 mV
      - not met
    * - phase margin, least at ss, 125 C
-     - 75.4 degrees
+     - 66.8 degrees
      - 45 degrees
      - met
    * - headroom pair (M5), worst at fs, 125 C
@@ -434,15 +434,15 @@
      - 0 mV
      - met
    * - headroom second (M7), worst at sf, -40 C
-     - 383.69 mV
+     - 383.95 mV
      - 0 mV
      - met
    * - headroom m3 (M3), worst at ff, 125 C
-     - 325.44 mV
+     - 325.43 mV
      - 0 mV
      - met
    * - headroom m3 at 1.62 V, worst at ff, 125 C
-     - 145.44 mV
+     - 145.43 mV
      - 0 mV
      - met
    * - headroom tail (M9), worst at sf, -40 C
@@ -466,11 +466,11 @@
    * - M7
      - 0.000
    * - M1
-     - 0.522
+     - 0.348
    * - M2
-     - 1.609
+     - 1.073
    * - M3
-     - 1.086
+     - 0.724
    * - M8
      - 0.000
    * - M9
@@ -504,54 +504,54 @@
      - sf, -40 C, at VREF (uVrms)
    * - PNP
      - 107.71
-     - 38.29
+     - 38.36
      - 164.23
-     - 62.16
+     - 62.27
    * - Q3
      - 8.62
      - 3.07
      - 13.23
-     - 5.01
+     - 5.02
    * - M5
      - 79.93
      - 3.05
      - 69.04
-     - 2.75
+     - 2.76
    * - M6
      - 79.93
      - 3.05
      - 69.04
-     - 2.75
+     - 2.76
    * - M10
      - 74.74
-     - 6.93
+     - 6.94
      - 64.01
-     - 6.47
+     - 6.48
    * - M11
      - 74.74
-     - 6.93
+     - 6.94
      - 64.01
-     - 6.47
+     - 6.48
    * - M7
      - 0.00
      - 0.00
      - 0.00
      - 0.00
    * - M1
-     - 12.39
-     - 1.49
-     - 10.89
-     - 1.32
+     - 11.99
+     - 1.03
+     - 10.54
+     - 0.91
    * - M2
-     - 38.14
-     - 4.59
-     - 33.53
-     - 4.05
+     - 36.94
+     - 3.18
+     - 32.46
+     - 2.81
    * - M3
-     - 25.76
-     - 3.10
-     - 22.64
-     - 2.74
+     - 24.94
+     - 2.15
+     - 21.92
+     - 1.90
    * - M8
      - 0.00
      - 0.00
@@ -564,12 +564,12 @@
      - 0.00
    * - resistors
      - 111.45
-     - 2.52
+     - 2.53
      - 89.82
-     - 2.03
+     - 2.04
    * - RF
      - 0.00
      - 9.97
      - 0.00
-     - 8.78
+     - 8.79
 

@@ -118,7 +118,7 @@ roles {
         what "branch source of R1 and Q8"
         current {i} gmid 15 degeneration 0.054
         mode current gain {-(vt + i * r2) / ln_ratio - (vt + i * r2)}
-        mismatch 2.0e-3 noise 6e-6
+        mismatch 1.5e-3 noise 6e-6
         supply 1
     }
     M3 {

@@ -6,11 +6,11 @@ devices {
     M10 {kind nfet_01v8 l 12 stack 1 unit 12 w 81.04 fingers 8 finger_w 10.13 id 1.515e-06 gmid 22 degeneration 0.054 rs 35966.7}
     M11 {kind nfet_01v8 l 12 stack 1 unit 12 w 81.04 fingers 8 finger_w 10.13 id 1.515e-06 gmid 22 degeneration 0.054 rs 35966.7}
     M7 {kind nfet_01v8 l 12 stack 1 unit 12 w 164.16 fingers 16 finger_w 10.26 id 3.03e-06 gmid 22 degeneration 0.054 rs 17983.4}
-    M1 {kind pfet_01v8 l 8 stack 1 unit 8 w 85.08 fingers 8 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
-    M2 {kind pfet_01v8 l 8 stack 1 unit 8 w 85.08 fingers 8 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
-    M3 {kind pfet_01v8 l 8 stack 1 unit 8 w 85.08 fingers 8 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
-    M8 {kind pfet_01v8 l 8 stack 1 unit 8 w 85.08 fingers 8 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
-    M9 {kind pfet_01v8 l 8 stack 1 unit 8 w 85.08 fingers 8 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
+    M1 {kind pfet_01v8 l 12 stack 1 unit 12 w 127.62 fingers 12 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
+    M2 {kind pfet_01v8 l 12 stack 1 unit 12 w 127.62 fingers 12 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
+    M3 {kind pfet_01v8 l 12 stack 1 unit 12 w 127.62 fingers 12 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
+    M8 {kind pfet_01v8 l 12 stack 1 unit 12 w 127.62 fingers 12 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
+    M9 {kind pfet_01v8 l 12 stack 1 unit 12 w 127.62 fingers 12 finger_w 10.635 id 3.03e-06 gmid 15 degeneration 0.054 rs 17983.4}
 }
 
 resistors {
@@ -24,7 +24,7 @@ resistors {
     RS3 {value 17983.4 width 5.73 units 4}
     RS8 {value 17983.4 width 5.73 units 4}
     RS9 {value 17983.4 width 5.73 units 4}
-    RF {value 1.174e+08 width 0.35}
+    RF {value 1.168e+08 width 0.35}
 }
 
 capacitors {CF 3.5e-11 CC 4.435e-11}
