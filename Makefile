@@ -8,6 +8,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 STAGE = sh .ci/stage
 CONFIGS = signoff/primitives.toml
 GENERATORS = $(wildcard lib/*.tcl)
+BANDGAP_CELLS = blocks/bandgap/cells.tcl blocks/bandgap/sizes.tcl
 ROLES = blocks/bandgap/roles.tcl
 
 .PHONY: all layout netlist gmid sizes rings signoff test lock clean
@@ -17,7 +18,7 @@ all: signoff
 # one Magic run draws every cell and writes its netlist from the parameters
 layout netlist: build/cells/built
 
-build/cells/built: $(GENERATORS)
+build/cells/built: $(GENERATORS) $(BANDGAP_CELLS)
 	$(STAGE) layout $(MAGIC) lib/build.tcl
 	touch $@
 

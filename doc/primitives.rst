@@ -12,8 +12,34 @@ drawing, which lets LVS judge the drawing against an independent netlist.
 ``lib/cells.tcl`` lists the cells that ``make layout`` builds into
 ``build/cells/``, one ``.mag`` and one ``.spice`` each, and that
 ``signoff/primitives.toml`` signs off. Every generator has its default cell
-there and further parameter sets, among them the ones the bandgap is expected
-to use.
+there and further parameter sets, among them the ones the bandgap uses.
+
+Cells of the bandgap
+--------------------
+
+The bandgap's own cells are not typed in. ``blocks/bandgap/cells.tcl`` reads
+the sizes that the gm/ID flow writes into ``blocks/bandgap/sizes.tcl`` and
+derives the parameter sets of res_array_bandgap, res_array_rf, mim_cap_cf,
+mim_cap_cc, mirror_pair_pmos5, mirror_pair_input and mirror_pair_load, which
+``lib/cells.tcl`` lists after its other cells. New sizes therefore redraw these
+cells at the next ``make layout``. How each set is derived is described with
+its generator below.
+
+The script refuses a sizes file that is missing or garbled or lacks a part or
+key that it needs. It also refuses a mirror device with an odd number of
+fingers, because every device has two units that take half its fingers each,
+mirror devices of one cell that differ in kind, finger width, length or finger
+count, core resistors of differing widths or unit values, and an RF that
+brings units of its own. A set that passes and still lies outside a
+generator's range is refused by that generator's check at build, like any
+other set, and no range was eased for these cells.
+
+``tests/bandgap_cells_test.tcl`` compares the built netlists in
+``build/cells/`` with the sizes: each device's total W, gate length and
+finger count, each resistor's value from its units' w and l by the kit's model
+within 0.2 %, and each capacitor by the kit's formula within 0.5 %. A copy of
+the sizes under ``build/tests/`` with one value changed must fail the
+comparison, and every refusal above has its case.
 
 Common-centroid PNP array
 -------------------------
@@ -143,9 +169,9 @@ Interdigitated mirror
 ``mirror_pair.tcl`` draws two or more MOS devices of one kind in one row,
 interdigitated around a common centroid, with dummy gates at both ends. It
 draws every transistor group of the bandgap that must match: the OTA's
-nfet_01v8 load mirror (the default cell), the pfet_01v8 array of M1, M2, M3,
-M8 and M9, the pfet_01v8_lvt input pair with its gate strap split, and single
-devices such as the filter's bypass switch.
+nfet_01v8 load mirror of M10 and M11, the pfet_01v8 array of M1, M2, M3, M8
+and M9, the pfet_01v8_lvt input pair of M5 and M6 with its gate strap split,
+and single devices such as the filter's bypass switch.
 
 The pattern gives the units from left to right, one letter per unit, A for the
 first device, B for the second and so on. A unit is ``fingers`` gates of width
@@ -277,17 +303,23 @@ generator refuses it like any other device it does not know.
      - Area, um2
    * - mirror_pair
      - defaults, W L 64 um2 per device
-     - OTA load mirror
+     - the generator's own characterisation
      - 1088.8
    * - mirror_pair_pmos5
-     - pfet_01v8, w 25, l 20, fingers 1, devices 5, pattern EACBDDBCAE
-     - PMOS array, A to E being M1, M2, M3, M8 and M9, W L 1000 um2 each
-     - 10553.6
+     - pfet_01v8, w 10.64, l 12, fingers 6, devices 5, pattern EACBDDBCAE
+     - PMOS array, A to E being M1, M2, M3, M8 and M9, 12 fingers and
+       W L 1532 um2 each
+     - 20983.9
    * - mirror_pair_input
-     - pfet_01v8_lvt, w 20, l 3, fingers 6, pattern ABBAABBA, gate split,
+     - pfet_01v8_lvt, w 9, l 16, fingers 5, pattern ABBA, gate split,
        source common
-     - OTA input pair, W L 1440 um2 each
-     - 5399.7
+     - OTA input pair M5 and M6, 10 fingers and W L 1440 um2 each
+     - 7005.8
+   * - mirror_pair_load
+     - w 10.8, l 16, fingers 5 (nfet_01v8, pattern ABBA, gate shared and
+       source separate by default)
+     - OTA load mirror M10 and M11, 10 fingers and W L 1728 um2 each
+     - 7658.0
    * - mirror_pair_switch
      - pfet_01v8_lvt, w 1, l 0.35, fingers 1, devices 1, pattern A, source
        common
@@ -298,11 +330,19 @@ generator refuses it like any other device it does not know.
      - an nfet_01v8 pair with 40 um gates
      - 2293.5
 
+The cells mirror_pair_pmos5, mirror_pair_input and mirror_pair_load follow
+the sizes. Every device of the sizes has an even finger count, and each
+pattern gives a device two units, so a unit holds half the device's fingers,
+with ``w`` the finger width and ``l`` the gate length of the sizes. The
+parameters above are those of the sizes at the time of writing, and the
+areas are from the sign-off run on them named in the section Sign-off.
+
 The PMOS array puts the diode M8 in the middle, then M2, M3, M1 and M9
-outwards, in the order of how far each device's error moves VREF. Its sizes
-are estimates that the gm/ID flow will replace. It takes about twice the
-plan's 5500 um2, because one row of 20 um gates leaves long tracks for its
-ten source and drain nets, and its two dummies alone are 1000 um2 of gate.
+outwards, in the order of how far each device's error moves VREF. At the
+sizes it is one row of 60 gates, about 786 um long and 27 um high, and takes
+almost four times the plan's 5500 um2. Its gates take 7900 um2 with the two
+dummies, and the rest goes to the source and drain strips between them and
+to the ten tracks of the separate sources and drains below the row.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -322,10 +362,14 @@ coefficients are 3.36 and 5.86 mV um, and sqrt(2) times those is 4.75 and
 8.28 mV um, near the plan's figures before the kit's small geometry factors. The sigma of a current ratio
 is therefore (gm/ID) A_VT / sqrt(W L) with the plan's A_VT, or sqrt(2) times
 that expression with a single-device A_VT, not sqrt(2) times it with the
-plan's. For the default pair this gives 0.85 % and for the array 0.31 %. Each
-limit is 1.4 times its estimate, which is three times the 13 % scatter of a
-sigma taken from 30 samples. The ratio errors must stay within 0.1 %, because
-the devices are drawn alike and nothing systematic should remain.
+plan's. For the default pair this gives 0.85 %, and its limit is 1.4 times
+that, three times the 13 % scatter of a sigma taken from 30 samples. For the
+array at the sizes, 1532 um2 per device at the bench's gm/ID of 16.0, it gives
+0.36 %. We keep the array's limit of 0.0044, which is now only 1.24 times its
+estimate. A 30-sample sigma that scatters about an exact estimate would then
+exceed it in about 3 % of runs, for each of the four rows. The ratio errors
+must stay within 0.1 %, because the devices are drawn alike and nothing
+systematic should remain.
 
 .. list-table:: Rows, at tt and 27 C
    :header-rows: 1
@@ -345,34 +389,36 @@ the devices are drawn alike and nothing systematic should remain.
    * - mirror_array_ratio
      - mirror_array.ratio_error_pct, each of M1, M2, M3, M9
      - -0.1 to 0.1 %
-     - 7.9e-10 to 1.5e-9 %
+     - 1.0e-10 %
    * - mirror_array_matching_m1
      - sigma/mean of mirror_array.ratio_m1, 30 samples
      - at most 0.0044
-     - 0.00326
+     - 0.00380
    * - mirror_array_matching_m2
      - as above for M2
      - at most 0.0044
-     - 0.00402
+     - 0.00311
    * - mirror_array_matching_m3
      - as above for M3
      - at most 0.0044
-     - 0.00361
+     - 0.00306
    * - mirror_array_matching_m9
      - as above for M9
      - at most 0.0044
-     - 0.00340
+     - 0.00346
 
-These figures are from the landing run named in the section Sign-off. The
-same run gave a gm/ID of 13.65 for the pair and 11.29
-for the array, and passed drc, lvs and pex on all five mirror cells. The ratio
+The pair's figures are from the landing run named in the section Sign-off,
+which gave it a gm/ID of 13.65. The array's are from the spec run on the
+cells that follow the sizes, also named there, which read the pair's rows
+alike and gave the array a gm/ID of 15.97. The ratio
 errors are zero to the simulator's precision, because the extraction carries
 no stress or well-proximity parameters and wire resistance is not extracted.
 They show that both sides sum to the same devices, and no more. Over 100
 samples outside CI (``signoff sim CONFIG mirror_array --samples 100`` on a
 scratch configuration of the same cell, 2026-12-25) the array's four sigmas
-were 0.307 to 0.337 %, close to the estimate, so the 30-sample figure of M2
-sits high by chance.
+were 0.271 to 0.331 %, below the estimate of 0.36 %. The array of the earlier
+estimates, 25 by 20 um units, gave 0.307 to 0.337 % in the same way against
+its 0.31 %.
 
 ``tests/mirror_bench_test.tcl`` compares the benches with hand calculations.
 Square-law devices 2 % wider and 2 % narrower read +2.000 % and -2.000 %
@@ -400,8 +446,8 @@ Resistor array
 
 ``res_array.tcl`` draws the res_xhigh_po resistors as one row of equal unit
 segments, joined on metal into resistors by a connection list. The bandgap
-takes R1, R2 and the five source degeneration resistors RS from one such
-array, and the output filter's RF from another.
+takes R1, R2 and the source degeneration resistors RS from one such array,
+and the output filter's RF from another.
 
 Each unit is a straight segment of the kit's 2 kOhm/sq poly in one of the
 kit's five widths. It is drawn as Magic's ``uhrpoly`` body with an ``xpc``
@@ -513,34 +559,58 @@ Sign-off gives the run in which all 19 were clean.
      - R1 2 x 1.41/10 parallel, R2 20 in series, RS1 to RS5 one unit each
      - 1059.7
    * - res_array_bandgap
-     - width 2.85, length 12.5, units 32, dummies 2
-     - R1 2 units and R2 20 units in series, RS1 to RS5 2 units each, every
-       resistor centred on the middle of the row
-     - 2996.2
+     - width 5.73, length 12.66, units 82, dummies 2
+     - R1 4 units and R2 38 units in series, RS1, RS2, RS3, RS7, RS8 and RS9
+       4 units each, RS10 and RS11 8 units each, every resistor centred on
+       the middle of the row
+     - 14376.3
    * - res_array_rf
-     - width 0.35, length 79.78, units 85
-     - RF 85 units in series
-     - 6447.4
+     - width 0.35, length 199.405, units 102
+     - RF 102 units in series
+     - 18214.8
    * - res_array_short
      - width 0.35, length 1.0, units 1
      - R one unit, the shortest unit of the range
      - 35.7
 
-In the bandgap's array each RS takes one unit from each half of the row,
-so the five RS share the centroid of R1 and R2. A unit is about 9.0 kOhm, so
-R1 and each RS are about 18.0 kOhm and R2 about 180 kOhm, which gives I RS of
-0.054 V at 3 uA. These values follow the plan's estimates until the gm/ID
-flow sizes the core. RF packs about 25 000 squares of 0.35 um poly into
-6447 um2, against about 9 000 um2 in the plan's estimate, because the units
-are long and share one track at each end.
+The two bandgap cells follow the sizes, and the parameters above are those
+of the sizes at the time of writing. Every core resistor of the sizes has a
+unit count, all share one width, and each value is its unit count times one
+unit value, R1's value over R1's units. The unit's ``length`` is the one that
+gives that value (4494.7 Ohm at 5.73 um), and every core resistor is a series
+chain of its units. The row is built from the middle outwards. R1 and R2
+fill the middle, with R1's units spread evenly through R2's, here on units
+25, 36, 47 and 58 among R2's 21 to 62. Each RS then takes half its units on
+each side, RS1 innermost and the rest in the order of their names, and two
+dummies close each end. The row reads the same backwards, so R1, R2 and every
+RS share one centroid and all are listed in ``matched``. A unit count that
+cannot sit on both halves is refused, namely an odd count for an RS, or odd
+counts for both R1 and R2, since only one resistor can take the middle unit.
+
+RF has no units in the sizes. Its cell takes the fewest 0.35 um units that
+reach its value at the longest unit of 200 um, and then the length that gives
+each unit an equal share, so 150 MOhm becomes 102 units of 199.405 um, about
+75 000 squares in 18215 um2. The value must come within 0.1 % of RF, which
+only a unit of a few um could miss on the grid.
+
+``res_array::unit_length WIDTH OHMS`` gives the ``length`` of one unit of a
+value at tt, on the 0.005 um grid. It reads the sheet, the length and width
+offsets, the narrowing below 0.69 um and the head term of res_xhigh_po from
+the kit's tt section in ``$PDK_ROOT``, and refuses a model file it cannot
+read or whose terms do not have the form it expects, so a changed model
+stops the build rather than giving wrong lengths. The voltage terms of the
+body are left out, because they are one with no voltage across the unit.
+``res_array::unit_ohms WIDTH LENGTH`` gives the value back from the same
+terms.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The row figures and areas of this section are from the landing run named in
-the section Sign-off. The hand comparisons are printed by
-``tests/res_bench_test.tcl`` in the same run, whose decks and ngspice output
-stay in ``build/tests/res_bench/``.
+The row figures of this section and the areas of res_array and
+res_array_short are from the landing run named in the section Sign-off, and
+the areas of the bandgap's two arrays from the run on the sizes named there.
+The hand comparisons are printed by ``tests/res_bench_test.tcl``, whose decks
+and ngspice output stay in ``build/tests/res_bench/``.
 
 All four resistor cells are clean in the kit's KLayout deck and Magic's full
 rules, match their netlists in signoff's lvs and are extracted by its pex.
@@ -589,26 +659,40 @@ the model's equations at tt.
    * - res_array, R2
      - 296.40 kOhm
      - 296.32 kOhm
-   * - res_array_bandgap, R1 and each RS
-     - 17.990 kOhm
-     - 17.989 kOhm
+   * - res_array_bandgap, R1 and RS1 to RS9
+     - 17.979 kOhm
+     - 17.978 kOhm
+   * - res_array_bandgap, RS10 and RS11
+     - 35.958 kOhm
+     - 35.956 kOhm
    * - res_array_bandgap, R2
-     - 179.90 kOhm
-     - 179.87 kOhm
+     - 170.80 kOhm
+     - 170.78 kOhm
    * - res_array_rf, RF
-     - 50.000 MOhm
-     - 49.994 MOhm
+     - 150.00 MOhm
+     - 149.94 MOhm
 
 The default cell's values come from the bench, the others from the test's own
 deck, which drives each resistor's A end with its B end and SUB at ground.
 All run on the netlists that the generator writes, with the kit's tt models.
 Signoff's run of the bench on the extracted default cell reads the same R1
-and R2 to five digits.
+and R2 to five digits. The rows of res_array_bandgap and res_array_rf are
+from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25 after those cells
+followed the sizes. The sizes ask for 17.98, 35.96 and 170.81 kOhm and
+150 MOhm, and the test holds each simulated value to its hand value and to
+the sizes within 0.3 %.
+
+The same test runs one unit of each of seven values from 4.5 kOhm to
+1.45 MOhm, across all five widths, at the length ``res_array::unit_length``
+gives, and each reads within 0.04 % of its value in ngspice against the
+test's bound of 0.2 %.
 
 The kit's mismatch term is larger than the plan assumed. In the bandgap's
-array R2/R1 spreads by 0.57 % by the same hand calculation, about 3.1 mV at
-VREF, where the mismatch budget carries 0.1 % and 0.6 mV. Each RS spreads by
-0.54 %. Wider or longer units buy matching only with area, as 1 / sqrt(w l).
+array R2/R1 spreads by 0.28 % by the same hand calculation, 0.54 % per unit
+times sqrt(1/4 + 1/38), where the mismatch budget carries 0.1 %. The gm/ID
+sizing counts this term as 1.47 mV of VREF's sigma against 0.6 mV. Each RS
+of 4 units spreads by 0.27 % and each of 8 units by 0.19 %. Wider or longer
+units buy matching only with area, as 1 / sqrt(w l).
 
 MIM capacitor
 -------------
@@ -739,17 +823,17 @@ The cells of ``lib/cells.tcl`` are:
      - 3.405
      - 2094.4
    * - mim_cap_cf
-     - 5 rows, 5 columns
-     - 25
-     - 20.30
-     - 21.25
-     - 11834
+     - w 27.8, l 27.8, 4 rows, 4 columns
+     - 16
+     - 24.998
+     - 26.137
+     - 14157.8
    * - mim_cap_cc
-     - 4 rows, 5 columns
-     - 20
-     - 16.24
-     - 17.00
-     - 9587.2
+     - w 27.42, l 27.42, 5 rows, 5 columns
+     - 25
+     - 38.005
+     - 39.731
+     - 21283.6
    * - mim_cap_unit
      - w 2, l 2, one unit, no shield
      - 1
@@ -761,8 +845,18 @@ The model value is the kit's tt formula, 2 fF/um2 over (w + 0.15 um)(l + 0.15 um
 for each unit. The 0.15 um edge term adds 1.5 % to a 20 um unit and 16 % to a
 2 um one. The bench column is the capacitance bench below on the extracted
 cell. For CF and CC it comes from ``signoff sim`` on 2026-12-25 with a scratch
-copy of the bench that names the cell, outside CI. The areas are from the
-landing run named in the section Sign-off.
+copy of the bench that names the cell, outside CI, run on the cells that
+follow the sizes. The areas of mim_cap and mim_cap_unit are from the landing
+run named in the section Sign-off, and those of CF and CC from the run on the
+sizes named there.
+
+mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 25 pF and CC as
+38 pF at the time of writing. Each takes the fewest square units of at most
+30 um that reach its value by the formula above, rounded up to fill an array
+whose columns equal its rows or exceed them by one, so that the array stays
+near square. The side is then the one on the grid that gives the value, which
+must come within 0.5 %. CF needs 14 units of 30 um and is drawn as 4 by 4
+units of 27.8 um, and CC needs 21 and is drawn as 5 by 5 units of 27.42 um.
 
 Capacitance
 ~~~~~~~~~~~
@@ -834,16 +928,18 @@ run printed them.
      - 5
      - 1
    * - mim_cap_cf
-     - 11
-     - 2
+     - 7
+     - 1
    * - mim_cap_cc
-     - 10
-     - 2
+     - 9
+     - 1
    * - mim_cap_unit
      - 4
      - 1
 
-signoff prints the same time for lvs and for pex.
+signoff prints the same time for lvs and for pex. The rows of CF and CC are
+from runs on 2026-12-25 of the cells that follow the sizes, made in the same
+way on a machine shared with other runs.
 
 Resistor thermal noise
 ----------------------
@@ -1006,7 +1102,9 @@ Sign-off
 
 All figures below, and the row figures and areas in the sections above, are
 from ``.ci/run`` on a clean clone of the commit that landed the mirror, the
-resistor array and the MIM capacitor, on 2026-12-25, with an empty HOME.
+resistor array and the MIM capacitor, on 2026-12-25, with an empty HOME,
+except those of the bandgap's cells, which come from the run on the sizes
+further below.
 Its ``make test`` ran ``signoff run signoff/primitives.toml`` with signoff
 1.6c, and the figures are read from that run's
 ``build/signoff/primitives/spec/values.csv`` and ``report.json``.
@@ -1030,6 +1128,34 @@ Its ``make test`` ran ``signoff run signoff/primitives.toml`` with signoff
 The characterisation rows of the mirror, the resistor array and the MIM
 capacitor run at tt and 27 C only, to keep CI within its time. Their corner
 sweeps and the 200-sample Monte Carlo run outside CI and have not been made.
+
+Run on the sizes
+~~~~~~~~~~~~~~~~
+
+When the bandgap's cells came to follow ``blocks/bandgap/sizes.tcl``, we ran
+``make layout``, then ``signoff run signoff/primitives.toml --only
+drc,lvs,pex`` and ``--only spec`` with signoff 1.6c in a working clone on
+2026-12-25. The list had 28 cells by then, with mirror_pair_load new.
+
+.. list-table:: Checks on the sizes
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - all 28 cells clean, the seven of the bandgap among them
+   * - lvs
+     - the 22 cells with devices match; the six rings are open as above, and
+       ``make rings`` passes on all six
+   * - pex
+     - all 28 cells extracted, with "c" parasitics
+   * - spec
+     - every row met; the rows of the cells that did not change read as in
+       the landing run
+
+The areas and the extracted wiring of the bandgap's cells in this document
+are from that run's ``report.json``, and its spec figures from its
+``spec/values.csv``.
 
 Range sweeps
 ~~~~~~~~~~~~
@@ -1155,7 +1281,8 @@ VT ln 8, 53.8 mV at 27 C.
      - 1397.8
 
 The areas of the mirror, resistor and capacitor cells are in their own
-sections. The extracted wiring of the cells the bandgap will use is:
+sections. The extracted wiring of the cells the bandgap uses is below, that
+of pnp_array from the landing run and the others from the run on the sizes.
 
 .. list-table:: Extracted wiring
    :header-rows: 1
@@ -1165,14 +1292,16 @@ sections. The extracted wiring of the cells the bandgap will use is:
    * - pnp_array
      - 59.6
    * - mirror_pair_pmos5
-     - 1686.1
+     - 3753.9
    * - mirror_pair_input
-     - 989.5
+     - 1186.7
+   * - mirror_pair_load
+     - 317.6
    * - res_array_bandgap
-     - 149.2
+     - 703.1
    * - res_array_rf
-     - 79.0
+     - 94.5
    * - mim_cap_cf
-     - 2170.0
+     - 2601.5
    * - mim_cap_cc
-     - 1749.4
+     - 3926.1

@@ -17,16 +17,14 @@ set cells {
     nwell_ring_pair  nwell_ring {inner {0 0 40 30} width 1.0}
     nwell_ring_narrow nwell_ring {inner {0 0 4 20} width 0.48}
     mirror_pair      mirror_pair {}
-    mirror_pair_pmos5 mirror_pair {device pfet_01v8 w 25 l 20 fingers 1 devices 5 pattern EACBDDBCAE gate shared source separate}
-    mirror_pair_input mirror_pair {device pfet_01v8_lvt w 20 l 3 fingers 6 pattern ABBAABBA gate split source common}
     mirror_pair_switch mirror_pair {device pfet_01v8_lvt w 1 l 0.35 fingers 1 devices 1 pattern A source common}
     mirror_pair_stack2 mirror_pair {w 2 l 20 fingers 1 stack 2 source common}
     mim_cap          mim_cap    {}
-    mim_cap_cf       mim_cap    {rows 5 columns 5}
-    mim_cap_cc       mim_cap    {rows 4 columns 5}
     mim_cap_unit     mim_cap    {w 2 l 2 rows 1 columns 1 shield false}
     res_array        res_array  {}
-    res_array_bandgap res_array {width 2.85 length 12.5 units 32 dummies 2 resistors {RS1 series {1 32} RS2 series {2 31} RS3 series {3 30} RS4 series {4 29} RS5 series {5 28} R1 series {10 23} R2 series {6-9 11-22 24-27}} matched {R1 R2 RS1 RS2 RS3 RS4 RS5}}
-    res_array_rf     res_array  {width 0.35 length 79.78 units 85 resistors {RF series 1-85} matched {}}
     res_array_short  res_array  {width 0.35 length 1.0 units 1 resistors {R series 1} matched {}}
 }
+
+# the bandgap's own cells follow its sizes
+source [file join [file dirname [file normalize [info script]]] .. blocks bandgap cells.tcl]
+lappend cells {*}[bandgap::cells::sets]

@@ -33,6 +33,157 @@ namespace eval res_array {
     variable channel_gap 0.3
 }
 
+# the kit's res_xhigh_po model at tt
+
+# The terms of one unit's value, read from the kit's own files in folder (the
+# continuous models): the sheet, the length and width offsets, the narrowing
+# below a threshold width and the head term. The voltage terms of the body
+# are left out, because they are 1 with no voltage across it.
+proc res_array::read_model {folder} {
+    set texts {}
+    foreach file {sky130.lib.spice models_resistors.spice} {
+        set path [file join $folder $file]
+        if {[catch {open $path} channel]} {
+            error "res_array: the kit's model file $path cannot be read"
+        }
+        dict set texts $file [read $channel]
+        close $channel
+    }
+    # Braces in the patterns are written as hex escapes, to keep the braces
+    # of this body balanced
+    set number {([-+0-9.eE]+)}
+    set open {\x7b}
+    set close {\x7d}
+
+    # parameter files and corner factor of the tt section
+    set library [string map {" " "" "\t" ""} [dict get $texts sky130.lib.spice]]
+    if {![regexp {\n\.libtt\n(.*?)\n\.endl} $library -> section]} {
+        error "res_array: the kit's sky130.lib.spice has no tt section"
+    }
+    if {![regexp "\\.paramcorner_factor=$number" $section -> corner_factor]} {
+        error "res_array: the tt section of the kit's sky130.lib.spice sets no corner_factor"
+    }
+    set parameters {}
+    foreach kind {fet res} {
+        if {![regexp "\\.include(?:continuous/)?(parameters_${kind}_\\w+\\.spice)" $section -> file]} {
+            error "res_array: the tt section of the kit's sky130.lib.spice includes no parameters_${kind} file"
+        }
+        set path [file join $folder $file]
+        if {[catch {open $path} channel]} {
+            error "res_array: the kit's parameter file $path cannot be read"
+        }
+        append parameters [string map {" " "" "\t" ""} [read $channel]]
+        close $channel
+    }
+    set model [dict create]
+    foreach {key name} {
+        sheet sw_sky130_fd_pr__res_xhigh_po_rs
+        head_factor sw_poly_head_res
+        polycd sw_polycd
+    } {
+        if {![regexp "\\.param$name=$open$number\\+corner_factor\\*$number$close" $parameters -> value step]} {
+            error "res_array: the kit's tt parameters set no $name of the form value+corner_factor*step"
+        }
+        dict set model $key [expr {$value + $corner_factor * $step}]
+    }
+
+    # equations of the subcircuit
+    set text [dict get $texts models_resistors.spice]
+    if {![regexp {\.subckt\s+sky130_fd_pr__res_xhigh_po\s(.*?)\.ends\s+sky130_fd_pr__res_xhigh_po\M} $text -> body]} {
+        error "res_array: the kit's models_resistors.spice holds no sky130_fd_pr__res_xhigh_po"
+    }
+    set body [string map {" " "" "\t" ""} $body]
+    set forms [list \
+        length_offset "leff=${open}l-$number$close" \
+        width_offset "weff=${open}w-$number\\+2\\*sw_polycd$close" \
+        head "rhead0=$open$number/\\(weff-$number\\*max\\($number-w,0\\)\\+$number\\)$close" \
+        body "rbody0=${open}sw_sky130_fd_pr__res_xhigh_po_rs\\*leff/\\(weff-$number\\*max\\($number-w,0\\)\\)$close" \
+        head_variation "rhead=${open}rhead0\\*sw_poly_head_res\\*\\(1\\+" \
+        body_variation "rbody=${open}rbody0\\*\\(1\\+"]
+    foreach {key form} $forms {
+        set match [regexp -inline $form $body]
+        if {![llength $match]} {
+            error "res_array: the kit's sky130_fd_pr__res_xhigh_po has no $key term of the form $form"
+        }
+        set values [lrange $match 1 end]
+        switch -- $key {
+            length_offset - width_offset {
+                dict set model $key [lindex $values 0]
+            }
+            head {
+                lassign $values ohms narrowing threshold width
+                dict set model head_ohms $ohms
+                dict set model head_narrowing $narrowing
+                dict set model head_threshold $threshold
+                dict set model head_width $width
+            }
+            body {
+                lassign $values narrowing threshold
+                dict set model body_narrowing $narrowing
+                dict set model body_threshold $threshold
+            }
+        }
+    }
+    dict for {key value} $model {
+        if {![string is double -strict $value]} {
+            error "res_array: the kit's res_xhigh_po term $key reads '$value', not a number"
+        }
+    }
+    return $model
+}
+
+# The model of $PDK_ROOT, read once
+proc res_array::kit_model {} {
+    variable model
+    if {![info exists model]} {
+        global env
+        if {![info exists env(PDK_ROOT)]} {
+            error "res_array: PDK_ROOT is not set, so the kit's res_xhigh_po model cannot be read"
+        }
+        set model [res_array::read_model [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]]
+    }
+    return $model
+}
+
+# One unit's value at tt in Ohm, body and both heads, for l in um as the
+# netlist gives it
+proc res_array::unit_ohms {width length {model ""}} {
+    if {$model eq ""} {
+        set model [res_array::kit_model]
+    }
+    foreach value [list $width $length] {
+        if {![string is double -strict $value]} {
+            error "res_array: a unit's width and length must be numbers, not '$width' and '$length'"
+        }
+    }
+    dict with model {
+        set effective [expr {$width - $width_offset + 2 * $polycd}]
+        set head [expr {$head_factor * $head_ohms
+            / ($effective - $head_narrowing * max($head_threshold - $width, 0) + $head_width)}]
+        set body [expr {$sheet * ($length - $length_offset)
+            / ($effective - $body_narrowing * max($body_threshold - $width, 0))}]
+    }
+    return [expr {$body + 2 * $head}]
+}
+
+# The unit length l, on the grid, that gives one unit of that width the value
+proc res_array::unit_length {width ohms {model ""}} {
+    if {![string is double -strict $ohms]} {
+        error "res_array: a unit's value must be a number of Ohm, not '$ohms'"
+    }
+    if {$model eq ""} {
+        set model [res_array::kit_model]
+    }
+    # the value is linear in l, and the heads alone are left where the body
+    # has no length
+    set per_um [expr {[res_array::unit_ohms $width 2.0 $model] - [res_array::unit_ohms $width 1.0 $model]}]
+    set heads [res_array::unit_ohms $width [dict get $model length_offset] $model]
+    if {$ohms <= $heads} {
+        error [format "res_array: %s Ohm is no more than the two heads of a %s um unit, %.1f Ohm" $ohms $width $heads]
+    }
+    return [pohaku::snap [expr {[dict get $model length_offset] + ($ohms - $heads) / $per_um}]]
+}
+
 proc res_array::defaults {} {
     return {kit sky130 width 1.41 length 10.0 units 27 dummies 1 resistors {RS1 series 1 RS2 series 2 R1 parallel {7 20} R2 series {3-6 8-19 21-24} RS3 series 25 RS4 series 26 RS5 series 27} matched {R1 R2}}
 }

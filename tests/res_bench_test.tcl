@@ -131,18 +131,32 @@ expect_error bench/garbled_array "no r2_over_r1 in the run" {
     figure [bench garbled res_garbled tt [list $root/tests/cases/res_garbled.spice]] r2_over_r1
 }
 
-# values of the bandgap's array and of RF
-set parts [measure bandgap res_array_bandgap 3e-6]
-set unit_bandgap [unit_ohms 2.85 12.5]
-puts "res_array_bandgap: $parts Ohm, hand unit $unit_bandgap Ohm"
-foreach name {R1 RS1 RS2 RS3 RS4 RS5} {
-    expect_near bandgap/[string tolower $name] [dict get $parts $name] [expr {2 * $unit_bandgap}] [expr {2 * $unit_bandgap * 0.003}]
+# Units of each resistor of a built parameter set
+proc unit_counts {params} {
+    set counts {}
+    foreach row [res_array::resistors [res_array::check $params]] {
+        lassign $row name mode numbers
+        dict set counts $name [llength $numbers]
+    }
+    return $counts
 }
-expect_near bandgap/r2 [dict get $parts R2] [expr {20 * $unit_bandgap}] [expr {20 * $unit_bandgap * 0.003}]
-set parts [measure rf res_array_rf 1e-8]
-set unit_rf [unit_ohms 0.35 79.78]
-puts "res_array_rf: $parts Ohm, hand [expr {85 * $unit_rf}] Ohm"
-expect_near rf/value [dict get $parts RF] [expr {85 * $unit_rf}] [expr {85 * $unit_rf * 0.003}]
+
+# values of the bandgap's array and of RF, against the hand value of their
+# units and against the sizes
+set sizes [bandgap::cells::sizes blocks/bandgap/sizes.tcl]
+foreach {cell current} {res_array_bandgap 3e-6 res_array_rf 1e-8} {
+    set params [dict get $built $cell]
+    set unit_value [unit_ohms [dict get $params width] [dict get $params length]]
+    set parts [measure $cell $cell $current]
+    puts "$cell: $parts Ohm, hand unit $unit_value Ohm"
+    dict for {name count} [unit_counts $params] {
+        set case $cell/[string tolower $name]
+        set hand [expr {$count * $unit_value}]
+        expect_near $case [dict get $parts $name] $hand [expr {$hand * 0.003}]
+        set want [dict get $sizes resistors $name value]
+        expect_near $case/sizes [dict get $parts $name] $want [expr {$want * 0.003}]
+    }
+}
 
 # mismatch: many copies of the bench circuit in one run, each an
 # independent draw, against the spread of 2 parallel and 20 series units
@@ -176,13 +190,88 @@ puts "sigma/mean of R2/R1 over $copies copies: [dict get $spread tt_mm], hand va
 expect_near mismatch/against_hand [dict get $spread tt_mm] $hand [expr {0.2 * $hand}]
 expect_near mismatch/off_at_tt [dict get $spread tt] 0.0 1e-6
 
-# The bandgap's mismatch budget allows 0.1 % for R2/R1. Its array, 2 and 20
-# units of 2.85 x 12.5 um in series, spreads by about 0.57 % by the kit's
-# formula, which the case above ties to a simulation.
+# The bandgap's mismatch budget allows 0.1 % for R2/R1. Its array spreads by
+# the kit's formula for its unit counts, which the case above ties to a
+# simulation.
 set params [dict get $built res_array_bandgap]
-set bandgap_spread [expr {[unit_spread [dict get $params width] [dict get $params length]] * sqrt(1 / 2.0 + 1 / 20.0)}]
-puts "sigma/mean of R2/R1 in res_array_bandgap by hand: $bandgap_spread"
+set counts [unit_counts $params]
+set bandgap_spread [expr {[unit_spread [dict get $params width] [dict get $params length]]
+    * sqrt(1.0 / [dict get $counts R1] + 1.0 / [dict get $counts R2])}]
+puts "sigma/mean of R2/R1 in res_array_bandgap by hand: $bandgap_spread, R1 [dict get $counts R1] and R2 [dict get $counts R2] units"
 expect_true budget/bandgap_r2_over_r1 {$bandgap_spread <= 0.001} "R2/R1 spreads by [format %.3f [expr {100 * $bandgap_spread}]] %, above the budget's 0.1 %"
+
+# One unit of each width at the length res_array::unit_length gives for a
+# value, in one run, against that value
+set cases {0.35 1.45e6 0.35 50e3 0.69 20e3 1.41 9000 2.85 50e3 5.73 4495 5.73 6e4}
+set deck [list ".lib $library tt"]
+set index 0
+foreach {width ohms} $cases {
+    incr index
+    set length [res_array::unit_length $width $ohms]
+    lappend deck "x$index u$index 0 0 [res_array::device $width] l=$length" "i$index 0 u$index dc 1e-7"
+}
+lappend deck .control op
+for {set i 1} {$i <= $index} {incr i} {
+    lappend deck "let ohms_$i = v(u$i) / 1e-7" "print ohms_$i"
+}
+lappend deck .endc .end
+set output [run unit_length $deck]
+set index 0
+foreach {width ohms} $cases {
+    incr index
+    set case unit_length/${width}_$ohms
+    if {[catch {figure $output ohms_$index} value]} {
+        harness::report $case 0 $value
+        continue
+    }
+    puts "$case: l [res_array::unit_length $width $ohms] um, $value Ohm"
+    expect_near $case $value $ohms [expr {0.002 * $ohms}]
+}
+
+# lengths on the grid, and values that no unit can give
+foreach {width ohms} $cases {
+    expect_true unit_length/grid_${width}_$ohms {[pohaku::on_grid [res_array::unit_length $width $ohms]]}
+}
+set heads [res_array::unit_ohms 1.41 0.0592]
+expect_error unit_length/heads_only "res_array: * Ohm is no more than the two heads of a 1.41 um unit*" \
+    {res_array::unit_length 1.41 $heads}
+expect_true unit_length/just_above_heads {[res_array::unit_length 1.41 [expr {$heads * 1.01}]] < 0.1}
+expect_error unit_length/garbled "res_array: a unit's value must be a number of Ohm, not '9k'" {res_array::unit_length 1.41 9k}
+expect_error unit_length/width_garbled "res_array: a unit's width and length must be numbers*" {res_array::unit_length wide 9000}
+expect_true unit_length/longer_more {[res_array::unit_length 1.41 18000] > [res_array::unit_length 1.41 9000]}
+expect_true unit_length/wider_longer {[res_array::unit_length 5.73 9000] > [res_array::unit_length 1.41 9000]}
+
+# the kit's model: a missing folder, a garbled head term, a missing corner
+set kit_folder $env(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+expect_error model/missing_folder "res_array: the kit's model file * cannot be read" {res_array::read_model [file join $scratch nokit]}
+proc kit_copy {case from} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    foreach path [glob -directory $::kit_folder *.spice] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[file tail $path] eq [lindex $from 0]} {
+            set text [string map [lrange $from 1 end] $text]
+        }
+        set channel [open [file join $folder [file tail $path]] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+set folder [kit_copy head_garbled [list models_resistors.spice "+ rhead0 = \{188.2/" "+ rhead0 = \{188.2*"]]
+expect_error model/head_garbled "res_array: the kit's sky130_fd_pr__res_xhigh_po has no head term*" {res_array::read_model $folder}
+set folder [kit_copy no_xhigh [list models_resistors.spice ".subckt  sky130_fd_pr__res_xhigh_po " ".subckt  sky130_fd_pr__res_other_po "]]
+expect_error model/no_xhigh "res_array: the kit's models_resistors.spice holds no sky130_fd_pr__res_xhigh_po" {res_array::read_model $folder}
+set folder [kit_copy no_tt [list sky130.lib.spice ".lib tt\n" ".lib typical\n"]]
+expect_error model/no_tt "res_array: the kit's sky130.lib.spice has no tt section" {res_array::read_model $folder}
+set folder [kit_copy sheet_garbled [list parameters_res_nom.spice "res_xhigh_po_rs = \{2000.0+" "res_xhigh_po_rs = \{2k+"]]
+expect_error model/sheet_garbled "res_array: the kit's tt parameters set no sw_sky130_fd_pr__res_xhigh_po_rs*" {res_array::read_model $folder}
+set folder [kit_copy sheet_changed [list parameters_res_nom.spice "res_xhigh_po_rs = \{2000.0+" "res_xhigh_po_rs = \{2200.0+"]]
+set model [res_array::read_model $folder]
+expect_near model/sheet_followed [expr {[res_array::unit_length 5.73 4495 $model] - 0.0592}] \
+    [expr {([res_array::unit_length 5.73 4495] - 0.0592) / 1.1}] 0.01
 
 # the statistic itself
 expect_near stats/known [sigma_over_mean {1 2 3 4 5}] [expr {sqrt(2.5) / 3}] 1e-9

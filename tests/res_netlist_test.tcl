@@ -136,15 +136,25 @@ foreach {cell generator overrides} $cells {
         dict set built $cell [dict merge [res_array::defaults] $overrides]
     }
 }
+set sizes [bandgap::cells::sizes blocks/bandgap/sizes.tcl]
 set rows [devices [res_array::netlist res_array_bandgap [res_array::check [dict get $built res_array_bandgap]]]]
-expect_true bandgap/r1_units {[unit_count $rows R1] == 2}
-expect_true bandgap/r2_units {[unit_count $rows R2] == 20}
-foreach name {RS1 RS2 RS3 RS4 RS5} {
-    expect_true bandgap/[string tolower $name]_units {[unit_count $rows $name] == 2 && [walk $rows $name] == 2}
+set core 0
+dict for {name resistor} [dict get $sizes resistors] {
+    if {![dict exists $resistor units]} {
+        continue
+    }
+    set units [dict get $resistor units]
+    incr core $units
+    expect_true bandgap/[string tolower $name]_units {[unit_count $rows $name] == $units && [walk $rows $name] == $units} \
+        "[unit_count $rows $name] units, not $units"
 }
 expect_true bandgap/dummies {[dummy_count $rows] == 4}
-set rows [devices [res_array::netlist res_array_rf [res_array::check [dict get $built res_array_rf]]]]
-expect_true rf/units {[unit_count $rows RF] == 85 && [walk $rows RF] == 85}
+expect_true bandgap/segments {[llength $rows] == $core + 4}
+expect_true bandgap/device {[lsort -unique [lmap row $rows {lindex $row 4}]] eq [res_array::device [dict get $sizes resistors R1 width]]}
+set params [res_array::check [dict get $built res_array_rf]]
+set rows [devices [res_array::netlist res_array_rf $params]]
+set units [dict get $params units]
+expect_true rf/units {[unit_count $rows RF] == $units && [walk $rows RF] == $units && $units <= 200}
 expect_true rf/device {[lindex $rows 1 4] eq "sky130_fd_pr__res_xhigh_po_0p35"}
 
 # the walk itself finds a broken and a bent chain
