@@ -389,23 +389,20 @@ expect_error refuse/odd_rs "bandgap cells: RS7 has 3 units, an odd count*" {band
 
 # the core row
 
-proc row_case {units} {
-    return [bandgap::cells::row $units]
-}
-set row [row_case {R1 4 R2 38 RS1 4 RS10 8}]
+set row [bandgap::cells::row {R1 4 R2 38 RS1 4 RS10 8}]
 expect_true row/mirrored {$row eq [lreverse $row]}
 expect_true row/counts {[llength [lsearch -all $row R1]] == 4 && [llength [lsearch -all $row R2]] == 38
     && [llength [lsearch -all $row RS10]] == 8}
 expect_true row/r1_spread {[lsearch -all $row R1] eq {10 21 32 43}} "R1 on [lsearch -all $row R1]"
 expect_true row/rs_outside {[lsearch -all $row RS10] eq {0 1 2 3 50 51 52 53}
     && [lsearch -all $row RS1] eq {4 5 48 49}} $row
-set row [row_case {R1 3 R2 38}]
+set row [bandgap::cells::row {R1 3 R2 38}]
 expect_true row/odd_r1_middle {[lindex $row 20] eq "R1" && $row eq [lreverse $row]} $row
-set row [row_case {R1 4 R2 37}]
+set row [bandgap::cells::row {R1 4 R2 37}]
 expect_true row/odd_r2_middle {[lindex $row 20] eq "R2" && [llength [lsearch -all $row R1]] == 4} $row
-set row [row_case {R1 1 R2 2}]
+set row [bandgap::cells::row {R1 1 R2 2}]
 expect_true row/smallest {$row eq {R2 R1 R2}} $row
-set row [row_case {R1 6 R2 6}]
+set row [bandgap::cells::row {R1 6 R2 6}]
 expect_true row/equal_counts {$row eq {R1 R2 R1 R2 R1 R2 R2 R1 R2 R1 R2 R1}} $row
 
 # the derived array shares one centroid and keeps two end dummies
