@@ -79,7 +79,7 @@ that stands.
      - The loop-gain bench at ss, -40 C and ff, 125 C, which must show at
        least 45 degrees of phase margin, and the psrr row.
      - Partly covered. The loop-gain bench by double injection,
-       ``lib/bench/loop_gain.tcl``, reads 29.0 kHz and 76.7 degrees on the
+       ``lib/bench/loop_gain.tcl``, reads 28.7 kHz and 71.4 degrees on the
        sized core and OTA at tt, 27 C, with CC of 44.35 pF to ground. The
        row is completed when the bandgap schematic's loop-gain bench runs at
        ss, -40 C and ff, 125 C and its psrr row lands.
@@ -188,7 +188,7 @@ that stands.
        run. The recounted budget and the gm/ID benches are not built yet, and
        the row is completed when the spread row lands. The gm/ID benches tie
        the bulk as the circuit does, and the flow counts M2 with its own
-       gain. It predicts a sigma of VREF of 4.90 mV against 6.25 mV.
+       gain. It predicts a sigma of VREF of 4.66 mV against 6.25 mV.
    * - 11
      - The noise budget left out the noise of M7 and M8 at G above the
        crossover, about 17 uV, and did not count the output capacitor's
@@ -209,8 +209,8 @@ that stands.
        RF during start-up.
      - The noise row. The benches print VCORE's noise as well.
      - Partly covered. The gm/ID flow's PNP tables put Q1 and Q8 at
-       107.7 uV at VCORE and 38.3 uV at VREF at tt, 27 C, and its total at
-       VREF is 41.6 uV there and 64.0 uV at sf, -40 C, the worst point,
+       107.7 uV at VCORE and 38.4 uV at VREF at tt, 27 C, and its total at
+       VREF is 41.4 uV there and 64.0 uV at sf, -40 C, the worst point,
        with the filter of finding 19. The noise bench is not built yet, and
        the row is completed when the bandgap schematic and its noise bench
        land.
@@ -272,10 +272,10 @@ that stands.
      - Partly covered, and the fix did not hold as planned. With the load's
        degeneration held to 54 mV, A2 is 1.21, and the gm/ID flow sizes CC
        at 44.35 pF for 45 degrees at every corner and a crossover of at most
-       40 kHz, with a tt, 27 C crossover of 32.1 kHz and 76.4 degrees from a
+       40 kHz, with a tt, 27 C crossover of 32.1 kHz and 68.2 degrees from a
        two-pole model (finding 20). That CC exceeds the plan's area. The
        loop-gain bench of the sized core at tt, 27 C
-       (``tests/gmid_loop_test.tcl``) reads 29.0 kHz with 76.7 degrees. The
+       (``tests/gmid_loop_test.tcl``) reads 28.7 kHz with 71.4 degrees. The
        row is completed when the schematic's loop-gain bench runs at ss,
        -40 C and ff, 125 C.
    * - 17
@@ -400,10 +400,10 @@ benches, as each row says.
      - The flow's noise at every corner and temperature, with the hand case
        ``noise/sf_m40_*_hand`` of ``tests/gmid_flow_test.tcl``, and the noise
        row at every corner and temperature.
-     - Partly covered. The flow picks CF = 35 pF and RF = 117.4 MOhm, a
-       pole of 38.7 Hz and RF CF of 4.11 ms, for 34 552 um2, and predicts
-       64.0 uV at sf, -40 C as the worst point and 41.6 uV at tt, 27 C. Its
-       PNP term at sf, -40 C reads 62.2 uV at VREF against 62.2 uV by hand.
+     - Partly covered. The flow picks CF = 35 pF and RF = 116.8 MOhm, a
+       pole of 38.9 Hz and RF CF of 4.09 ms, for 34 465 um2, and predicts
+       64.0 uV at sf, -40 C as the worst point and 41.4 uV at tt, 27 C. Its
+       PNP term at sf, -40 C reads 62.3 uV at VREF against 62.3 uV by hand.
        The noise bench of the schematic is not built yet.
    * - 20
      - CC was oversized. The flow counted CC alone at X and left out M7's
@@ -417,7 +417,7 @@ benches, as each row says.
      - Covered for the flow at tt, 27 C. CC is now 44.35 pF, and CX at tt,
        27 C is 53.52 pF with 9.11 pF of M7's gate and 0.07 pF of drains
        (``loop/cx_hand``). The loop-gain bench of the sized core,
-       ``tests/gmid_loop_test.tcl``, reads 29.0 kHz against the flow's
+       ``tests/gmid_loop_test.tcl``, reads 28.7 kHz against the flow's
        32.1 kHz, within its 15 %; on the old sizes it read 22.9 kHz and
        failed. The schematic's loop-gain bench at ss, -40 C and ff, 125 C
        comes with the schematic.
@@ -439,7 +439,9 @@ benches, as each row says.
      - The 200-sample run outside CI decides, and the pair gets more area if
        it misses.
      - The spread row and the 200-sample study.
-     - Not built yet. The flow predicts a sigma of 4.90 mV against 6.25 mV.
+     - Partly covered. The role table holds M2, the largest mirror term, to
+       1.5 mV instead of the plan's 2.0 mV, and the flow predicts a sigma of
+       4.66 mV against 6.25 mV.
        The 200-sample study is pending as ``release:study:monte_carlo``.
    * - 23
      - VREF peaks at 15 to 20 C, so the 125 C end sets the box (29 ppm/C).
@@ -479,7 +481,7 @@ primitives note and the landing run that it names.
        mirror currents, have no line yet. Better matching costs area as
        1 / sqrt(w l). The flow draws the array 5.73 um wide, where R2/R1
        spreads by 0.28 % and gives 1.47 mV at VREF, and counts each RS. The
-       total sigma is 4.90 mV against 6.25 mV.
+       total sigma is 4.66 mV against 6.25 mV.
    * - 2
      - The plan's A_VT figures (5.0 mV um for nfet_01v8, 8.7 mV um for
        pfet_01v8) are the coefficients of the difference of two devices. The
@@ -494,7 +496,7 @@ primitives note and the landing run that it names.
        its dummies and ten source and drain tracks, takes 10 554 um2.
      - The plan estimates about 5 500 um2 with dummies. The stretch area row
        is at more risk than the plan's area budget shows. The flow's sizes
-       give the five devices 3 404 um2 of gate, and CC comes out at
+       give the five devices 7 655 um2 of gate, and CC comes out at
        44.35 pF.
    * - 4
      - ngspice applies no temperature coefficient to the res_xhigh_po body,

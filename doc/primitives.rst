@@ -306,20 +306,20 @@ generator refuses it like any other device it does not know.
      - the generator's own characterisation
      - 1088.8
    * - mirror_pair_pmos5
-     - pfet_01v8, w 10.64, l 12, fingers 6, devices 5, pattern EACBDDBCAE
+     - pfet_01v8, w 10.635, l 12, fingers 6, devices 5, pattern EACBDDBCAE
      - PMOS array, A to E being M1, M2, M3, M8 and M9, 12 fingers and
-       W L 1532 um2 each
-     - 20983.9
+       W L 1531 um2 each
+     - 20979.9
    * - mirror_pair_input
-     - pfet_01v8_lvt, w 9, l 16, fingers 5, pattern ABBA, gate split,
+     - pfet_01v8_lvt, w 9.02, l 16, fingers 5, pattern ABBA, gate split,
        source common
-     - OTA input pair M5 and M6, 10 fingers and W L 1440 um2 each
-     - 7005.8
+     - OTA input pair M5 and M6, 10 fingers and W L 1443 um2 each
+     - 7013.1
    * - mirror_pair_load
-     - w 10.8, l 16, fingers 5 (nfet_01v8, pattern ABBA, gate shared and
+     - w 10.13, l 12, fingers 4 (nfet_01v8, pattern ABBA, gate shared and
        source separate by default)
-     - OTA load mirror M10 and M11, 10 fingers and W L 1728 um2 each
-     - 7658.0
+     - OTA load mirror M10 and M11, 8 fingers and W L 972 um2 each
+     - 4640.3
    * - mirror_pair_switch
      - pfet_01v8_lvt, w 1, l 0.35, fingers 1, devices 1, pattern A, source
        common
@@ -364,7 +364,7 @@ is therefore (gm/ID) A_VT / sqrt(W L) with the plan's A_VT, or sqrt(2) times
 that expression with a single-device A_VT, not sqrt(2) times it with the
 plan's. For the default pair this gives 0.85 %, and its limit is 1.4 times
 that, three times the 13 % scatter of a sigma taken from 30 samples. For the
-array at the sizes, 1532 um2 per device at the bench's gm/ID of 16.0, it gives
+array at the sizes, 1531 um2 per device at the bench's gm/ID of 16.0, it gives
 0.36 %. We keep the array's limit of 0.0044, which is now only 1.24 times its
 estimate. A 30-sample sigma that scatters about an exact estimate would then
 exceed it in about 3 % of runs, for each of the four rows. The ratio errors
@@ -389,7 +389,7 @@ systematic should remain.
    * - mirror_array_ratio
      - mirror_array.ratio_error_pct, each of M1, M2, M3, M9
      - -0.1 to 0.1 %
-     - 1.0e-10 %
+     - 5.9e-10 to 1.3e-9 %
    * - mirror_array_matching_m1
      - sigma/mean of mirror_array.ratio_m1, 30 samples
      - at most 0.0044
@@ -416,7 +416,8 @@ no stress or well-proximity parameters and wire resistance is not extracted.
 They show that both sides sum to the same devices, and no more. Over 100
 samples outside CI (``signoff sim CONFIG mirror_array --samples 100`` on a
 scratch configuration of the same cell, 2026-12-25) the array's four sigmas
-were 0.271 to 0.331 %, below the estimate of 0.36 %. The array of the earlier
+were 0.271 to 0.331 %, below the estimate of 0.36 %, on the cell of the sizes
+as they stand. The array of the earlier
 estimates, 25 by 20 um units, gave 0.307 to 0.337 % in the same way against
 its 0.31 %.
 
@@ -559,15 +560,15 @@ Sign-off gives the run in which all 19 were clean.
      - R1 2 x 1.41/10 parallel, R2 20 in series, RS1 to RS5 one unit each
      - 1059.7
    * - res_array_bandgap
-     - width 5.73, length 12.66, units 82, dummies 2
+     - width 5.73, length 12.665, units 82, dummies 2
      - R1 4 units and R2 38 units in series, RS1, RS2, RS3, RS7, RS8 and RS9
        4 units each, RS10 and RS11 8 units each, every resistor centred on
        the middle of the row
-     - 14376.3
+     - 14379.0
    * - res_array_rf
-     - width 0.35, length 199.405, units 102
-     - RF 102 units in series
-     - 18214.8
+     - width 0.35, length 198.985, units 80
+     - RF 80 units in series
+     - 14338.9
    * - res_array_short
      - width 0.35, length 1.0, units 1
      - R one unit, the shortest unit of the range
@@ -577,7 +578,7 @@ The two bandgap cells follow the sizes, and the parameters above are those
 of the sizes at the time of writing. Every core resistor of the sizes has a
 unit count, all share one width, and each value is its unit count times one
 unit value, R1's value over R1's units. The unit's ``length`` is the one that
-gives that value (4494.7 Ohm at 5.73 um), and every core resistor is a series
+gives that value (4495.9 Ohm at 5.73 um), and every core resistor is a series
 chain of its units. The row is built from the middle outwards. R1 and R2
 fill the middle, with R1's units spread evenly through R2's, here on units
 25, 36, 47 and 58 among R2's 21 to 62. Each RS then takes half its units on
@@ -589,8 +590,8 @@ counts for both R1 and R2, since only one resistor can take the middle unit.
 
 RF has no units in the sizes. Its cell takes the fewest 0.35 um units that
 reach its value at the longest unit of 200 um, and then the length that gives
-each unit an equal share, so 150 MOhm becomes 102 units of 199.405 um, about
-75 000 squares in 18215 um2. The value must come within 0.1 % of RF, which
+each unit an equal share, so 116.8 MOhm becomes 80 units of 198.985 um,
+about 58 400 squares in 14339 um2. The value must come within 0.1 % of RF, which
 only a unit of a few um could miss on the grid.
 
 ``res_array::unit_length WIDTH OHMS`` gives the ``length`` of one unit of a
@@ -660,17 +661,17 @@ the model's equations at tt.
      - 296.40 kOhm
      - 296.32 kOhm
    * - res_array_bandgap, R1 and RS1 to RS9
-     - 17.979 kOhm
-     - 17.978 kOhm
+     - 17.986 kOhm
+     - 17.986 kOhm
    * - res_array_bandgap, RS10 and RS11
-     - 35.958 kOhm
-     - 35.956 kOhm
+     - 35.973 kOhm
+     - 35.971 kOhm
    * - res_array_bandgap, R2
-     - 170.80 kOhm
-     - 170.78 kOhm
+     - 170.85 kOhm
+     - 170.84 kOhm
    * - res_array_rf, RF
-     - 150.00 MOhm
-     - 149.94 MOhm
+     - 116.80 MOhm
+     - 116.76 MOhm
 
 The default cell's values come from the bench, the others from the test's own
 deck, which drives each resistor's A end with its B end and SUB at ground.
@@ -678,8 +679,8 @@ All run on the netlists that the generator writes, with the kit's tt models.
 Signoff's run of the bench on the extracted default cell reads the same R1
 and R2 to five digits. The rows of res_array_bandgap and res_array_rf are
 from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25 after those cells
-followed the sizes. The sizes ask for 17.98, 35.96 and 170.81 kOhm and
-150 MOhm, and the test holds each simulated value to its hand value and to
+followed the sizes. The sizes ask for 17.98, 35.97 and 170.84 kOhm and
+116.8 MOhm, and the test holds each simulated value to its hand value and to
 the sizes within 0.3 %.
 
 The same test runs one unit of each of seven values from 4.5 kOhm to
@@ -823,17 +824,17 @@ The cells of ``lib/cells.tcl`` are:
      - 3.405
      - 2094.4
    * - mim_cap_cf
-     - w 27.8, l 27.8, 4 rows, 4 columns
-     - 16
-     - 24.998
-     - 26.137
-     - 14157.8
+     - w 29.43, l 29.43, 4 rows, 5 columns
+     - 20
+     - 35.000
+     - 36.585
+     - 19626.4
    * - mim_cap_cc
-     - w 27.42, l 27.42, 5 rows, 5 columns
+     - w 29.635, l 29.635, 5 rows, 5 columns
      - 25
-     - 38.005
-     - 39.731
-     - 21283.6
+     - 44.357
+     - 46.360
+     - 24637.9
    * - mim_cap_unit
      - w 2, l 2, one unit, no shield
      - 1
@@ -850,13 +851,14 @@ follow the sizes. The areas of mim_cap and mim_cap_unit are from the landing
 run named in the section Sign-off, and those of CF and CC from the run on the
 sizes named there.
 
-mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 25 pF and CC as
-38 pF at the time of writing. Each takes the fewest square units of at most
+mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 35 pF and CC as
+44.35 pF at the time of writing. Each takes the fewest square units of at most
 30 um that reach its value by the formula above, rounded up to fill an array
 whose columns equal its rows or exceed them by one, so that the array stays
 near square. The side is then the one on the grid that gives the value, which
-must come within 0.5 %. CF needs 14 units of 30 um and is drawn as 4 by 4
-units of 27.8 um, and CC needs 21 and is drawn as 5 by 5 units of 27.42 um.
+must come within 0.5 %. CF needs 20 units of 30 um and is drawn as 4 by 5
+units of 29.43 um, and CC needs 25 and is drawn as 5 by 5 units of
+29.635 um.
 
 Capacitance
 ~~~~~~~~~~~
@@ -928,11 +930,11 @@ run printed them.
      - 5
      - 1
    * - mim_cap_cf
-     - 7
-     - 1
+     - 10
+     - 2
    * - mim_cap_cc
-     - 9
-     - 1
+     - 8
+     - 2
    * - mim_cap_unit
      - 4
      - 1
@@ -1133,9 +1135,8 @@ Run on the sizes
 ~~~~~~~~~~~~~~~~
 
 When the bandgap's cells came to follow ``blocks/bandgap/sizes.tcl``, we ran
-``make layout``, then ``signoff run signoff/primitives.toml --only
-drc,lvs,pex`` and ``--only spec`` with signoff 1.6c in a working clone on
-2026-12-25. The list had 28 cells by then, with mirror_pair_load new.
+``make test`` in the work tree on 2026-12-25 at the commit that merged them,
+with signoff 1.6c. The list had 28 cells by then, with mirror_pair_load new.
 
 .. list-table:: Checks on the sizes
    :header-rows: 1
@@ -1292,16 +1293,16 @@ of pnp_array from the landing run and the others from the run on the sizes.
    * - pnp_array
      - 59.6
    * - mirror_pair_pmos5
-     - 3753.9
+     - 3753.4
    * - mirror_pair_input
-     - 1186.7
+     - 1187.7
    * - mirror_pair_load
-     - 317.6
+     - 207.2
    * - res_array_bandgap
      - 703.1
    * - res_array_rf
-     - 94.5
+     - 74.4
    * - mim_cap_cf
-     - 2601.5
+     - 3612.0
    * - mim_cap_cc
-     - 3926.1
+     - 4550.5

@@ -254,10 +254,16 @@ and the drains 0.07 pF. Before CX counted M7's gate the flow put CC at
 
 The filter that meets 64 uV everywhere has its pole near 39 Hz for any CF
 of the list, and the least area lies between 30 and 45 pF, where it is
-flat within 1 000 um2. The flow takes 35 pF with 117.4 MOhm. The noise at
+flat within 1 000 um2. The flow takes 35 pF with 116.8 MOhm. The noise at
 the worst point, sf at -40 C, is nearly all the PNP pair's. The lower pole
-also loosens the OTA's and the mirror's noise budgets at VREF, so the
-mirror now meets them at L = 8 um and the load and M7 at L = 12 um.
+also loosens the OTA's and the mirror's noise budgets at VREF, so the load
+and M7 now meet them at L = 12 um instead of 16 um. The mirror would meet
+its budgets at L = 8 um, where M2 gives 1.61 mV against the plan's 2.0 mV.
+The role table holds M2 to 1.5 mV instead, to widen the spread's margin
+(finding 22 of the design review), and that keeps the PMOS array at
+L = 12 um. At L = 8 um the array's own matching rows of the primitives,
+at most 0.0044 for the ratio of each device to M8 at 2 uA, read up to
+0.0059 in a trial sign-off.
 
 Results
 -------
@@ -272,15 +278,15 @@ The predicted figures of the run against the specification's limits are:
      - Limit or budget
      - Met
    * - sigma of VREF from mismatch
-     - 4.90 mV (3 sigma 1.20 % of 1.226 V)
+     - 4.66 mV (3 sigma 1.14 % of 1.226 V)
      - 6.25 mV (3 sigma 1.5 %)
      - yes
    * - noise at VREF, 10 Hz to 100 kHz, worst
-     - 63.99 uVrms at sf, -40 C, 62.2 uV of it from the PNP pair
+     - 63.99 uVrms at sf, -40 C, 62.3 uV of it from the PNP pair
      - 64 uVrms, 0.8 of the 80 uVrms limit
      - yes
    * - noise at VREF, tt, 27 C
-     - 41.58 uVrms
+     - 41.44 uVrms
      - 80 uVrms
      - yes
    * - supply current, tt, 27 C
@@ -297,7 +303,7 @@ The predicted figures of the run against the specification's limits are:
      - 50 ppm/C
      - yes
    * - loop at tt, 27 C
-     - 32.1 kHz and 76.4 degrees; least margin 75.4 degrees at ss, 125 C
+     - 32.1 kHz and 68.2 degrees; least margin 66.8 degrees at ss, 125 C
      - 45 degrees
      - yes
    * - least headroom margin
@@ -309,8 +315,8 @@ The predicted figures of the run against the specification's limits are:
      - 0.6 mV, the plan's budget
      - no
 
-The filter and CC cost 34 552 um2 together (17 052 um2 of RF and 17 500 um2
-of CF) and CC another 22 175 um2 of MIM, so with the arrays the stretch
+The filter costs 34 465 um2 (16 965 um2 of RF and 17 500 um2 of CF) and CC
+another 22 175 um2 of MIM, so with the arrays the stretch
 area row of 40 000 um2 will be missed unless the MIM sits over them.
 
 The R2/R1 term is over its own budget because the kit's res_xhigh_po
@@ -327,8 +333,8 @@ Second simulations
 
 Three sized devices alone on their benches, in ``tests/gmid_flow_test.tcl``,
 check the tables and the scaling by width. M5 carries 1.513 uA against its
-1.515 uA. M8, drawn as its 8 fingers, carries 3.016 uA against 3.030 uA
-with a gate capacitance of 2.980 pF against the flow's 2.981 pF, and M10
+1.515 uA. M8, drawn as its 12 fingers, carries 3.016 uA against 3.030 uA
+with a gate capacitance of 6.680 pF against the flow's 6.683 pF, and M10
 and M7 agree as closely. The EKV cases and the worked example of the
 reference document "gm/ID sizing with simulation automated through
 virtuoso-cli" (Step 3, W = 2.7 um for Id_need = 13.5 uA) check the width,
@@ -338,14 +344,14 @@ hand cases in ``tests/gmid_choice_test.tcl``.
 
 The flow's PNP term at sf, -40 C is checked against a hand integral of a
 1/f density taken from that corner's table at 100 Hz: 164.2 uV at VCORE
-against 160.2 uV by hand, and 62.2 uV at VREF against 62.2 uV.
+against 160.2 uV by hand, and 62.3 uV at VREF against 62.3 uV.
 
 The crossover is checked by a loop-gain simulation of the sized core and
 OTA at tt, 27 C, ``tests/gmid_loop_test.tcl``: kit devices with every
 finger its own instance, plain resistors, a .nodeset in place of the
-start-up and Middlebrook's double injection at G. It reads 29.0 kHz with
-76.7 degrees and a DC loop gain of 40.8 dB, against the flow's 32.1 kHz and
-76.4 degrees, within the case's 15 %. On the sizes before CX counted M7's
+start-up and Middlebrook's double injection at G. It reads 28.7 kHz with
+71.4 degrees and a DC loop gain of 40.8 dB, against the flow's 32.1 kHz and
+68.2 degrees, within the case's 15 %. On the sizes before CX counted M7's
 gate the same bench read 22.9 kHz against 32.1 kHz.
 
 .. include:: sizing_tables.rst

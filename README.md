@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands run everything from the pr
 | `make` | The main job. Builds every layout and netlist from source into `build/`, runs the project's own layout checks and signs off each configuration in `signoff/` |
 | `make test` | The project's own tests, then the main job |
 
-`make gmid` builds the gm/ID tables into `build/gmid/` (257 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. A test fails when they differ from what the flow writes.
+`make gmid` builds the gm/ID tables into `build/gmid/` (257 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. A test fails when they differ from what the flow writes. The bandgap's primitive cells in `lib/cells.tcl` are derived from those sizes, so `make` redraws them after `make sizes`.
 
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 | `lib/bench/` | the primitives' benches, the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise, and the loop-gain bench by double injection |
 | `checks/` | the project's own layout checks |
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
-| `blocks/bandgap/` | the bandgap's role table and the sizes the flow writes from it |
+| `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
 | `doc/` | design notes and the design review table |
