@@ -148,8 +148,12 @@ that stands.
        cores with taskset, 40 s of it in signoff. With the gm/ID tables
        (27 s) and four more PNP cells it took 148 s on two cores later that
        day, 37 s of it in signoff, at the commit that repaired the PNP
-       array's collector contacts. The rest is completed when the bandgap
-       benches land.
+       array's collector contacts. With the gm/ID tables at every corner and
+       temperature (257 runs), the loop-gain and cell tests and the
+       bandgap's cells drawn from the sizes, it took 188 s on two cores,
+       28 s of it in the tables, 107 s in the tests and 51 s in signoff, at
+       the commit that brought the sizing repair. The rest is completed when
+       the bandgap benches land.
    * - 8
      - The planted design faults move VREF to about 1 V. With the PNP drawn
        1:4 it is about 1.05 V at 27 C and 0.98 V at 125 C, and with M3 at
