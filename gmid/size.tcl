@@ -403,8 +403,7 @@ proc gmid::size::run {roles_path tables} {
     set roles [gmid::roles::load $roles_path]
     set design [gmid::roles::section $roles design {units vdd r1_units filter node_x crossover_max phase_margin start_up_current resistor_widths ratio_budget degeneration_tolerance}]
     gmid::roles::section $roles budgets {mismatch noise current}
-    set filter [gmid::roles::section $design filter {start noise_target capacitors rf_width rf_pitch mim_density}]
-    set start [gmid::roles::section $filter start {rf cf}]
+    set start [gmid::roles::section [gmid::roles::section $design filter {start noise_target capacitors rf_width rf_pitch mim_density}] start {rf cf}]
     set core [gmid::size::core $roles $tables]
     set vdd [dict get $design vdd]
     set groups [gmid::size::groups $roles]
@@ -434,10 +433,10 @@ proc gmid::size::run {roles_path tables} {
         dict set state resistors [gmid::size::resistors $state [dict get $chosen rf]]
         set state [gmid::size::realise $state]
         dict set state points [gmid::size::noise_points $state]
-        set filter [gmid::size::filter $state]
+        set choice [gmid::size::filter $state]
         lappend history [list [dict get $chosen rf] [dict get $chosen cf]]
-        set repeated [expr {[dict get $filter rf] == [dict get $chosen rf] && [dict get $filter cf] == [dict get $chosen cf]}]
-        set chosen $filter
+        set repeated [expr {[dict get $choice rf] == [dict get $chosen rf] && [dict get $choice cf] == [dict get $chosen cf]}]
+        set chosen $choice
         if {$repeated} {
             break
         }

@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source tests/harness.tcl
+source tests/gmid_harness.tcl
 source gmid/size.tcl
 source gmid/report.tcl
 set scratch [file join $root build tests gmid_flow]
@@ -55,13 +55,7 @@ proc second_run {state name} {
     set vsb [dict get $bench vsb]
     set vgs [dict get $size vgs]
     set vds [dict get $bench vds]
-    if {[gmid::polarity $kind] eq "p"} {
-        set source [expr {1.8 - $vsb}]
-        set nodes [list $source [expr {$source - $vgs}] [expr {$source - $vds}] 1.8]
-    } else {
-        set nodes [list $vsb [expr {$vsb + $vgs}] [expr {$vsb + $vds}] 0]
-    }
-    lassign $nodes vs vg vd vb
+    lassign [gmid_harness::lone_nodes $kind $vgs $vds $vsb] vb vs vg vd
     set lines [list "Second simulation of the sized $name" {*}[gmid::header sky130A tt]]
     lappend lines "vs s 0 $vs" "vg g 0 $vg" "vd d 0 $vd" "vb b 0 $vb"
     # the fingers as the layout draws them, one kit device each
