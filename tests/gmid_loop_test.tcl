@@ -5,6 +5,7 @@ cd $root
 source tests/harness.tcl
 source gmid/size.tcl
 source lib/bench/loop_gain.tcl
+source tests/bandgap_core.tcl
 set scratch [file join $root build tests gmid_loop]
 file delete -force $scratch
 file mkdir $scratch
@@ -15,75 +16,12 @@ if {[catch {gmid::size::run blocks/bandgap/roles.tcl build/gmid} state]} {
     exit
 }
 
-# A sized device as its fingers, each one kit device or a stack of them in
-# series from drain to source
-proc device {state name drain gate source bulk} {
-    set size [dict get $state sized $name]
-    set kind [dict get $size kind]
-    set stack [dict get $size stack]
-    set length [dict get $size [expr {$stack == 1 ? "l" : "unit"}]]
-    set width [format %.6g [dict get $size finger_w]]
-    set lines {}
-    for {set finger 1} {$finger <= [dict get $size fingers]} {incr finger} {
-        set from $drain
-        for {set part 1} {$part <= $stack} {incr part} {
-            set to [expr {$part == $stack ? $source : "[string tolower $name]_${finger}_$part"}]
-            lappend lines "x[string tolower $name]_${finger}_$part $from $gate $to $bulk [gmid::subckt $kind] w=$width l=$length"
-            set from $to
-        }
-    }
-    return $lines
-}
-
-proc resistor {state name first second} {
-    return "r[string tolower $name] $first $second [format %.6g [dict get $state resistors values $name value]]"
-}
-
-# The core and the OTA with the loop broken between the driver side of G,
-# at M7 and M8, and the gates of M1, M2, M3 and M9
-proc netlist {state} {
-    set pnp $gmid::core::pnp
-    set lines [list "vdd vdd 0 dc [dict get $state roles design vdd]"]
-    foreach {name drain} {M1 a M2 b M3 vcore M9 tail} {
-        set source s[string range [string tolower $name] 1 end]
-        lappend lines [resistor $state RS[string range $name 1 end] vdd $source] \
-            {*}[device $state $name $drain g $source vdd]
-    }
-    lappend lines [resistor $state RS8 vdd s8] {*}[device $state M8 gd gd s8 vdd]
-    lappend lines "xq1 0 0 a $pnp m=1" \
-        [resistor $state R1 b e8] "xq8 0 0 e8 $pnp m=[dict get $state roles core ratio]" \
-        [resistor $state R2 vcore e3] "xq3 0 0 e3 $pnp m=1" \
-        "cvcore vcore 0 1p"
-    lappend lines {*}[device $state M5 y a tail tail] {*}[device $state M6 x b tail tail]
-    lappend lines [resistor $state RS10 s10 0] {*}[device $state M10 y y s10 0]
-    lappend lines [resistor $state RS11 s11 0] {*}[device $state M11 x y s11 0]
-    lappend lines [resistor $state RS7 s7 0] {*}[device $state M7 gd x s7 0]
-    lappend lines "ccc x 0 [format %.6g [dict get $state loop cc]]" \
-        "vloop g gd dc 0" "iloop 0 gd dc 0"
-    return $lines
-}
-
-# near the PTAT state, since the bench has no start-up
-proc nodesets {state} {
-    set vdd [dict get $state roles design vdd]
-    set va [dict get [gmid::core::at build/gmid tt 27 $vdd] va]
-    set sized [dict get $state sized]
-    set g [expr {$vdd - [dict get $sized M8 degeneration] - [dict get $sized M8 vgs]}]
-    set load [expr {[dict get $sized M10 degeneration] + [dict get $sized M10 vgs]}]
-    set tail [expr {$va + [dict get $sized M5 vgs]}]
-    set values {}
-    foreach {node value} [list g $g a $va b $va x $load y $load tail $tail] {
-        lappend values "v($node)=[format %.4f $value]"
-    }
-    return ".nodeset [join $values]"
-}
-
-set netlist [netlist $state]
+set netlist [bandgap_core::netlist $state]
 set rs1 [format %.6g [dict get $state resistors values RS1 value]]
 set op [list "let branch_current = (v(vdd) - v(s1)) / $rs1" "let va_minus_vb = v(a) - v(b)" \
     "let vcore = v(vcore)" "print branch_current va_minus_vb vcore"]
 set lines [list "Loop gain of the sized bandgap core and OTA at tt, 27 C" {*}[gmid::header sky130A tt] \
-    ".temp 27" {*}$netlist [nodesets $state] {*}[loop_gain::control $netlist vloop iloop -op $op] .end]
+    ".temp 27" {*}$netlist [bandgap_core::nodesets $state build/gmid] {*}[loop_gain::control $netlist vloop iloop -op $op] .end]
 set output [harness::run_lines bandgap_loop $lines]
 if {[catch {
     set figures [loop_gain::parse $output]

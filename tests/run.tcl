@@ -33,6 +33,7 @@ set files [list \
     tests/gmid_flow_test.tcl tclsh \
     tests/loop_gain_test.tcl tclsh \
     tests/gmid_loop_test.tcl tclsh \
+    tests/gmid_tempco_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses

@@ -1,0 +1,71 @@
+# The gm/ID flow's box tempco and VREF against a temperature sweep of the sized core and OTA
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source tests/harness.tcl
+source gmid/size.tcl
+source tests/bandgap_core.tcl
+set scratch [file join $root build tests gmid_tempco]
+file delete -force $scratch
+file mkdir $scratch
+set tables build/gmid
+
+if {[catch {gmid::size::run blocks/bandgap/roles.tcl $tables} state]} {
+    harness::report tempco/flow_runs 0 $state
+    harness::finish
+    exit
+}
+
+# The sweep runs from 27 C out to each end, so that every point starts
+# from its neighbour's PTAT solution. The netlist has no start-up.
+set rs1 [format %.6g [dict get $state resistors values RS1 value]]
+set sweep {}
+foreach {name last step} {hot 125 1 cold -40 -1} {
+    lappend sweep "dc temp 27 $last $step" \
+        "let branch = (v(vdd) - v(s1)) / $rs1" \
+        "wrdata [file join $scratch sweep $name.txt] v(vcore) branch"
+}
+set lines [list "Temperature sweep of the sized bandgap core and OTA at tt" {*}[gmid::header sky130A tt] \
+    ".temp 27" {*}[bandgap_core::netlist $state] [bandgap_core::nodesets $state $tables] \
+    .control "set num_threads=1" "set wr_singlescale" "option reltol = 1e-5" {*}$sweep .endc .end]
+harness::run_lines sweep $lines
+
+# VREF and the branch current at every degree, each in the PTAT state
+set points {}
+if {[catch {
+    foreach name {hot cold} {
+        foreach row [gmid::run::data [file join $scratch sweep $name.txt] 3] {
+            dict set points [expr {round([lindex $row 0])}] [lrange $row 1 2]
+        }
+    }
+} message]} {
+    harness::report tempco/sweep_runs 0 $message
+    harness::finish
+    exit
+}
+expect_true tempco/every_degree {[dict size $points] == 166} "[dict size $points] points"
+set id [dict get $state sized M1 id]
+set off {}
+dict for {temp point} $points {
+    lassign $point vref branch
+    if {$branch < $id / 3} {
+        lappend off $temp
+    }
+}
+expect_true tempco/ptat_state {[llength $off] == 0} "branch current below a third of $id A at [join $off {, }] C"
+
+# box by hand: the spread of VREF over VREF at 27 C and 165 C
+set values [lmap {temp point} $points {lindex $point 0}]
+set low [tcl::mathfunc::min {*}$values]
+set high [tcl::mathfunc::max {*}$values]
+set nominal [lindex [dict get $points 27] 0]
+set box [expr {($high - $low) / ($nominal * 165) * 1e6}]
+set peak [lindex [dict keys $points] [lsearch -real $values $high]]
+
+set flow [dict get $state totals tempco corners tt]
+puts [format "tempco at tt: sweep %.2f ppm/C, peak at %d C, VREF at 27 C %.5f V; flow %.2f ppm/C, peak at %g C, VREF at 27 C %.5f V" \
+    $box $peak $nominal [dict get $flow box] [dict get $flow peak] [dict get $flow vref]]
+expect_near tempco/box_against_flow $box [dict get $flow box] 2.0
+expect_near tempco/vref_against_flow $nominal [dict get $flow vref] 1e-3
+
+harness::finish
