@@ -285,7 +285,8 @@ proc gmid::core::check_sweep {name ratio columns rows} {
     return $records
 }
 
-# A corner's sweep as records {temp current vbe3 dvbe} in rising temperature
+# A corner's sweep as records {temp current vbe3 dvbe ptat} in rising
+# temperature. The loop's mirror is ideal, so I3 R1 is delta-VBE.
 proc gmid::core::sweep {out corner} {
     variable sweep_columns
     variable ranges
@@ -307,5 +308,6 @@ proc gmid::core::sweep {out corner} {
     if {![string is entier -strict $ratio] || $ratio < $least || $ratio > $most} {
         error "gmid: table $path has a ratio of '$ratio', not a whole number from $least to $most"
     }
-    return [gmid::core::check_sweep "table $path" $ratio [dict get $table columns] [dict get $table rows]]
+    set records [gmid::core::check_sweep "table $path" $ratio [dict get $table columns] [dict get $table rows]]
+    return [lmap record $records {dict set record ptat [dict get $record dvbe]}]
 }

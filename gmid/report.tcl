@@ -32,8 +32,10 @@ proc gmid::report::sizes {state roles_path path} {
     lappend lines "resistors \{"
     dict for {name value} [dict get $resistors values] {
         set fields [list value [format %.6g [dict get $value value]] width [dict get $value width]]
-        if {[dict exists $value units]} {
-            lappend fields units [dict get $value units]
+        foreach key {units short} {
+            if {[dict exists $value $key]} {
+                lappend fields $key [dict get $value $key]
+            }
         }
         lappend lines "    $name [list $fields]"
     }
@@ -133,6 +135,9 @@ proc gmid::report::document {state roles_path path} {
     set rows {}
     dict for {name value} [dict get $resistors values] {
         set units [expr {[dict exists $value units] ? [dict get $value units] : "apart"}]
+        if {[dict exists $value short]} {
+            set units "$units, one of [dict get $value short] um"
+        }
         lappend rows [list $name [format %.4g [expr {[dict get $value value] / 1e3}]] $units [dict get $value width] \
             [format %.0f [dict get $value area]] [format %.3f [expr {[dict get $value sigma] * 100}]]]
     }
@@ -196,22 +201,15 @@ proc gmid::report::document {state roles_path path} {
     lappend lines {*}[gmid::report::table "Noise at VREF (at VCORE), uVrms from 10 Hz to 100 kHz" \
         [list Corner {*}[lmap temp $gmid::temperatures {string cat "$temp C"}]] $rows]
 
-    # box tempco
-    set tempco [dict get $totals tempco]
-    set core [dict get $state core]
-    set rows {}
-    dict for {corner box} [dict get $tempco corners] {
-        lappend rows [list $corner [format %.1f [dict get $box box]] [format %g [dict get $box peak]] [format %.4f [dict get $box vref]]]
-    }
-    lappend lines {*}[gmid::report::table "Box tempco of the ideal-loop core with R2/R1 = [dict get $core r2_units] / [dict get $core r1_units]" \
-        {Corner "Box (ppm/C)" "Peak (C)" "VREF at 27 C (V)"} $rows]
-
+    lappend lines {*}[gmid::report::ratio $state]
     # totals
     set mismatch [dict get $totals mismatch]
     set current [dict get $totals current]
     lassign [dict get $current worst] worst corner temp
     set nominal [dict get $noise nominal]
     set noisiest [dict get $noise worst]
+    set tempco [dict get $totals tempco]
+    set core [dict get $state core]
     set best [dict get $tempco best]
     set rows [list \
         [list "mismatch, sigma of VREF" "[gmid::report::milli [dict get $mismatch total]] mV" "[gmid::report::milli [dict get $mismatch limit]] mV" [gmid::report::verdict [dict get $mismatch total] [dict get $mismatch limit]]] \
@@ -220,8 +218,8 @@ proc gmid::report::document {state roles_path path} {
         [list "noise at VCORE, tt, 27 C" "[gmid::report::micro [dict get $nominal vcore]] uVrms" "none" "not a limit"] \
         [list "supply current, tt and 27 C" "[gmid::report::micro [dict get $current nominal]] uA" "[gmid::report::micro [dict get $current limit]] uA" [gmid::report::verdict [dict get $current nominal] [dict get $current limit]]] \
         [list "supply current, worst ($corner, $temp C)" "[gmid::report::micro $worst] uA" "[gmid::report::micro [dict get $current limit]] uA" [gmid::report::verdict $worst [dict get $current limit]]] \
-        [list "box tempco of the core, tt, R2/R1 of least box [format %.3f [dict get $best ratio]]" "[format %.1f [dict get $best box]] ppm/C" "none" "not a limit"] \
-        [list "box tempco of the core, worst with R2/R1 = [format %.3f [dict get $core ratio_r]] ([dict get $tempco worst corner])" "[format %.1f [dict get $tempco worst box]] ppm/C" "none" "not a limit"]]
+        [list "box tempco of the sized core, tt, R2/R1 of least box [format %.4f [dict get $best ratio]]" "[format %.1f [dict get $best box]] ppm/C" "none" "not a limit"] \
+        [list "box tempco of the sized core, worst with R2/R1 = [format %.4f [dict get $core ratio_r]] ([dict get $tempco worst corner])" "[format %.1f [dict get $tempco worst box]] ppm/C" "none" "not a limit"]]
     set ratio_budget [dict get $design ratio_budget]
     lappend rows [list "R2/R1 term of the sigma, at [dict get $resistors width] um" "[gmid::report::milli [dict get $resistors ratio_offset]] mV" "[gmid::report::milli $ratio_budget] mV" [gmid::report::verdict [dict get $resistors ratio_offset] $ratio_budget]]
     set margin [dict get $loop worst phase_margin]
@@ -257,6 +255,42 @@ proc gmid::report::document {state roles_path path} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# The tables of R2/R1: the choices with their box at tt and their array's
+# area, then the box at every corner with M3's current over M1's
+proc gmid::report::ratio {state} {
+    set ratio [dict get $state ratio]
+    set chosen [dict get $ratio chosen name]
+    set bound [dict get $ratio bound]
+    set best [dict get $ratio best]
+    set rows {}
+    foreach candidate [dict get $ratio candidates] {
+        set name [dict get $candidate name]
+        set verdict [expr {[dict get $candidate within] ? "within [format %g $bound] ppm/C" : "not within [format %g $bound] ppm/C"}]
+        if {$name eq $chosen} {
+            append verdict ", taken"
+        }
+        lappend rows [list $name [format %.4f [dict get $candidate ratio]] [format %.2f [dict get $candidate box]] \
+            [format %.0f [dict get $candidate area]] $verdict]
+    }
+    foreach {name reason} [dict get $ratio refused] {
+        lappend rows [list $name "" "" "" "not drawable: $reason"]
+    }
+    set lines [gmid::report::table "R2/R1 as it can be drawn, against the least box of [format %.2f [dict get $best box]] ppm/C at [format %.4f [dict get $best ratio]] on the sized core's tt sweep" \
+        {Choice R2/R1 "Box at tt (ppm/C)" "Array area (um2)" Verdict} $rows]
+
+    set tempco [dict get $state totals tempco]
+    set core [dict get $state core]
+    set rows {}
+    dict for {corner box} [dict get $tempco corners] {
+        set shares [dict get $tempco shares $corner]
+        lappend rows [list $corner [format %.1f [dict get $box box]] [format %g [dict get $box peak]] [format %.4f [dict get $box vref]] \
+            [join [lmap {temp share} $shares {format %.4f $share}] {, }]]
+    }
+    lappend lines {*}[gmid::report::table "Box tempco of the core with the sized M1, M2 and M3 and R2/R1 = [format %.4f [dict get $core ratio_r]]" \
+        [list Corner "Box (ppm/C)" "Peak (C)" "VREF at 27 C (V)" "M3 over M1 at [join $gmid::sized_core::shown {, }] C"] $rows]
+    return $lines
 }
 
 proc gmid::report::verdict {value limit} {

@@ -18,6 +18,7 @@ proc gmid::run::cores {} {
     # sets it to 1 for ngspice, so nproc is asked without the OMP variables.
     # It still counts only the CPUs of this process's affinity.
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is entier -strict $count]} {
+        puts stderr "gmid: the cores cannot be counted ([string trim $count]), so the ngspice runs go one at a time"
         return 1
     }
     return $count
@@ -25,7 +26,9 @@ proc gmid::run::cores {} {
 
 # Each job is a folder and the lines of its deck. The deck is written there as
 # deck.sp and run from that folder, with ngspice's output in run.txt. A run
-# that exits non-zero or prints an error fails, and every failure is named.
+# that exits non-zero or prints an error fails, and so does one in which
+# ngspice ignored a line, because it only warns of a line it cannot read.
+# Every failure is named, and a run that ends well leaves a file done.
 proc gmid::run::all {jobs} {
     variable running
     variable failed
@@ -52,7 +55,7 @@ proc gmid::run::start {folder lines} {
     set channel [open [file join $folder deck.sp] w]
     puts $channel [join $lines \n]
     close $channel
-    file delete -force [file join $folder run.txt]
+    file delete -force [file join $folder run.txt] [file join $folder done]
     set pipe [open "|sh -c {cd [list $folder] && exec ngspice -b deck.sp > run.txt 2>&1}" r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list gmid::run::finish $pipe $folder]
@@ -77,10 +80,31 @@ proc gmid::run::finish {pipe folder} {
     }
     if {$code} {
         lappend failed "$folder: ngspice exited with an error ([string trim $message])"
-    } elseif {[regexp -line -nocase {^.*(error|could not find|no such|unknown).*$} $text line]} {
+    } elseif {[regexp -line -nocase {^.*(error|could not find|no such|unknown|ignored).*$} $text line]} {
         lappend failed "$folder: [string trim $line]"
+    } else {
+        close [open [file join $folder done] w]
     }
     incr running -1
+}
+
+# The jobs whose folder does not hold the same deck, run to its end without
+# a failure
+proc gmid::run::stale {jobs} {
+    set stale {}
+    foreach {folder lines} $jobs {
+        set deck [file join $folder deck.sp]
+        if {[file exists [file join $folder done]] && [file exists $deck]} {
+            set channel [open $deck]
+            set text [read $channel]
+            close $channel
+            if {$text eq "[join $lines \n]\n"} {
+                continue
+            }
+        }
+        lappend stale $folder $lines
+    }
+    return $stale
 }
 
 # The columns of a wrdata file as a list of rows of numbers. ngspice writes

@@ -2,7 +2,7 @@
 #   tclsh gmid/size.tcl ROLES TABLES SIZES REPORT
 
 set here [file dirname [file normalize [info script]]]
-foreach part {kit table run roles dc noise mismatch pnp core spectrum tempco array loop filter totals} {
+foreach part {kit table run roles dc noise mismatch pnp core sized_core spectrum tempco array loop filter totals} {
     source [file join $here $part.tcl]
 }
 
@@ -11,8 +11,8 @@ namespace eval gmid::size {
     variable charge 1.602176634e-19
     # a gm target is met with this margin for parasitics
     variable margin 1.2
-    # rounds of device sizing and filter choice before the choice must repeat
-    variable rounds 4
+    # rounds of device sizing, R2/R1 and filter choice before both choices must repeat
+    variable rounds 6
 }
 
 proc gmid::size::vt {temp} {
@@ -23,9 +23,10 @@ proc gmid::size::vt {temp} {
 
 # core quantities
 
-# Branch current and R1 at tt and 27 C from the core table, and R2/R1 as
-# drawn: the ratio of least box tempco at tt, rounded to whole units of R1's
-# unit. In the core bench I R1 is delta-VBE, and VREF - I R2 is VBE of Q3.
+# Branch current, R1 and VBE of Q3 at tt and 27 C from the core table, and a
+# first R2/R1: the ratio of least box of the ideal-loop core at tt, in whole
+# units of R1's. The sized mirror then sets the ratio as drawn. In the core
+# bench I R1 is delta-VBE, and VREF - I R2 is VBE of Q3.
 proc gmid::size::core {roles tables} {
     set vdd [dict get $roles design vdd]
     set nominal [gmid::core::at $tables tt 27 $vdd]
@@ -35,14 +36,12 @@ proc gmid::size::core {roles tables} {
         error "gmid: the role table's r1_units '$r1_units' is not a whole number of at least 1"
     }
     set r2_units [expr {max(1, round([dict get $best ratio] * $r1_units))}]
-    set gain [expr {double($r2_units) / $r1_units}]
-    set r1 [dict get $nominal r1]
     set i [dict get $nominal current]
-    set vbe3 [expr {[dict get $nominal vref] - $i * [dict get $nominal r2]}]
-    return [dict create i $i r1 $r1 r2 [expr {$gain * $r1}] ratio_r $gain \
-        r1_units $r1_units r2_units $r2_units best $best \
-        vt [gmid::size::vt 27] ln_ratio [expr {log([dict get $roles core ratio])}] \
-        vref [expr {$vbe3 + $gain * $i * $r1}] r2_bench [dict get $nominal r2]]
+    set core [dict create i $i r1 [dict get $nominal r1] best $best \
+        vbe3 [expr {[dict get $nominal vref] - $i * [dict get $nominal r2]}] \
+        vt [gmid::size::vt 27] ln_ratio [expr {log([dict get $roles core ratio])}] r2_bench [dict get $nominal r2]]
+    return [gmid::size::with_ratio $core [dict create r1_units $r1_units r2_units $r2_units short "" \
+        ratio [expr {double($r2_units) / $r1_units}]]]
 }
 
 # The core quantities of the role table's expressions at a corner and
@@ -65,6 +64,53 @@ proc gmid::size::scales {roles tables core corner temp vdd} {
     set vref [expr {$vbe3 + [dict get $core ratio_r] * [dict get $row current] * [dict get $row r1]}]
     return [dict create current $current resistance $resistance drop [expr {$current * $resistance}] \
         va [dict get $row va] vref $vref r1 [dict get $row r1] i [dict get $row current]]
+}
+
+# The scales of every corner, temperature and supply for the core as it stands
+proc gmid::size::scale_all {state} {
+    set roles [dict get $state roles]
+    set vdd [dict get $roles design vdd]
+    foreach corner [dict keys $gmid::corners] {
+        foreach temp $gmid::temperatures {
+            foreach supply [list $vdd 1.62] {
+                dict set state scales $corner,$temp,$supply \
+                    [gmid::size::scales $roles [dict get $state tables] [dict get $state core] $corner $temp $supply]
+            }
+        }
+    }
+    return $state
+}
+
+# The array as drawn for the sized core sweep: its unit, the units of R1, R2
+# and each mirror device's RS, and R2's short unit
+proc gmid::size::drawn {state} {
+    set resistors [dict get $state resistors]
+    set core [dict get $state core]
+    set width [dict get $resistors width]
+    set rs {}
+    foreach name {M1 M2 M3} {
+        set key RS[string range $name 1 end]
+        if {![dict exists $resistors values $key]} {
+            error "gmid: $name has no degeneration resistor, but the sized core sweep draws one for each of M1, M2 and M3"
+        }
+        dict set rs $name [dict get $resistors values $key units]
+    }
+    set vdd [dict get $state roles design vdd]
+    return [dict create unit [dict create w $width l [res_array::unit_length $width [dict get $resistors unit]]] \
+        r1 [dict get $core r1_units] r2 [dict get $core r2_units] short [dict get $core short] rs $rs \
+        ratio [dict get $state roles core ratio] vdd $vdd va [dict get [gmid::core::at [dict get $state tables] tt 27 $vdd] va]]
+}
+
+# R2/R1 on the tt sweep of the sized mirror, with the sweeps of every corner
+proc gmid::size::choose_ratio {state} {
+    variable box_bound
+    set sweeps [gmid::sized_core::sweeps $state [gmid::size::drawn $state]]
+    set sweep [dict get $sweeps tt]
+    lassign [gmid::size::ratio_candidates $state [dict get [gmid::size::least_box $sweep] ratio]] candidates refused
+    set choice [gmid::size::ratio_choice $sweep $candidates $box_bound]
+    dict set choice refused $refused
+    dict set choice sweeps $sweeps
+    return $choice
 }
 
 # expressions of the role table
@@ -409,19 +455,14 @@ proc gmid::size::run {roles_path tables} {
     set groups [gmid::size::groups $roles]
 
     set state [dict create roles $roles tables $tables core $core sized {} scales {}]
-    foreach corner [dict keys $gmid::corners] {
-        foreach temp $gmid::temperatures {
-            foreach supply [list $vdd 1.62] {
-                dict set state scales $corner,$temp,$supply [gmid::size::scales $roles $tables $core $corner $temp $supply]
-            }
-        }
-    }
 
-    # Devices are sized against a filter, and the filter is chosen from the
-    # sized devices' noise, so the two are repeated until the choice holds
+    # Devices are sized against a filter and an R2/R1, the filter is chosen
+    # from the sized devices' noise and R2/R1 from a sweep of the sized
+    # mirror, so the three are repeated until both choices hold
     set chosen [dict create rf [dict get $start rf] cf [dict get $start cf]]
     set history {}
     for {set round 1} {$round <= $rounds} {incr round} {
+        set state [gmid::size::scale_all $state]
         dict set state pole [gmid::size::pole [dict get $chosen rf] [dict get $chosen cf]]
         dict set state sized {}
         dict for {group members} $groups {
@@ -432,17 +473,26 @@ proc gmid::size::run {roles_path tables} {
         set state [gmid::size::headroom $state]
         dict set state resistors [gmid::size::resistors $state [dict get $chosen rf]]
         set state [gmid::size::realise $state]
+        dict set state ratio [gmid::size::choose_ratio $state]
         dict set state points [gmid::size::noise_points $state]
         set choice [gmid::size::filter $state]
-        lappend history [list [dict get $chosen rf] [dict get $chosen cf]]
-        set repeated [expr {[dict get $choice rf] == [dict get $chosen rf] && [dict get $choice cf] == [dict get $chosen cf]}]
+        set ratio [dict get $state ratio chosen]
+        lappend history [list [dict get $chosen rf] [dict get $chosen cf] [dict get $ratio name]]
+        set kept 1
+        foreach key {r1_units r2_units short} {
+            if {[dict get $ratio $key] ne [dict get $state core $key]} {
+                set kept 0
+            }
+        }
+        set repeated [expr {$kept && [dict get $choice rf] == [dict get $chosen rf] && [dict get $choice cf] == [dict get $chosen cf]}]
         set chosen $choice
         if {$repeated} {
             break
         }
+        dict set state core [gmid::size::with_ratio [dict get $state core] $ratio]
     }
     if {!$repeated} {
-        error "gmid: the filter choice did not repeat in $rounds rounds of sizing: [join [lmap item $history {format "%.4g Ohm with %.4g F" {*}$item}] {, then }]"
+        error "gmid: the filter and R2/R1 did not repeat in $rounds rounds of sizing: [join [lmap item $history {format "%.4g Ohm with %.4g F and %s" {*}$item}] {, then }]"
     }
     dict set state filter $chosen
     dict set state rounds $round
@@ -460,6 +510,7 @@ if {[info script] eq $::argv0} {
     lassign $argv roles tables sizes report
     if {[catch {
         set state [gmid::size::run $roles $tables]
+        puts [join [gmid::report::ratio $state] \n]
         gmid::report::sizes $state $roles $sizes
         gmid::report::document $state $roles $report
     } message]} {

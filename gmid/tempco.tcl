@@ -1,14 +1,17 @@
-# Box tempco of VREF = VBE3 + (R2/R1) delta-VBE over the core's temperature sweep
+# Box tempco of VREF = VBE3 + (R2/R1) I3 R1 over the core's temperature sweep, and the choice of R2/R1
 
 namespace eval gmid::size {
     # the ratio is searched from half to one and a half times the ratio
     # that gives equal ends, on a grid and then by golden section
     variable box_span {0.5 1.5}
     variable box_points 200
+    # whole units of R2 are kept while their box lies within this of the least, in ppm/C
+    variable box_bound 1.0
 }
 
 # The box of one ratio: (VREF max - VREF min) / (VREF at 27 C x the span of
-# the sweep), in ppm/C, with the temperature of the peak
+# the sweep), in ppm/C, with the temperature of the peak. Each record of the
+# sweep gives VBE of Q3 and ptat, the drop I3 R1 that R2/R1 multiplies.
 proc gmid::size::box {sweep ratio} {
     if {[llength $sweep] < 2} {
         error "gmid: the temperature sweep holds [llength $sweep] points; a box needs two or more"
@@ -18,7 +21,7 @@ proc gmid::size::box {sweep ratio} {
     set nominal {}
     foreach record $sweep {
         set temp [dict get $record temp]
-        set vref [expr {[dict get $record vbe3] + $ratio * [dict get $record dvbe]}]
+        set vref [expr {[dict get $record vbe3] + $ratio * [dict get $record ptat]}]
         if {$low eq {} || $vref < $low} {
             set low $vref
         }
@@ -48,9 +51,9 @@ proc gmid::size::least_box {sweep} {
     variable box_points
     set first [lindex $sweep 0]
     set last [lindex $sweep end]
-    set rise [expr {[dict get $last dvbe] - [dict get $first dvbe]}]
+    set rise [expr {[dict get $last ptat] - [dict get $first ptat]}]
     if {$rise <= 0} {
-        error "gmid: delta-VBE of the temperature sweep does not rise with temperature"
+        error "gmid: I3 R1 of the temperature sweep does not rise with temperature"
     }
     set equal [expr {([dict get $first vbe3] - [dict get $last vbe3]) / $rise}]
     if {$equal <= 0} {
@@ -83,4 +86,50 @@ proc gmid::size::least_box {sweep} {
     set result [gmid::size::box $sweep [expr {($a + $b) / 2}]]
     dict set result equal_ends $equal
     return $result
+}
+
+# R2/R1 from a list of drawable candidates, each a dict with at least a name,
+# its ratio and its area. The first is R2 in whole units at the role table's
+# count of R1 units, and it is kept while its box lies within the bound of
+# the least box. Otherwise the candidate of least area within the bound is
+# taken, or, with none within it, the one of least box, marked unmet.
+proc gmid::size::ratio_choice {sweep candidates bound} {
+    if {[llength $candidates] == 0} {
+        error "gmid: there is no drawable R2/R1 to choose from"
+    }
+    set best [gmid::size::least_box $sweep]
+    set rated {}
+    foreach candidate $candidates {
+        foreach key {name ratio area} {
+            if {![dict exists $candidate $key]} {
+                error "gmid: an R2/R1 candidate has no '$key': $candidate"
+            }
+        }
+        set box [gmid::size::box $sweep [dict get $candidate ratio]]
+        dict set candidate box [dict get $box box]
+        dict set candidate peak [dict get $box peak]
+        dict set candidate vref [dict get $box vref]
+        dict set candidate excess [expr {[dict get $box box] - [dict get $best box]}]
+        dict set candidate within [expr {[dict get $candidate excess] <= $bound}]
+        lappend rated $candidate
+    }
+    set chosen [lindex $rated 0]
+    if {![dict get $chosen within]} {
+        set chosen {}
+        foreach candidate $rated {
+            if {[dict get $candidate within] && ($chosen eq {} || [dict get $candidate area] < [dict get $chosen area])} {
+                set chosen $candidate
+            }
+        }
+    }
+    set unmet 0
+    if {$chosen eq {}} {
+        set unmet 1
+        foreach candidate $rated {
+            if {$chosen eq {} || [dict get $candidate box] < [dict get $chosen box]} {
+                set chosen $candidate
+            }
+        }
+    }
+    return [dict create best $best candidates $rated chosen $chosen bound $bound unmet $unmet]
 }

@@ -72,16 +72,19 @@ proc gmid::size::totals {state} {
     }
     set current [dict create nominal $nominal worst $worst limit [dict get $roles budgets current]]
 
-    # box tempco of R2/R1 as drawn at every corner
+    # box tempco of R2/R1 as drawn at every corner, on the sweeps of the
+    # sized mirror, with M3's current over M1's
     set boxes {}
+    set shares {}
     set worst {}
-    foreach corner [dict keys $gmid::corners] {
-        set box [gmid::size::box [gmid::core::sweep [dict get $state tables] $corner] [dict get $core ratio_r]]
+    dict for {corner sweep} [dict get $state ratio sweeps] {
+        set box [gmid::size::box $sweep [dict get $core ratio_r]]
         dict set boxes $corner $box
+        dict set shares $corner [gmid::sized_core::shares $sweep]
         if {$worst eq {} || [dict get $box box] > [dict get $worst box]} {
             set worst [dict merge $box [dict create corner $corner]]
         }
     }
-    set tempco [dict create corners $boxes worst $worst best [dict get $core best]]
+    set tempco [dict create corners $boxes worst $worst best [dict get $state ratio best] shares $shares]
     return [dict create mismatch $mismatch noise $noise current $current tempco $tempco]
 }

@@ -20,7 +20,7 @@ proc parabola {peak {reverse 0}} {
         set kelvin [expr {$temp + 273.15}]
         set dvbe [expr {$s * $kelvin}]
         set vbe3 [expr {1.2 - $r0 * $dvbe - $c * ($temp - $peak) ** 2}]
-        lappend sweep [dict create temp $temp current 3e-6 vbe3 $vbe3 dvbe $dvbe]
+        lappend sweep [dict create temp $temp current 3e-6 vbe3 $vbe3 dvbe $dvbe ptat $dvbe]
     }
     return $sweep
 }
@@ -52,8 +52,66 @@ expect_true box/hand_peak {[dict get $box peak] == 0}
 # garbled sweeps
 expect_error box/no_27 {*no point at 27 C*} {gmid::size::box [lrange $sweep 0 10] 10.0}
 expect_error box/one_point {*holds 1 points*} {gmid::size::box [lrange $sweep 0 0] 10.0}
-set falling [lmap record $sweep {dict set record dvbe [expr {1.0 - [dict get $record dvbe]}]}]
-expect_error box/falling_dvbe {*does not rise with temperature*} {gmid::size::least_box $falling}
+set falling [lmap record $sweep {dict set record ptat [expr {1.0 - [dict get $record ptat]}]}]
+expect_error box/falling_ptat {*does not rise with temperature*} {gmid::size::least_box $falling}
+
+# R2/R1 choice among drawable candidates
+
+# The ratio above the least box at which the box exceeds the least by
+# excess ppm/C, by bisection on the parabola's box
+proc ratio_past {sweep excess} {
+    set best [gmid::size::least_box $sweep]
+    set low [dict get $best ratio]
+    set high [expr {$low + 0.5}]
+    for {set n 0} {$n < 60} {incr n} {
+        set middle [expr {($low + $high) / 2}]
+        if {[dict get [gmid::size::box $sweep $middle] box] - [dict get $best box] > $excess} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+proc candidate {name ratio area} {
+    return [dict create name $name ratio $ratio area $area]
+}
+
+set sweep [parabola 0]
+set least [dict get [gmid::size::least_box $sweep] ratio]
+
+# whole units within the bound are kept, though another choice is smaller
+set choice [gmid::size::ratio_choice $sweep [list [candidate whole [ratio_past $sweep 0.5] 100] [candidate part $least 90]] 1.0]
+expect_true ratio/whole_kept {[dict get $choice chosen name] eq "whole" && ![dict get $choice unmet]} [dict get $choice chosen]
+expect_near ratio/whole_excess [dict get [lindex [dict get $choice candidates] 0] excess] 0.5 1e-6
+
+# whole units past the bound give way to the least area within it, in both orders
+set within_large [candidate large [ratio_past $sweep 0.2] 120]
+set within_small [candidate small $least 110]
+set outside [candidate outside [ratio_past $sweep 0.5] 50]
+foreach {order rest} [list first [list $within_large $within_small $outside] second [list $outside $within_small $within_large]] {
+    set choice [gmid::size::ratio_choice $sweep [list [candidate whole [ratio_past $sweep 3.0] 100] {*}$rest] 0.4]
+    expect_true ratio/least_area_$order {[dict get $choice chosen name] eq "small"} [dict get $choice chosen]
+}
+
+# just past and just inside the bound of 1 ppm/C
+foreach {case excess name} {just_past 1.01 part just_inside 0.99 whole} {
+    set choice [gmid::size::ratio_choice $sweep [list [candidate whole [ratio_past $sweep $excess] 100] [candidate part $least 110]] 1.0]
+    expect_true ratio/$case {[dict get $choice chosen name] eq $name} [dict get $choice chosen]
+}
+
+# with none within the bound the least box is taken and marked unmet, in both orders
+set near [candidate near [ratio_past $sweep 2.0] 200]
+set far [candidate far [ratio_past $sweep 4.0] 100]
+foreach {order list} [list first [list $far $near] second [list $near $far]] {
+    set choice [gmid::size::ratio_choice $sweep $list 1.0]
+    expect_true ratio/none_within_$order {[dict get $choice chosen name] eq "near" && [dict get $choice unmet]} [dict get $choice chosen]
+}
+
+# garbled candidates
+expect_error ratio/none {*no drawable R2/R1*} {gmid::size::ratio_choice $sweep {} 1.0}
+expect_error ratio/no_area {*candidate has no 'area'*} {gmid::size::ratio_choice $sweep [list [dict create name whole ratio $least]] 1.0}
 
 # worst noise
 

@@ -38,6 +38,25 @@ set child [file join $scratch cores.tcl]
 harness::rewrite $child [list "source gmid/run.tcl" "puts \[gmid::run::cores\]"]
 set limited [exec taskset -c 0,1 tclsh $child]
 expect_true cores/affinity {$limited == $pair} "$limited cores under taskset -c 0,1 against nproc's $pair"
+
+# with no nproc on the path the runner says so and runs one deck at a time
+set empty [file join $scratch empty_path]
+file mkdir $empty
+catch {exec env PATH=$empty [info nameofexecutable] $child 2>@1} said
+expect_true cores/no_nproc {[lindex [split [string trim $said] \n] end] == 1 && [string match "*cores cannot be counted*" $said]} $said
+
+# a deck that ran to its end is not run again, unless its text changed
+set folder [file join $scratch stale]
+set deck {"Stale check" "vd d 0 dc 1" "rd d 0 1k" .control "set num_threads=1" op .endc .end}
+gmid::run::all [list $folder $deck]
+expect_true stale/done_skipped {[gmid::run::stale [list $folder $deck]] eq {}}
+set changed [lreplace $deck 2 2 "rd d 0 2k"]
+expect_true stale/changed_run {[gmid::run::stale [list $folder $changed]] eq [list $folder $changed]}
+file delete [file join $folder done]
+expect_true stale/unfinished_run {[gmid::run::stale [list $folder $deck]] eq [list $folder $deck]}
+set failing [lreplace $deck 2 2 "rd d nowhere_at_all"]
+expect_error stale/ignored_line_fails "*stale*ignored*" {gmid::run::all [list $folder $failing]}
+expect_true stale/failed_run {[gmid::run::stale [list $folder $failing]] eq [list $folder $failing]}
 set env(GMID_JOBS) 3
 expect_true cores/jobs_win {[gmid::run::cores] == 3} [gmid::run::cores]
 set env(GMID_JOBS) 1

@@ -150,7 +150,8 @@ proc bandgap::cells::mirror {sizes cell} {
 # resistors
 
 # Core resistors as a dict of name to units, with their shared width and
-# unit value. Every resistor with units but RF is one.
+# unit value, and a dict of name to the length of its one short unit for
+# each resistor that has one. Every resistor with units but RF is one.
 proc bandgap::cells::core {sizes} {
     variable unit_tolerance
     set resistors [dict get $sizes resistors]
@@ -160,9 +161,13 @@ proc bandgap::cells::core {sizes} {
         }
         bandgap::cells::value $sizes resistors $name units int
     }
+    if {[dict exists $resistors R1 short]} {
+        error "bandgap cells: R1 has a short unit, but R1 sets the unit value"
+    }
     set width [bandgap::cells::value $sizes resistors R1 width]
     set unit [expr {double([bandgap::cells::value $sizes resistors R1 value]) / [dict get $resistors R1 units]}]
     set units {}
+    set shorts {}
     foreach name [lsort -dictionary [dict keys $resistors]] {
         if {[catch {dict exists [dict get $resistors $name] units} has_units]} {
             error "bandgap cells: $name of resistors is not a Tcl dict: '[dict get $resistors $name]'"
@@ -179,14 +184,25 @@ proc bandgap::cells::core {sizes} {
         if {$own_width != $width} {
             error "bandgap cells: core resistors differ in width, R1 $width um and $name $own_width um"
         }
-        set own_unit [expr {double($value) / $count}]
+        # a short unit counts among the units and its value comes off first
+        set whole $count
+        if {[dict exists $resistors $name short]} {
+            set short [bandgap::cells::value $sizes resistors $name short]
+            if {$count < 2} {
+                error "bandgap cells: $name has a short unit among $count units, so it has no whole unit to set its unit value"
+            }
+            dict set shorts $name $short
+            set value [expr {$value - [res_array::unit_ohms $width $short]}]
+            incr whole -1
+        }
+        set own_unit [expr {double($value) / $whole}]
         if {abs($own_unit - $unit) > $unit_tolerance * $unit} {
-            error [format "bandgap cells: core resistors differ in unit value, R1 %.6g Ohm and %s %.6g Ohm (%s Ohm over %d units)" \
-                $unit $name $own_unit $value $count]
+            error [format "bandgap cells: core resistors differ in unit value, R1 %.6g Ohm and %s %.6g Ohm (%s Ohm over %d whole units)" \
+                $unit $name $own_unit $value $whole]
         }
         dict set units $name $count
     }
-    return [list $units $width $unit]
+    return [list $units $width $unit $shorts]
 }
 
 # Unit numbers as a short list, runs written as ranges
@@ -244,21 +260,42 @@ proc bandgap::cells::row {units} {
     return [concat $left $middle [lreverse $left]]
 }
 
-proc bandgap::cells::resistor_array {sizes} {
+# The core array's parameters from its units, width and unit value. A
+# resistor's short unit is its unit nearest the middle of the row.
+proc bandgap::cells::array {units width unit {shorts {}}} {
     variable dummies
-    lassign [bandgap::cells::core $sizes] units width unit
     set row [bandgap::cells::row $units]
     set names [concat R1 R2 [lsort -dictionary [dict keys [dict remove $units R1 R2]]]]
     set list {}
+    set lengths {}
+    set middle [expr {([llength $row] - 1) / 2.0}]
     foreach name $names {
         set numbers {}
         foreach index [lsearch -all -exact $row $name] {
             lappend numbers [expr {$index + 1}]
         }
         lappend list $name series [bandgap::cells::ranges $numbers]
+        if {[dict exists $shorts $name]} {
+            set nearest [lindex $numbers 0]
+            foreach number $numbers {
+                if {abs($number - 1 - $middle) < abs($nearest - 1 - $middle)} {
+                    set nearest $number
+                }
+            }
+            dict set lengths $nearest [dict get $shorts $name]
+        }
     }
-    return [list res_array [list width $width length [res_array::unit_length $width $unit] \
-        units [llength $row] dummies $dummies resistors $list matched $names]]
+    set params [list width $width length [res_array::unit_length $width $unit] \
+        units [llength $row] dummies $dummies resistors $list matched $names]
+    if {[dict size $lengths]} {
+        dict set params lengths $lengths
+    }
+    return $params
+}
+
+proc bandgap::cells::resistor_array {sizes} {
+    lassign [bandgap::cells::core $sizes] units width unit shorts
+    return [list res_array [bandgap::cells::array $units $width $unit $shorts]]
 }
 
 # RF in the fewest series units that the longest unit allows

@@ -19,8 +19,9 @@ benches {
 # PNP noise table: current per side in uA, units of the single side
 pnp {currents {1 2 3 5 7 10 15 20} units {1 2 4} ratio 8}
 
-# core bench with an ideal loop, for the headroom rules at every corner
-core {current 3e-6 ratio 8 unit {w 2.85 l 12.5} r1_units 2 r2_units 20}
+# Core bench with an ideal loop, for the headroom rules at every corner. Its
+# resistors are units of the core's array as drawn.
+core {current 3e-6 ratio 8 unit {w 5.73 l 12.665} r1_units 4 r2_units 38}
 
 # fixed-seed mismatch run of each kind
 mismatch {samples 200 seed 11 geometries {{10 2} {20 8}} gmid 15}
