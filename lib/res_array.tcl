@@ -11,6 +11,8 @@ namespace eval res_array {
         {dummies int  1 4}
     }
     variable widths {0.35 0.69 1.41 2.85 5.73}
+    # the shortest l of a unit, and of a short unit in 'lengths'
+    variable shortest 1.0
     # characters of the parameters on one line
     variable longest 2000
 
@@ -21,6 +23,9 @@ namespace eval res_array {
     variable body_offset 0.16
     variable ring_width 0.5
     variable ring_clearance 0.5
+    # Magic's GDS output draws the p+ implant this far around the tap ring,
+    # outside the drawn cell
+    variable implant 0.125
 
     # Tracks run on metal 2 in the channels above and below the heads. The
     # track is 0.06 um wider than its vias, for Magic's met2.5 rule.
@@ -200,7 +205,7 @@ proc res_array::check {params} {
             error "res_array: parameter '$key' is missing"
         }
     }
-    pohaku::check_params res_array $table [dict remove $params resistors matched]
+    pohaku::check_params res_array $table [dict remove $params resistors matched lengths]
 
     set width [dict get $params width]
     if {[lsearch -real $widths $width] < 0} {
@@ -210,11 +215,21 @@ proc res_array::check {params} {
     if {![pohaku::on_grid $length]} {
         error "res_array: length $length is off the $pohaku::grid um grid"
     }
+    set short [res_array::short_units $params]
     set resistors [res_array::resistors $params]
+    res_array::check_short $short $resistors
     res_array::check_matched $params $resistors
 
+    # An empty 'lengths' is dropped, so that the cell and its netlist are
+    # those of the same parameters without it
+    set keys {resistors matched}
+    if {[dict size $short]} {
+        lappend keys lengths
+    } else {
+        dict unset params lengths
+    }
     # one line each, for the netlist's title and the cell's properties
-    foreach key {resistors matched} {
+    foreach key $keys {
         dict set params $key [string trim [regsub -all {\s+} [dict get $params $key] " "]]
     }
 
@@ -224,6 +239,73 @@ proc res_array::check {params} {
         error "res_array: the parameters take [string length $params] characters on one line, more than the $longest that the cell can keep"
     }
     return $params
+}
+
+# The units drawn shorter than 'length', as a dict of unit number to its l,
+# from parameter 'lengths'; empty when the key is absent or empty. Each unit
+# may be named once, with an l on the grid from the shortest unit up to, but
+# not including, 'length'.
+proc res_array::short_units {params} {
+    variable shortest
+    if {![dict exists $params lengths]} {
+        return {}
+    }
+    set text [dict get $params lengths]
+    if {[catch {llength $text} count] || $count % 2} {
+        error "res_array: parameter 'lengths' is not a Tcl dict of unit numbers and lengths: '$text'"
+    }
+    set units [dict get $params units]
+    set length [dict get $params length]
+    set short {}
+    foreach {item value} $text {
+        if {![regexp {^[0-9]+$} $item]} {
+            error "res_array: parameter 'lengths' has a garbled unit '$item'"
+        }
+        scan $item %d unit
+        if {$unit < 1 || $unit > $units} {
+            error "res_array: parameter 'lengths' names unit $unit, but the units drawn are 1 to $units"
+        }
+        if {[dict exists $short $unit]} {
+            error "res_array: parameter 'lengths' names unit $unit twice"
+        }
+        # NaN passes 'string is double' and every comparison
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            error "res_array: the length of unit $unit in 'lengths' must be a number, not '$value'"
+        }
+        if {$value < $shortest} {
+            error "res_array: the length $value of unit $unit in 'lengths' is below $shortest, the shortest unit"
+        }
+        if {$value >= $length} {
+            error "res_array: the length $value of unit $unit in 'lengths' is not below 'length' $length; a unit of full length needs no entry"
+        }
+        if {![pohaku::on_grid $value]} {
+            error "res_array: the length $value of unit $unit in 'lengths' is off the $pohaku::grid um grid"
+        }
+        dict set short $unit $value
+    }
+    return $short
+}
+
+# A short unit must belong to a series resistor. The units of a parallel
+# resistor stay equal, and a unit that no resistor names is drawn as a dummy
+# of full length.
+proc res_array::check_short {short resistors} {
+    set owner {}
+    foreach row $resistors {
+        lassign $row name mode numbers
+        foreach unit $numbers {
+            dict set owner $unit [list $name $mode]
+        }
+    }
+    foreach unit [lsort -integer [dict keys $short]] {
+        if {![dict exists $owner $unit]} {
+            error "res_array: unit $unit has a length in 'lengths', but no resistor names it"
+        }
+        lassign [dict get $owner $unit] name mode
+        if {$mode ne "series"} {
+            error "res_array: unit $unit of parallel resistor '$name' has a length in 'lengths', but only units of a series resistor may be short"
+        }
+    }
 }
 
 # Expands one unit list: numbers and ranges such as 3-6 or 6-3, in chain order
@@ -296,16 +378,29 @@ proc res_array::resistors {params} {
     return $rows
 }
 
-# Resistors named in matched must share one centroid
+# Resistors named in matched must share one centroid. Each unit counts with
+# its l, so a short unit weighs less; with no short unit this is the mean of
+# the unit numbers.
 proc res_array::check_matched {params resistors} {
     set text [dict get $params matched]
     if {[catch {llength $text}]} {
         error "res_array: parameter 'matched' is not a Tcl list: '$text'"
     }
+    # each l in grid steps, so that the sums are whole numbers
+    set short [res_array::short_units $params]
+    set steps [expr {round([dict get $params length] / $pohaku::grid)}]
     set known {}
     foreach row $resistors {
         lassign $row name mode numbers
-        dict set known $name $numbers
+        set weights {}
+        foreach unit $numbers {
+            if {[dict exists $short $unit]} {
+                lappend weights [expr {round([dict get $short $unit] / $pohaku::grid)}]
+            } else {
+                lappend weights $steps
+            }
+        }
+        dict set known $name [list $numbers $weights]
     }
     set seen {}
     foreach name $text {
@@ -320,19 +415,26 @@ proc res_array::check_matched {params resistors} {
     if {[llength $seen] < 2} {
         return
     }
-    # compared as fractions, sum_a / n_a against sum_b / n_b
+    # compared as fractions, sum_a / n_a against sum_b / n_b, where a sum
+    # adds each unit number times its l and n adds the l
     set first [lindex $seen 0]
-    set units_a [dict get $known $first]
-    set sum_a [tcl::mathop::+ {*}$units_a]
+    lassign [res_array::moments {*}[dict get $known $first]] sum_a n_a
     foreach name [lrange $seen 1 end] {
-        set units_b [dict get $known $name]
-        set sum_b [tcl::mathop::+ {*}$units_b]
-        if {$sum_a * [llength $units_b] != $sum_b * [llength $units_a]} {
+        lassign [res_array::moments {*}[dict get $known $name]] sum_b n_b
+        if {$sum_a * $n_b != $sum_b * $n_a} {
             error [format "res_array: %s and %s do not share a centroid (units centred on %.3f and %.3f)" \
-                $first $name [expr {double($sum_a) / [llength $units_a]}] \
-                [expr {double($sum_b) / [llength $units_b]}]]
+                $first $name [expr {double($sum_a) / $n_a}] [expr {double($sum_b) / $n_b}]]
         }
     }
+}
+
+# The sum of the unit numbers times their weights, and the sum of the weights
+proc res_array::moments {numbers weights} {
+    set sum 0
+    foreach unit $numbers weight $weights {
+        incr sum [expr {$unit * $weight}]
+    }
+    return [list $sum [tcl::mathop::+ {*}$weights]]
 }
 
 proc res_array::ports {params} {
@@ -345,12 +447,15 @@ proc res_array::ports {params} {
     return $ports
 }
 
-# Every drawn segment from the left, as {instance top bottom}. A series
+# Every drawn segment from the left, as {instance top bottom l}. A series
 # chain starts at the bottom of its first unit and turns at each unit, so
-# every inner node joins two heads at the same end.
+# every inner node joins two heads at the same end. l is 'length', or a
+# short unit's own l from 'lengths'.
 proc res_array::segments {params} {
     set units [dict get $params units]
     set dummies [dict get $params dummies]
+    set length [dict get $params length]
+    set short [res_array::short_units $params]
     set slots {}
     for {set unit 1} {$unit <= $units} {incr unit} {
         dict set slots $unit [list DUMMY_U$unit SUB SUB]
@@ -376,13 +481,17 @@ proc res_array::segments {params} {
     }
     set segments {}
     for {set i 1} {$i <= $dummies} {incr i} {
-        lappend segments [list DUMMY_L$i SUB SUB]
+        lappend segments [list DUMMY_L$i SUB SUB $length]
     }
     for {set unit 1} {$unit <= $units} {incr unit} {
-        lappend segments [dict get $slots $unit]
+        set l $length
+        if {[dict exists $short $unit]} {
+            set l [dict get $short $unit]
+        }
+        lappend segments [linsert [dict get $slots $unit] end $l]
     }
     for {set i 1} {$i <= $dummies} {incr i} {
-        lappend segments [list DUMMY_R$i SUB SUB]
+        lappend segments [list DUMMY_R$i SUB SUB $length]
     }
     return $segments
 }
@@ -421,15 +530,30 @@ proc res_array::assign_tracks {nets} {
     return $tracks
 }
 
-proc res_array::draw {params} {
+# The cell's geometry in um, from the parameters alone and without Magic,
+# as a dict:
+#   width pitch extent stub  the segments' width and pitch, the row's length
+#                            and the half width of a head's metal 1 stub
+#   slots                    one dict per segment from the left: instance,
+#                            top and bottom net, l, x0, x1, centre, body (the
+#                            drawn body's length) and heads, a dict of bottom
+#                            and top to the head's {y0 y1}
+#   tracks                   a dict of bottom and top to the nets' tracks,
+#                            each {track left right}
+#   depth                    a dict of bottom and top to the tracks in use
+#   track_y                  a dict of bottom and top to each track's {y0 y1}
+#   bottom_edge top_edge     the channels' outer edges
+#   inner outer              the ring's inner and outer box {x0 y0 x1 y1}
+# Every body starts at y = 0. A short unit's top head sits on its shorter
+# body, and the top channel lies above the heads of the full units.
+proc res_array::plan {params} {
     variable head
     variable spacing
     variable body_offset
     variable ring_width
     variable ring_clearance
-    variable track_width
-    variable via_size
     variable track_pitch
+    variable track_width
     variable channel_gap
     set width [dict get $params width]
     set body [expr {[dict get $params length] - $body_offset}]
@@ -439,23 +563,21 @@ proc res_array::draw {params} {
     set extent [expr {$count * $pitch - $spacing}]
     set stub [expr {min($width - 0.1, 1.0) / 2.0}]
 
-    # head spans, bottom and top
+    # head spans of a full unit, bottom and top
     set ends [list bottom [list [expr {-$head}] 0] top [list $body [expr {$body + $head}]]]
 
-    # segments
+    # segments, and the head centres of each net at each end
+    set slots {}
     set nets {bottom {} top {}}
     for {set slot 0} {$slot < $count} {incr slot} {
+        lassign [lindex $segments $slot] instance top bottom l
         set x0 [expr {$slot * $pitch}]
         set x1 [expr {$x0 + $width}]
-        pohaku::rect uhrpoly $x0 0 $x1 $body
-        dict for {end span} $ends {
-            lassign $span y0 y1
-            pohaku::rect xpc $x0 $y0 $x1 $y1
-            pohaku::rect metal1 [expr {$x0 + 0.05}] [expr {$y0 + 0.03}] [expr {$x1 - 0.05}] [expr {$y1 - 0.03}]
-            pohaku::rect viali [expr {$x0 + 0.08}] [expr {$y0 + 0.09}] [expr {$x1 - 0.08}] [expr {$y1 - 0.09}]
-        }
-        lassign [lindex $segments $slot] instance top bottom
         set centre [expr {$x0 + $width / 2.0}]
+        set own [expr {$l - $body_offset}]
+        set heads [list bottom [dict get $ends bottom] top [list $own [expr {$own + $head}]]]
+        lappend slots [dict create instance $instance top $top bottom $bottom l $l \
+            x0 $x0 x1 $x1 centre $centre body $own heads $heads]
         foreach end {top bottom} {
             set net [set $end]
             if {$net eq "SUB"} {
@@ -469,7 +591,7 @@ proc res_array::draw {params} {
         }
     }
 
-    # tracks, and a stub with a via from each head
+    # tracks in the channels, by the left-edge rule
     set tracks {bottom {} top {}}
     set depth {bottom 0 top 0}
     foreach end {bottom top} {
@@ -492,7 +614,51 @@ proc res_array::draw {params} {
     set bottom_edge [expr {-$head - $channel_gap - [dict get $depth bottom] * $track_pitch}]
     set top_edge [expr {$body + $head + $channel_gap + [dict get $depth top] * $track_pitch}]
     set inner [list [expr {-$ring_clearance}] $bottom_edge [expr {$extent + $ring_clearance}] $top_edge]
+    lassign $inner x0 y0 x1 y1
+    set outer [list [expr {$x0 - $ring_width}] [expr {$y0 - $ring_width}] \
+        [expr {$x1 + $ring_width}] [expr {$y1 + $ring_width}]]
 
+    return [dict create width $width pitch $pitch extent $extent stub $stub \
+        slots $slots tracks $tracks depth $depth track_y $track_y \
+        bottom_edge $bottom_edge top_edge $top_edge inner $inner outer $outer]
+}
+
+# The outer box {x0 y0 x1 y1} of the drawn cell in um, the ring's outer edge,
+# on the grid. The parameters are checked first. Runs without Magic.
+proc res_array::outline {params} {
+    set plan [res_array::plan [res_array::check $params]]
+    return [lmap value [dict get $plan outer] {pohaku::snap $value}]
+}
+
+# The cell's area in um2 as the GDS holds it: the outline with the p+
+# implant around the ring, which is the area that signoff reports. Runs
+# without Magic.
+proc res_array::area {params} {
+    variable implant
+    lassign [res_array::outline $params] x0 y0 x1 y1
+    return [expr {($x1 - $x0 + 2 * $implant) * ($y1 - $y0 + 2 * $implant)}]
+}
+
+proc res_array::draw {params} {
+    variable ring_width
+    variable track_width
+    variable via_size
+    set plan [res_array::plan $params]
+    dict with plan {}
+
+    # segments
+    foreach slot $slots {
+        dict with slot {}
+        pohaku::rect uhrpoly $x0 0 $x1 $body
+        dict for {end span} $heads {
+            lassign $span y0 y1
+            pohaku::rect xpc $x0 $y0 $x1 $y1
+            pohaku::rect metal1 [expr {$x0 + 0.05}] [expr {$y0 + 0.03}] [expr {$x1 - 0.05}] [expr {$y1 - 0.03}]
+            pohaku::rect viali [expr {$x0 + 0.08}] [expr {$y0 + 0.09}] [expr {$x1 - 0.08}] [expr {$y1 - 0.09}]
+        }
+    }
+
+    # tracks, and a stub with a via from each head
     foreach end {bottom top} {
         dict for {net place} [dict get $tracks $end] {
             lassign $place track left right
@@ -500,12 +666,11 @@ proc res_array::draw {params} {
             pohaku::rect metal2 $left $y0 $right $y1
         }
     }
-    for {set slot 0} {$slot < $count} {incr slot} {
-        set centre [expr {$slot * $pitch + $width / 2.0}]
-        lassign [lindex $segments $slot] instance top bottom
+    foreach slot $slots {
+        set centre [dict get $slot centre]
         foreach end {bottom top} {
-            set net [set $end]
-            lassign [dict get $ends $end] h0 h1
+            set net [dict get $slot $end]
+            lassign [dict get $slot heads $end] h0 h1
             if {$net eq "SUB"} {
                 # to the ring, under every track
                 if {$end eq "bottom"} {
@@ -534,8 +699,9 @@ proc res_array::draw {params} {
         }
     }
 
-    # substrate ring
-    lassign [sub_ring::paint_ring {*}$inner $ring_width] ox0 oy0 ox1 oy1
+    # substrate ring, whose outer box is the plan's
+    sub_ring::paint_ring {*}$inner $ring_width
+    lassign $outer ox0 oy0 ox1 oy1
 
     # ports on their tracks, SUB on the ring
     set index 0
@@ -559,11 +725,10 @@ proc res_array::draw {params} {
 
 proc res_array::netlist {cell params} {
     set device [res_array::device [dict get $params width]]
-    set length [format %.3f [dict get $params length]]
     set lines [list ".subckt $cell [join [res_array::ports $params]]"]
     foreach segment [res_array::segments $params] {
-        lassign $segment instance top bottom
-        lappend lines "X$instance $top $bottom SUB $device l=$length"
+        lassign $segment instance top bottom l
+        lappend lines "X$instance $top $bottom SUB $device l=[format %.3f $l]"
     }
     lappend lines ".ends $cell"
     return "[pohaku::netlist_header res_array $cell $params][join $lines \n]\n"
