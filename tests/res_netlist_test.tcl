@@ -161,6 +161,70 @@ expect_true rf/device {[lindex $rows 1 4] eq "sky130_fd_pr__res_xhigh_po_0p35"}
 expect_error walk/broken "chain of R stops at R_1" {walk {{R_1 R_1 RA SUB d 1} {R_2 R_2x RB SUB d 1}} R}
 expect_error walk/bent "*joins a top head to a bottom head" {walk {{R_1 R_1 RA SUB d 1} {R_2 RB R_1 SUB d 1}} R}
 
+# short units: each keeps its own l, every other segment 'length'
+proc lengths_of {rows} {
+    set lengths {}
+    foreach row $rows {
+        dict set lengths [lindex $row 0] [lindex $row 5]
+    }
+    return $lengths
+}
+set part [dict merge [res_array::defaults] {width 5.73 length 12.665 units 7 dummies 2
+    resistors {R1 series {3 5} R2 series {1 2 4 6 7}} matched {R1 R2} lengths {4 7.2}}]
+set text [res_array::netlist res_array_part [res_array::check $part]]
+set lengths [lengths_of [devices $text]]
+expect_true short_one/l {[dict get $lengths R2_4] eq "7.200"}
+expect_true short_one/others {[lsort -unique [dict values [dict remove $lengths R2_4]]] eq "12.665" && [dict size $lengths] == 11}
+expect_true short_one/chain {[walk [devices $text] R2] == 5 && [walk [devices $text] R1] == 2}
+expect_true short_one/title {[regexp -line {^\*   lengths = 4 7.2$} $text]}
+# against the same set without the key, only the title line and the short
+# unit's line differ
+set whole [split [res_array::netlist res_array_part [res_array::check [dict remove $part lengths]]] \n]
+set changed {}
+foreach line [split $text \n] {
+    if {$line ni $whole} {
+        lappend changed $line
+    }
+}
+expect_true short_one/only_two_lines {$changed eq [list "*   lengths = 4 7.2" "XR2_4 R2_3 R2_2 SUB sky130_fd_pr__res_xhigh_po_5p73 l=7.200"]} $changed
+
+set params [res_array::check [dict merge [res_array::defaults] {matched {} lengths {5 1.0 8 9.995}}]]
+set lengths [lengths_of [devices [res_array::netlist cell $params]]]
+expect_true short_two/l {[dict get $lengths R2_5] eq "1.000" && [dict get $lengths R2_8] eq "9.995"}
+expect_true short_two/others {[lsort -unique [dict values [dict remove $lengths R2_5 R2_8]]] eq "10.000"}
+
+# Netlists of existing sets are those that the generator wrote before
+# 'lengths', byte for byte, with the key absent or empty
+set channel [open tests/cases/res_array_netlists.spice]
+set before [read $channel]
+close $channel
+set before [string range $before [expr {[string first \n $before] + 1}] end]
+set descending [dict merge [res_array::defaults] {dummies 3 units 29
+    resistors {R1 parallel {20 7} R2 series {24-21 19-8 6-3} RS1 series 1 RS2 series 2} matched {R2 R1}}]
+foreach {case extra} {absent {} empty {lengths {}}} {
+    set now [res_array::netlist res_array [res_array::check [dict merge [res_array::defaults] $extra]]]
+    append now [res_array::netlist res_array_descending [res_array::check [dict merge $descending $extra]]]
+    expect_true unchanged/$case {$now eq $before}
+}
+
+# the plan, outline and area without Magic
+expect_true plan/no_magic {[info commands box] eq "" && [info commands paint] eq ""}
+set plan [res_array::plan [res_array::check $part]]
+set slots [dict get $plan slots]
+set short_slot [lindex $slots 5]
+set full_slot [lindex $slots 4]
+expect_true plan/short_slot {[dict get $short_slot instance] eq "R2_4" && [dict get $short_slot l] == 7.2}
+expect_true plan/short_bottom_head {[dict get $short_slot heads bottom] eq [dict get $full_slot heads bottom]}
+expect_near plan/short_top_head [lindex [dict get $short_slot heads top] 0] [expr {7.2 - $res_array::body_offset}] 1e-9
+expect_near plan/short_top_head_end [lindex [dict get $short_slot heads top] 1] [expr {7.2 - $res_array::body_offset + $res_array::head}] 1e-9
+expect_true plan/channel_above_full {[res_array::outline $part] eq [res_array::outline [dict remove $part lengths]]}
+expect_true plan/channel_edge {[dict get $plan top_edge] > [lindex [dict get $full_slot heads top] 1]}
+# the default cell's outline, and its area against 1059.7 um2, which the
+# landing run's signoff reported for res_array
+expect_true outline/defaults {[res_array::outline [res_array::defaults]] eq {-1.000 -4.320 55.330 14.160}} [res_array::outline [res_array::defaults]]
+expect_near area/defaults [res_array::area [res_array::defaults]] 1059.7 0.05
+expect_error area/refused "res_array: parameter 'lengths' names unit 8, but the units drawn are 1 to 7" {res_array::area [dict merge $part {lengths {8 7.2}}]}
+
 # track assignment: nets apart share a track, overlapping or close nets do not
 set gap $res_array::track_gap
 set end $res_array::track_end

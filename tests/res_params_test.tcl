@@ -102,5 +102,97 @@ expect_builds res_array/edge_units res_array        {width 0.35 length 1.0 units
 expect_builds res_array/unused_units res_array      {units 30}
 expect_builds res_array/ranges_descending res_array {resistors {R1 parallel {20 7} R2 series {24-21 19-8 6-3}} matched {R2 R1}}
 
+# short units in 'lengths', on the defaults without matched R1 and R2, whose
+# centroids a short unit would move
+set part {width 5.73 length 12.665 units 7 dummies 2 resistors {R1 series {3 5} R2 series {1 2 4 6 7}} matched {R1 R2}}
+proc short {lengths} {
+    return [list matched {} lengths $lengths]
+}
+expect_builds res_array/short_one res_array [dict merge $part {lengths {4 7.2}}]
+expect_builds res_array/short_two res_array [short {5 1.0 8 9.995}]
+expect_builds res_array/short_empty res_array {lengths {}}
+expect_builds res_array/short_shortest res_array  [short {5 1.0}]
+expect_refused res_array/short_too_short res_array [short {5 0.995}] \
+    "res_array: the length 0.995 of unit 5 in 'lengths' is below 1.0, the shortest unit"
+expect_builds res_array/short_longest res_array   [short {5 9.995}]
+expect_refused res_array/short_full res_array     [short {5 10.0}] \
+    "res_array: the length 10.0 of unit 5 in 'lengths' is not below 'length' 10.0; a unit of full length needs no entry"
+expect_refused res_array/short_long res_array     [short {5 10.005}] \
+    "res_array: the length 10.005 of unit 5 in 'lengths' is not below 'length' 10.0*"
+expect_refused res_array/short_grid res_array     [short {5 5.002}] \
+    "res_array: the length 5.002 of unit 5 in 'lengths' is off the 0.005 um grid"
+expect_refused res_array/short_garbled res_array  [short {5 5um}] \
+    "res_array: the length of unit 5 in 'lengths' must be a number, not '5um'"
+expect_refused res_array/short_nan res_array      [short {5 NaN}] \
+    "res_array: the length of unit 5 in 'lengths' must be a number, not 'NaN'"
+expect_refused res_array/short_unit_zero res_array [short {0 5.0}] \
+    "res_array: parameter 'lengths' names unit 0, but the units drawn are 1 to 27"
+expect_refused res_array/short_unit_past res_array [short {28 5.0}] \
+    "res_array: parameter 'lengths' names unit 28, but the units drawn are 1 to 27"
+expect_builds res_array/short_unit_last res_array [short {27 5.0}]
+expect_refused res_array/short_unit_garbled res_array [short {u5 5.0}] \
+    "res_array: parameter 'lengths' has a garbled unit 'u5'"
+expect_refused res_array/short_dict_odd res_array [short {5 5.0 8}] \
+    "res_array: parameter 'lengths' is not a Tcl dict of unit numbers and lengths: '5 5.0 8'"
+expect_refused res_array/short_dict_garbled res_array [short "5 \{5.0"] \
+    "res_array: parameter 'lengths' is not a Tcl dict of unit numbers and lengths: '5 \{5.0'"
+expect_refused res_array/short_twice res_array    [short {5 5.0 5 6.0}] \
+    "res_array: parameter 'lengths' names unit 5 twice"
+expect_refused res_array/short_twice_written res_array [short {5 5.0 05 5.0}] \
+    "res_array: parameter 'lengths' names unit 5 twice"
+expect_refused res_array/short_parallel res_array [short {7 5.0}] \
+    "res_array: unit 7 of parallel resistor 'R1' has a length in 'lengths', but only units of a series resistor may be short"
+expect_refused res_array/short_unnamed res_array  [dict merge [short {29 5.0}] {units 30}] \
+    "res_array: unit 29 has a length in 'lengths', but no resistor names it"
+expect_refused res_array/short_off_centre res_array [dict merge $part {lengths {2 7.2}}] \
+    "res_array: R1 and R2 do not share a centroid (units centred on 4.000 and 4.189)"
+expect_refused res_array/short_length_shortest res_array {width 0.35 length 1.0 units 1 resistors {R series 1} matched {} lengths {1 1.0}} \
+    "res_array: the length 1.0 of unit 1 in 'lengths' is not below 'length' 1.0*"
+
+# An empty 'lengths' leaves the cell and netlist of the defaults, but for
+# Magic's time stamp
+proc cell_text {name} {
+    set lines {}
+    foreach line [harness::lines_of [file join [harness::folder $name] cell.mag]] {
+        if {![string match timestamp* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+expect_true res_array/short_empty/same_layout {[cell_text res_array/short_empty] eq [cell_text res_array/defaults_build]}
+expect_true res_array/short_empty/same_netlist {[harness::lines_of [file join [harness::folder res_array/short_empty] cell.spice]]
+    eq [harness::lines_of [file join [harness::folder res_array/defaults_build] cell.spice]]}
+
+# res_array::outline against the cell that Magic draws, in um. Each case
+# draws a cell of its own name.
+box values 0 0 1um 1um
+set per_um [lindex [box values] 2]
+proc drawn_box {name params} {
+    set folder [harness::folder $name]
+    set cell [string map {/ _} $name]
+    pohaku::build res_array $cell $params $folder
+    load [file join [file normalize $folder] $cell] -silent
+    select top cell
+    return [lmap value [box values] {pohaku::snap [expr {double($value) / $::per_um}]}]
+}
+foreach {case changes} [list \
+    defaults {} \
+    part [dict merge $part {lengths {4 7.2}}] \
+    narrow_shortest {width 0.35 length 1.0 units 1 resistors {R series 1} matched {}} \
+    narrow_short_ends {width 0.35 length 20.0 units 6 dummies 3 resistors {A series 1-3 B series 4-6} matched {} lengths {1 1.0 6 1.0}} \
+    wide_long {width 5.73 length 200.0 units 2 dummies 4 resistors {R parallel 1-2} matched {}} \
+    many_tracks {width 0.69 length 3.0 units 12 resistors {A series {1 12} B series {2 11} C series {3 10} D series {4 9} E series {5-8}} matched {} lengths {5 1.5 8 2.995}} \
+] {
+    set params [dict merge [res_array::defaults] $changes]
+    set name res_array/outline_$case
+    if {[catch {drawn_box $name $params} drawn]} {
+        harness::report $name 0 $drawn
+        continue
+    }
+    set outline [res_array::outline $params]
+    expect_true $name {$drawn eq $outline} "Magic draws $drawn, the outline is $outline"
+}
+
 harness::finish
 quit -noprompt
