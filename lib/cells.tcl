@@ -23,6 +23,7 @@ set cells {
     mim_cap_unit     mim_cap    {w 2 l 2 rows 1 columns 1 shield false}
     res_array        res_array  {}
     res_array_short  res_array  {width 0.35 length 1.0 units 1 resistors {R series 1} matched {}}
+    res_array_part   res_array  {width 5.73 length 12.665 units 7 dummies 2 resistors {R1 series {3 5} R2 series {1 2 4 6 7}} matched {R1 R2} lengths {4 7.2}}
 }
 
 # the bandgap's own cells follow its sizes
