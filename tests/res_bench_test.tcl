@@ -158,6 +158,17 @@ foreach {cell current} {res_array_bandgap 3e-6 res_array_rf 1e-8} {
     }
 }
 
+# the part unit: R2 of res_array_part is four whole units and one short unit
+# in series, R1 two whole units
+set params [dict get $built res_array_part]
+set whole [unit_ohms [dict get $params width] [dict get $params length]]
+set short [dict get $params lengths]
+set part [unit_ohms [dict get $params width] [lindex $short 1]]
+set parts [measure res_array_part res_array_part 3e-6]
+puts "res_array_part: $parts Ohm, hand unit $whole Ohm and short unit $part Ohm"
+expect_near res_array_part/r1 [dict get $parts R1] [expr {2 * $whole}] [expr {2 * $whole * 0.003}]
+expect_near res_array_part/r2 [dict get $parts R2] [expr {4 * $whole + $part}] [expr {(4 * $whole + $part) * 0.003}]
+
 # mismatch: many copies of the bench circuit in one run, each an
 # independent draw, against the spread of 2 parallel and 20 series units
 set copies 200
