@@ -535,6 +535,13 @@ both nearly alike too.
      - R1 R2
      - names from the list, or none
      - resistors that must share a centroid
+   * - lengths
+     - absent
+     - a Tcl dict of unit number to l: each unit from 1 to ``units``, named
+       once and in a series resistor; each l on the 0.005 um grid, from
+       1.0 um to below ``length``
+     - ``l`` of each short unit, the drawn body plus 0.16 um, as
+       ``lengths {4 7.2}``
 
 Magic keeps the parameters as a property of the cell, which it sets with one
 command of at most 2048 characters. The check therefore refuses parameters
@@ -545,8 +552,14 @@ Magic's rules set for the resistor layer. A first sweep of the ranges found
 that failure at 0.5 um, and the cell res_array_short now stands at the
 shortest length. ``tests/sweeps/res_array.tcl`` draws 11 sets at the ends of
 the ranges (among them 80 resistors on 200 units, and a chain that crosses
-the row 100 times) and 8 sets at random with a fixed seed. The section
-Sign-off gives the run in which all 19 were clean.
+the row 100 times) and 8 sets at random with a fixed seed. It now also
+draws 12 sets with short units and 8 more at random with a seed of their
+own. The 12 put the shortest unit of 1.0 um in the narrowest and the widest
+segments, units one grid step below ``length`` (199.995 um among them), four
+short units in one chain, short units side by side, short units at both
+ends of the row next to the dummies, and a matched pair of 4 and 39 units
+with a part unit in the middle. The section Sign-off gives the runs in which
+all 19 and then all 39 were clean.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -573,6 +586,11 @@ Sign-off gives the run in which all 19 were clean.
      - width 0.35, length 1.0, units 1
      - R one unit, the shortest unit of the range
      - 35.7
+   * - res_array_part
+     - width 5.73, length 12.665, units 7, dummies 2, lengths {4 7.2}
+     - R2 in series on units 1, 2, 4, 6 and 7, with unit 4 of 7.2 um; R1 in
+       series on 3 and 5; both centred on unit 4 and matched
+     - 1499.4
 
 The two bandgap cells follow the sizes, and the parameters above are those
 of the sizes at the time of writing. Every core resistor of the sizes has a
@@ -604,6 +622,72 @@ body are left out, because they are one with no voltage across the unit.
 ``res_array::unit_ohms WIDTH LENGTH`` gives the value back from the same
 terms.
 
+Short units
+~~~~~~~~~~~
+
+A ratio finer than whole units needs a segment shorter than the rest, as the
+bandgap's R2 will need 38 units and a part of about 0.57 unit. The optional
+parameter ``lengths`` gives such units their own ``l``, and every unit that
+it does not name has ``length``. A short unit keeps its bottom head where
+every unit has it. Its body is shorter and its top head sits directly on
+that body, so the row keeps its bottom edge. The unit's top stub on metal 1
+runs up past its neighbours' bodies to the top channel, which stays above
+the heads of the full units, so a short unit saves no area. The netlist
+gives each segment its own ``l``, written as ``l=7.200``.
+
+A short unit must belong to a series resistor. We refuse one in a parallel
+resistor, whose units would then share the current unequally, and one on a
+unit that no resistor names, which is drawn as a dummy of full length. In
+the centroid check of ``matched`` each unit counts with its ``l``: a
+resistor's centre is the sum of its unit numbers times their ``l``, over the
+sum of the ``l``. Without short units this is the mean of the unit numbers
+as before. A short unit in the middle of its resistor's units leaves the
+centre in place. In the bandgap's row, where R2 would hold 39 segments with
+the part unit, that unit can take the middle of the row.
+
+The check refuses, before anything is drawn, a ``lengths`` that is not a
+dict (an odd count or a broken brace), a unit that is not a whole number or
+lies outside 1 to ``units``, a unit named twice (also as ``5`` and ``05``),
+an ``l`` that is not a number, lies below 1.0 um or not below ``length``, or
+is off the grid. An empty ``lengths`` is dropped by the check, so it gives the
+cell and the netlist of the same parameters without it. With the key absent,
+the generator wrote the same files byte for byte as before the change for
+every cell of ``lib/cells.tcl``, the 19 sets of the earlier sweep and 60
+sets drawn at random (Magic's time stamp aside), and the same netlists for
+400 random sets. ``tests/res_netlist_test.tcl`` keeps two such netlists in
+``tests/cases/res_array_netlists.spice``, written by the generator before
+the change, and compares them byte for byte.
+
+Plan, outline and area
+~~~~~~~~~~~~~~~~~~~~~~
+
+``res_array::plan PARAMS`` computes the cell's geometry in plain Tcl: each
+segment with its heads, the pitch and length of the row, the tracks and
+their depths, the channel edges and the ring's boxes. ``res_array::draw``
+paints from that plan, so the drawing and the plan cannot drift apart. Two
+procedures read it, and both check the parameters first:
+
+.. list-table:: Geometry without Magic
+   :header-rows: 1
+
+   * - Procedure
+     - Returns
+   * - ``res_array::outline PARAMS``
+     - the outer box ``x0 y0 x1 y1`` of the drawn cell in um, which is the
+       ring's outer edge
+   * - ``res_array::area PARAMS``
+     - the cell's area in um2 as the GDS holds it: the outline grown by
+       0.125 um on each side, the p+ implant that Magic's GDS output draws
+       around the tap ring
+
+Neither needs Magic, so the gm/ID sizing can cost array options in tclsh,
+where ``tests/res_netlist_test.tcl`` runs them. ``tests/res_params_test.tcl``
+compares the outline with the bounding box of the cell that Magic draws for
+six sets, among them short units at both ends of the row.
+``res_array::area`` matched the area that signoff reported for each of the
+five resistor cells of ``lib/cells.tcl`` and the 39 cells of the sweep, to
+the four decimals of its report, in the runs named in the section Sign-off.
+
 Characterisation
 ~~~~~~~~~~~~~~~~
 
@@ -615,6 +699,8 @@ and ngspice output stay in ``build/tests/res_bench/``.
 
 All four resistor cells are clean in the kit's KLayout deck and Magic's full
 rules, match their netlists in signoff's lvs and are extracted by its pex.
+The fifth, res_array_part, is too, in the run on the part unit named in the
+section Sign-off.
 The bench ``lib/bench/res.sp`` drives R2 of the default cell with 3 uA and
 the two parallel units of R1 with 6 uA, so that every unit carries 3 uA and
 the resistors' voltage terms cancel in the ratio. It prints R1, R2 and
@@ -672,6 +758,12 @@ the model's equations at tt.
    * - res_array_rf, RF
      - 116.80 MOhm
      - 116.76 MOhm
+   * - res_array_part, R1
+     - 8.9930 kOhm
+     - 8.9928 kOhm
+   * - res_array_part, R2
+     - 20.556 kOhm
+     - 20.556 kOhm
 
 The default cell's values come from the bench, the others from the test's own
 deck, which drives each resistor's A end with its B end and SUB at ground.
@@ -682,6 +774,11 @@ from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25 after those cells
 followed the sizes. The sizes ask for 17.98, 35.97 and 170.84 kOhm and
 116.8 MOhm, and the test holds each simulated value to its hand value and to
 the sizes within 0.3 %.
+
+res_array_part stands for the bandgap's part unit: its short unit of 7.2 um
+is 2.5702 kOhm by hand, 0.572 of a whole unit of 4.4965 kOhm. Its rows are
+from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25, which holds both to
+the hand values within 0.3 %.
 
 The same test runs one unit of each of seven values from 4.5 kOhm to
 1.45 MOhm, across all five widths, at the length ``res_array::unit_length``
@@ -1158,6 +1255,40 @@ The areas and the extracted wiring of the bandgap's cells in this document
 are from that run's ``report.json``, and its spec figures from its
 ``spec/values.csv``.
 
+Run on the part unit
+~~~~~~~~~~~~~~~~~~~~
+
+When short units and res_array_part came in, we ran ``make`` in the work
+tree on 2026-12-25, on two cores, with the generator and the cell list of
+the commit that added res_array_part and with signoff 1.6c. The list had 29
+cells. After it, ``make gmid`` and ``tclsh tests/run.tcl`` on the same tree
+with the bench test of res_array_part gave 1700 cases passed and 6 failed,
+the six being the known misses of ``tests/known_misses``.
+
+.. list-table:: Checks with res_array_part
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - all 29 cells clean, res_array_part among them
+   * - lvs
+     - the 23 cells with devices match, res_array_part with 11 devices and
+       5 ports; the six rings are open as above, and ``make rings`` passes
+       on all six
+   * - pex
+     - all 29 cells extracted, with "c" parasitics; res_array_part has
+       29.5 fF of wiring
+   * - spec
+     - every row met (13 of 13), each figure as this document gives it
+
+The area of res_array_part is from that run's ``report.json``. A run of
+``signoff run signoff/primitives.toml --only drc,lvs,pex`` just before it
+gave the same items and areas. signoff's lvs does not compare resistor
+bodies, so we compared the extracted netlist of res_array_part by hand: its
+short unit has l = 7.2 and every other segment l = 12.665, as in the
+netlist from the parameters.
+
 Range sweeps
 ~~~~~~~~~~~~
 
@@ -1186,10 +1317,10 @@ sweep was built and judged by
      - 28 match, 28 extracted
      - 55
    * - res_array
-     - 19
-     - 19 clean
-     - 19 match, 19 extracted
-     - 36
+     - 39
+     - 39 clean
+     - 39 match, 39 extracted
+     - 58
    * - mim_cap
      - 40
      - 40 clean
@@ -1202,8 +1333,14 @@ sweep was built and judged by
      - 153
 
 The first three sweeps ran on four cores of a machine shared with other runs,
-so the times are a guide only. The PNP array's sweep ran later on the same
-day on two cores, after the repair of its collector contacts. It holds every
+so the times are a guide only. The resistor array's row is from a later run
+on the same day on two cores, after short units came in. Its first run had
+19 sets, all clean, with drc in 36 s, and those 19 were drawn byte for byte
+as before in the later run. Because lvs does not compare resistor bodies,
+we compared the sorted ``l`` of each extracted netlist of the later run with
+those of its schematic netlist, and they were equal in all 39 cells. The
+PNP array's sweep ran later on the same day on two cores, after the repair
+of its collector contacts. It holds every
 ring and q3 setting at tap_width 0.41, 0.415, 0.42, 0.5, 1.0, 3.26 and 5.0 um
 and eight sets drawn with seed 8. Before the repair, a draw of 20 random sets
 (seed 12251013) and a short sweep of tap_width found licon.2 errors at
