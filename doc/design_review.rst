@@ -63,7 +63,7 @@ that stands.
        current row.
      - Partly covered. The role table gives M1, M2, M3, M8 and M9 0.05 V of
        degeneration each, and M7 the load's per unit current, and the gm/ID
-       flow predicts 16.15 uA at tt, 27 C and 24.77 uA at ff, 125 C. The
+       flow predicts 16.15 uA at tt, 27 C and 24.79 uA at ff, 125 C. The
        operating-point bench is not built yet, and the row is completed when
        the bandgap schematic and its benches land.
    * - 3
@@ -80,7 +80,7 @@ that stands.
        least 45 degrees of phase margin, and the psrr row.
      - Partly covered. The loop-gain bench by double injection,
        ``lib/bench/loop_gain.tcl``, reads 28.7 kHz and 71.4 degrees on the
-       sized core and OTA at tt, 27 C, with CC of 44.35 pF to ground. The
+       sized core and OTA at tt, 27 C, with CC of 44.36 pF to ground. The
        row is completed when the bandgap schematic's loop-gain bench runs at
        ss, -40 C and ff, 125 C and its psrr row lands.
    * - 4
@@ -112,8 +112,8 @@ that stands.
        from length.
      - The headroom rule for M3 in the role table, the psrr row at 125 C and
        the crossing run at 1.62 V.
-     - Partly covered. The flow holds the M3 rule with 325 mV to spare at
-       ff, 125 C and 145 mV at 1.62 V, and refuses 0.35 V of degeneration
+     - Partly covered. The flow holds the M3 rule with 315 mV to spare at
+       ff, 125 C and 135 mV at 1.62 V, and refuses 0.35 V of degeneration
        in the test ``refuse/m3``. The psrr row and the crossing runs are not
        built yet, and the row is completed when they land.
    * - 6
@@ -192,7 +192,7 @@ that stands.
        run. The recounted budget and the gm/ID benches are not built yet, and
        the row is completed when the spread row lands. The gm/ID benches tie
        the bulk as the circuit does, and the flow counts M2 with its own
-       gain. It predicts a sigma of VREF of 4.66 mV against 6.25 mV.
+       gain. It predicts a sigma of VREF of 4.73 mV against 6.25 mV.
    * - 11
      - The noise budget left out the noise of M7 and M8 at G above the
        crossover, about 17 uV, and did not count the output capacitor's
@@ -275,7 +275,7 @@ that stands.
      - The loop-gain bench with phase margin at ss, -40 C and ff, 125 C.
      - Partly covered, and the fix did not hold as planned. With the load's
        degeneration held to 54 mV, A2 is 1.21, and the gm/ID flow sizes CC
-       at 44.35 pF for 45 degrees at every corner and a crossover of at most
+       at 44.36 pF for 45 degrees at every corner and a crossover of at most
        40 kHz, with a tt, 27 C crossover of 32.1 kHz and 68.2 degrees from a
        two-pole model (finding 20). That CC exceeds the plan's area. The
        loop-gain bench of the sized core at tt, 27 C
@@ -404,8 +404,8 @@ benches, as each row says.
      - The flow's noise at every corner and temperature, with the hand case
        ``noise/sf_m40_*_hand`` of ``tests/gmid_flow_test.tcl``, and the noise
        row at every corner and temperature.
-     - Partly covered. The flow picks CF = 35 pF and RF = 116.8 MOhm, a
-       pole of 38.9 Hz and RF CF of 4.09 ms, for 34 465 um2, and predicts
+     - Partly covered. The flow picks CF = 36 pF and RF = 118.2 MOhm, a
+       pole of 37.4 Hz and RF CF of 4.26 ms, for 35 169 um2, and predicts
        64.0 uV at sf, -40 C as the worst point and 41.4 uV at tt, 27 C. Its
        PNP term at sf, -40 C reads 62.3 uV at VREF against 62.3 uV by hand.
        The noise bench of the schematic is not built yet.
@@ -418,8 +418,8 @@ benches, as each row says.
      - CX is CC plus M7's gate plus the drains on X, and CC is the largest
        need less those parts; the flow refuses a CC that would be negative.
      - The loop-gain bench, and a flow test against it.
-     - Covered for the flow at tt, 27 C. CC is now 44.35 pF, and CX at tt,
-       27 C is 53.52 pF with 9.11 pF of M7's gate and 0.07 pF of drains
+     - Covered for the flow at tt, 27 C. CC is now 44.36 pF, and CX at tt,
+       27 C is 53.54 pF with 9.11 pF of M7's gate and 0.07 pF of drains
        (``loop/cx_hand``). The loop-gain bench of the sized core,
        ``tests/gmid_loop_test.tcl``, reads 28.7 kHz against the flow's
        32.1 kHz, within its 15 %; on the old sizes it read 22.9 kHz and
@@ -445,7 +445,7 @@ benches, as each row says.
      - The spread row and the 200-sample study.
      - Partly covered. The role table holds M2, the largest mirror term, to
        1.5 mV instead of the plan's 2.0 mV, and the flow predicts a sigma of
-       4.66 mV against 6.25 mV.
+       4.73 mV against 6.25 mV.
        The 200-sample study is pending as ``release:study:monte_carlo``.
    * - 23
      - VREF peaks at 15 to 20 C, so the 125 C end sets the box (29 ppm/C).
@@ -453,12 +453,55 @@ benches, as each row says.
      - R2/R1 is chosen for the least box tempco over -40 to 125 C.
      - The tempco row, and the box pick's hand cases in
        ``tests/gmid_choice_test.tcl``.
-     - Partly covered. The flow takes the least box of the ideal-loop core
-       at tt, 9.517, drawn as 38 units over 4, which gives 19.3 ppm/C at tt
-       and 21.1 ppm/C at fs, the worst corner. That ratio equals the one
-       that gives equal ends, which the flow took before, so the lopsided
-       curve must come from parts the ideal loop leaves out. The tempco row
-       of the schematic decides.
+     - The fix did not reach the cause. The flow took the least box of its
+       ideal-loop core, 9.517 drawn as 38/4, which is also the ratio of equal
+       ends, and the curve stayed lopsided. Finding 24 gives the cause, M3's
+       drain voltage, and the mended flow's figures.
+
+The resized circuit
+-------------------
+
+After the sizing repair the sizes were simulated once more at transistor
+level, in the same way. One case followed, and the flow was mended at its
+cause. The figures are from ``make sizes`` and the tests named in the row,
+run on 2026-12-25 on the commit that wrote ``doc/sizing_tables.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 24
+     - Tempco of 30.2 ppm/C at tt (29.0 to 30.5 over the corners) against the
+       flow's 19.3. M3 sits at about 0.53 V source-drain, M1 and M2 at 0.94 to
+       1.19 V, so channel-length modulation leaves M3 1.2 % short of their
+       current, which acts as an R2/R1 1.2 % low. The flow's core held every
+       mirror device at one drain voltage.
+     - moderate
+     - The flow chooses R2/R1 on a sweep of the core with the sized M1, M2
+       and M3 as kit devices with their RS, each at its own drain voltage,
+       and with R1 and R2 drawn as the array's 5.73 um units. Whole units of
+       R2 are kept within 1 ppm/C of the least box, otherwise the drawable
+       choice of least array area is taken.
+     - ``tests/gmid_tempco_test.tcl``, a DC sweep of the sized core and OTA
+       at tt against the flow's box and VREF, and a single device's M3 over
+       M1 against the flow's; the choice's cases in
+       ``tests/gmid_choice_test.tcl``; the tempco row.
+     - Covered for the flow at tt. The sweep puts M3 at 0.9877 of M1 at
+       tt, 27 C (0.9873 to 0.9883 over the corners and temperatures), and
+       the least box at 9.6436. Whole units give 25.9 ppm/C at 39/4 and
+       19.3 ppm/C at 77/8, so R2 is drawn as 38 units and one of 7.23 um,
+       9.6435, for one unit more of array (14 543 um2 against 14 379 um2).
+       The flow's box is 17.8 ppm/C at tt and 19.3 to 20.4 ppm/C over the
+       other corners. The sweep of the sized core and OTA reads 18.16 ppm/C
+       and 1.22735 V at 27 C against the flow's 17.81 ppm/C and 1.22740 V;
+       before the repair it read 30.52 ppm/C and 1.21971 V against 19.25
+       ppm/C and 1.22633 V. The tempco row of the schematic is not built yet.
 
 Findings from the primitives
 ----------------------------
@@ -484,8 +527,8 @@ primitives note and the landing run that it names.
        0.57 % that term is about 3.1 mV, and the RS terms, which move the
        mirror currents, have no line yet. Better matching costs area as
        1 / sqrt(w l). The flow draws the array 5.73 um wide, where R2/R1
-       spreads by 0.28 % and gives 1.47 mV at VREF, and counts each RS. The
-       total sigma is 4.66 mV against 6.25 mV.
+       spreads by 0.28 % and gives 1.49 mV at VREF, and counts each RS. The
+       total sigma is 4.73 mV against 6.25 mV.
    * - 2
      - The plan's A_VT figures (5.0 mV um for nfet_01v8, 8.7 mV um for
        pfet_01v8) are the coefficients of the difference of two devices. The
@@ -501,7 +544,7 @@ primitives note and the landing run that it names.
      - The plan estimates about 5 500 um2 with dummies. The stretch area row
        is at more risk than the plan's area budget shows. The flow's sizes
        give the five devices 7 655 um2 of gate, and CC comes out at
-       44.35 pF.
+       44.36 pF.
    * - 4
      - ngspice applies no temperature coefficient to the res_xhigh_po body,
        which is an expression, so a unit moves by 0.04 % from 27 to 125 C.

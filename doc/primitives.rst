@@ -573,15 +573,15 @@ all 19 and then all 39 were clean.
      - R1 2 x 1.41/10 parallel, R2 20 in series, RS1 to RS5 one unit each
      - 1059.7
    * - res_array_bandgap
-     - width 5.73, length 12.665, units 82, dummies 2
-     - R1 4 units and R2 38 units in series, RS1, RS2, RS3, RS7, RS8 and RS9
-       4 units each, RS10 and RS11 8 units each, every resistor centred on
-       the middle of the row
-     - 14379.0
+     - width 5.73, length 12.66, units 83, dummies 2, lengths {42 7.23}
+     - R1 4 units and R2 39 units in series, R2's unit 42 in the middle of
+       the row short, RS1, RS2, RS3, RS7, RS8 and RS9 4 units each, RS10 and
+       RS11 8 units each, every resistor centred on the middle of the row
+     - 14542.9
    * - res_array_rf
-     - width 0.35, length 198.985, units 80
-     - RF 80 units in series
-     - 14338.9
+     - width 0.35, length 197.87, units 81
+     - RF 81 units in series
+     - 14502.3
    * - res_array_short
      - width 0.35, length 1.0, units 1
      - R one unit, the shortest unit of the range
@@ -595,11 +595,14 @@ all 19 and then all 39 were clean.
 The two bandgap cells follow the sizes, and the parameters above are those
 of the sizes at the time of writing. Every core resistor of the sizes has a
 unit count, all share one width, and each value is its unit count times one
-unit value, R1's value over R1's units. The unit's ``length`` is the one that
-gives that value (4495.9 Ohm at 5.73 um), and every core resistor is a series
-chain of its units. The row is built from the middle outwards. R1 and R2
-fill the middle, with R1's units spread evenly through R2's, here on units
-25, 36, 47 and 58 among R2's 21 to 62. Each RS then takes half its units on
+unit value, R1's value over R1's units, except that a resistor with a short
+unit has that unit's value at its own length on top of its whole units. The
+unit's ``length`` is the one that gives that value (4494.9 Ohm at 5.73 um),
+and every core resistor is a series chain of its units. The row is built
+from the middle outwards. R1 and R2 fill the middle, with R1's units spread
+evenly through R2's, here on units 25, 36, 48 and 59 among R2's 21 to 63.
+A short unit takes the unit of its resistor nearest the middle of the row,
+here R2's unit 42 at 7.23 um, so that the weighted centroid stays there. Each RS then takes half its units on
 each side, RS1 innermost and the rest in the order of their names, and two
 dummies close each end. The row reads the same backwards, so R1, R2 and every
 RS share one centroid and all are listed in ``matched``. A unit count that
@@ -608,8 +611,8 @@ counts for both R1 and R2, since only one resistor can take the middle unit.
 
 RF has no units in the sizes. Its cell takes the fewest 0.35 um units that
 reach its value at the longest unit of 200 um, and then the length that gives
-each unit an equal share, so 116.8 MOhm becomes 80 units of 198.985 um,
-about 58 400 squares in 14339 um2. The value must come within 0.1 % of RF, which
+each unit an equal share, so 118.2 MOhm becomes 81 units of 197.87 um,
+about 59 100 squares in 14502 um2. The value must come within 0.1 % of RF, which
 only a unit of a few um could miss on the grid.
 
 ``res_array::unit_length WIDTH OHMS`` gives the ``length`` of one unit of a
@@ -626,7 +629,7 @@ Short units
 ~~~~~~~~~~~
 
 A ratio finer than whole units needs a segment shorter than the rest, as the
-bandgap's R2 will need 38 units and a part of about 0.57 unit. The optional
+bandgap's R2 needs 38 units and a part of about 0.57 unit. The optional
 parameter ``lengths`` gives such units their own ``l``, and every unit that
 it does not name has ``length``. A short unit keeps its bottom head where
 every unit has it. Its body is shorter and its top head sits directly on
@@ -747,17 +750,17 @@ the model's equations at tt.
      - 296.40 kOhm
      - 296.32 kOhm
    * - res_array_bandgap, R1 and RS1 to RS9
-     - 17.986 kOhm
-     - 17.986 kOhm
+     - 17.979 kOhm
+     - 17.978 kOhm
    * - res_array_bandgap, RS10 and RS11
-     - 35.973 kOhm
-     - 35.971 kOhm
+     - 35.958 kOhm
+     - 35.956 kOhm
    * - res_array_bandgap, R2
-     - 170.85 kOhm
-     - 170.84 kOhm
+     - 173.38 kOhm
+     - 173.36 kOhm
    * - res_array_rf, RF
-     - 116.80 MOhm
-     - 116.76 MOhm
+     - 118.20 MOhm
+     - 118.16 MOhm
    * - res_array_part, R1
      - 8.9930 kOhm
      - 8.9928 kOhm
@@ -771,11 +774,13 @@ All run on the netlists that the generator writes, with the kit's tt models.
 Signoff's run of the bench on the extracted default cell reads the same R1
 and R2 to five digits. The rows of res_array_bandgap and res_array_rf are
 from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25 after those cells
-followed the sizes. The sizes ask for 17.98, 35.97 and 170.84 kOhm and
-116.8 MOhm, and the test holds each simulated value to its hand value and to
-the sizes within 0.3 %.
+followed the sizes with R2's short unit. The sizes ask for 17.98, 35.96 and
+173.39 kOhm and 118.2 MOhm, and the test holds each simulated value to its
+hand value, summed over its units at their own lengths, and to the sizes
+within 0.3 %. R2's short unit of 7.23 um is 2.581 kOhm by hand, 0.574 of a
+whole unit.
 
-res_array_part stands for the bandgap's part unit: its short unit of 7.2 um
+res_array_part stands for the bandgap's short unit: its short unit of 7.2 um
 is 2.5702 kOhm by hand, 0.572 of a whole unit of 4.4965 kOhm. Its rows are
 from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25, which holds both to
 the hand values within 0.3 %.
@@ -787,8 +792,8 @@ test's bound of 0.2 %.
 
 The kit's mismatch term is larger than the plan assumed. In the bandgap's
 array R2/R1 spreads by 0.28 % by the same hand calculation, 0.54 % per unit
-times sqrt(1/4 + 1/38), where the mismatch budget carries 0.1 %. The gm/ID
-sizing counts this term as 1.47 mV of VREF's sigma against 0.6 mV. Each RS
+times sqrt(1/4 + 1/39), where the mismatch budget carries 0.1 %. The gm/ID
+sizing counts this term as 1.49 mV of VREF's sigma against 0.6 mV. Each RS
 of 4 units spreads by 0.27 % and each of 8 units by 0.19 %. Wider or longer
 units buy matching only with area, as 1 / sqrt(w l).
 
@@ -921,11 +926,11 @@ The cells of ``lib/cells.tcl`` are:
      - 3.405
      - 2094.4
    * - mim_cap_cf
-     - w 29.43, l 29.43, 4 rows, 5 columns
+     - w 29.85, l 29.85, 4 rows, 5 columns
      - 20
-     - 35.000
-     - 36.585
-     - 19626.4
+     - 36.000
+     - 37.63
+     - 20156.3
    * - mim_cap_cc
      - w 29.635, l 29.635, 5 rows, 5 columns
      - 25
@@ -944,17 +949,18 @@ for each unit. The 0.15 um edge term adds 1.5 % to a 20 um unit and 16 % to a
 2 um one. The bench column is the capacitance bench below on the extracted
 cell. For CF and CC it comes from ``signoff sim`` on 2026-12-25 with a scratch
 copy of the bench that names the cell, outside CI, run on the cells that
-follow the sizes. The areas of mim_cap and mim_cap_unit are from the landing
-run named in the section Sign-off, and those of CF and CC from the run on the
-sizes named there.
+follow the sizes, CF's on the 36 pF cell of the repaired R2/R1. The areas of
+mim_cap and mim_cap_unit are from the landing run named in the section
+Sign-off, that of CC from the run on the sizes and that of CF from the run
+on the repaired R2/R1, both named there.
 
-mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 35 pF and CC as
-44.35 pF at the time of writing. Each takes the fewest square units of at most
+mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 36 pF and CC as
+44.36 pF at the time of writing. Each takes the fewest square units of at most
 30 um that reach its value by the formula above, rounded up to fill an array
 whose columns equal its rows or exceed them by one, so that the array stays
 near square. The side is then the one on the grid that gives the value, which
 must come within 0.5 %. CF needs 20 units of 30 um and is drawn as 4 by 5
-units of 29.43 um, and CC needs 25 and is drawn as 5 by 5 units of
+units of 29.85 um, and CC needs 25 and is drawn as 5 by 5 units of
 29.635 um.
 
 Capacitance
@@ -1253,7 +1259,8 @@ with signoff 1.6c. The list had 28 cells by then, with mirror_pair_load new.
 
 The areas and the extracted wiring of the bandgap's cells in this document
 are from that run's ``report.json``, and its spec figures from its
-``spec/values.csv``.
+``spec/values.csv``, except for the three cells that the run on the repaired
+R2/R1 below names.
 
 Run on the part unit
 ~~~~~~~~~~~~~~~~~~~~
@@ -1288,6 +1295,20 @@ gave the same items and areas. signoff's lvs does not compare resistor
 bodies, so we compared the extracted netlist of res_array_part by hand: its
 short unit has l = 7.2 and every other segment l = 12.665, as in the
 netlist from the parameters.
+
+Run on the repaired R2/R1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the gm/ID flow came to draw R2 with a short unit, its filter and R1
+moved as well, and res_array_bandgap, res_array_rf and mim_cap_cf were drawn
+anew. We ran ``make`` in the work tree on 2026-12-25 with signoff 1.6c, on
+the sizes that ``make sizes`` wrote in that change. All 29 cells were clean
+in drc and extracted in pex, the 23 cells with devices matched in lvs with
+the six rings open as above, and every spec row was met (13 of 13). The
+areas and the extracted wiring of those three cells in this document are
+from that run's ``report.json``. CF's bench figure of 37.63 pF is from
+``signoff sim`` on a scratch copy of the bench that names mim_cap_cf, run
+after it at tt.
 
 Range sweeps
 ~~~~~~~~~~~~
@@ -1420,7 +1441,9 @@ VT ln 8, 53.8 mV at 27 C.
 
 The areas of the mirror, resistor and capacitor cells are in their own
 sections. The extracted wiring of the cells the bandgap uses is below, that
-of pnp_array from the landing run and the others from the run on the sizes.
+of pnp_array from the landing run, those of res_array_bandgap, res_array_rf
+and mim_cap_cf from the run on the repaired R2/R1 and the others from the
+run on the sizes.
 
 .. list-table:: Extracted wiring
    :header-rows: 1
@@ -1436,10 +1459,10 @@ of pnp_array from the landing run and the others from the run on the sizes.
    * - mirror_pair_load
      - 207.2
    * - res_array_bandgap
-     - 703.1
+     - 711.4
    * - res_array_rf
-     - 74.4
+     - 75.3
    * - mim_cap_cf
-     - 3612.0
+     - 3710.4
    * - mim_cap_cc
      - 4550.5

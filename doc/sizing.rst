@@ -64,9 +64,13 @@ the delta-VBE noise of the 1:8 pair against the current per side (1 to
 20 uA) and the units per side (1, 2 and 4). A core bench with an ideal loop
 at every corner, temperature and supply gives the branch current, VA and
 VREF for the headroom rules, and sweeps each corner from -40 to 125 C in
-1 C steps at 1.8 V for VBE of Q3 and delta-VBE. The whole set is 257
-ngspice runs, one thread each, spread over the cores. It took 25 s of run
-time (28 s wall) on two cores.
+1 C steps at 1.8 V for VBE of Q3 and delta-VBE. Its R1 and R2 are units of
+the bandgap's resistor array as drawn, 5.73 by 12.665 um. The whole set is
+257 ngspice runs, one thread each, spread over the cores. It took 25 s of
+run time (28 s wall) on two cores. ``make sizes`` then runs five more, the
+sweep of the core with the sized mirror at each corner (see R2/R1 below),
+and a run whose deck has not changed since it last ended well is not
+repeated.
 
 .. list-table:: A_VT of the 200-sample runs at gm/ID 15, W/L = 10/2 um
    :header-rows: 1
@@ -137,22 +141,53 @@ breaks a rule anywhere is refused with the rule, the corner and the terms.
 R2/R1
 ~~~~~
 
-The core bench sweeps each corner from -40 to 125 C in 1 C steps with an
-ideal loop, and gives VBE of Q3 and delta-VBE, which is I R1. VREF is then
-VBE3 + (R2/R1) delta-VBE for any ratio. The flow takes the ratio of least
-box tempco at tt, (VREF max - VREF min) / (VREF at 27 C x 165 C), as the
-specification measures it. Since the spread of curves that are linear in
-the ratio is convex in it, a grid of 200 ratios brackets the least box and
-a golden-section search finds it.
+R2/R1 is set by a temperature sweep of the core as it will be built. The
+sweep holds the sized M1, M2 and M3, each drawn as its fingers of kit
+pfet_01v8 with its RS in units of the array, at their own drain voltages:
+M1 at VA, M2 at VB and M3 at VREF. R1, R2 and every RS are res_xhigh_po
+units of the array as drawn, 5.73 um wide. Only the loop is ideal: a
+voltage source of gain 10^6 drives G from VB - VA, so that VA = VB. Each
+corner is swept from 27 C to 125 C and from 27 C to -40 C in 1 C steps, each
+point starting from its neighbour, and the flow refuses a point whose loop
+error exceeds 10 uV, since with that gain a larger error means the point did
+not converge. A sweep that started at -40 C from a nodeset once settled on a
+false point with M3 at half its current, which is why it starts at 27 C.
 
-For this core the least box lies where the two ends are equal, at 9.517,
-which is the ratio the flow took before from the operating points at -40
-and 125 C. That is to be expected, because the curve bends one way only,
-so its spread is least when the ends meet. The lopsided curve of the
-sized circuit, with its peak near 15 to 20 C and the 125 C end setting the
-box, therefore comes from what the ideal loop leaves out: the OTA's offset,
-the mirror's errors and the PNP base currents. The tempco row of the
-schematic measures it.
+The sweep gives VBE of Q3 and I3 R1 at each temperature, and VREF is then
+VBE3 + (R2/R1) I3 R1 for any ratio, since Q3's branch carries I3. The flow
+takes the ratio of least box tempco at tt, (VREF max - VREF min) / (VREF at
+27 C x 165 C), as the specification measures it. Since the spread of curves
+that are linear in the ratio is convex in it, a grid of 200 ratios brackets
+the least box and a golden-section search finds it. M3's VDS moves a little
+with R2, so sizing, sweep and choice are repeated until the drawn ratio
+repeats.
+
+M3 sits about 0.5 V below M1 and M2 in source-drain voltage, and channel-length
+modulation, only partly removed by its 54 mV of degeneration, leaves it about
+1.2 % short of M1's current at every corner and temperature. That acts as an
+R2/R1 1.2 % low. The flow's earlier core held every mirror device at one
+drain voltage, so its least box, 9.517 drawn as 38/4, was 1.2 % low. The
+sized core and OTA then swept to 30.5 ppm/C with the peak at 16 C, against
+the flow's 19.3 ppm/C with the peak at 35 C.
+
+R2 is kept in whole units of R1's unit when their box lies within 1 ppm/C of
+the least box. Otherwise the flow costs every drawable choice by the area of
+the array it draws, from the generator's own outline, and takes the smallest
+within 1 ppm/C:
+
+* R2 in whole units with R1 in 4, 8 and 12 units, with every RS in units of
+  the same smaller unit,
+* R2 in 4-unit R1's whole units plus one short unit, whose length gives the
+  part of a unit that is left over.
+
+A choice that the generator refuses, such as 248 units for R1 in 12 units, is
+listed with the reason. The least box at tt lies at 9.6436, where whole units
+give 9.75 (25.9 ppm/C) or 9.625 with R1 in 8 units (19.3 ppm/C), both more
+than 1 ppm/C above the least box of 17.8 ppm/C. The flow therefore draws R2
+as 38 whole units and one of 7.23 um, 9.6435, at 17.8 ppm/C. The short unit
+takes a full slot of the row, so the array costs one unit more than 38/4,
+14 543 um2 against 14 379 um2, where R1 in 8 units would cost 21 504 um2. The
+short unit sits in the middle of the row, so R2 keeps its centroid.
 
 The resistors of the core and the degeneration are drawn in one
 res_xhigh_po array of equal units. R1 is four units, so the ratio is drawn
@@ -246,15 +281,15 @@ now holds:
 
 With light degeneration of the load, A2 = gm7 / gm8 is 1.21 at tt, 27 C
 instead of the plan's 0.4 to 0.5, so the loop transconductance is higher
-than planned. CC comes out at 44.35 pF, set at sf, 125 C, where the
+than planned. CC comes out at 44.36 pF, set at sf, 125 C, where the
 crossover reaches its limit of 40 kHz. M7's gate adds 9.11 pF at tt, 27 C
 and the drains 0.07 pF. Before CX counted M7's gate the flow put CC at
 54.4 pF, and the loop-gain bench then read 22.9 kHz against the flow's
 32.1 kHz.
 
-The filter that meets 64 uV everywhere has its pole near 39 Hz for any CF
+The filter that meets 64 uV everywhere has its pole near 37 Hz for any CF
 of the list, and the least area lies between 30 and 45 pF, where it is
-flat within 1 000 um2. The flow takes 35 pF with 116.8 MOhm. The noise at
+flat within 1 000 um2. The flow takes 36 pF with 118.2 MOhm. The noise at
 the worst point, sf at -40 C, is nearly all the PNP pair's. The lower pole
 also loosens the OTA's and the mirror's noise budgets at VREF, so the load
 and M7 now meet them at L = 12 um instead of 16 um. The mirror would meet
@@ -278,15 +313,15 @@ The predicted figures of the run against the specification's limits are:
      - Limit or budget
      - Met
    * - sigma of VREF from mismatch
-     - 4.66 mV (3 sigma 1.14 % of 1.226 V)
+     - 4.73 mV (3 sigma 1.16 % of 1.227 V)
      - 6.25 mV (3 sigma 1.5 %)
      - yes
    * - noise at VREF, 10 Hz to 100 kHz, worst
-     - 63.99 uVrms at sf, -40 C, 62.3 uV of it from the PNP pair
+     - 64.00 uVrms at sf, -40 C, 62.3 uV of it from the PNP pair
      - 64 uVrms, 0.8 of the 80 uVrms limit
      - yes
    * - noise at VREF, tt, 27 C
-     - 41.44 uVrms
+     - 41.41 uVrms
      - 80 uVrms
      - yes
    * - supply current, tt, 27 C
@@ -294,12 +329,13 @@ The predicted figures of the run against the specification's limits are:
      - 30 uA
      - yes
    * - supply current, worst at ff, 125 C
-     - 24.77 uA, with the same 1 uA
+     - 24.79 uA, with the same 1 uA
      - 30 uA
      - yes
-   * - box tempco of the ideal-loop core
-     - 19.3 ppm/C at tt with R2/R1 = 38/4, 21.1 ppm/C at fs, the worst
-       corner; the least box at tt is 17.9 ppm/C at 9.517
+   * - box tempco of the core with the sized mirror
+     - 17.8 ppm/C at tt with R2 of 38 units and one of 7.23 um over R1 of
+       4 units (9.6435), 20.4 ppm/C at sf, the worst corner; the least box
+       at tt is 17.8 ppm/C at 9.6436
      - 50 ppm/C
      - yes
    * - loop at tt, 27 C
@@ -311,12 +347,12 @@ The predicted figures of the run against the specification's limits are:
      - 0 mV
      - yes
    * - R2/R1 term of the sigma of VREF
-     - 1.47 mV at the widest width of 5.73 um
+     - 1.49 mV at the widest width of 5.73 um
      - 0.6 mV, the plan's budget
      - no
 
-The filter costs 34 465 um2 (16 965 um2 of RF and 17 500 um2 of CF) and CC
-another 22 175 um2 of MIM, so with the arrays the stretch
+The filter costs 35 169 um2 (17 169 um2 of RF and 18 000 um2 of CF) and CC
+another 22 180 um2 of MIM, so with the arrays the stretch
 area row of 40 000 um2 will be missed unless the MIM sits over them.
 
 The R2/R1 term is over its own budget because the kit's res_xhigh_po
@@ -324,16 +360,16 @@ mismatch coefficient gives R1 (18 kOhm, 295 um2 of body) a sigma of 0.27 %,
 where the plan assumed 0.1 % for the ratio. The total still closes. The
 term is the known miss ``budget/bandgap_r2_over_r1`` of the resistor bench.
 
-The box tempco above is that of the core with an ideal loop. The OTA's
-offset, the mirror's errors and the PNP base currents move the real curve,
-and the tempco row of the schematic decides.
+The box tempco above is that of the core with the sized mirror and an
+ideal loop. The OTA's finite gain and offset are left out, and the tempco
+row of the schematic decides.
 
 Second simulations
 ------------------
 
 Three sized devices alone on their benches, in ``tests/gmid_flow_test.tcl``,
 check the tables and the scaling by width. M5 carries 1.513 uA against its
-1.515 uA. M8, drawn as its 12 fingers, carries 3.016 uA against 3.030 uA
+1.515 uA. M8, drawn as its 12 fingers, carries 3.016 uA against 3.031 uA
 with a gate capacitance of 6.680 pF against the flow's 6.683 pF, and M10
 and M7 agree as closely. The EKV cases and the worked example of the
 reference document "gm/ID sizing with simulation automated through
@@ -343,8 +379,8 @@ The box, the filter choice, the fingers and the drawn degeneration have
 hand cases in ``tests/gmid_choice_test.tcl``.
 
 The flow's PNP term at sf, -40 C is checked against a hand integral of a
-1/f density taken from that corner's table at 100 Hz: 164.2 uV at VCORE
-against 160.2 uV by hand, and 62.3 uV at VREF against 62.3 uV.
+1/f density taken from that corner's table at 100 Hz: 166.6 uV at VCORE
+against 162.5 uV by hand, and 62.3 uV at VREF against 62.3 uV.
 
 The crossover is checked by a loop-gain simulation of the sized core and
 OTA at tt, 27 C, ``tests/gmid_loop_test.tcl``: kit devices with every
@@ -353,6 +389,19 @@ start-up and Middlebrook's double injection at G. It reads 28.7 kHz with
 71.4 degrees and a DC loop gain of 40.8 dB, against the flow's 32.1 kHz and
 68.2 degrees, within the case's 15 %. On the sizes before CX counted M7's
 gate the same bench read 22.9 kHz against 32.1 kHz.
+
+The tempco is checked by a DC sweep of the same circuit from -40 to 125 C
+at tt, ``tests/gmid_tempco_test.tcl``, with the loop closed through the
+OTA. It reads 18.16 ppm/C with the peak at 38 C and VREF at 27 C of
+1.22735 V, against the flow's 17.81 ppm/C, peak at 38 C and 1.22740 V, within
+the case's 2 ppm/C and 1 mV. Written before the repair of R2/R1, the case
+read 30.52 ppm/C with the peak at 16 C and 1.21971 V, against the flow's
+19.25 ppm/C and 1.22633 V, and failed. In the same test a single kit
+pfet_01v8 of M1's fingers, L and RS, at the flow's gate voltage, gives M3's
+current over M1's as 0.987741 with its drain at VA and then at VREF,
+against the flow's 0.987738, within the case's 0.1 %. The cases of the R2/R1
+choice on synthetic curves, whole units within the bound, past it and just
+either side of it, are in ``tests/gmid_choice_test.tcl``.
 
 .. include:: sizing_tables.rst
 
@@ -373,6 +422,8 @@ These are open and are not covered by the figures above.
   devices take none by default, so extraction will add to them.
 * The headroom rules read VA and VREF from the ideal-loop core bench, so
   the OTA's offset and the mirror's errors are not in the margins. The
+  sweep of the sized mirror that sets R2/R1 holds M1, M2 and M3 only, and
+  its loop is ideal. The
   margins of 30 mV at the tail and 79 mV at the pair are thin against the
   offsets of the table above.
 * The gm/ID of a pfet_01v8 device at L = 0.5 um rises again above its first

@@ -24,9 +24,9 @@
      - 90.2, 10 x 9.02
      - 1443
      - none
-     - 3.05 (7.0)
-     - 2.590 (2.97)
-     - pair, 79.04 mV at fs, 125 C
+     - 3.04 (7.0)
+     - 2.628 (2.97)
+     - pair, 79.11 mV at fs, 125 C
    * - M6
      - pfet_01v8_lvt
      - OTA input, on B
@@ -36,8 +36,8 @@
      - 90.2, 10 x 9.02
      - 1443
      - none
-     - 3.05 (7.0)
-     - 2.590 (2.97)
+     - 3.04 (7.0)
+     - 2.628 (2.97)
      - none
    * - M10
      - nfet_01v8
@@ -45,11 +45,11 @@
      - 1.52
      - 22
      - 12
-     - 81.04, 8 x 10.13
-     - 972
+     - 81.08, 8 x 10.135
+     - 973
      - 54.49 mV
-     - 6.93 (10.0)
-     - 0.895 (1.0)
+     - 6.92 (10.0)
+     - 0.908 (1.0)
      - none
    * - M11
      - nfet_01v8
@@ -57,11 +57,11 @@
      - 1.52
      - 22
      - 12
-     - 81.04, 8 x 10.13
-     - 972
+     - 81.08, 8 x 10.135
+     - 973
      - 54.49 mV
-     - 6.93 (10.0)
-     - 0.895 (1.0)
+     - 6.92 (10.0)
+     - 0.908 (1.0)
      - none
    * - M7
      - nfet_01v8
@@ -69,12 +69,12 @@
      - 3.03
      - 22
      - 12
-     - 164.16, 16 x 10.26
-     - 1970
+     - 164.24, 16 x 10.265
+     - 1971
      - 54.49 mV
      - 0.00 (none)
      - 0.000 (none)
-     - second, 383.95 mV at sf, -40 C
+     - second, 383.93 mV at sf, -40 C
    * - M1
      - pfet_01v8
      - branch source of Q1
@@ -85,7 +85,7 @@
      - 1531
      - 54.49 mV
      - 1.03 (3.0)
-     - 0.348 (0.6)
+     - 0.353 (0.6)
      - none
    * - M2
      - pfet_01v8
@@ -97,7 +97,7 @@
      - 1531
      - 54.49 mV
      - 3.18 (6.0)
-     - 1.073 (1.5)
+     - 1.088 (1.5)
      - none
    * - M3
      - pfet_01v8
@@ -109,8 +109,8 @@
      - 1531
      - 54.49 mV
      - 2.15 (4.0)
-     - 0.724 (1.3)
-     - m3, 325.43 mV at ff, 125 C
+     - 0.735 (1.3)
+     - m3, 314.97 mV at ff, 125 C
    * - M8
      - pfet_01v8
      - mirror master, load of M7
@@ -134,7 +134,7 @@
      - 54.49 mV
      - 0.00 (none)
      - 0.000 (none)
-     - tail, 30.00 mV at sf, -40 C
+     - tail, 29.98 mV at sf, -40 C
 
 .. list-table:: Resistors, res_xhigh_po bodies, units of 4.5 kOhm
    :header-rows: 1
@@ -152,19 +152,19 @@
      - 295
      - 0.270
    * - R2
-     - 170.8
-     - 38
+     - 173.4
+     - 39, one of 7.230 um
      - 5.73
-     - 2805
-     - 0.088
+     - 2846
+     - 0.087
    * - RS10
-     - 35.97
+     - 35.96
      - 8
      - 5.73
      - 590
      - 0.191
    * - RS11
-     - 35.97
+     - 35.96
      - 8
      - 5.73
      - 590
@@ -206,10 +206,10 @@
      - 295
      - 0.270
    * - RF
-     - 1.168e+05
+     - 1.182e+05
      - apart
      - 0.35
-     - 7154
+     - 7240
      - 0.055
 
 .. list-table:: Capacitors and loop
@@ -218,9 +218,9 @@
    * - Item
      - Value
    * - CC
-     - 44.35 pF, set at sf, 125 C
+     - 44.36 pF, set at sf, 125 C
    * - CX at tt, 27 C
-     - 53.52 pF: CC, 9.11 pF of gates (M7) and 0.07 pF of drains (M6, M11)
+     - 53.54 pF: CC, 9.11 pF of gates (M7) and 0.07 pF of drains (M6, M11)
    * - crossover and phase margin, tt, 27 C
      - 32.1 kHz, 68.2 degrees at tt, 27 C
    * - crossover and phase margin, least phase margin
@@ -228,15 +228,15 @@
    * - crossover and phase margin, highest crossover
      - 40.0 kHz, 67.3 degrees at sf, 125 C
    * - poles at G and at the load diode, tt, 27 C
-     - 119.6 kHz on 33.41 pF, 269.3 kHz on 9.01 pF
+     - 119.7 kHz on 33.41 pF, 269.2 kHz on 9.01 pF
    * - poles at G and at the load diode, least phase margin
-     - 113.3 kHz on 31.48 pF, 244.3 kHz on 8.79 pF
+     - 113.4 kHz on 31.48 pF, 244.3 kHz on 8.79 pF
    * - gm5, A2, k at tt, 27 C
      - 19.70 uS, 1.214, 0.452
    * - CF
-     - 35.00 pF, 17500 um2 of MIM
+     - 36.00 pF, 18000 um2 of MIM
    * - RF
-     - 116.8 MOhm, 16965 um2 of res_xhigh_po, pole 38.9 Hz, RF CF 4.09 ms
+     - 118.2 MOhm, 17169 um2 of res_xhigh_po, pole 37.4 Hz, RF CF 4.26 ms
 
 .. list-table:: Filters that keep the worst noise at VREF within 64.00 uVrms
    :header-rows: 1
@@ -249,82 +249,89 @@
      - Area (um2)
      - Worst noise (uVrms)
    * - 10.00
-     - 438.3
-     - 36.3
-     - 63663
+     - 455.7
+     - 34.9
+     - 66190
      - 5000
-     - 68663
+     - 71190
      - 64.00 at sf, -40 C
    * - 15.00
-     - 282.9
-     - 37.5
-     - 41091
+     - 294.4
+     - 36.0
+     - 42762
      - 7500
-     - 48591
+     - 50262
      - 64.00 at sf, -40 C
    * - 20.00
-     - 208.7
-     - 38.1
-     - 30314
+     - 217.3
+     - 36.6
+     - 31563
      - 10000
-     - 40314
+     - 41563
      - 64.00 at sf, -40 C
    * - 25.00
-     - 165.4
-     - 38.5
-     - 24024
+     - 172.2
+     - 37.0
+     - 25012
      - 12500
-     - 36524
-     - 63.99 at sf, -40 C
+     - 37512
+     - 64.00 at sf, -40 C
    * - 30.00
-     - 136.9
-     - 38.8
-     - 19885
+     - 142.6
+     - 37.2
+     - 20713
      - 15000
-     - 34885
-     - 63.99 at sf, -40 C
-   * - 35.00 (chosen)
-     - 116.8
-     - 38.9
-     - 16965
+     - 35713
+     - 64.00 at sf, -40 C
+   * - 35.00
+     - 121.7
+     - 37.4
+     - 17677
      - 17500
-     - 34465
+     - 35177
      - 63.99 at sf, -40 C
+   * - 36.00 (chosen)
+     - 118.2
+     - 37.4
+     - 17169
+     - 18000
+     - 35169
+     - 64.00 at sf, -40 C
    * - 40.00
-     - 101.9
-     - 39.0
-     - 14801
+     - 106.1
+     - 37.5
+     - 15411
      - 20000
-     - 34801
-     - 63.98 at sf, -40 C
+     - 35411
+     - 64.00 at sf, -40 C
    * - 45.00
-     - 90.3
-     - 39.2
-     - 13116
+     - 94.1
+     - 37.6
+     - 13668
      - 22500
-     - 35616
+     - 36168
      - 63.99 at sf, -40 C
    * - 50.00
-     - 81.1
-     - 39.2
-     - 11780
+     - 84.5
+     - 37.7
+     - 12274
      - 25000
-     - 36780
-     - 63.98 at sf, -40 C
+     - 37274
+     - 63.99 at sf, -40 C
    * - 55.00
-     - 73.6
-     - 39.3
-     - 10690
+     - 76.7
+     - 37.7
+     - 11141
      - 27500
-     - 38190
+     - 38641
      - 63.98 at sf, -40 C
    * - 60.00
-     - 67.4
-     - 39.4
-     - 9790
+     - 70.2
+     - 37.8
+     - 10197
      - 30000
-     - 39790
-     - 63.97 at sf, -40 C
+     - 40197
+     - 63.99 at sf, -40 C
 
 .. list-table:: Noise at VREF (at VCORE), uVrms from 10 Hz to 100 kHz
    :header-rows: 1
@@ -334,53 +341,88 @@
      - 27 C
      - 125 C
    * - tt
-     - 45.25 (206.46)
-     - 41.44 (224.01)
-     - 37.54 (246.06)
+     - 45.23 (209.40)
+     - 41.41 (227.20)
+     - 37.48 (249.55)
    * - ss
-     - 42.29 (206.20)
-     - 38.66 (225.38)
-     - 35.08 (249.05)
+     - 42.27 (209.14)
+     - 38.63 (228.59)
+     - 35.01 (252.58)
    * - ff
-     - 47.36 (205.67)
-     - 43.53 (221.93)
-     - 39.45 (242.54)
+     - 47.35 (208.60)
+     - 43.51 (225.10)
+     - 39.39 (245.98)
    * - sf
-     - 63.99 (233.64)
-     - 59.38 (245.16)
-     - 53.71 (260.21)
+     - 64.00 (236.97)
+     - 59.37 (248.65)
+     - 53.68 (263.90)
    * - fs
-     - 35.89 (197.91)
-     - 32.98 (219.19)
-     - 30.32 (244.72)
+     - 35.86 (200.73)
+     - 32.93 (222.31)
+     - 30.24 (248.18)
 
-.. list-table:: Box tempco of the ideal-loop core with R2/R1 = 38 / 4
+.. list-table:: R2/R1 as it can be drawn, against the least box of 17.81 ppm/C at 9.6436 on the sized core's tt sweep
+   :header-rows: 1
+
+   * - Choice
+     - R2/R1
+     - Box at tt (ppm/C)
+     - Array area (um2)
+     - Verdict
+   * - R1 4 units, R2 39 units
+     - 9.7500
+     - 25.93
+     - 14543
+     - not within 1 ppm/C
+   * - R1 8 units, R2 77 units
+     - 9.6250
+     - 19.30
+     - 21504
+     - not within 1 ppm/C
+   * - R1 4 units, R2 38 units and one of 7.230 um
+     - 9.6435
+     - 17.81
+     - 14543
+     - within 1 ppm/C, taken
+   * - R1 12 units, R2 116 units
+     - 
+     - 
+     - 
+     - not drawable: res_array: parameter 'units' = 248 is outside 1 to 200
+
+.. list-table:: Box tempco of the core with the sized M1, M2 and M3 and R2/R1 = 9.6435
    :header-rows: 1
 
    * - Corner
      - Box (ppm/C)
      - Peak (C)
      - VREF at 27 C (V)
+     - M3 over M1 at -40, 27, 125 C
    * - tt
-     - 19.3
-     - 35
-     - 1.2263
-   * - ss
-     - 20.9
-     - 32
-     - 1.2268
-   * - ff
-     - 17.9
+     - 17.8
      - 38
-     - 1.2258
+     - 1.2274
+     - 0.9878, 0.9877, 0.9877
+   * - ss
+     - 19.7
+     - 34
+     - 1.2277
+     - 0.9874, 0.9873, 0.9873
+   * - ff
+     - 19.3
+     - 42
+     - 1.2272
+     - 0.9883, 0.9882, 0.9881
    * - sf
-     - 18.9
-     - 40
-     - 1.2239
+     - 20.4
+     - 44
+     - 1.2253
+     - 0.9883, 0.9882, 0.9882
    * - fs
-     - 21.1
-     - 32
-     - 1.2273
+     - 20.0
+     - 34
+     - 1.2281
+     - 0.9874, 0.9873, 0.9872
 
 .. list-table:: Predicted totals against the budgets
    :header-rows: 1
@@ -390,19 +432,19 @@
      - Budget
      - Verdict
    * - mismatch, sigma of VREF
-     - 4.66 mV
+     - 4.73 mV
      - 6.25 mV
      - met
    * - noise at VREF, tt, 27 C
-     - 41.44 uVrms
+     - 41.41 uVrms
      - 64.00 uVrms
      - met
    * - noise at VREF, worst (sf, -40 C)
-     - 63.99 uVrms
+     - 64.00 uVrms
      - 64.00 uVrms
      - met
    * - noise at VCORE, tt, 27 C
-     - 224.01 uVrms
+     - 227.20 uVrms
      - none
      - not a limit
    * - supply current, tt and 27 C
@@ -410,19 +452,19 @@
      - 30.00 uA
      - met
    * - supply current, worst (ff, 125 C)
-     - 24.77 uA
+     - 24.79 uA
      - 30.00 uA
      - met
-   * - box tempco of the core, tt, R2/R1 of least box 9.517
-     - 17.9 ppm/C
+   * - box tempco of the sized core, tt, R2/R1 of least box 9.6436
+     - 17.8 ppm/C
      - none
      - not a limit
-   * - box tempco of the core, worst with R2/R1 = 9.500 (fs)
-     - 21.1 ppm/C
+   * - box tempco of the sized core, worst with R2/R1 = 9.6435 (sf)
+     - 20.4 ppm/C
      - none
      - not a limit
    * - R2/R1 term of the sigma, at 5.73 um
-     - 1.47 mV
+     - 1.49 mV
      - 0.60 mV
      - not met
    * - phase margin, least at ss, 125 C
@@ -430,23 +472,23 @@
      - 45 degrees
      - met
    * - headroom pair (M5), worst at fs, 125 C
-     - 79.04 mV
+     - 79.11 mV
      - 0 mV
      - met
    * - headroom second (M7), worst at sf, -40 C
-     - 383.95 mV
+     - 383.93 mV
      - 0 mV
      - met
    * - headroom m3 (M3), worst at ff, 125 C
-     - 325.43 mV
+     - 314.97 mV
      - 0 mV
      - met
    * - headroom m3 at 1.62 V, worst at ff, 125 C
-     - 145.43 mV
+     - 134.97 mV
      - 0 mV
      - met
    * - headroom tail (M9), worst at sf, -40 C
-     - 30.00 mV
+     - 29.98 mV
      - 0 mV
      - met
 
@@ -456,39 +498,39 @@
    * - Source
      - Sigma at VREF (mV)
    * - M5
-     - 2.590
+     - 2.628
    * - M6
-     - 2.590
+     - 2.628
    * - M10
-     - 0.895
+     - 0.908
    * - M11
-     - 0.895
+     - 0.908
    * - M7
      - 0.000
    * - M1
-     - 0.348
+     - 0.353
    * - M2
-     - 1.073
+     - 1.088
    * - M3
-     - 0.724
+     - 0.735
    * - M8
      - 0.000
    * - M9
      - 0.000
    * - R2/R1
-     - 1.470
+     - 1.491
    * - RS10
-     - 0.796
+     - 0.807
    * - RS11
-     - 0.796
+     - 0.807
    * - RS7
      - 0.000
    * - RS1
-     - 0.316
+     - 0.320
    * - RS2
-     - 0.973
+     - 0.987
    * - RS3
-     - 0.657
+     - 0.666
    * - RS8
      - 0.000
    * - RS9
@@ -503,34 +545,34 @@
      - sf, -40 C, at VCORE (uVrms)
      - sf, -40 C, at VREF (uVrms)
    * - PNP
-     - 107.71
-     - 38.36
-     - 164.23
-     - 62.27
+     - 109.25
+     - 38.38
+     - 166.58
+     - 62.30
    * - Q3
      - 8.62
-     - 3.07
+     - 3.03
      - 13.23
-     - 5.02
+     - 4.95
    * - M5
-     - 79.93
-     - 3.05
-     - 69.04
-     - 2.76
+     - 81.08
+     - 3.04
+     - 70.03
+     - 2.75
    * - M6
-     - 79.93
-     - 3.05
-     - 69.04
-     - 2.76
+     - 81.08
+     - 3.04
+     - 70.03
+     - 2.75
    * - M10
-     - 74.74
-     - 6.94
-     - 64.01
+     - 75.81
+     - 6.93
+     - 64.92
      - 6.48
    * - M11
-     - 74.74
-     - 6.94
-     - 64.01
+     - 75.81
+     - 6.93
+     - 64.92
      - 6.48
    * - M7
      - 0.00
@@ -538,19 +580,19 @@
      - 0.00
      - 0.00
    * - M1
-     - 11.99
+     - 12.17
      - 1.03
-     - 10.54
+     - 10.69
      - 0.91
    * - M2
-     - 36.94
+     - 37.46
      - 3.18
-     - 32.46
+     - 32.92
      - 2.81
    * - M3
-     - 24.94
+     - 25.30
      - 2.15
-     - 21.92
+     - 22.23
      - 1.90
    * - M8
      - 0.00
@@ -563,13 +605,13 @@
      - 0.00
      - 0.00
    * - resistors
-     - 111.45
-     - 2.53
-     - 89.82
-     - 2.04
+     - 113.03
+     - 2.50
+     - 91.10
+     - 2.02
    * - RF
      - 0.00
-     - 9.97
+     - 9.79
      - 0.00
-     - 8.79
+     - 8.63
 

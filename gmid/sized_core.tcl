@@ -100,10 +100,11 @@ proc gmid::sized_core::rows {run ratio} {
     foreach point $data {
         foreach value $point {
             if {![gmid::table::finite $value]} {
-                error "gmid: $name holds $value at [lindex $point 0] C"
+                error "gmid: $name holds $value at [format %g [lindex $point 0]] C"
             }
         }
         lassign $point temp i1 i2 i3 va vb e8 vref e3 gate
+        set temp [format %g $temp]
         if {abs($va - $vb) > $loop_error} {
             error "gmid: $name: v(a) - v(b) is [format %.3g [expr {$va - $vb}]] V at $temp C, so the loop is not closed"
         }
@@ -113,7 +114,7 @@ proc gmid::sized_core::rows {run ratio} {
             }
         }
         set dvbe [expr {$vb - $e8}]
-        lappend rows [list [format %.6g $temp] [format %.6e $i1] [format %.6e $i3] [format %.9g $e3] \
+        lappend rows [list $temp [format %.6e $i1] [format %.6e $i3] [format %.9g $e3] \
             [format %.9g $dvbe] [format %.9g [expr {$dvbe * $i3 / $i2}]] [format %.7f [expr {$i3 / $i1}]] \
             [format %.9g $va] [format %.9g $vref] [format %.9g $gate]]
     }

@@ -360,15 +360,44 @@ foreach {case name value} [list rs_narrower RS7 2.85 rs_wider RS1 [expr {$width 
 }
 set unit [expr {double([dict get $original resistors R1 value]) / [dict get $original resistors R1 units]}]
 set count [dict get $original resistors R2 units]
+# R2's short unit, if it has one, comes off its value before the unit is compared
+set part 0.0
+if {[dict exists $original resistors R2 short]} {
+    set part [res_array::unit_ohms $width [dict get $original resistors R2 short]]
+    incr count -1
+}
 foreach {case factor} {above 1.00012 below 0.99988} {
-    set path [changed unit_$case resistors R2 value [expr {$count * $unit * $factor}]]
+    set path [changed unit_$case resistors R2 value [expr {$count * $unit * $factor + $part}]]
     expect_error refuse/unit_$case "bandgap cells: core resistors differ in unit value, R1 * Ohm and R2 * Ohm*" {bandgap::cells::sets $path}
 }
 foreach {case factor} {near_above 1.00008 near_below 0.99992} {
-    set path [changed unit_$case resistors R2 value [expr {$count * $unit * $factor}]]
+    set path [changed unit_$case resistors R2 value [expr {$count * $unit * $factor + $part}]]
     set code [catch {bandgap::cells::sets $path} message]
     expect_true refuse/unit_${case}_accepted {$code == 0} $message
 }
+
+# short units: R2's sits in the middle of the row at its own length, and
+# R1, which sets the unit, and a resistor of one unit cannot have one
+set sizes $original
+dict set sizes resistors R2 [dict create value [expr {38 * $unit + [res_array::unit_ohms $width 7.23]}] width $width units 39 short 7.23]
+set path [write_sizes short_r2 $sizes]
+set params [derived $path res_array_bandgap]
+expect_true short/middle {[dict exists $params lengths] && [dict get $params lengths] eq [list [expr {([dict get $params units] + 1) / 2}] 7.23]} $params
+set r2_units [lindex [res_array::resistors [dict merge [res_array::defaults] $params]] 1 2]
+expect_true short/in_r2 {[llength $r2_units] == 39 && [expr {([dict get $params units] + 1) / 2}] in $r2_units} $r2_units
+dict set sizes resistors R1 short 7.23
+expect_error short/on_r1 "bandgap cells: R1 has a short unit, but R1 sets the unit value" {bandgap::cells::sets [write_sizes short_r1 $sizes]}
+set sizes $original
+dict set sizes resistors RS7 [dict create value [res_array::unit_ohms $width 7.23] width $width units 1 short 7.23]
+expect_error short/alone "bandgap cells: RS7 has a short unit among 1 units*" {bandgap::cells::sets [write_sizes short_alone $sizes]}
+set sizes $original
+dict set sizes resistors R2 short long
+expect_error short/garbled "bandgap cells: short of R2 must be a number above 0, not 'long'" {bandgap::cells::sets [write_sizes short_garbled $sizes]}
+set sizes $original
+dict unset sizes resistors R2 short
+dict set sizes resistors R2 value [expr {[dict get $sizes resistors R2 units] * $unit}]
+expect_true short/none {![dict exists [derived [write_sizes short_none $sizes] res_array_bandgap] lengths]}
+
 set path [changed rf_units resistors RF units 10]
 expect_error refuse/rf_units "bandgap cells: RF has units, but its cell chooses them" {bandgap::cells::sets $path}
 
@@ -376,8 +405,7 @@ expect_error refuse/rf_units "bandgap cells: RF has units, but its cell chooses 
 set sizes $original
 foreach name {R1 R2} {
     set units [expr {[dict get $sizes resistors $name units] | 1}]
-    dict set sizes resistors $name units $units
-    dict set sizes resistors $name value [expr {$units * $unit}]
+    dict set sizes resistors $name [dict create value [expr {$units * $unit}] width $width units $units]
 }
 set path [write_sizes odd_r1_r2 $sizes]
 expect_error refuse/odd_r1_r2 "bandgap cells: R1 has * units and R2 *, both odd*" {bandgap::cells::sets $path}
@@ -467,11 +495,13 @@ expect_error range/fingers_per_unit "mirror_pair: parameter 'fingers' = 9 is out
 set params [dict merge [res_array::defaults] [derived [changed rf_long resistors RF value [expr {200.5 * $longest}]] res_array_rf]]
 expect_error range/rf_units "res_array: parameter 'units' = 201 is outside 1 to 200" {res_array::check $params}
 
-# only the parameters that differ from the defaults are given
+# only the parameters that differ from the defaults are given; lengths has
+# no default
 set same {}
 foreach {cell generator params} [bandgap::cells::sets $sizes_file] {
+    set defaults [${generator}::defaults]
     dict for {key value} $params {
-        if {[dict get [${generator}::defaults] $key] eq $value} {
+        if {[dict exists $defaults $key] && [dict get $defaults $key] eq $value} {
             lappend same $cell $key
         }
     }

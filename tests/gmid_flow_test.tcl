@@ -164,13 +164,21 @@ puts [format "PNP pair at sf, -40 C: %.1f uV at VCORE against %.1f by hand, %.1f
 expect_near noise/sf_m40_core_hand [expr {$flow_core / $hand_core}] 1.0 0.25
 expect_near noise/sf_m40_ref_hand [expr {$flow_ref / $hand_ref}] 1.0 0.25
 
-# R2/R1 as drawn is the least box ratio rounded to whole units of R1's
+# R2/R1 as drawn is the chosen one, and R2's value by hand from its units
+# and its short unit
 set core [dict get $state core]
-set best [dict get $core best ratio]
-expect_true core/ratio_drawn {[dict get $core r2_units] == round($best * [dict get $core r1_units])} \
-    "[dict get $core r2_units] units against [expr {$best * [dict get $core r1_units]}]"
-expect_near core/ratio_value [expr {[dict get $state resistors values R2 value] / [dict get $state resistors values R1 value]}] \
-    [expr {double([dict get $core r2_units]) / [dict get $core r1_units]}] 1e-9
+set chosen [dict get $state ratio chosen]
+expect_true core/ratio_chosen {[dict get $core r1_units] == [dict get $chosen r1_units] && [dict get $core r2_units] == [dict get $chosen r2_units]
+    && [dict get $core short] eq [dict get $chosen short]} "$core against $chosen"
+set values [dict get $state resistors values]
+set unit [expr {[dict get $values R1 value] / [dict get $values R1 units]}]
+set hand [expr {[dict get $values R2 units] * $unit}]
+if {[dict get $core short] ne ""} {
+    set width [dict get $values R2 width]
+    set hand [expr {$hand - $unit + [res_array::unit_ohms $width [dict get $core short]]}]
+}
+expect_near core/r2_hand [expr {[dict get $values R2 value] / $hand}] 1.0 1e-9
+expect_near core/ratio_value [expr {[dict get $values R2 value] / [dict get $values R1 value]}] [dict get $core ratio_r] 1e-9
 
 # refusals
 

@@ -147,11 +147,23 @@ set sizes [bandgap::cells::sizes blocks/bandgap/sizes.tcl]
 foreach {cell current} {res_array_bandgap 3e-6 res_array_rf 1e-8} {
     set params [dict get $built $cell]
     set unit_value [unit_ohms [dict get $params width] [dict get $params length]]
+    set short {}
+    if {[dict exists $params lengths]} {
+        set short [dict get $params lengths]
+    }
     set parts [measure $cell $cell $current]
-    puts "$cell: $parts Ohm, hand unit $unit_value Ohm"
-    dict for {name count} [unit_counts $params] {
+    puts "$cell: $parts Ohm, hand unit $unit_value Ohm, short units $short"
+    foreach row [res_array::resistors [res_array::check $params]] {
+        lassign $row name mode numbers
         set case $cell/[string tolower $name]
-        set hand [expr {$count * $unit_value}]
+        set hand 0.0
+        foreach number $numbers {
+            if {[dict exists $short $number]} {
+                set hand [expr {$hand + [unit_ohms [dict get $params width] [dict get $short $number]]}]
+            } else {
+                set hand [expr {$hand + $unit_value}]
+            }
+        }
         expect_near $case [dict get $parts $name] $hand [expr {$hand * 0.003}]
         set want [dict get $sizes resistors $name value]
         expect_near $case/sizes [dict get $parts $name] $want [expr {$want * 0.003}]

@@ -34,6 +34,7 @@ set files [list \
     tests/loop_gain_test.tcl tclsh \
     tests/gmid_loop_test.tcl tclsh \
     tests/gmid_tempco_test.tcl tclsh \
+    tests/gmid_sized_core_test.tcl tclsh \
 ]
 
 set misses_file tests/known_misses

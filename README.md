@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands run everything from the pr
 | `make` | The main job. Builds every layout and netlist from source into `build/`, runs the project's own layout checks and signs off each configuration in `signoff/` |
 | `make test` | The project's own tests, then the main job |
 
-`make gmid` builds the gm/ID tables into `build/gmid/` (257 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. A test fails when they differ from what the flow writes. The bandgap's primitive cells in `lib/cells.tcl` are derived from those sizes, so `make` redraws them after `make sizes`.
+`make gmid` builds the gm/ID tables into `build/gmid/` (257 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. It runs ngspice too, five temperature sweeps of the core with the sized mirror that set R2/R1, and prints the R2/R1 choices it weighed with their tempco and array area; a sweep whose deck has not changed since it last ended well is not run again. A test fails when they differ from what the flow writes. The bandgap's primitive cells in `lib/cells.tcl` are derived from those sizes, so `make` redraws them after `make sizes`.
 
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
