@@ -152,8 +152,11 @@ that stands.
        temperature (257 runs), the loop-gain and cell tests and the
        bandgap's cells drawn from the sizes, it took 188 s on two cores,
        28 s of it in the tables, 107 s in the tests and 51 s in signoff, at
-       the commit that brought the sizing repair. The rest is completed when
-       the bandgap benches land.
+       the commit that brought the sizing repair. With the sweeps of the
+       sized mirror in the flow and the tempco and sized-core tests, it took
+       322 s on two cores, 35 s of it in the tables, 223 s in the tests and
+       59 s in signoff, at the commit that drew R2 with a short unit. The
+       rest is completed when the bandgap benches land.
    * - 8
      - The planted design faults move VREF to about 1 V. With the PNP drawn
        1:4 it is about 1.05 V at 27 C and 0.98 V at 125 C, and with M3 at

@@ -140,6 +140,7 @@ proc gmid::size::ratio_candidates {state ratio} {
     set base [dict get $state roles design r1_units]
     set width [dict get $state resistors width]
     set r1 [dict get $state core r1]
+    set wanted {}
     set candidates {}
     set refused {}
     foreach count [list $base [expr {2 * $base}] [expr {3 * $base}]] {

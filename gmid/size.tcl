@@ -451,7 +451,6 @@ proc gmid::size::run {roles_path tables} {
     gmid::roles::section $roles budgets {mismatch noise current}
     set start [gmid::roles::section [gmid::roles::section $design filter {start noise_target capacitors rf_width rf_pitch mim_density}] start {rf cf}]
     set core [gmid::size::core $roles $tables]
-    set vdd [dict get $design vdd]
     set groups [gmid::size::groups $roles]
 
     set state [dict create roles $roles tables $tables core $core sized {} scales {}]

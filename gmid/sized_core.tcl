@@ -33,10 +33,10 @@ proc gmid::sized_core::device {name size drain gate source bulk} {
 
 # The deck of one corner. drawn gives the array's unit {w l}, the units of
 # R1 and R2, the length of R2's short unit (empty for none), counted among
-# its units, and the units of RS1, RS2 and RS3. The amplifier holds G so that VA = VB. Its bias puts G near
-# the mirror's gate, and since the zero-current state has VA = VB = 0 it
-# drives G there too, where the mirror conducts, so that state is no
-# solution.
+# its units, and the units of RS1, RS2 and RS3. The amplifier holds G so
+# that VA = VB. Its bias puts G near the mirror's gate, and since the
+# zero-current state has VA = VB = 0 it drives G there too, where the
+# mirror conducts, so that state is no solution.
 proc gmid::sized_core::deck {kit corner sized drawn} {
     variable gain
     variable saved

@@ -2,24 +2,9 @@
 
 namespace eval bandgap_core {}
 
-# A sized device as its fingers, each one kit device or a stack of them in
-# series from drain to source
+# A sized device as its fingers, as the flow draws them
 proc bandgap_core::device {state name drain gate source bulk} {
-    set size [dict get $state sized $name]
-    set kind [dict get $size kind]
-    set stack [dict get $size stack]
-    set length [dict get $size [expr {$stack == 1 ? "l" : "unit"}]]
-    set width [format %.6g [dict get $size finger_w]]
-    set lines {}
-    for {set finger 1} {$finger <= [dict get $size fingers]} {incr finger} {
-        set from $drain
-        for {set part 1} {$part <= $stack} {incr part} {
-            set to [expr {$part == $stack ? $source : "[string tolower $name]_${finger}_$part"}]
-            lappend lines "x[string tolower $name]_${finger}_$part $from $gate $to $bulk [gmid::subckt $kind] w=$width l=$length"
-            set from $to
-        }
-    }
-    return $lines
+    return [gmid::sized_core::device $name [dict get $state sized $name] $drain $gate $source $bulk]
 }
 
 proc bandgap_core::resistor {state name first second} {

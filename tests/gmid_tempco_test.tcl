@@ -12,36 +12,7 @@ set tables build/gmid
 
 if {[catch {gmid::size::run blocks/bandgap/roles.tcl $tables} state]} {
     harness::report tempco/flow_runs 0 $state
-    
-# M3's current over M1's against one kit device of M1's fingers, L and RS
-# at the flow's gate voltage, with its drain at VA and then at VREF
-set size [dict get $state sized M1]
-set point {}
-foreach record [dict get $state ratio sweeps tt] {
-    if {[dict get $record temp] == 27} {
-        set point $record
-    }
-}
-set rs [format %.6g [dict get $state resistors values RS1 value]]
-set lines [list "M3 over M1 at tt, 27 C, one device at two drain voltages" {*}[gmid::header sky130A tt] ".temp 27" \
-    "vdd vdd 0 dc [dict get $state roles design vdd]" "vg g 0 dc [dict get $point gate]" "rs vdd s $rs" \
-    "xm d g s vdd [gmid::subckt [dict get $size kind]] w=[dict get $size finger_w] l=[dict get $size l] m=[dict get $size fingers]" \
-    "vd d 0 dc [dict get $point va]" \
-    .control "set num_threads=1" op "let at_va = -i(vd)" "print at_va" \
-    "alter vd dc = [dict get $point vref]" op "let at_vref = -i(vd)" "print at_vref" .endc .end]
-set output [harness::run_lines share $lines]
-if {[dict get $size stack] != 1} {
-    harness::report share/single 0 "M1 is a stack of [dict get $size stack]; this bench draws one device"
-} elseif {[catch {expr {[harness::figure $output at_vref] / [harness::figure $output at_va]}} share]} {
-    harness::report share/runs 0 "$share: [string range $output end-400 end]"
-} else {
-    puts [format "M3 over M1 at tt, 27 C: one device %.6f, flow %.6f, with the drain at %.4f V and %.4f V" \
-        $share [dict get $point share] [dict get $point va] [dict get $point vref]]
-    expect_near share/against_flow [expr {$share / [dict get $point share]}] 1.0 1e-3
-    expect_true share/below_one {$share < 1.0} "$share"
-}
-
-harness::finish
+    harness::finish
     exit
 }
 
@@ -69,36 +40,7 @@ if {[catch {
     }
 } message]} {
     harness::report tempco/sweep_runs 0 $message
-    
-# M3's current over M1's against one kit device of M1's fingers, L and RS
-# at the flow's gate voltage, with its drain at VA and then at VREF
-set size [dict get $state sized M1]
-set point {}
-foreach record [dict get $state ratio sweeps tt] {
-    if {[dict get $record temp] == 27} {
-        set point $record
-    }
-}
-set rs [format %.6g [dict get $state resistors values RS1 value]]
-set lines [list "M3 over M1 at tt, 27 C, one device at two drain voltages" {*}[gmid::header sky130A tt] ".temp 27" \
-    "vdd vdd 0 dc [dict get $state roles design vdd]" "vg g 0 dc [dict get $point gate]" "rs vdd s $rs" \
-    "xm d g s vdd [gmid::subckt [dict get $size kind]] w=[dict get $size finger_w] l=[dict get $size l] m=[dict get $size fingers]" \
-    "vd d 0 dc [dict get $point va]" \
-    .control "set num_threads=1" op "let at_va = -i(vd)" "print at_va" \
-    "alter vd dc = [dict get $point vref]" op "let at_vref = -i(vd)" "print at_vref" .endc .end]
-set output [harness::run_lines share $lines]
-if {[dict get $size stack] != 1} {
-    harness::report share/single 0 "M1 is a stack of [dict get $size stack]; this bench draws one device"
-} elseif {[catch {expr {[harness::figure $output at_vref] / [harness::figure $output at_va]}} share]} {
-    harness::report share/runs 0 "$share: [string range $output end-400 end]"
-} else {
-    puts [format "M3 over M1 at tt, 27 C: one device %.6f, flow %.6f, with the drain at %.4f V and %.4f V" \
-        $share [dict get $point share] [dict get $point va] [dict get $point vref]]
-    expect_near share/against_flow [expr {$share / [dict get $point share]}] 1.0 1e-3
-    expect_true share/below_one {$share < 1.0} "$share"
-}
-
-harness::finish
+    harness::finish
     exit
 }
 expect_true tempco/every_degree {[dict size $points] == 166} "[dict size $points] points"
