@@ -62,14 +62,18 @@ proc gmid::size::resistors {state rf} {
     set result [dict create width $width unit $unit ratio_sigma $ratio ratio_offset $offset \
         unmet [expr {$offset > [dict get $design ratio_budget]}] model [dict get $state resistor_model]]
     dict for {name units} [gmid::size::array_units $state [dict get $core r1_units] [dict get $core r2_units]] {
+        set short ""
+        if {$name eq "R2"} {
+            set short [dict get $core short]
+        }
         set value [expr {$units * $unit}]
-        if {$name eq "R2" && [dict get $core short] ne ""} {
-            set value [expr {($units - 1) * $unit + [res_array::unit_ohms $width [dict get $core short]]}]
+        if {$short ne ""} {
+            set value [expr {$value - $unit + [res_array::unit_ohms $width $short]}]
         }
         lassign [gmid::size::resistor_sigma $state $value $width] sigma area
         set entry [dict create value $value width $width units $units area $area sigma $sigma]
-        if {$name eq "R2" && [dict get $core short] ne ""} {
-            dict set entry short [dict get $core short]
+        if {$short ne ""} {
+            dict set entry short $short
         }
         if {$name ni {R1 R2}} {
             set device M[string range $name 2 end]
