@@ -11,7 +11,14 @@ GENERATORS = $(wildcard lib/*.tcl)
 BANDGAP_CELLS = blocks/bandgap/cells.tcl blocks/bandgap/sizes.tcl
 ROLES = blocks/bandgap/roles.tcl
 
-.PHONY: all layout netlist gmid sizes rings signoff test lock clean
+# xschem in batch mode, without X or a home folder. No run listens on the
+# kit's bespice port, so that parallel runs do not collide on it.
+XSCHEM = xschem -n -s -q -x -r --rcfile xschem/xschemrc -o build/xschem
+XSCHEM_BATCH = set bespice_listen_port {}
+TESTBENCH_DIR = xschem
+TESTBENCHES = $(patsubst $(TESTBENCH_DIR)/%.sch,build/xschem/%.spice,$(wildcard $(TESTBENCH_DIR)/tb_*.sch))
+
+.PHONY: all layout netlist gmid sizes schematic draw rings signoff test lock clean
 
 all: signoff
 
@@ -32,6 +39,21 @@ build/gmid/built: $(wildcard gmid/*.tcl) $(ROLES)
 # sizes of the bandgap's devices, committed with their tables in doc/
 sizes: build/gmid/built
 	$(STAGE) sizes tclsh gmid/size.tcl $(ROLES) build/gmid blocks/bandgap/sizes.tcl doc/sizing_tables.rst
+
+# the bandgap as a subcircuit, and every testbench, from their schematics
+schematic: build/xschem/bandgap.spice $(TESTBENCHES)
+
+build/xschem/bandgap.spice: xschem/bandgap.sch xschem/bandgap.sym xschem/xschemrc
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_BATCH); set top_is_subckt 1' -N $(@F) $< || { rm -f $@; exit 1; }
+
+build/xschem/tb_%.spice: $(TESTBENCH_DIR)/tb_%.sch xschem/bandgap.sch xschem/bandgap.sym xschem/xschemrc
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_BATCH)' -N $(@F) $< || { rm -f $@; exit 1; }
+
+# redraws the committed schematic and symbol from blocks/bandgap
+draw:
+	tclsh xschem/bandgap.tcl
 
 # stands in for signoff's lvs on the ring cells, which hold no device
 rings: build/cells/built

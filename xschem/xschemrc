@@ -1,0 +1,4 @@
+# The kit's xschem setup, with our own symbols after the kit's
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

@@ -13,6 +13,8 @@ On a fresh machine with the tools below, two commands run everything from the pr
 
 `make gmid` builds the gm/ID tables into `build/gmid/` (257 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. It runs ngspice too, five temperature sweeps of the core with the sized mirror that set R2/R1, and prints the R2/R1 choices it weighed with their tempco and array area; a sweep whose deck has not changed since it last ended well is not run again. A test fails when they differ from what the flow writes. The bandgap's primitive cells in `lib/cells.tcl` are derived from those sizes, so `make` redraws them after `make sizes`.
 
+The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem/bandgap.tcl` from the device table in `blocks/bandgap/`, one kit instance per device, finger stack or resistor unit. Both are committed, and `make draw` redraws them after the sizes or the topology change. A test fails when they differ from what the script draws. `make schematic` netlists the schematic with xschem in batch mode into `build/xschem/bandgap.spice`, a `.subckt bandgap VDD VSS VREF VCORE`, and every testbench `xschem/tb_NAME.sch` into `build/xschem/tb_NAME.spice`. A testbench places `bandgap.sym` through `xschem/xschemrc`, which adds our folder to the kit's symbol path.
+
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
 ## Tools
@@ -21,6 +23,7 @@ On a fresh machine with the tools below, two commands run everything from the pr
 |---|---|
 | sky130A PDK in `$PDK_ROOT` | device models, Magic technology and DRC decks |
 | Magic 8.3 | drawing the cells, extraction |
+| xschem 3.4 | the bandgap's schematic, symbol and testbenches, and their netlists |
 | ngspice | benches and tests |
 | Tcl 8.6 with tcltest | generators, tests |
 | GNU make, rsync | the build |
@@ -37,6 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 | `checks/` | the project's own layout checks |
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
 | `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
+| `xschem/` | the bandgap's schematic and symbol with the script that draws them, the project's xschemrc and the testbenches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
 | `doc/` | design notes and the design review table |
