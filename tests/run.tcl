@@ -24,6 +24,7 @@ set files [list \
     tests/res_netlist_test.tcl tclsh \
     tests/res_bench_test.tcl tclsh \
     tests/bandgap_cells_test.tcl tclsh \
+    tests/bandgap_schematic_test.tcl tclsh \
     tests/gmid_dc_test.tcl tclsh \
     tests/gmid_noise_test.tcl tclsh \
     tests/gmid_pnp_test.tcl tclsh \
