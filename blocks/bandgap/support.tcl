@@ -18,10 +18,10 @@ devices {
     MNB2 {kind nfet_01v8 l 8 stack 1 unit 8 w 10 fingers 5 finger_w 2}
     MNA2 {kind nfet_01v8 l 8 stack 1 unit 8 w 12 fingers 6 finger_w 2}
     MH   {kind pfet_01v8_lvt l 1 stack 1 unit 1 w 4 fingers 1 finger_w 4}
-    MHR  {kind nfet_01v8 l 20 stack 1 unit 20 w 0.42 fingers 1 finger_w 0.42}
+    MHR  {kind nfet_01v8 l 20 stack 1 unit 20 w 1 fingers 1 finger_w 1}
     MHP  {kind pfet_01v8 l 1 stack 1 unit 1 w 0.84 fingers 1 finger_w 0.84}
     MHN  {kind nfet_01v8 l 1 stack 1 unit 1 w 0.42 fingers 1 finger_w 0.42}
-    MD   {kind pfet_01v8 l 20 stack 1 unit 20 w 0.42 fingers 1 finger_w 0.42}
+    MD   {kind pfet_01v8 l 60 stack 3 unit 20 w 1 fingers 1 finger_w 1}
     MR1  {kind nfet_01v8 l 0.5 stack 1 unit 0.5 w 0.42 fingers 1 finger_w 0.42}
     MR2  {kind nfet_01v8 l 0.5 stack 1 unit 0.5 w 0.42 fingers 1 finger_w 0.42}
     MR3  {kind nfet_01v8 l 0.5 stack 1 unit 0.5 w 0.42 fingers 1 finger_w 0.42}
@@ -38,5 +38,5 @@ resistors {
 }
 
 capacitors {
-    CD {w 11 l 11 count 1}
+    CD {w 34.5 l 34.5 count 1}
 }
