@@ -1,0 +1,87 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bandgap operating point, and the start-up's trip on a 1 us ramp} 0 -300 0 0 0.5 0.5 {}
+C {vsource.sym} 100 0 0 0 {name=VDD value="dc \{vdd\} pwl 0 0 1u \{vdd\}" savecurrent=false}
+C {lab_pin.sym} 100 -30 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 100 30 0 0 {name=l8 lab=0}
+C {bandgap.sym} 400 0 0 0 {name=xdut}
+C {lab_pin.sym} 400 -80 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 400 80 0 0 {name=l2 lab=0}
+C {lab_pin.sym} 500 -20 0 1 {name=l3 lab=VREF}
+C {lab_pin.sym} 500 20 0 1 {name=l4 lab=VCORE}
+C {capa.sym} 600 30 0 0 {name=CL value=1p m=1}
+C {lab_pin.sym} 600 0 0 0 {name=l5 lab=VREF}
+C {lab_pin.sym} 600 60 0 0 {name=l6 lab=0}
+C {isource.sym} 760 -60 0 0 {name=IREP value=1u}
+C {lab_pin.sym} 760 -90 0 0 {name=l10 lab=0}
+C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=RREP}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 0 0 0 {name=RREP1 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l12 lab=RREP}
+C {lab_pin.sym} 900 30 0 0 {name=l13 lab=RREP1}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=0}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 100 0 0 {name=RREP2 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 70 0 0 {name=l15 lab=RREP1}
+C {lab_pin.sym} 900 130 0 0 {name=l16 lab=RREP2}
+C {lab_pin.sym} 880 100 0 0 {name=l17 lab=0}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 200 0 0 {name=RREP3 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 170 0 0 {name=l18 lab=RREP2}
+C {lab_pin.sym} 900 230 0 0 {name=l19 lab=RREP3}
+C {lab_pin.sym} 880 200 0 0 {name=l20 lab=0}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 300 0 0 {name=RREP4 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 270 0 0 {name=l21 lab=RREP3}
+C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
+C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
+T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
+C {code_shown.sym} 0 450 0 0 {name=CONTROL only_toplevel=false
+value=".control
+set num_threads=1
+op
+
+* PTAT branch current through R1, against R1's replica, which carries 1 uA
+let ibranch_ua = (v(xdut.b) - v(xdut.e8)) / v(rrep)
+print ibranch_ua
+if ibranch_ua < 1.01
+  echo bench: the core is off, the branch current is below a third of its 3.03 uA
+  quit 1
+end
+
+let vref_v = v(vref)
+let idd_ua = -i(vdd) * 1e6
+let va_vb_mv = (v(xdut.a) - v(xdut.b)) * 1e3
+print vref_v idd_ua va_vb_mv
+if abs(va_vb_mv) > 3
+  echo bench: VA - VB is above 3 mV, so the loop does not regulate
+  quit 1
+end
+
+* VDS - VDSsat of the devices with the least headroom
+let m5_margin_v = v(xdut.tail) - v(xdut.y) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m9_margin_v = v(xdut.s9) - v(xdut.tail) - abs(@m.xdut.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let m3_margin_v = v(xdut.s3) - v(vcore) - abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8[vdsat])
+let m7_margin_v = v(xdut.g) - v(xdut.s7) - abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8[vdsat])
+print m5_margin_v m9_margin_v m3_margin_v m7_margin_v
+let vref_vcore_uv = (v(vref) - v(vcore)) * 1e6
+print vref_vcore_uv
+let drop = v(xdut.b) - v(xdut.e8)
+set final = \\"$&drop\\"
+
+* Start-up trip: R1's drop where the start-up lets go of G, over its final
+* value. The ramp starts from the operating point at 0 V, because with uic
+* ngspice would start from the nodeset.
+alter @vdd[dc] = 0
+tran 0.05u 30u
+let drop = v(xdut.b) - v(xdut.e8)
+meas tran trip_drop find drop when v(xdut.p) = 0.9 fall = last
+let startup_ratio = trip_drop / $final
+print startup_ratio
+.endc
+"}
+C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
+value="* ngspice in signoff's compatibility mode can settle on a false point at 125 C,
+* with one device's inner body node at kilovolts, unless it starts near the PTAT state
+.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2 v(vcore)=1.2"}
