@@ -113,6 +113,33 @@ proc harness::figure {output name} {
     return $value
 }
 
+# Runs a Tcl script with the arguments and returns a dict of its exit
+# code, standard output and standard error; the error goes through a file
+# in ::scratch so that the two stay apart
+proc harness::script {path args} {
+    set errors [file join $::scratch stderr.txt]
+    file delete $errors
+    set code [catch {exec tclsh $path {*}$args 2> $errors} output options]
+    set message ""
+    if {[file exists $errors]} {
+        set channel [open $errors]
+        set message [string trim [read $channel]]
+        close $channel
+    }
+    if {$code} {
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind eq "CHILDSTATUS"} {
+            set code $status
+            regsub {\n?child process exited abnormally$} $output {} output
+        } else {
+            set code -1
+            set message "$output $message"
+            set output ""
+        }
+    }
+    return [dict create code $code output $output stderr $message]
+}
+
 # a file written as lines, and read back as lines
 
 proc harness::rewrite {path lines} {

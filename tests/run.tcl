@@ -32,6 +32,9 @@ set files [list \
     tests/gmid_size_test.tcl tclsh \
     tests/gmid_flow_test.tcl tclsh \
     tests/loop_gain_test.tcl tclsh \
+    tests/bench_box_test.tcl tclsh \
+    tests/bench_psrr_test.tcl tclsh \
+    tests/bench_loop_test.tcl tclsh \
     tests/gmid_loop_test.tcl tclsh \
     tests/gmid_tempco_test.tcl tclsh \
     tests/gmid_sized_core_test.tcl tclsh \
