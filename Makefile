@@ -6,7 +6,7 @@ endif
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE = sh .ci/stage
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/bandgap.toml
 GENERATORS = $(wildcard lib/*.tcl)
 BANDGAP_CELLS = blocks/bandgap/cells.tcl blocks/bandgap/sizes.tcl
 ROLES = blocks/bandgap/roles.tcl
@@ -47,7 +47,8 @@ build/xschem/bandgap.spice: xschem/bandgap.sch xschem/bandgap.sym xschem/xschemr
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_BATCH); set top_is_subckt 1' -N $(@F) $< || { rm -f $@; exit 1; }
 
-build/xschem/tb_%.spice: $(TESTBENCH_DIR)/tb_%.sch xschem/bandgap.sch xschem/bandgap.sym xschem/xschemrc
+# the testbenches read their control lines from xschem/*.ctl
+build/xschem/tb_%.spice: $(TESTBENCH_DIR)/tb_%.sch xschem/bandgap.sch xschem/bandgap.sym xschem/xschemrc $(wildcard xschem/*.ctl)
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_BATCH)' -N $(@F) $< || { rm -f $@; exit 1; }
 
@@ -59,7 +60,7 @@ draw:
 rings: build/cells/built
 	$(STAGE) rings $(MAGIC) checks/ring_lvs_run.tcl
 
-signoff: build/cells/built rings
+signoff: build/cells/built rings schematic
 	for config in $(CONFIGS); do \
 	    $(STAGE) signoff:$$config signoff run $$config || exit 1; \
 	done

@@ -10,6 +10,10 @@ namespace eval loop {
     variable net g
     variable drive g_drive
     variable mos_pattern {^sky130_fd_pr__[np]fet}
+    # as in the xschem testbenches: ngspice in signoff's compatibility mode
+    # can settle on a false point unless it starts near the PTAT state
+    variable retry_file [file join [file dirname $here] xschem op_retry.ctl]
+    variable nodeset ".nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2 v(vcore)=1.2"
 }
 
 # An element line as its positional tokens (name, nodes, values, model) and
@@ -160,6 +164,7 @@ proc loop::deck {netlist header vdd temperature} {
     variable cell
     variable net
     variable drive
+    variable nodeset
     set opened [loop::split $netlist]
     set chain [branch::chain [dict get $opened body]]
 
@@ -182,8 +187,28 @@ proc loop::deck {netlist header vdd temperature} {
         "cload vref 0 1p" \
         "vloop $net $drive dc 0" \
         "iloop 0 $drive dc 0" \
-        {*}[branch::replica $chain]]
-    lappend lines {*}$bench {*}[loop_gain::control $bench vloop iloop -op [branch::control xdut]] .end
+        {*}[branch::replica $chain] \
+        $nodeset]
+    set retry [loop::retry_lines]
+    lappend lines {*}$bench {*}[loop_gain::control $bench vloop iloop \
+        -op [concat $retry [branch::control xdut] [list "print false_point"]]] .end
+    return $lines
+}
+
+# The testbenches' operating point with its retries on a false point, whose
+# comment lines are left out
+proc loop::retry_lines {} {
+    variable retry_file
+    if {[catch {open $retry_file} channel]} {
+        error "the operating point's control lines '$retry_file' cannot be read"
+    }
+    set lines {}
+    foreach line [::split [read -nonewline $channel] \n] {
+        if {![string match {\**} [string trim $line]]} {
+            lappend lines [string trim $line]
+        }
+    }
+    close $channel
     return $lines
 }
 
@@ -208,9 +233,12 @@ proc loop::run {netlist_path header vdd temperature folder floor} {
     set lines [loop::deck $netlist [file normalize $header] $vdd $temperature]
     set output [plain_resistors::ngspice $folder loop $lines "the loop bench"]
 
-    # the off state reports nothing
+    # the off state and a false point report nothing
     set ibranch [loop_gain::figure $output ibranch_ua]
     branch::check [expr {$ibranch * 1e-6}] $floor "at the operating point"
+    if {[loop_gain::figure $output false_point] != 0} {
+        error "no true operating point: VA - VB or VREF - VCORE is off after every retry"
+    }
     return [dict merge [loop_gain::parse $output] [dict create ibranch_ua $ibranch]]
 }
 

@@ -65,7 +65,7 @@ expect_true split/ends {[opened_line $opened .ends] eq ".ends bandgap_open"} [op
 # the start-up's pull-down MSU drive
 set project [bandgap::parts::spice]
 set opened [loop::split [plain_resistors::read_netlist [netlist_file project $project]]]
-expect_true project/loads {[lsort [dict get $opened loads]] eq [lsort {XM1 XM2 XM3 XM9 XMR XMPT1 XMPT2 XMD}]} \
+expect_true project/loads {[lsort [dict get $opened loads]] eq [lsort {XM1 XM2 XM3 XM9 XMR XMPT1 XMPT2 XMD_1 XMD_2 XMD_3}]} \
     [dict get $opened loads]
 expect_true project/drivers {[lsort [dict get $opened drivers]] eq [lsort {XM8 XM7 XMSU}]} [dict get $opened drivers]
 set chain [branch::chain [dict get $opened body]]
@@ -131,7 +131,8 @@ proc stand_ins {name {temperature ""} {skip {}}} {
 
 # Three stages around g: M1 from g into R and C at n1, M5 a flat inverter of
 # gain 1, and M7 into g, where the diode M8 of 10 uS and CG make the second
-# pole. T0 = gain. M2 feeds R1's four units with ibranch uA.
+# pole. T0 = gain. M2 feeds R1's four units with ibranch uA, and A follows
+# B, so that the operating point reads as true.
 proc synthetic {gain p1 p2 {ibranch 3.03}} {
     set r 100e3
     return [list "* stand-in bandgap" ".subckt bandgap VDD VSS VREF VCORE" \
@@ -145,7 +146,7 @@ proc synthetic {gain p1 p2 {ibranch 3.03}} {
         "XR1_2 R1_1 R1_2 VSS sky130_fd_pr__res_xhigh_po_5p73" "+ l=12.66" \
         "XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.66" \
         "XR1_4 R1_3 e8 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.66" \
-        "RE8 e8 VSS 20k" "RCORE VCORE VSS 100k" "RREF VREF VSS 100k" \
+        "RE8 e8 VSS 20k" "EA a VSS b VSS 1" "RCORE VCORE VSS 100k" "RREF VREF VSS 100k" \
         ".ends bandgap"]
 }
 
@@ -224,6 +225,18 @@ expect_refused floor/under "*ibranch is 1e-06 A at the operating point, under th
     [netlist_file floor_under [synthetic 100 1e3 100e3 1.00]] $models
 expect_refused floor/option "*under the floor of 4e-06 A*" \
     [netlist_file floor_option [synthetic 100 1e3 100e3]] $models -min_ibranch 4e-6
+
+# a false operating point: VA 2 mV above VB, and VREF 1 mV above VCORE, just
+# past the retry's bounds of 1.5 mV and 0.5 mV
+foreach {case from to} {
+    va_vb {"EA a VSS b VSS 1"} {"EA a a_offset b VSS 1" "VOFFSET a_offset VSS dc 2m"}
+    vref_vcore {"RREF VREF VSS 100k"} {"VREF VREF VCORE dc 1m"}
+} {
+    set lines [synthetic 100 1e3 100e3]
+    set at [lsearch -exact $lines [lindex $from 0]]
+    expect_refused false_point/$case "*no true operating point*" \
+        [netlist_file false_$case [lreplace $lines $at $at {*}$to]] $models
+}
 
 # runs that must fail
 set good [netlist_file good [synthetic 100 1e3 100e3]]

@@ -19,41 +19,49 @@ C {lab_pin.sym} 600 0 0 0 {name=l5 lab=VREF}
 C {lab_pin.sym} 600 60 0 0 {name=l6 lab=0}
 C {isource.sym} 760 -60 0 0 {name=IREP value=1u}
 C {lab_pin.sym} 760 -90 0 0 {name=l10 lab=0}
-C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=RREP}
+C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=R1_REPLICA}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 0 0 0 {name=RREP1 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l12 lab=RREP}
-C {lab_pin.sym} 900 30 0 0 {name=l13 lab=RREP1}
+C {lab_pin.sym} 900 -30 0 0 {name=l12 lab=R1_REPLICA}
+C {lab_pin.sym} 900 30 0 0 {name=l13 lab=R1_REPLICA_1}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=0}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 100 0 0 {name=RREP2 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 70 0 0 {name=l15 lab=RREP1}
-C {lab_pin.sym} 900 130 0 0 {name=l16 lab=RREP2}
+C {lab_pin.sym} 900 70 0 0 {name=l15 lab=R1_REPLICA_1}
+C {lab_pin.sym} 900 130 0 0 {name=l16 lab=R1_REPLICA_2}
 C {lab_pin.sym} 880 100 0 0 {name=l17 lab=0}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 200 0 0 {name=RREP3 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 170 0 0 {name=l18 lab=RREP2}
-C {lab_pin.sym} 900 230 0 0 {name=l19 lab=RREP3}
+C {lab_pin.sym} 900 170 0 0 {name=l18 lab=R1_REPLICA_2}
+C {lab_pin.sym} 900 230 0 0 {name=l19 lab=R1_REPLICA_3}
 C {lab_pin.sym} 880 200 0 0 {name=l20 lab=0}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 300 0 0 {name=RREP4 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 270 0 0 {name=l21 lab=RREP3}
+C {lab_pin.sym} 900 270 0 0 {name=l21 lab=R1_REPLICA_3}
 C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
 C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="* ngspice in signoff's compatibility mode can settle on a false point at 125 C,
-* with one device's inner body node at kilovolts, unless it starts near the PTAT state
-.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2 v(vcore)=1.2"}
-C {code_shown.sym} 0 450 0 0 {name=CONTROL only_toplevel=false
-value=".control
+value="* A start near the PTAT state, because from elsewhere ngspice in signoff's
+* compatibility mode can settle on a false point
+.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2
++ v(vcore)=1.2 v(vref)=1.2 v(xdut.s1)=1.75 v(xdut.s2)=1.75 v(xdut.s3)=1.75 v(xdut.s8)=1.75 v(xdut.s9)=1.75
++ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8"}
+C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
+value="tcleval(.control
 set num_threads=1
-op
-
-* R1's replica carries 1 uA, so R1's drop over the replica's is the branch current in uA
-let ibranch_ua = (v(xdut.b) - v(xdut.e8)) / v(rrep)
+[exec cat xschem/op_retry.ctl]
+.endc
+)"}
+C {code_shown.sym} 0 650 0 0 {name=FIGURES only_toplevel=false
+value=".control
 print ibranch_ua
-if ibranch_ua < 1.01
+if ibranch_ua lt 1.01
   echo bench: the core is off, the branch current is below a third of its 3.03 uA
   quit 1
 end
-
+let va_vb_mv = (v(xdut.a) - v(xdut.b)) * 1e3
+print va_vb_mv
+if abs(va_vb_mv) gt 3
+  echo bench: VA - VB is above 3 mV, so the loop does not regulate
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 ac dec 20 10 100k

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bandgap operating point, and the start-up's trip on a 1 us ramp} 0 -300 0 0 0.5 0.5 {}
+T {Bandgap operating point, and the start-up trip on a 1 us ramp} 0 -300 0 0 0.5 0.5 {}
 C {vsource.sym} 100 0 0 0 {name=VDD value="dc \{vdd\} pwl 0 0 1u \{vdd\}" savecurrent=false}
 C {lab_pin.sym} 100 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 100 30 0 0 {name=l8 lab=0}
@@ -19,45 +19,52 @@ C {lab_pin.sym} 600 0 0 0 {name=l5 lab=VREF}
 C {lab_pin.sym} 600 60 0 0 {name=l6 lab=0}
 C {isource.sym} 760 -60 0 0 {name=IREP value=1u}
 C {lab_pin.sym} 760 -90 0 0 {name=l10 lab=0}
-C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=RREP}
+C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=R1_REPLICA}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 0 0 0 {name=RREP1 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l12 lab=RREP}
-C {lab_pin.sym} 900 30 0 0 {name=l13 lab=RREP1}
+C {lab_pin.sym} 900 -30 0 0 {name=l12 lab=R1_REPLICA}
+C {lab_pin.sym} 900 30 0 0 {name=l13 lab=R1_REPLICA_1}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=0}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 100 0 0 {name=RREP2 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 70 0 0 {name=l15 lab=RREP1}
-C {lab_pin.sym} 900 130 0 0 {name=l16 lab=RREP2}
+C {lab_pin.sym} 900 70 0 0 {name=l15 lab=R1_REPLICA_1}
+C {lab_pin.sym} 900 130 0 0 {name=l16 lab=R1_REPLICA_2}
 C {lab_pin.sym} 880 100 0 0 {name=l17 lab=0}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 200 0 0 {name=RREP3 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 170 0 0 {name=l18 lab=RREP2}
-C {lab_pin.sym} 900 230 0 0 {name=l19 lab=RREP3}
+C {lab_pin.sym} 900 170 0 0 {name=l18 lab=R1_REPLICA_2}
+C {lab_pin.sym} 900 230 0 0 {name=l19 lab=R1_REPLICA_3}
 C {lab_pin.sym} 880 200 0 0 {name=l20 lab=0}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 300 0 0 {name=RREP4 L=12.660 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 270 0 0 {name=l21 lab=RREP3}
+C {lab_pin.sym} 900 270 0 0 {name=l21 lab=R1_REPLICA_3}
 C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
-C {code_shown.sym} 0 450 0 0 {name=CONTROL only_toplevel=false
-value=".control
+C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
+value="* A start near the PTAT state, because from elsewhere ngspice in signoff's
+* compatibility mode can settle on a false point
+.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2
++ v(vcore)=1.2 v(vref)=1.2 v(xdut.s1)=1.75 v(xdut.s2)=1.75 v(xdut.s3)=1.75 v(xdut.s8)=1.75 v(xdut.s9)=1.75
++ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8"}
+C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
+value="tcleval(.control
 set num_threads=1
-op
-
-* PTAT branch current through R1, against R1's replica, which carries 1 uA
-let ibranch_ua = (v(xdut.b) - v(xdut.e8)) / v(rrep)
+[exec cat xschem/op_retry.ctl]
+.endc
+)"}
+C {code_shown.sym} 0 650 0 0 {name=FIGURES only_toplevel=false
+value=".control
 print ibranch_ua
-if ibranch_ua < 1.01
+if ibranch_ua lt 1.01
   echo bench: the core is off, the branch current is below a third of its 3.03 uA
   quit 1
 end
-
-let vref_v = v(vref)
-let idd_ua = -i(vdd) * 1e6
 let va_vb_mv = (v(xdut.a) - v(xdut.b)) * 1e3
-print vref_v idd_ua va_vb_mv
-if abs(va_vb_mv) > 3
+print va_vb_mv
+if abs(va_vb_mv) gt 3
   echo bench: VA - VB is above 3 mV, so the loop does not regulate
   quit 1
 end
+let vref_v = v(vref)
+let idd_ua = -i(vdd) * 1e6
+print vref_v idd_ua
 
 * VDS - VDSsat of the devices with the least headroom
 let m5_margin_v = v(xdut.tail) - v(xdut.y) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -67,12 +74,12 @@ let m7_margin_v = v(xdut.g) - v(xdut.s7) - abs(@m.xdut.xm7.msky130_fd_pr__nfet_0
 print m5_margin_v m9_margin_v m3_margin_v m7_margin_v
 let vref_vcore_uv = (v(vref) - v(vcore)) * 1e6
 print vref_vcore_uv
-let drop = v(xdut.b) - v(xdut.e8)
-set final = \\"$&drop\\"
 
 * Start-up trip: R1's drop where the start-up lets go of G, over its final
 * value. The ramp starts from the operating point at 0 V, because with uic
 * ngspice would start from the nodeset.
+let drop = v(xdut.b) - v(xdut.e8)
+set final = \\"$&drop\\"
 alter @vdd[dc] = 0
 tran 0.05u 30u
 let drop = v(xdut.b) - v(xdut.e8)
@@ -81,7 +88,3 @@ let startup_ratio = trip_drop / $final
 print startup_ratio
 .endc
 "}
-C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="* ngspice in signoff's compatibility mode can settle on a false point at 125 C,
-* with one device's inner body node at kilovolts, unless it starts near the PTAT state
-.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2 v(vcore)=1.2"}

@@ -1,0 +1,243 @@
+# The bandgap's testbench decks on the bandgap and on small stand-ins with known answers
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source tests/harness.tcl
+source gmid/kit.tcl
+source lib/common.tcl
+source lib/res_array.tcl
+set scratch [file join $root build tests bandgap_bench]
+file delete -force $scratch
+file mkdir $scratch
+
+if {[catch {exec make -s schematic 2>@1} message]} {
+    harness::report netlists 0 "make schematic failed: $message"
+    puts "$harness::passed passed, $harness::failed failed"
+    exit 1
+}
+
+proc read_lines {path} {
+    set channel [open $path]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    return $lines
+}
+
+# A testbench deck without its own copy of the bandgap, as signoff runs it
+proc testbench {name} {
+    set lines {}
+    set inside 0
+    foreach line [lrange [read_lines build/xschem/tb_$name.spice] 1 end] {
+        if {[regexp -nocase {^\.subckt\s+bandgap\M} $line]} {
+            set inside 1
+        }
+        if {!$inside} {
+            lappend lines $line
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        }
+    }
+    return $lines
+}
+
+# signoff's ngspice settings, which the false points of the retry come from
+set spiceinit {
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+}
+
+# Runs the testbench on a netlist at tt in its own folder, and returns the
+# exit code and the output
+proc run_bench {case name netlist {temperature 27} {edits {}}} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [string trim $::spiceinit]
+    close $channel
+    set lines [list "* $case" {*}[gmid::header sky130A tt] \
+        ".include $::env(PDK_ROOT)/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice" \
+        ".temp $temperature" ".param vdd=1.8" {*}$netlist]
+    foreach line [testbench $name] {
+        dict for {pattern replacement} $edits {
+            regsub -- $pattern $line $replacement line
+        }
+        lappend lines $line
+    }
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set code [catch {exec sh -c "cd [list $folder] && SPICE_USERINIT_DIR=[list $folder] ngspice -b run.sp" 2>@1} output]
+    if {$code} {
+        set code [lindex $::errorCode 2]
+    }
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+set bandgap [read_lines build/xschem/bandgap.spice]
+
+# R1's replica
+
+# The units of a resistor chain from one net to another, as {model l}, in
+# either order of each unit's nodes
+proc chain {lines from to} {
+    set units {}
+    set used {}
+    set node [string tolower $from]
+    for {set step 0} {$step < 100 && $node ne [string tolower $to]} {incr step} {
+        set found 0
+        foreach line $lines {
+            set tokens [regexp -all -inline {\S+} [string tolower $line]]
+            set name [lindex $tokens 0]
+            if {![string match xr* $name] || $name in $used
+                    || ![string match *res_xhigh_po* [lindex $tokens 4]]} {
+                continue
+            }
+            set ends [lrange $tokens 1 2]
+            set at [lsearch -exact $ends $node]
+            if {$at < 0} {
+                continue
+            }
+            regexp {l=(\S+)} [lindex $tokens 5] -> length
+            lappend units [list [lindex $tokens 4] $length]
+            lappend used $name
+            set node [lindex $ends [expr {1 - $at}]]
+            set found 1
+            break
+        }
+        if {!$found} {
+            error "no unit leaves net $node"
+        }
+    }
+    return $units
+}
+
+set r1 [chain $bandgap b e8]
+foreach name {op ac tempsweep} {
+    expect_true replica/$name {[chain [testbench $name] r1_replica 0] eq $r1} \
+        "R1's replica of tb_$name is not R1's units [join $r1]"
+}
+expect_true replica/r1_has_units {[llength $r1] >= 2} "R1 has [llength $r1] units"
+
+# the bandgap at tt and 27 C
+
+lassign [run_bench bandgap op $bandgap] code output
+expect_true op/passes {$code == 0} "exit $code: [string range $output end-400 end]"
+expect_near op/vref [figure $output vref_v] 1.227 0.01
+set ratio [figure $output startup_ratio]
+expect_true op/startup_ratio {[string is double -strict $ratio] && $ratio > 0.2 && $ratio < 0.667} \
+    "startup_ratio '$ratio' lies outside 0.2 to the 1:4 PNP current"
+
+# The branch current by hand: VT ln 8 over R1, where the kit's PNP puts
+# delta-VBE of 1:8 1.2 to 1.5 % above VT ln 8 at these currents
+set r1_ohm 0.0
+foreach unit $r1 {
+    set r1_ohm [expr {$r1_ohm + [res_array::unit_ohms 5.73 [lindex $unit 1]]}]
+}
+set hand [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(8) / $r1_ohm * 1e6 * 1.013}]
+expect_near op/ibranch_by_hand [figure $output ibranch_ua] $hand [expr {0.02 * $hand}]
+
+# the off state: the mirror's supply cut, so that no branch carries current
+
+set off {}
+foreach line $bandgap {
+    if {[regexp -nocase {^xrs[12389]_\d+ } $line]} {
+        set line [regsub -nocase {\mVDD\M} $line vdd_open]
+    }
+    lappend off $line
+}
+expect_true no_supply/edited {[llength [lsearch -all -regexp $off {vdd_open}]] == 5} "not five units cut"
+lassign [run_bench no_supply op $off] code output
+expect_true no_supply/fails {$code != 0} "exit $code"
+expect_true no_supply/says_off {[string match "*the core is off*" $output]} [string range $output end-400 end]
+expect_true no_supply/no_vref {[figure $output vref_v] eq ""} "vref_v printed in the off state"
+expect_true no_supply/retried {[llength [regexp -all -inline {a false operating point} $output]] == 3} \
+    "the off state was not solved again"
+
+# the OTA's inputs swapped, so the loop latches
+set swapped {}
+foreach line $bandgap {
+    if {[regexp -nocase {^xm5 } $line]} {
+        set line [regsub {^(\S+\s+\S+\s+)a(\s)} $line {\1b\2}]
+    } elseif {[regexp -nocase {^xm6 } $line]} {
+        set line [regsub {^(\S+\s+\S+\s+)b(\s)} $line {\1a\2}]
+    }
+    lappend swapped $line
+}
+expect_true swapped/edited {[llength [lsearch -all -regexp $swapped {(?i)^xm5 y b tail}]] == 1} "M5 was not moved to B"
+lassign [run_bench swapped op $swapped] code output
+expect_true swapped/fails {$code != 0} "exit $code"
+expect_true swapped/says_no_regulation {[string match "*does not regulate*" $output]} [string range $output end-400 end]
+
+# stand-ins with a set branch current and set VA - VB and VREF - VCORE
+
+# R1's units carry the current, so the bench's figure is that current in uA.
+# The four devices are those whose VDSsat the op bench reads.
+proc stand_in {current {va_vb 0} {vref_vcore 0}} {
+    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ir1 VSS b dc ${current}u"]
+    set from b
+    set index 0
+    foreach unit $::r1 {
+        incr index
+        set to [expr {$index == [llength $::r1] ? "e8" : "r1_$index"}]
+        lappend lines "xr1_$index $from $to VSS [lindex $unit 0] l=[lindex $unit 1]"
+        set from $to
+    }
+    lappend lines "ea a_int VSS b VSS 1" "vab a a_int dc $va_vb" \
+        "vcore VCORE VSS dc 1.2" "vref VREF VCORE dc $vref_vcore" \
+        "vtail tail VSS dc 1.2" "vy y VSS dc 0.6" "vg g VSS dc 0.65" "vs9 s9 VSS dc 1.75" \
+        "vs3 s3 VSS dc 1.75" "vs7 s7 VSS dc 0.05" \
+        "xm5 y a tail tail sky130_fd_pr__pfet_01v8_lvt w=9 l=16" \
+        "xm9 tail g s9 VDD sky130_fd_pr__pfet_01v8 w=10 l=12" \
+        "xm3 VCORE g s3 VDD sky130_fd_pr__pfet_01v8 w=10 l=12" \
+        "xm7 g a s7 VSS sky130_fd_pr__nfet_01v8 w=10 l=12" ".ends bandgap"
+    return $lines
+}
+
+foreach {case current off} {floor_below 1.005 1 floor_above 1.015 0} {
+    lassign [run_bench $case op [stand_in $current]] code output
+    expect_near $case/ibranch [figure $output ibranch_ua] $current 0.001
+    if {$off} {
+        expect_true $case/off {$code != 0 && [string match "*the core is off*" $output]} "exit $code"
+        expect_true $case/no_vref {[figure $output vref_v] eq ""} "vref_v printed"
+    } else {
+        expect_true $case/on {![string match "*the core is off*" $output] && [figure $output vref_v] ne ""} \
+            [string range $output end-400 end]
+    }
+}
+
+# the regulation gate of the op bench at 3 mV, and the retry of a false point
+foreach {case va_vb fails} {regulation_inside 2.9m 0 regulation_past 3.1m 1} {
+    lassign [run_bench $case op [stand_in 3.0 $va_vb]] code output
+    expect_true $case/gate {[string match "*does not regulate*" $output] == $fails} [string range $output end-400 end]
+}
+foreach {case va_vb vref_vcore retried} {
+    retry_none 1.4m 0 0
+    retry_va_vb 1.6m 0 1
+    retry_vref 0 0.6m 1
+    retry_vref_inside 0 0.4m 0
+} {
+    lassign [run_bench $case tempsweep [stand_in 3.0 $va_vb $vref_vcore]] code output
+    set tries [llength [regexp -all -inline {a false operating point} $output]]
+    if {$retried} {
+        expect_true $case/retried {$tries == 3} "$tries retries"
+        expect_true $case/fails {$code != 0 && [string match "*no true operating point at -40 C*" $output]} "exit $code"
+    } else {
+        expect_true $case/not_retried {$tries == 0} "$tries retries"
+        set path [file join $scratch $case tempsweep.txt]
+        set rows [expr {[file exists $path] ? [llength [read_lines $path]] : 0}]
+        expect_true $case/every_degree {$code == 0 && $rows == 167} "exit $code, $rows lines"
+    }
+}
+
+puts "$harness::passed passed, $harness::failed failed"
