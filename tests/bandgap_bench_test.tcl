@@ -12,7 +12,52 @@ file mkdir $scratch
 
 if {[catch {exec make -s schematic 2>@1} message]} {
     harness::report netlists 0 "make schematic failed: $message"
-    puts "$harness::passed passed, $harness::failed failed"
+    # the sweep as signoff's command, with the points it leaves out solved afresh
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+set header [file join $scratch header.spice]
+write_lines $header [list {*}[gmid::header sky130A tt] \
+    ".include $env(PDK_ROOT)/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice" \
+    ".temp 27" ".param vdd=1.8" ".option reltol=1e-5"]
+
+proc run_sweep {case netlist args} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [string trim $::spiceinit]
+    close $channel
+    write_lines [file join $folder netlist.spice] $netlist
+    set code [catch {exec env SIGNOFF_HEADER=$::header SIGNOFF_NETLIST=[file join $folder netlist.spice] \
+        SIGNOFF_DIR=$folder SPICE_USERINIT_DIR=$folder {*}$args tclsh bench/tempsweep.tcl} output]
+    return [list $code $output]
+}
+
+lassign [run_sweep sweep_flat [stand_in 3.0]] code output
+expect_true sweep_flat/passes {$code == 0} $output
+expect_near sweep_flat/tempco [figure $output tempco_ppm] 0.0 1e-3
+expect_near sweep_flat/ibranch [figure $output ibranch_min_ua] 3.0 0.01
+
+# a false point at 50 C alone, in the sweep and in its own run
+lassign [run_sweep sweep_one_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 50.5)}]] code output
+expect_true sweep_one_false/fails {$code != 0 && [string match "*no true operating point at 50 C, in the sweep or in a run of its own*" $output]} $output
+expect_true sweep_one_false/no_figure {[figure $output tempco_ppm] eq ""} "a tempco was printed"
+expect_true sweep_one_false/own_run {[file exists [file join $scratch sweep_one_false point_50.sp]]} "no run of its own at 50 C"
+
+# eleven false points are more than the command solves one by one
+lassign [run_sweep sweep_eleven_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 60.5)}]] code output
+expect_true sweep_eleven_false/fails {$code != 0 && [string match "*left out 11 points, more than 10*" $output]} $output
+
+foreach {case variable} {no_header SIGNOFF_HEADER no_netlist SIGNOFF_NETLIST} {
+    lassign [run_sweep sweep_$case [stand_in 3.0] $variable=[file join $scratch nothing.spice]] code output
+    expect_true sweep_$case/fails {$code != 0 && [figure $output tempco_ppm] eq ""} $output
+}
+
+puts "$harness::passed passed, $harness::failed failed"
     exit 1
 }
 
@@ -183,7 +228,7 @@ expect_true swapped/says_no_regulation {[string match "*does not regulate*" $out
 
 # R1's units carry the current, so the bench's figure is that current in uA.
 # The four devices are those whose VDSsat the op bench reads.
-proc stand_in {current {va_vb 0} {vref_vcore 0}} {
+proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""}} {
     set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ir1 VSS b dc ${current}u"]
     set from b
     set index 0
@@ -193,7 +238,8 @@ proc stand_in {current {va_vb 0} {vref_vcore 0}} {
         lappend lines "xr1_$index $from $to VSS [lindex $unit 0] l=[lindex $unit 1]"
         set from $to
     }
-    lappend lines "ea a_int VSS b VSS 1" "vab a a_int dc $va_vb" \
+    set source [expr {$offset eq "" ? "vab a a_int dc $va_vb" : "bab a a_int v = $offset"}]
+    lappend lines "ea a_int VSS b VSS 1" $source \
         "vcore VCORE VSS dc 1.2" "vref VREF VCORE dc $vref_vcore" \
         "vtail tail VSS dc 1.2" "vy y VSS dc 0.6" "vg g VSS dc 0.65" "vs9 s9 VSS dc 1.75" \
         "vs3 s3 VSS dc 1.75" "vs7 s7 VSS dc 0.05" \
@@ -230,14 +276,65 @@ foreach {case va_vb vref_vcore retried} {
     lassign [run_bench $case tempsweep [stand_in 3.0 $va_vb $vref_vcore]] code output
     set tries [llength [regexp -all -inline {a false operating point} $output]]
     if {$retried} {
-        expect_true $case/retried {$tries == 3} "$tries retries"
-        expect_true $case/fails {$code != 0 && [string match "*no true operating point at -40 C*" $output]} "exit $code"
+        # three settings of gmin and the ramp at every point, and no row
+        expect_true $case/retried {$tries == 4 * 166} "$tries retries"
+        expect_true $case/ramped {[llength [regexp -all -inline {found again by ramping VDD} $output]] == 166} \
+            "the ramp was not tried at every point"
+        expect_true $case/left_out {[string match "*no true operating point at -40 C*" $output]} "exit $code"
+        set path [file join $scratch $case tempsweep.txt]
+        set rows [expr {[file exists $path] ? [llength [read_lines $path]] : 0}]
+        expect_true $case/no_rows {$rows == 1} "$rows lines"
     } else {
         expect_true $case/not_retried {$tries == 0} "$tries retries"
         set path [file join $scratch $case tempsweep.txt]
         set rows [expr {[file exists $path] ? [llength [read_lines $path]] : 0}]
         expect_true $case/every_degree {$code == 0 && $rows == 167} "exit $code, $rows lines"
     }
+}
+
+# the sweep as signoff's command, with the points it leaves out solved afresh
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+set header [file join $scratch header.spice]
+write_lines $header [list {*}[gmid::header sky130A tt] \
+    ".include $env(PDK_ROOT)/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice" \
+    ".temp 27" ".param vdd=1.8" ".option reltol=1e-5"]
+
+proc run_sweep {case netlist args} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [string trim $::spiceinit]
+    close $channel
+    write_lines [file join $folder netlist.spice] $netlist
+    set code [catch {exec env SIGNOFF_HEADER=$::header SIGNOFF_NETLIST=[file join $folder netlist.spice] \
+        SIGNOFF_DIR=$folder SPICE_USERINIT_DIR=$folder {*}$args tclsh bench/tempsweep.tcl} output]
+    return [list $code $output]
+}
+
+lassign [run_sweep sweep_flat [stand_in 3.0]] code output
+expect_true sweep_flat/passes {$code == 0} $output
+expect_near sweep_flat/tempco [figure $output tempco_ppm] 0.0 1e-3
+expect_near sweep_flat/ibranch [figure $output ibranch_min_ua] 3.0 0.01
+
+# a false point at 50 C alone, in the sweep and in its own run
+lassign [run_sweep sweep_one_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 50.5)}]] code output
+expect_true sweep_one_false/fails {$code != 0 && [string match "*no true operating point at 50 C, in the sweep or in a run of its own*" $output]} $output
+expect_true sweep_one_false/no_figure {[figure $output tempco_ppm] eq ""} "a tempco was printed"
+expect_true sweep_one_false/own_run {[file exists [file join $scratch sweep_one_false point_50.sp]]} "no run of its own at 50 C"
+
+# eleven false points are more than the command solves one by one
+lassign [run_sweep sweep_eleven_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 60.5)}]] code output
+expect_true sweep_eleven_false/fails {$code != 0 && [string match "*left out 11 points, more than 10*" $output]} $output
+
+foreach {case variable} {no_header SIGNOFF_HEADER no_netlist SIGNOFF_NETLIST} {
+    lassign [run_sweep sweep_$case [stand_in 3.0] $variable=[file join $scratch nothing.spice]] code output
+    expect_true sweep_$case/fails {$code != 0 && [figure $output tempco_ppm] eq ""} $output
 }
 
 puts "$harness::passed passed, $harness::failed failed"

@@ -38,11 +38,21 @@ C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
 C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="* A start near the PTAT state, because from elsewhere ngspice in signoff's
-* compatibility mode can settle on a false point
+value="* A start near the PTAT state for every node that hangs from gates or
+* from devices that may start off. From elsewhere the first step of ngspice
+* can reach kilovolts, where the kit's res_xhigh_po overflows or turns
+* negative and the operating point settles on a false point.
 .nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2
 + v(vcore)=1.2 v(vref)=1.2 v(xdut.s1)=1.75 v(xdut.s2)=1.75 v(xdut.s3)=1.75 v(xdut.s8)=1.75 v(xdut.s9)=1.75
-+ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8"}
++ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8
++ v(xdut.e8)=0.6 v(xdut.e3)=0.7 v(xdut.xd)=0 v(xdut.sxd)=0 v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0.5 v(xdut.db2)=0.5
++ v(xdut.ct1)=1.2 v(xdut.ct2)=1.2 v(xdut.h)=1.8 v(xdut.hb)=0 v(xdut.dlyb)=0"}
+C {code.sym} 400 650 0 0 {name=START only_toplevel=false
+value=".ic v(xdut.a)=0 v(xdut.b)=0 v(xdut.g)=0 v(xdut.x)=0 v(xdut.y)=0 v(xdut.tail)=0 v(vcore)=0 v(vref)=0
++ v(xdut.s1)=0 v(xdut.s2)=0 v(xdut.s3)=0 v(xdut.s8)=0 v(xdut.s9)=0 v(xdut.s7)=0 v(xdut.s10)=0 v(xdut.s11)=0
++ v(xdut.p)=0 v(xdut.t)=0 v(xdut.dly)=0 v(xdut.sfg)=0 v(xdut.e8)=0 v(xdut.e3)=0 v(xdut.xd)=0 v(xdut.sxd)=0
++ v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0 v(xdut.db2)=0 v(xdut.ct1)=0 v(xdut.ct2)=0 v(xdut.h)=0 v(xdut.hb)=0
++ v(xdut.dlyb)=0"}
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control
 set num_threads=1
@@ -76,12 +86,11 @@ let vref_vcore_uv = (v(vref) - v(vcore)) * 1e6
 print vref_vcore_uv
 
 * Start-up trip: R1's drop where the start-up lets go of G, over its final
-* value. The ramp starts from the operating point at 0 V, because with uic
-* ngspice would start from the nodeset.
+* value. The ramp starts from 0 V at every node that has a nodeset, because
+* with uic ngspice would otherwise start from the nodeset.
 let drop = v(xdut.b) - v(xdut.e8)
 set final = \\"$&drop\\"
-alter @vdd[dc] = 0
-tran 0.05u 30u
+tran 0.05u 30u uic
 let drop = v(xdut.b) - v(xdut.e8)
 meas tran trip_drop find drop when v(xdut.p) = 0.9 fall = last
 let startup_ratio = trip_drop / $final

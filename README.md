@@ -15,6 +15,8 @@ On a fresh machine with the tools below, two commands run everything from the pr
 
 The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem/bandgap.tcl` from the device table in `blocks/bandgap/`, one kit instance per device, finger stack or resistor unit. Both are committed, and `make draw` redraws them after the sizes or the topology change. A test fails when they differ from what the script draws. `make schematic` netlists the schematic with xschem in batch mode into `build/xschem/bandgap.spice`, a `.subckt bandgap VDD VSS VREF VCORE`, and every testbench `xschem/tb_NAME.sch` into `build/xschem/tb_NAME.spice`. A testbench places `bandgap.sym` through `xschem/xschemrc`, which adds our folder to the kit's symbol path.
 
+The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch` and `tb_ac.sch` read their shared control lines from `xschem/*.ctl` when they are netlisted. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl` and the temperature sweep `bench/tempsweep.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches.
+
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
 ## Tools
@@ -37,9 +39,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 |---|---|
 | `lib/` | the Magic Tcl generators, their shared helpers and the list of built cells |
 | `lib/bench/` | the primitives' benches, the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise, and the loop-gain bench by double injection |
+| `bench/` | the bandgap's bench arithmetic: the box tempco, PSRR, the branch current from R1's replica, and the loop and temperature-sweep commands |
 | `checks/` | the project's own layout checks |
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
-| `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
+| `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, the device table and the sizes of the start-up and power-good, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
 | `xschem/` | the bandgap's schematic and symbol with the script that draws them, the project's xschemrc and the testbenches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
