@@ -16,10 +16,12 @@ common-centroid pnp_05v5 1:8 array with its dummy ring, the substrate and
 n-well guard rings, the interdigitated MOS mirror, the res_xhigh_po array and
 the cap_mim_m3_1 capacitor, and the resistor thermal-noise method. The gm/ID
 flow has sized every transistor of the core and the OTA, as the sizing note
-describes. The bandgap schematic, its benches and its layout do not exist
-yet. Most covering runs therefore belong to a later part of the plan, section
+describes, and the bandgap's schematic with its op, tempsweep, ac and loop
+benches meets the tempco, spread, current and psrr rows and our own rows on
+the schematic. The noise, start-up and dip benches and the layout do not
+exist yet, so many covering runs belong to a later part of the plan, section
 Order of work. Such a row names the part it waits for, and it is completed
-when that part lands. None of those runs has been made.
+when that part lands.
 
 Findings
 --------
@@ -48,8 +50,11 @@ that stands.
        carries the diode side of the NMOS load.
      - The operating-point bench, which fails when VA - VB exceeds a few
        millivolts, and the loop-gain bench, which prints the phase margin.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       benches land.
+     - Covered on the schematic. In ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic, VA - VB stays within 0.05 mV at
+       every corner and temperature, and the loop bench reads at least
+       69.19 degrees of phase margin. ``tests/bandgap_bench_test.tcl`` swaps
+       the OTA's inputs in a copy of the netlist, and the op bench then fails
+       with "does not regulate". Extraction waits for the layout.
    * - 2
      - M8 had no source degeneration while M1 to M3 had 0.15 V of it. M8 ran
        with more overdrive and took about three times its share, M9 about
@@ -64,8 +69,8 @@ that stands.
      - Partly covered. The role table gives M1, M2, M3, M8 and M9 0.05 V of
        degeneration each, and M7 the load's per unit current, and the gm/ID
        flow predicts 16.15 uA at tt, 27 C and 24.79 uA at ff, 125 C. The
-       operating-point bench is not built yet, and the row is completed when
-       the bandgap schematic and its benches land.
+       op bench of the schematic reads 15.92 uA at tt, 27 C and 24.79 uA at
+       ff, 125 C, the worst point, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. Extraction waits for the layout.
    * - 3
      - A CC of a few pF put the crossover at 230 to 450 kHz, above the pole at
        G near 85 kHz and the load pole near 120 kHz, so the loop had no phase
@@ -78,11 +83,11 @@ that stands.
        replaced that part.
      - The loop-gain bench at ss, -40 C and ff, 125 C, which must show at
        least 45 degrees of phase margin, and the psrr row.
-     - Partly covered. The loop-gain bench by double injection,
-       ``lib/bench/loop_gain.tcl``, reads 28.7 kHz and 71.4 degrees on the
-       sized core and OTA at tt, 27 C, with CC of 44.36 pF to ground. The
-       row is completed when the bandgap schematic's loop-gain bench runs at
-       ss, -40 C and ff, 125 C and its psrr row lands.
+     - Covered on the schematic. The loop bench, ``bench/loop.tcl``, opens
+       G in the schematic's netlist and reads at least 69.19 degrees (ff,
+       -40 C) over the five corners at -40, 27 and 125 C, and the psrr row
+       at least 77.88 dB at VREF (fs, 125 C), in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. Extraction waits for
+       the layout.
    * - 4
      - An OTA load at gm/ID 4 has a VGS of 1.0 to 1.1 V at 125 C. That lifts
        the first-stage output above the pair's source, near 0.95 V at ff and
@@ -128,8 +133,9 @@ that stands.
        removed the latch.
      - The settling row with 1 us and 1 ms ramps at each corner and
        temperature.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       start-up bench land.
+     - Not built yet. The start-up with its replica and the X preset are
+       drawn in the schematic (``doc/schematic.rst``), and the row is
+       completed when the start-up bench lands.
    * - 7
      - Signing off each primitive parameter set with mismatch samples at all
        corners and temperatures would add about 3 700 ngspice runs to the
@@ -167,8 +173,14 @@ that stands.
        current, above a third of nominal, and print that current as a
        separate figure.
      - The two design faults fail spec:tempco cleanly.
-     - Not built yet. The row is completed when the bandgap layout and its
-       faults land.
+     - Partly covered. Every bench prints the branch current and fails below
+       1.01 uA. ``tests/bandgap_bench_test.tcl`` cuts the mirror's supply in
+       a copy of the netlist, and the op bench then prints only the branch
+       current and fails, and stand-ins at 1.005 and 1.015 uA fall on either
+       side of the floor. The start-up's trip stays below 0.667 of the final
+       current, the current with the PNP drawn 1:4, at every corner and
+       temperature (0.55 at ff, -40 C, the highest), so the design fault
+       still starts. The faults come with the layout.
    * - 9
      - The input-pair cell carries its own well tie, so deleting the n-well
        ring around it leaves the netlist unchanged and LVS still passes.
@@ -264,8 +276,12 @@ that stands.
        the latch and added M3's headroom to the power-good condition.
      - The settling row at each corner and temperature, and the two design
        faults failing tempco for the right reason.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       benches land and then the layout with its faults.
+     - Partly covered. The start-up is drawn without a latch, with its trip
+       from RT and MT. Its ratio to the final current, printed by the op
+       bench, is 0.53 to 0.55 at -40 C, 0.43 to 0.50 at 27 C and 0.33 to
+       0.34 at 125 C in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic, except 0.11 at ff, 125 C, where it let go
+       during the ramp. The power-good is keyed on VA - VB and M3's headroom
+       with a delay. The settling row and the faults are not built yet.
    * - 16
      - A2 cannot be lowered to about 0.1, because M7's degeneration must match
        the load's and the load's is held to about 0.3 V at 125 C. A 30 to
@@ -282,9 +298,10 @@ that stands.
        40 kHz, with a tt, 27 C crossover of 32.1 kHz and 68.2 degrees from a
        two-pole model (finding 20). That CC exceeds the plan's area. The
        loop-gain bench of the sized core at tt, 27 C
-       (``tests/gmid_loop_test.tcl``) reads 28.7 kHz with 71.4 degrees. The
-       row is completed when the schematic's loop-gain bench runs at ss,
-       -40 C and ff, 125 C.
+       (``tests/gmid_loop_test.tcl``) reads 28.7 kHz with 71.4 degrees. On
+       the schematic the loop bench crosses over at 22.9 to 35.9 kHz with at
+       least 69.19 degrees at every corner and temperature, 28.6 kHz and
+       70.7 degrees at tt, 27 C, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic.
    * - 17
      - Through RF, VREF becomes a high-impedance node. A DC load of 1 nA at
        125 C would move it by 50 mV, and no bench draws a DC current.
@@ -335,8 +352,9 @@ are not designed yet. Neither case has been simulated yet.
      - The latch is removed. The start-up pulls G low whenever the replica
        current is below its trip. A start-up case is added in which VDD dips
        to 0.5 V, stays there until CC is empty, and returns.
-     - Not built yet. The start-up and settling benches of the bandgap
-       schematic cover it, with the dip as a case of the start-up bench.
+     - Not built yet. The start-up is drawn without a latch. The start-up and
+       settling benches of the bandgap schematic cover it, with the dip as a
+       case of the start-up bench.
        Until then it falls under the bandgap's settling rows listed in
        ``signoff/pending``.
    * - 2
@@ -354,8 +372,9 @@ are not designed yet. Neither case has been simulated yet.
      - The delay starts only when M3 also has headroom, that is when
        VDD - I RS - VCORE is above M3's VDSsat. It restarts whenever either
        condition is lost.
-     - Not built yet. The settling bench of the bandgap schematic covers it
-       with the 1 ms ramp at 125 C. Until then it falls under the bandgap's
+     - Not built yet. The power-good is drawn with M3's headroom among its
+       conditions (``doc/schematic.rst``). The settling bench of the bandgap
+       schematic covers it with the 1 ms ramp at 125 C. Until then it falls under the bandgap's
        settling rows listed in ``signoff/pending``.
 
 The sized circuit
@@ -392,9 +411,12 @@ benches, as each row says.
        M3's headroom, followed by a delay.
      - The settling row with 1 us and 1 ms ramps at each corner and
        temperature, and the supply-dip case of the start-up bench.
-     - Not built yet. The start-up, the preset and the power-good come with
-       the bandgap schematic, and the row is completed when its start-up
-       and settling benches land.
+     - Not built yet. The start-up, the X preset and the power-good are drawn
+       in the schematic (``doc/schematic.rst``). The row is completed when
+       its start-up and settling benches land. A first study outside the
+       benches found that VCORE then settles with R2 CF, because CF hangs on
+       VCORE while SF is closed, and that the slow corners settle later than
+       50 us.
    * - 19
      - The kit's PNP beta falls to 4.1 at sf, -40 C (14.5 at tt, 27 C), so
        the base current's flicker rises. The sized circuit gave 89.1 uV at
@@ -426,8 +448,8 @@ benches, as each row says.
        (``loop/cx_hand``). The loop-gain bench of the sized core,
        ``tests/gmid_loop_test.tcl``, reads 28.7 kHz against the flow's
        32.1 kHz, within its 15 %; on the old sizes it read 22.9 kHz and
-       failed. The schematic's loop-gain bench at ss, -40 C and ff, 125 C
-       comes with the schematic.
+       failed. The schematic's loop bench reads 28.6 kHz against the flow's
+       32.1 kHz at tt, 27 C, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic.
    * - 21
      - At fs, 125 C the pair sits 75 mV above VDSsat and the DC loop gain
        falls from 41 to 24 dB. The offset stays small.
@@ -435,10 +457,10 @@ benches, as each row says.
      - Margins are printed by the benches at every corner, and extraction
        must not eat them.
      - The operating-point bench, which prints VDS - VDSsat of M5 and M9.
-     - Not built yet. The flow's pair rule keeps 79 mV at fs, 125 C and its
-       tail rule 30 mV at sf, -40 C, and the loop-gain bench reads 40.8 dB
-       of DC loop gain at tt, 27 C only. The row is completed when the
-       operating-point bench lands.
+     - Covered on the schematic. The op bench reads VDS - VDSsat of 69 mV for
+       M5 at fs, 125 C and 64 mV for M9 at sf, -40 C, and the loop bench a
+       DC loop gain of 22.89 dB at fs, 125 C, the least, above the own row's
+       20 dB, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. Extraction waits for the layout.
    * - 22
      - Thirty samples gave sigma / mean of 0.0041 with a 90 % range up to
        0.0053, most of it the pair's offset.
