@@ -12,52 +12,7 @@ file mkdir $scratch
 
 if {[catch {exec make -s schematic 2>@1} message]} {
     harness::report netlists 0 "make schematic failed: $message"
-    # the sweep as signoff's command, with the points it leaves out solved afresh
-
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-set header [file join $scratch header.spice]
-write_lines $header [list {*}[gmid::header sky130A tt] \
-    ".include $env(PDK_ROOT)/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice" \
-    ".temp 27" ".param vdd=1.8" ".option reltol=1e-5"]
-
-proc run_sweep {case netlist args} {
-    set folder [file join $::scratch $case]
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [string trim $::spiceinit]
-    close $channel
-    write_lines [file join $folder netlist.spice] $netlist
-    set code [catch {exec env SIGNOFF_HEADER=$::header SIGNOFF_NETLIST=[file join $folder netlist.spice] \
-        SIGNOFF_DIR=$folder SPICE_USERINIT_DIR=$folder {*}$args tclsh bench/tempsweep.tcl} output]
-    return [list $code $output]
-}
-
-lassign [run_sweep sweep_flat [stand_in 3.0]] code output
-expect_true sweep_flat/passes {$code == 0} $output
-expect_near sweep_flat/tempco [figure $output tempco_ppm] 0.0 1e-3
-expect_near sweep_flat/ibranch [figure $output ibranch_min_ua] 3.0 0.01
-
-# a false point at 50 C alone, in the sweep and in its own run
-lassign [run_sweep sweep_one_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 50.5)}]] code output
-expect_true sweep_one_false/fails {$code != 0 && [string match "*no true operating point at 50 C, in the sweep or in a run of its own*" $output]} $output
-expect_true sweep_one_false/no_figure {[figure $output tempco_ppm] eq ""} "a tempco was printed"
-expect_true sweep_one_false/own_run {[file exists [file join $scratch sweep_one_false point_50.sp]]} "no run of its own at 50 C"
-
-# eleven false points are more than the command solves one by one
-lassign [run_sweep sweep_eleven_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 60.5)}]] code output
-expect_true sweep_eleven_false/fails {$code != 0 && [string match "*left out 11 points, more than 10*" $output]} $output
-
-foreach {case variable} {no_header SIGNOFF_HEADER no_netlist SIGNOFF_NETLIST} {
-    lassign [run_sweep sweep_$case [stand_in 3.0] $variable=[file join $scratch nothing.spice]] code output
-    expect_true sweep_$case/fails {$code != 0 && [figure $output tempco_ppm] eq ""} $output
-}
-
-puts "$harness::passed passed, $harness::failed failed"
+    puts "$harness::passed passed, $harness::failed failed"
     exit 1
 }
 

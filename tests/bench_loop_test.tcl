@@ -158,18 +158,9 @@ proc loop_run {case netlist header args} {
 
 # The figures of a run as a dict, or {} with the case failed
 proc loop_figures {case netlist header args} {
-    set run [loop_run $case $netlist $header {*}$args]
-    if {[dict get $run code] != 0} {
-        harness::report $case/runs 0 "exit [dict get $run code]: [dict get $run stderr]"
+    set figures [harness::figures $case [loop_run $case $netlist $header {*}$args]]
+    if {![dict size $figures]} {
         return {}
-    }
-    set figures {}
-    foreach line [split [string trim [dict get $run output]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            harness::report $case/runs 0 "unparsed line '$line'"
-            return {}
-        }
-        dict set figures $name $value
     }
     set names [lsort [dict keys $figures]]
     harness::report $case/runs [expr {$names eq {crossover_hz dc_gain_db ibranch_ua phase_margin_deg}}] $names
@@ -177,11 +168,7 @@ proc loop_figures {case netlist header args} {
 }
 
 proc expect_refused {case pattern netlist header args} {
-    set run [loop_run $case $netlist $header {*}$args]
-    expect_true $case/fails {[dict get $run code] != 0} "it exited with 0"
-    expect_true $case/prints_nothing {[dict get $run output] eq ""} [dict get $run output]
-    expect_true $case/says {[string match $pattern [dict get $run stderr]]} \
-        "'[dict get $run stderr]' does not match '$pattern'"
+    harness::expect_refused_run $case $pattern [loop_run $case $netlist $header {*}$args]
 }
 
 set models [stand_ins models]

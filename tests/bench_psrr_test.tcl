@@ -19,29 +19,15 @@ proc ac_run {case lines {sweep {dec 10 10 1e6}}} {
 
 # The figures that a run printed as a dict, or {} with the case failed
 proc psrr {case args} {
-    set run [harness::script bench/psrr.tcl {*}$args]
-    if {[dict get $run code] != 0} {
-        harness::report $case/runs 0 "exit [dict get $run code]: [dict get $run stderr]"
-        return {}
+    set figures [harness::figures $case [harness::script bench/psrr.tcl {*}$args]]
+    if {[dict size $figures]} {
+        harness::report $case/runs 1
     }
-    set figures {}
-    foreach line [split [string trim [dict get $run output]] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            harness::report $case/runs 0 "unparsed line '$line'"
-            return {}
-        }
-        dict set figures $name $value
-    }
-    harness::report $case/runs 1
     return $figures
 }
 
 proc expect_refused {case pattern args} {
-    set run [harness::script bench/psrr.tcl {*}$args]
-    expect_true $case/fails {[dict get $run code] != 0} "it exited with 0"
-    expect_true $case/prints_nothing {[dict get $run output] eq ""} [dict get $run output]
-    expect_true $case/says {[string match $pattern [dict get $run stderr]]} \
-        "'[dict get $run stderr]' does not match '$pattern'"
+    harness::expect_refused_run $case $pattern [harness::script bench/psrr.tcl {*}$args]
 }
 
 # hand values

@@ -140,6 +140,32 @@ proc harness::script {path args} {
     return [dict create code $code output $output stderr $message]
 }
 
+# The figures that a run of harness::script printed as NAME = VALUE, as a
+# dict, or {} with the case failed
+proc harness::figures {case run} {
+    if {[dict get $run code] != 0} {
+        harness::report $case/runs 0 "exit [dict get $run code]: [dict get $run stderr]"
+        return {}
+    }
+    set figures {}
+    foreach line [split [string trim [dict get $run output]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            harness::report $case/runs 0 "unparsed line '$line'"
+            return {}
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The run must fail, print no figure and say what matches the pattern
+proc harness::expect_refused_run {case pattern run} {
+    expect_true $case/fails {[dict get $run code] != 0} "it exited with 0"
+    expect_true $case/prints_nothing {[dict get $run output] eq ""} [dict get $run output]
+    expect_true $case/says {[string match $pattern [dict get $run stderr]]} \
+        "'[dict get $run stderr]' does not match '$pattern'"
+}
+
 # a file written as lines, and read back as lines
 
 proc harness::rewrite {path lines} {
