@@ -558,7 +558,7 @@ foreach {case edits pattern} {
     rf_unit       {{^XRF_81 .*\n} {} {^(XRF_80 RF_79) RF_80 } {\1 VREF }}       "*RF has 80 units, not 81*"
     mf_off        {{^(XCC .* MF=)25 m=25} {\124 m=24}}                          "*CC is * F, -4.0* % off 4.436e-11 F*"
     mf_alone      {{^(XCF .* MF=)20 } {\121 }}                                  "*XCF has mf=21 and m=20*"
-    support_cap   {{^(XCD .* W=)11 } {\111.005 }}                               "*CD is 1 x 11.005 x 11 um, not 1 x 11 x 11 um*"
+    support_cap   {{^(XCD .* W=)34\.5 } {\134.505 }}                           "*CD is 1 x 34.505 x 34.5 um, not 1 x 34.5 x 34.5 um*"
     pnp_units     {{^(XQ8 .* m=)8 mult=8} {\17 mult=7}}                        "*XQ8 has 7 units, not 8*"
     missing       {{^XMBN2 .*\n} {}}                                            "*MBN2 of topology.tcl is not in the netlist*"
     extra         {{^(\.ends)} {XEXTRA a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1 m=1\n\1}} "*XEXTRA is no device of topology.tcl*"
@@ -581,7 +581,8 @@ foreach {case edits pattern} {
 expect_error refused/empty "*has no .subckt bandgap*" {check [write_text [file join $scratch empty.spice] ""]}
 expect_error refused/text "*unparsed line*" {check [write_text [file join $scratch text.spice] "this is no netlist\n"]}
 set text [read_text $netlist]
-expect_error refused/truncated "*has no .ends*" {check [write_text [file join $scratch truncated.spice] [string range $text 0 [expr {[string length $text] / 2}]]]}
+set half [string last \n $text [expr {[string length $text] / 2}]]
+expect_error refused/truncated "*has no .ends*" {check [write_text [file join $scratch truncated.spice] [string range $text 0 $half]]}
 expect_error refused/leading_continuation "*begins with a continuation line*" {check [write_text [file join $scratch leading.spice] "+ W=1\n$text"]}
 expect_error refused/missing "*netlist * cannot be read*" {check [file join $scratch none.spice]}
 expect_error refused/sizes_missing "*none.tcl cannot be read*" {check $netlist [file join $scratch none.tcl]}
@@ -596,7 +597,7 @@ foreach {case path keys value pattern} [list \
     ratio      $sizes_file   {pnp ratio} 7 "*XQ8 has 8 units, not 7*" \
     rt_units   $support_file {resistors RT units} 6 "*RT has 5 units, not 6*" \
     mt_fingers $support_file {devices MT fingers} 2 "*XMT has 1 fingers, not 2*" \
-    cd_count   $support_file {capacitors CD count} 2 "*CD is 1 x 11 x 11 um, not 2 x 11 x 11 um*" \
+    cd_count   $support_file {capacitors CD count} 2 "*CD is 1 x 34.5 x 34.5 um, not 2 x 34.5 x 34.5 um*" \
 ] {
     set copy [sizes_copy sizes_$case $path $keys $value]
     if {$path eq $sizes_file} {
