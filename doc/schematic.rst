@@ -64,11 +64,15 @@ current with the PNP drawn 1:4, so that a core with that fault still starts.
 X preset
 --------
 
-MSU pulls G through MXD, an nfet diode of four of M7's fingers with four
-times RS7 in its source, so it sits at M7's current density and I RS. While
+MSU pulls G through MXD, an nfet diode drawn as four of M7's sixteen
+fingers with four times RS7 in its source, so that M7 with its gate on
+MXD's carries four times MXD's current at the same density and I RS. While
 P is high, SX joins X to MXD's gate. X, with CC on it, is thus charged by
 the start-up's current instead of by the pair's difference current alone,
-and M7 conducts as soon as the start-up lets go.
+and M7 conducts as soon as the start-up lets go. MXD carries MSU's current,
+which falls as the start-up lets go, so the preset sits near M7's gate
+voltage at the trip rather than at the final current, and the loop takes
+the rest of the step.
 
 Power-good and SF
 -----------------
@@ -132,7 +136,8 @@ The loop bench opens G in a copy of the netlist that signoff hands it. A
 device whose gate alone is on G (M1, M2, M3, M9, the replica, the
 comparators' tails and MD) stays on the load side, and everything else on G
 (M8, M7, MSU) moves to the driver side. The temperature sweep solves one
-operating point a degree. The box, PSRR, branch current and loop arithmetic
+operating point a degree from -40 to 125 C rather than running ngspice's DC
+sweep, for the reason given below. The box, PSRR, branch current and loop arithmetic
 have their own tests on synthetic circuits with hand values
 (``tests/bench_box_test.tcl``, ``tests/bench_psrr_test.tcl``,
 ``tests/bench_loop_test.tcl``), and the decks' own checks are tested on the
