@@ -47,8 +47,8 @@ build/xschem/bandgap.spice: xschem/bandgap.sch xschem/bandgap.sym xschem/xschemr
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_BATCH); set top_is_subckt 1' -N $(@F) $< || { rm -f $@; exit 1; }
 
-# the testbenches read their control lines from xschem/*.ctl
-build/xschem/tb_%.spice: $(TESTBENCH_DIR)/tb_%.sch xschem/bandgap.sch xschem/bandgap.sym xschem/xschemrc $(wildcard xschem/*.ctl)
+# the testbenches read their nodeset and control lines from xschem/
+build/xschem/tb_%.spice: $(TESTBENCH_DIR)/tb_%.sch xschem/bandgap.sch xschem/bandgap.sym xschem/xschemrc xschem/nodeset.spice $(wildcard xschem/*.ctl)
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_BATCH)' -N $(@F) $< || { rm -f $@; exit 1; }
 

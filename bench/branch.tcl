@@ -5,6 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 namespace eval branch {
     # a third of the nominal 3.03 uA; under it the bandgap is taken as off
     variable floor 1.01e-6
+    # the testbenches' replica current, which op_retry.ctl reads as 1 uA
     variable replica_current 1e-6
     variable top b
     variable bottom e8
@@ -78,19 +79,6 @@ proc branch::replica {chain} {
     }
     lappend lines "ir1_replica 0 r1_replica dc $replica_current"
     return $lines
-}
-
-# Control lines, run after the operating point, that print ibranch_ua for
-# the bandgap instance. The replica draws its own mismatch, so in a sample
-# run the figure is off by R1's mismatch, a fraction of a percent.
-proc branch::control {instance} {
-    variable replica_current
-    variable top
-    variable bottom
-    return [list \
-        "let r1_ohm = v(r1_replica) / $replica_current" \
-        "let ibranch_ua = (v($instance.$top) - v($instance.$bottom)) / r1_ohm * 1e6" \
-        "print ibranch_ua"]
 }
 
 # The current in A must reach the floor; under it the bench reports nothing

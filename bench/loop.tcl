@@ -10,16 +10,10 @@ namespace eval loop {
     variable net g
     variable drive g_drive
     variable mos_pattern {^sky130_fd_pr__[np]fet}
-    # as in the xschem testbenches: ngspice in signoff's compatibility mode
-    # can settle on a false point unless it starts near the PTAT state
+    # the testbenches' nodeset and operating point, whose retries also set
+    # ibranch_ua and false_point
+    variable nodeset_file [file join [file dirname $here] xschem nodeset.spice]
     variable retry_file [file join [file dirname $here] xschem op_retry.ctl]
-    variable nodeset [join {
-        ".nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2"
-        "+ v(vcore)=1.2 v(vref)=1.2 v(xdut.s1)=1.75 v(xdut.s2)=1.75 v(xdut.s3)=1.75 v(xdut.s8)=1.75 v(xdut.s9)=1.75"
-        "+ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8"
-        "+ v(xdut.e8)=0.6 v(xdut.e3)=0.7 v(xdut.xd)=0 v(xdut.sxd)=0 v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0.5 v(xdut.db2)=0.5"
-        "+ v(xdut.ct1)=1.2 v(xdut.ct2)=1.2 v(xdut.h)=1.8 v(xdut.hb)=0 v(xdut.dlyb)=0"
-    } \n]
 }
 
 # An element line as its positional tokens (name, nodes, values, model) and
@@ -170,7 +164,8 @@ proc loop::deck {netlist header vdd temperature} {
     variable cell
     variable net
     variable drive
-    variable nodeset
+    variable nodeset_file
+    variable retry_file
     set opened [loop::split $netlist]
     set chain [branch::chain [dict get $opened body]]
 
@@ -194,19 +189,17 @@ proc loop::deck {netlist header vdd temperature} {
         "vloop $net $drive dc 0" \
         "iloop 0 $drive dc 0" \
         {*}[branch::replica $chain] \
-        $nodeset]
-    set retry [loop::retry_lines]
+        {*}[loop::lines_of $nodeset_file nodeset]]
+    set retry [loop::lines_of $retry_file "operating point's control lines"]
     lappend lines {*}$bench {*}[loop_gain::control $bench vloop iloop \
-        -op [concat $retry [branch::control xdut] [list "print false_point"]]] .end
+        -op [concat $retry [list "print ibranch_ua false_point"]]] .end
     return $lines
 }
 
-# The testbenches' operating point with its retries on a false point, whose
-# comment lines are left out
-proc loop::retry_lines {} {
-    variable retry_file
-    if {[catch {open $retry_file} channel]} {
-        error "the operating point's control lines '$retry_file' cannot be read"
+# The lines of one of the testbenches' files, without its comment lines
+proc loop::lines_of {path what} {
+    if {[catch {open $path} channel]} {
+        error "the $what '$path' cannot be read"
     }
     set lines {}
     foreach line [::split [read -nonewline $channel] \n] {

@@ -19,16 +19,15 @@ proc tempsweep::read_text {path what} {
     return $text
 }
 
-# The testbench's lines after its title, without its own copy of the cell
-proc tempsweep::body {path} {
+# A testbench deck's lines after its title, without its own copy of the
+# cell, which signoff hands over apart
+proc tempsweep::testbench {path} {
     variable cell
     set lines {}
     set inside 0
-    set found 0
     foreach line [lrange [::split [tempsweep::read_text $path testbench] \n] 1 end] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\M" $line]} {
             set inside 1
-            set found 1
         }
         if {!$inside} {
             lappend lines $line
@@ -37,6 +36,12 @@ proc tempsweep::body {path} {
             set inside 0
         }
     }
+    return $lines
+}
+
+# The sweep testbench's lines, which must run from -40 to 125 C
+proc tempsweep::body {path} {
+    set lines [tempsweep::testbench $path]
     if {![llength [lsearch -all -regexp $lines {^let temperature = -40$}]]
             || ![llength [lsearch -all -regexp $lines {^while temperature lt 125\.5$}]]} {
         error "the testbench '$path' has no sweep from -40 to 125 C"
@@ -70,17 +75,23 @@ proc tempsweep::ngspice {folder name lines} {
     return [tempsweep::read_text [file join $folder $name.log] "ngspice log"]
 }
 
-# The rows of a sweep file by temperature, each as its line
+# The rows of a sweep file by temperature, each as its line. A run that
+# wrote no file has no rows; a line that is not four numbers fails.
 proc tempsweep::rows {path} {
     set rows {}
     if {![file exists $path]} {
         return $rows
     }
-    foreach line [lrange [::split [tempsweep::read_text $path sweep] \n] 1 end] {
+    set lines [::split [tempsweep::read_text $path sweep] \n]
+    if {[lindex $lines 0] ne "temp vref vcore ibranch"} {
+        error "'$path' does not begin with the names temp vref vcore ibranch"
+    }
+    foreach line [lrange $lines 1 end] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 4 && [string is double -strict [lindex $fields 0]]} {
-            dict set rows [expr {round([lindex $fields 0])}] [join $fields]
+        if {[llength $fields] != 4 || [lsearch -not -inline [lmap field $fields {string is double -strict $field}] 1] ne ""} {
+            error "'$path' holds a line that is not four numbers: '$line'"
         }
+        dict set rows [expr {round([lindex $fields 0])}] [join $fields]
     }
     return $rows
 }

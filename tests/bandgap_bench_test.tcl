@@ -6,6 +6,7 @@ source tests/harness.tcl
 source gmid/kit.tcl
 source lib/common.tcl
 source lib/res_array.tcl
+source bench/tempsweep.tcl
 set scratch [file join $root build tests bandgap_bench]
 file delete -force $scratch
 file mkdir $scratch
@@ -25,20 +26,7 @@ proc read_lines {path} {
 
 # A testbench deck without its own copy of the bandgap, as signoff runs it
 proc testbench {name} {
-    set lines {}
-    set inside 0
-    foreach line [lrange [read_lines build/xschem/tb_$name.spice] 1 end] {
-        if {[regexp -nocase {^\.subckt\s+bandgap\M} $line]} {
-            set inside 1
-        }
-        if {!$inside} {
-            lappend lines $line
-        }
-        if {$inside && [regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        }
-    }
-    return $lines
+    return [tempsweep::testbench build/xschem/tb_$name.spice]
 }
 
 # signoff's ngspice settings, which the false points of the retry come from
@@ -286,6 +274,14 @@ expect_true sweep_one_false/own_run {[file exists [file join $scratch sweep_one_
 # eleven false points are more than the command solves one by one
 lassign [run_sweep sweep_eleven_false [stand_in 3.0 0 0 {2m * (temper > 49.5) * (temper < 60.5)}]] code output
 expect_true sweep_eleven_false/fails {$code != 0 && [string match "*left out 11 points, more than 10*" $output]} $output
+
+# the sweep file: a garbled line or a missing header fails, a missing file has no rows
+set sweep_file [file join $scratch sweep_rows.txt]
+write_lines $sweep_file {"temp vref vcore ibranch" "-40 1.2237 1.2237 2.35e-06" "-39 1.2238 garbled 2.36e-06"}
+expect_error sweep_rows/garbled "*holds a line that is not four numbers*" {tempsweep::rows $sweep_file}
+write_lines $sweep_file {"-40 1.2237 1.2237 2.35e-06"}
+expect_error sweep_rows/no_names "*does not begin with the names*" {tempsweep::rows $sweep_file}
+expect_true sweep_rows/no_file {[tempsweep::rows [file join $scratch none.txt]] eq {}}
 
 foreach {case variable} {no_header SIGNOFF_HEADER no_netlist SIGNOFF_NETLIST} {
     lassign [run_sweep sweep_$case [stand_in 3.0] $variable=[file join $scratch nothing.spice]] code output

@@ -38,15 +38,9 @@ C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
 C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="* A start near the PTAT state for every node that hangs from gates or
-* from devices that may start off. From elsewhere the first step of ngspice
-* can reach kilovolts, where the kit's res_xhigh_po overflows or turns
-* negative and the operating point settles on a false point.
-.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.g)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2
-+ v(vcore)=1.2 v(vref)=1.2 v(xdut.s1)=1.75 v(xdut.s2)=1.75 v(xdut.s3)=1.75 v(xdut.s8)=1.75 v(xdut.s9)=1.75
-+ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8
-+ v(xdut.e8)=0.6 v(xdut.e3)=0.7 v(xdut.xd)=0 v(xdut.sxd)=0 v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0.5 v(xdut.db2)=0.5
-+ v(xdut.ct1)=1.2 v(xdut.ct2)=1.2 v(xdut.h)=1.8 v(xdut.hb)=0 v(xdut.dlyb)=0"}
+value="tcleval([exec cat xschem/nodeset.spice]
++ v(xdut.g)=0.65
+)"}
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control
 set num_threads=1

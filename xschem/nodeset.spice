@@ -1,0 +1,9 @@
+* A start near the PTAT state for every node that hangs from gates or from
+* devices that may start off. From elsewhere the first step of ngspice can
+* reach kilovolts, where the kit's res_xhigh_po overflows or turns negative
+* and the operating point settles on a false point.
+.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.x)=0.6 v(xdut.y)=0.6 v(xdut.tail)=1.2
++ v(vcore)=1.2 v(vref)=1.2 v(xdut.s1)=1.75 v(xdut.s2)=1.75 v(xdut.s3)=1.75 v(xdut.s8)=1.75 v(xdut.s9)=1.75
++ v(xdut.s7)=0.05 v(xdut.s10)=0.05 v(xdut.s11)=0.05 v(xdut.p)=0 v(xdut.t)=1.6 v(xdut.dly)=1.8 v(xdut.sfg)=1.8
++ v(xdut.e8)=0.6 v(xdut.e3)=0.7 v(xdut.xd)=0 v(xdut.sxd)=0 v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0.5 v(xdut.db2)=0.5
++ v(xdut.ct1)=1.2 v(xdut.ct2)=1.2 v(xdut.h)=1.8 v(xdut.hb)=0 v(xdut.dlyb)=0
