@@ -24,7 +24,7 @@
      - 90.2, 10 x 9.02
      - 1443
      - none
-     - 3.04 (7.0)
+     - 3.01 (7.0)
      - 2.628 (2.97)
      - pair, 79.11 mV at fs, 125 C
    * - M6
@@ -36,7 +36,7 @@
      - 90.2, 10 x 9.02
      - 1443
      - none
-     - 3.04 (7.0)
+     - 3.01 (7.0)
      - 2.628 (2.97)
      - none
    * - M10
@@ -48,7 +48,7 @@
      - 81.08, 8 x 10.135
      - 973
      - 54.49 mV
-     - 6.92 (10.0)
+     - 6.87 (10.0)
      - 0.908 (1.0)
      - none
    * - M11
@@ -60,7 +60,7 @@
      - 81.08, 8 x 10.135
      - 973
      - 54.49 mV
-     - 6.92 (10.0)
+     - 6.87 (10.0)
      - 0.908 (1.0)
      - none
    * - M7
@@ -96,7 +96,7 @@
      - 127.62, 12 x 10.635
      - 1531
      - 54.49 mV
-     - 3.18 (6.0)
+     - 3.16 (6.0)
      - 1.088 (1.5)
      - none
    * - M3
@@ -108,7 +108,7 @@
      - 127.62, 12 x 10.635
      - 1531
      - 54.49 mV
-     - 2.15 (4.0)
+     - 2.13 (4.0)
      - 0.735 (1.3)
      - m3, 314.97 mV at ff, 125 C
    * - M8
@@ -206,11 +206,11 @@
      - 295
      - 0.270
    * - RF
-     - 1.182e+05
+     - 2.173e+05
      - apart
      - 0.35
-     - 7240
-     - 0.055
+     - 13310
+     - 0.040
 
 .. list-table:: Capacitors and loop
    :header-rows: 1
@@ -234,11 +234,11 @@
    * - gm5, A2, k at tt, 27 C
      - 19.70 uS, 1.214, 0.452
    * - CF
-     - 36.00 pF, 18000 um2 of MIM
+     - 20.00 pF, 10000 um2 of MIM
    * - RF
-     - 118.2 MOhm, 17169 um2 of res_xhigh_po, pole 37.4 Hz, RF CF 4.26 ms
+     - 217.3 MOhm, 31563 um2 of res_xhigh_po, pole 36.6 Hz, RF CF 4.35 ms
 
-.. list-table:: Filters that keep the worst noise at VREF within 64.00 uVrms
+.. list-table:: Filters that keep the worst noise at VREF within 64.00 uVrms, with ln(100) R2 CF within 16.00 us (CF at most 20.04 pF)
    :header-rows: 1
 
    * - CF (pF)
@@ -262,76 +262,13 @@
      - 7500
      - 50262
      - 64.00 at sf, -40 C
-   * - 20.00
+   * - 20.00 (chosen)
      - 217.3
      - 36.6
      - 31563
      - 10000
      - 41563
      - 64.00 at sf, -40 C
-   * - 25.00
-     - 172.2
-     - 37.0
-     - 25012
-     - 12500
-     - 37512
-     - 64.00 at sf, -40 C
-   * - 30.00
-     - 142.6
-     - 37.2
-     - 20713
-     - 15000
-     - 35713
-     - 64.00 at sf, -40 C
-   * - 35.00
-     - 121.7
-     - 37.4
-     - 17677
-     - 17500
-     - 35177
-     - 63.99 at sf, -40 C
-   * - 36.00 (chosen)
-     - 118.2
-     - 37.4
-     - 17169
-     - 18000
-     - 35169
-     - 64.00 at sf, -40 C
-   * - 40.00
-     - 106.1
-     - 37.5
-     - 15411
-     - 20000
-     - 35411
-     - 64.00 at sf, -40 C
-   * - 45.00
-     - 94.1
-     - 37.6
-     - 13668
-     - 22500
-     - 36168
-     - 63.99 at sf, -40 C
-   * - 50.00
-     - 84.5
-     - 37.7
-     - 12274
-     - 25000
-     - 37274
-     - 63.99 at sf, -40 C
-   * - 55.00
-     - 76.7
-     - 37.7
-     - 11141
-     - 27500
-     - 38641
-     - 63.98 at sf, -40 C
-   * - 60.00
-     - 70.2
-     - 37.8
-     - 10197
-     - 30000
-     - 40197
-     - 63.99 at sf, -40 C
 
 .. list-table:: Noise at VREF (at VCORE), uVrms from 10 Hz to 100 kHz
    :header-rows: 1
@@ -341,25 +278,25 @@
      - 27 C
      - 125 C
    * - tt
-     - 45.23 (209.40)
-     - 41.41 (227.20)
-     - 37.48 (249.55)
+     - 45.57 (209.40)
+     - 42.04 (227.20)
+     - 38.56 (249.55)
    * - ss
-     - 42.27 (209.14)
-     - 38.63 (228.59)
-     - 35.01 (252.58)
+     - 42.67 (209.14)
+     - 39.34 (228.59)
+     - 36.20 (252.58)
    * - ff
-     - 47.35 (208.60)
-     - 43.51 (225.10)
-     - 39.39 (245.98)
+     - 47.64 (208.60)
+     - 44.07 (225.10)
+     - 40.39 (245.98)
    * - sf
      - 64.00 (236.97)
-     - 59.37 (248.65)
-     - 53.68 (263.90)
+     - 59.59 (248.65)
+     - 54.24 (263.90)
    * - fs
-     - 35.86 (200.73)
-     - 32.93 (222.31)
-     - 30.24 (248.18)
+     - 36.43 (200.73)
+     - 33.85 (222.31)
+     - 31.67 (248.18)
 
 .. list-table:: R2/R1 as it can be drawn, against the least box of 17.81 ppm/C at 9.6436 on the sized core's tt sweep
    :header-rows: 1
@@ -436,7 +373,7 @@
      - 6.25 mV
      - met
    * - noise at VREF, tt, 27 C
-     - 41.41 uVrms
+     - 42.04 uVrms
      - 64.00 uVrms
      - met
    * - noise at VREF, worst (sf, -40 C)
@@ -546,34 +483,34 @@
      - sf, -40 C, at VREF (uVrms)
    * - PNP
      - 109.25
-     - 38.38
+     - 38.10
      - 166.58
-     - 62.30
+     - 61.84
    * - Q3
      - 8.62
-     - 3.03
+     - 3.01
      - 13.23
-     - 4.95
+     - 4.91
    * - M5
      - 81.08
-     - 3.04
+     - 3.01
      - 70.03
-     - 2.75
+     - 2.72
    * - M6
      - 81.08
-     - 3.04
+     - 3.01
      - 70.03
-     - 2.75
+     - 2.72
    * - M10
      - 75.81
-     - 6.93
+     - 6.88
      - 64.92
-     - 6.48
+     - 6.42
    * - M11
      - 75.81
-     - 6.93
+     - 6.88
      - 64.92
-     - 6.48
+     - 6.42
    * - M7
      - 0.00
      - 0.00
@@ -583,17 +520,17 @@
      - 12.17
      - 1.03
      - 10.69
-     - 0.91
+     - 0.90
    * - M2
      - 37.46
-     - 3.18
+     - 3.16
      - 32.92
-     - 2.81
+     - 2.79
    * - M3
      - 25.30
-     - 2.15
+     - 2.13
      - 22.23
-     - 1.90
+     - 1.88
    * - M8
      - 0.00
      - 0.00
@@ -606,12 +543,12 @@
      - 0.00
    * - resistors
      - 113.03
-     - 2.50
+     - 2.47
      - 91.10
-     - 2.02
+     - 1.99
    * - RF
      - 0.00
-     - 9.79
+     - 13.11
      - 0.00
-     - 8.63
+     - 11.56
 

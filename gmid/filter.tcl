@@ -129,6 +129,10 @@ proc gmid::size::filter {state} {
     if {!($first > 0 && $last >= $first && $step > 0)} {
         error "gmid: the filter's capacitors '[dict get $design filter capacitors]' are not a first, last and step in F"
     }
+    set cf_most [gmid::size::settling_cf $state]
+    if {$cf_most < $first} {
+        error "gmid: the settling tail of [format %.3g [dict get $design filter settling_tail]] s allows a CF of at most [format %.3g $cf_most] F, below the first of [format %.3g $first] F"
+    }
 
     # each point's in-band noise without RF through each pole of the grid
     lassign $poles lowest highest per_decade
@@ -146,6 +150,9 @@ proc gmid::size::filter {state} {
     set candidates {}
     for {set cf $first} {$cf <= $last * (1 + 1e-9)} {set cf [expr {$cf + $step}]} {
         set cf [format %.4g $cf]
+        if {$cf > $cf_most} {
+            continue
+        }
         set crossing [gmid::size::highest_pole $grid $cf $target]
         if {$crossing eq {}} {
             continue
@@ -168,7 +175,7 @@ proc gmid::size::filter {state} {
             rf_area $rf_area cf_area $cf_area area [expr {$rf_area + $cf_area}] worst $worst]
     }
     if {[llength $candidates] == 0} {
-        error "gmid: no CF from [format %.3g $first] to [format %.3g $last] F with a pole above [format %g $lowest] Hz keeps the noise at VREF within [format %.3g $target] V"
+        error "gmid: no CF from [format %.3g $first] to [format %.3g [expr {min($last, $cf_most)}]] F with a pole above [format %g $lowest] Hz keeps the noise at VREF within [format %.3g $target] V"
     }
     set best {}
     foreach candidate $candidates {
@@ -178,6 +185,18 @@ proc gmid::size::filter {state} {
     }
     dict set best candidates $candidates
     return $best
+}
+
+# Largest CF whose ln(100) R2 CF stays within the role table's settling
+# tail. While SF is closed, CF hangs on VCORE, which then comes within
+# 1 % of its value only after about ln(100) R2 CF.
+proc gmid::size::settling_cf {state} {
+    set tail [dict get $state roles design filter settling_tail]
+    set r2 [dict get $state resistors values R2 value]
+    if {!($tail > 0 && $r2 > 0)} {
+        error "gmid: the filter's settling tail '$tail' s and R2 of '$r2' Ohm must both be above zero"
+    }
+    return [expr {$tail / (log(100) * $r2) * (1 + 1e-9)}]
 }
 
 # The pole where the worst square noise of the grid crosses the target's

@@ -180,7 +180,9 @@ proc gmid::report::document {state roles_path path} {
             [format %.0f [dict get $candidate rf_area]] [format %.0f [dict get $candidate cf_area]] [format %.0f [dict get $candidate area]] \
             "[gmid::report::micro [dict get $worst vref]] at [dict get $worst corner], [dict get $worst temp] C"]
     }
-    lappend lines {*}[gmid::report::table "Filters that keep the worst noise at VREF within [gmid::report::micro [dict get $design filter noise_target]] uVrms" \
+    set tail [dict get $design filter settling_tail]
+    set r2 [dict get $state resistors values R2 value]
+    lappend lines {*}[gmid::report::table "Filters that keep the worst noise at VREF within [gmid::report::micro [dict get $design filter noise_target]] uVrms, with ln(100) R2 CF within [gmid::report::micro $tail] us (CF at most [format %.2f [expr {$tail / (log(100) * $r2) * 1e12}]] pF)" \
         {"CF (pF)" "RF (MOhm)" "Pole (Hz)" "RF area (um2)" "CF area (um2)" "Area (um2)" "Worst noise (uVrms)"} $rows]
 
     # noise at every corner and temperature

@@ -449,7 +449,7 @@ proc gmid::size::run {roles_path tables} {
     set roles [gmid::roles::load $roles_path]
     set design [gmid::roles::section $roles design {units vdd r1_units filter node_x crossover_max phase_margin start_up_current resistor_widths ratio_budget degeneration_tolerance}]
     gmid::roles::section $roles budgets {mismatch noise current}
-    set start [gmid::roles::section [gmid::roles::section $design filter {start noise_target capacitors rf_width rf_pitch mim_density}] start {rf cf}]
+    set start [gmid::roles::section [gmid::roles::section $design filter {start noise_target capacitors settling_tail rf_width rf_pitch mim_density}] start {rf cf}]
     set core [gmid::size::core $roles $tables]
     set groups [gmid::size::groups $roles]
 

@@ -140,8 +140,8 @@ expect_near filter/flat_vcore [dict get $figure vcore] [expr {sqrt(1e-12 * (1e5 
 
 # the filter choice on two flat points, in both orders
 proc filter_state {points} {
-    return [dict create points $points resistors {model {sheet 2000}} roles {design {filter {
-        noise_target 20e-6 capacitors {10e-12 40e-12 5e-12} rf_width 0.35 rf_pitch 0.83 mim_density 2e-15
+    return [dict create points $points resistors {model {sheet 2000} values {R2 {value 173385}}} roles {design {filter {
+        noise_target 20e-6 capacitors {10e-12 40e-12 5e-12} settling_tail 1 rf_width 0.35 rf_pitch 0.83 mim_density 2e-15
     }}}]
 }
 set low [flat_point tt 27 1e-13]
@@ -163,6 +163,21 @@ foreach {order points} [list first [dict create a $high b $low] second [dict cre
     expect_near filter/rf_area_$order [dict get $chosen rf_area] [expr {$squares * 0.35 * 0.83}] 1e-6
     expect_near filter/cf_area_$order [dict get $chosen cf_area] [expr {round([dict get $chosen cf] * 1e12) * 500.0}] 1e-6
 }
+# the settling tail: ln(100) R2 CF of 20 pF, just met and just missed
+set points [dict create a $high b $low]
+set tail [expr {log(100) * 173385 * 20e-12}]
+foreach {case factor most} {met 1.001 20e-12 missed 0.999 15e-12} {
+    set state [filter_state $points]
+    dict set state roles design filter settling_tail [expr {$tail * $factor}]
+    set largest [tcl::mathfunc::max {*}[lmap candidate [dict get [gmid::size::filter $state] candidates] {dict get $candidate cf}]]
+    expect_near filter/settling_$case $largest $most 1e-15
+}
+set state [filter_state $points]
+dict set state roles design filter settling_tail [expr {$tail * 0.1}]
+expect_error filter/settling_unreachable {*allows a CF of at most 2e-12 F, below the first of 1e-11 F*} {gmid::size::filter $state}
+dict set state roles design filter settling_tail 0
+expect_error filter/settling_garbled {*must both be above zero*} {gmid::size::filter $state}
+
 set state [filter_state [dict create a $high]]
 dict set state roles design filter noise_target 1e-9
 expect_error filter/unreachable {*no CF from 1e-11 to 4e-11 F*} {gmid::size::filter $state}

@@ -38,6 +38,9 @@ design {
         start {rf 150e6 cf 25e-12}
         noise_target 64e-6
         capacitors {10e-12 60e-12 1e-12}
+        # ln(100) R2 CF. The start-up runs at ss, 125 C took about 23 us
+        # plus 1.23 times this tail to settle within 1 %, against 50 us.
+        settling_tail 16e-6
         rf_width 0.35
         rf_pitch 0.83
         mim_density 2e-15

@@ -24,8 +24,8 @@ resistors {
     RS3 {value 17979.4 width 5.73 units 4}
     RS8 {value 17979.4 width 5.73 units 4}
     RS9 {value 17979.4 width 5.73 units 4}
-    RF {value 1.182e+08 width 0.35}
+    RF {value 2.173e+08 width 0.35}
 }
 
-capacitors {CF 3.6e-11 CC 4.436e-11}
+capacitors {CF 2e-11 CC 4.436e-11}
 pnp {units 1 ratio 8 current 3.031e-06}
