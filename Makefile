@@ -18,7 +18,7 @@ XSCHEM_BATCH = set bespice_listen_port {}
 TESTBENCH_DIR = xschem
 TESTBENCHES = $(patsubst $(TESTBENCH_DIR)/%.sch,build/xschem/%.spice,$(wildcard $(TESTBENCH_DIR)/tb_*.sch))
 
-.PHONY: all layout netlist gmid sizes schematic draw rings signoff test lock clean
+.PHONY: all layout netlist gmid sizes schematic draw rings signoff crossings test lock clean
 
 all: signoff
 
@@ -64,6 +64,10 @@ signoff: build/cells/built rings schematic
 	for config in $(CONFIGS); do \
 	    $(STAGE) signoff:$$config signoff run $$config || exit 1; \
 	done
+
+# the op bench at the corner crossings, on the schematic and outside CI
+crossings: schematic
+	$(STAGE) crossings signoff sim signoff/crossings.toml op --schematic
 
 test: build/cells/built build/gmid/built
 	$(STAGE) tests tclsh tests/run.tcl
