@@ -36,6 +36,7 @@ set files [list \
     tests/bench_box_test.tcl tclsh \
     tests/bench_psrr_test.tcl tclsh \
     tests/bench_loop_test.tcl tclsh \
+    tests/bench_settle_test.tcl tclsh \
     tests/bandgap_bench_test.tcl tclsh \
     tests/gmid_loop_test.tcl tclsh \
     tests/gmid_tempco_test.tcl tclsh \
