@@ -131,16 +131,35 @@ nominal 3.03 uA.
      - ``bench/loop.tcl``
      - ``dc_gain_db``, ``crossover_hz``, ``phase_margin_deg`` by
        Middlebrook's double injection at G, and ``ibranch_ua``
+   * - noise
+     - ``xschem/tb_noise.sch``, run by ``bench/noise.tcl``
+     - ``vn_uvrms`` at VREF and ``vn_vcore_uvrms`` from 10 Hz to 100 kHz,
+       ngspice's own totals ``vn_ngspice_uvrms`` and
+       ``vn_vcore_ngspice_uvrms``, ``ibranch_ua``, ``replaced_resistors``
 
 The loop bench opens G in a copy of the netlist that signoff hands it. A
 device whose gate alone is on G (M1, M2, M3, M9, the replica, the
 comparators' tails and MD) stays on the load side, and everything else on G
 (M8, M7, MSU) moves to the driver side. The temperature sweep solves one
 operating point a degree from -40 to 125 C rather than running ngspice's DC
-sweep, for the reason given below. The box, PSRR, branch current and loop arithmetic
+sweep, for the reason given below.
+
+The kit's res_xhigh_po gives no thermal noise in ngspice, so the noise bench
+runs on a copy of the netlist in which every res_xhigh_po unit is a plain
+resistor of the unit's value at the run's corner and temperature, with its
+capacitance to the substrate. The copy drops the unit's voltage coefficient,
+which moves the operating point by less than shows in the branch current.
+VDD is the input of two .noise runs, at VREF and at VCORE, and the bench
+integrates each density spectrum itself. It takes each interval between
+sweep points as a power law in f, which is exact for white and 1/f noise,
+and fails when its integral and ngspice's own total part by more than
+0.5 %. The two differ only because ngspice integrates each source on its
+own, and on the bandgap they agree within 0.03 %. The replica of R1 in the
+testbench keeps the kit's units, and its noise does not reach either
+output. The box, PSRR, noise, branch current and loop arithmetic
 have their own tests on synthetic circuits with hand values
 (``tests/bench_box_test.tcl``, ``tests/bench_psrr_test.tcl``,
-``tests/bench_loop_test.tcl``), and the decks' own checks are tested on the
+``tests/bench_noise_test.tcl``, ``tests/bench_loop_test.tcl``), and the decks' own checks are tested on the
 bandgap and on stand-ins in ``tests/bandgap_bench_test.tcl``.
 
 False operating points
@@ -197,6 +216,11 @@ corners, at -40, 27 and 125 C unless said otherwise.
      - 24.79 uA
      - ff, 125 C
      - 10.82 uA at ss, -40 C
+   * - noise at VREF, 10 Hz to 100 kHz
+     - at most 80 uVrms
+     - 62.64 uVrms
+     - sf, -40 C
+     - 31.39 uVrms at fs, 125 C
    * - psrr at VREF, 1 kHz
      - at least 50 dB
      - 77.88 dB
@@ -237,6 +261,16 @@ note's own loop-gain test found on the core alone (28.7 kHz). The psrr at
 VCORE, before the filter, is 49.5 dB at fs, 125 C, and RF and CF add the
 rest.
 
+The noise row is from ``signoff sim signoff/bandgap.toml noise`` on the
+same schematic, with RF of 217.3 MOhm and CF of 20 pF. VREF's noise falls
+with temperature at every corner and is 62.64 uVrms at sf, -40 C and
+40.32 uVrms at tt, 27 C, against the flow's 64.00 and 42.04 uVrms. VCORE,
+before the filter, carries 161 uVrms (ss, -40 C) to 211 uVrms (sf, 125 C)
+in the same band, about 20 % below the flow's 227 uVrms at tt, 27 C. The
+difference is not traced yet. In the flow's terms most of VCORE's noise
+comes from the OTA, whose noise the loop shapes, and the schematic's loop
+crosses over about 11 % lower than the flow's.
+
 The tempco agrees with the flow: 17.98 ppm/C at tt and 20.73 ppm/C at sf
 here, against the flow's 17.8 and 20.4 ppm/C on its sweep of the sized
 core with an ideal loop, and 18.16 ppm/C from the flow's second simulation
@@ -245,9 +279,8 @@ with the OTA.
 Open items
 ----------
 
-The noise, start-up and supply-dip benches are not drawn yet, so the
-noise and settling rows of the specification are not measured on the
-schematic. A first transient study of this schematic outside the benches
+The start-up and supply-dip benches are not drawn yet, so the settling
+row of the specification is not measured on the schematic. A first transient study of this schematic outside the benches
 showed the cause that will set the settling row. While SF is closed, CF
 (36 pF) hangs on VCORE, which only M3's current charges, and VCORE then
 settles with R2 CF, about 6.7 us at tt and more at ss. At ss the study

@@ -111,7 +111,7 @@ proc chain {lines from to} {
 }
 
 set r1 [chain $bandgap b e8]
-foreach name {op ac tempsweep} {
+foreach name {op ac tempsweep noise} {
     expect_true replica/$name {[chain [testbench $name] r1_replica 0] eq $r1} \
         "R1's replica of tb_$name is not R1's units [join $r1]"
 }

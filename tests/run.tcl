@@ -35,6 +35,7 @@ set files [list \
     tests/loop_gain_test.tcl tclsh \
     tests/bench_box_test.tcl tclsh \
     tests/bench_psrr_test.tcl tclsh \
+    tests/bench_noise_test.tcl tclsh \
     tests/bench_loop_test.tcl tclsh \
     tests/bandgap_bench_test.tcl tclsh \
     tests/gmid_loop_test.tcl tclsh \
