@@ -181,8 +181,11 @@ proc loop::deck {netlist header vdd temperature} {
         lappend lines [lindex $line 1]
     }
 
-    # testbench, break and replica
+    # testbench, break and replica. At 27 C and the default gmin of 1e-12 the
+    # operating point of the opened loop gave singular matrices in the
+    # res_xhigh_po chains; 1e-11 moved the DC loop gain at ff, 27 C by 0.02 dB.
     set bench [list \
+        ".option gmin=1e-11" \
         "vdd vdd 0 dc $vdd" \
         "xdut vdd 0 vref vcore $net $drive ${cell}_open" \
         "cload vref 0 1p" \

@@ -167,11 +167,12 @@ lassign [run_bench swapped op $swapped] code output
 expect_true swapped/fails {$code != 0} "exit $code"
 expect_true swapped/says_no_regulation {[string match "*does not regulate*" $output]} [string range $output end-400 end]
 
+
 # stand-ins with a set branch current and set VA - VB and VREF - VCORE
 
 # R1's units carry the current, so the bench's figure is that current in uA.
 # The four devices are those whose VDSsat the op bench reads.
-proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""}} {
+proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""} {startup 0}} {
     set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ir1 VSS b dc ${current}u"]
     set from b
     set index 0
@@ -185,7 +186,7 @@ proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""}} {
     lappend lines "ea a_int VSS b VSS 1" $source \
         "vcore VCORE VSS dc 1.2" "vref VREF VCORE dc $vref_vcore" \
         "vtail tail VSS dc 1.2" "vy y VSS dc 0.6" "vg g VSS dc 0.65" "vs9 s9 VSS dc 1.75" \
-        "vs3 s3 VSS dc 1.75" "vs7 s7 VSS dc 0.05" \
+        "vs3 s3 VSS dc 1.75" "vs7 s7 VSS dc 0.05" "vp p VSS dc $startup" \
         "xm5 y a tail tail sky130_fd_pr__pfet_01v8_lvt w=9 l=16" \
         "xm9 tail g s9 VDD sky130_fd_pr__pfet_01v8 w=10 l=12" \
         "xm3 VCORE g s3 VDD sky130_fd_pr__pfet_01v8 w=10 l=12" \
@@ -210,13 +211,15 @@ foreach {case va_vb fails} {regulation_inside 2.9m 0 regulation_past 3.1m 1} {
     lassign [run_bench $case op [stand_in 3.0 $va_vb]] code output
     expect_true $case/gate {[string match "*does not regulate*" $output] == $fails} [string range $output end-400 end]
 }
-foreach {case va_vb vref_vcore retried} {
-    retry_none 1.4m 0 0
-    retry_va_vb 1.6m 0 1
-    retry_vref 0 0.6m 1
-    retry_vref_inside 0 0.4m 0
+foreach {case va_vb vref_vcore startup retried} {
+    retry_none 1.4m 0 0 0
+    retry_va_vb 1.6m 0 0 1
+    retry_vref 0 0.6m 0 1
+    retry_vref_inside 0 0.4m 0 0
+    retry_startup 0 0 0.95 1
+    retry_startup_inside 0 0 0.85 0
 } {
-    lassign [run_bench $case tempsweep [stand_in 3.0 $va_vb $vref_vcore]] code output
+    lassign [run_bench $case tempsweep [stand_in 3.0 $va_vb $vref_vcore "" $startup]] code output
     set tries [llength [regexp -all -inline {a false operating point} $output]]
     if {$retried} {
         # three settings of gmin and the ramp at every point, and no row
@@ -287,5 +290,15 @@ foreach {case variable} {no_header SIGNOFF_HEADER no_netlist SIGNOFF_NETLIST} {
     lassign [run_sweep sweep_$case [stand_in 3.0] $variable=[file join $scratch nothing.spice]] code output
     expect_true sweep_$case/fails {$code != 0 && [figure $output tempco_ppm] eq ""} $output
 }
+
+# The DC operating point can be the swapped loop's unstable balance, which
+# regulates as well as the true one; the loop bench sees the polarity
+set folder [file join $scratch swapped_loop]
+file mkdir $folder
+write_lines [file join $folder netlist.spice] $swapped
+set code [catch {exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file join $folder netlist.spice] SIGNOFF_DIR=$folder \
+    SIGNOFF_VDD=1.8 SPICE_USERINIT_DIR=[file join $scratch swapped] tclsh bench/loop.tcl} output]
+expect_true swapped_loop/fails {$code != 0} "exit $code"
+expect_true swapped_loop/says_positive {[string match "*positive feedback*" $output]} $output
 
 puts "$harness::passed passed, $harness::failed failed"

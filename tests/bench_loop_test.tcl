@@ -65,7 +65,7 @@ expect_true split/ends {[opened_line $opened .ends] eq ".ends bandgap_open"} [op
 # the start-up's pull-down MSU drive
 set project [bandgap::parts::spice]
 set opened [loop::split [plain_resistors::read_netlist [netlist_file project $project]]]
-expect_true project/loads {[lsort [dict get $opened loads]] eq [lsort {XM1 XM2 XM3 XM9 XMR XMPT1 XMPT2 XMD_1 XMD_2 XMD_3}]} \
+expect_true project/loads {[lsort [dict get $opened loads]] eq [lsort {XM1 XM2 XM3 XM9 XMR XMPT1 XMPT2 XMHS XMD_1 XMD_2 XMD_3}]} \
     [dict get $opened loads]
 expect_true project/drivers {[lsort [dict get $opened drivers]] eq [lsort {XM8 XM7 XMSU}]} [dict get $opened drivers]
 set chain [branch::chain [dict get $opened body]]
@@ -132,7 +132,7 @@ proc stand_ins {name {temperature ""} {skip {}}} {
 # Three stages around g: M1 from g into R and C at n1, M5 a flat inverter of
 # gain 1, and M7 into g, where the diode M8 of 10 uS and CG make the second
 # pole. T0 = gain. M2 feeds R1's four units with ibranch uA, and A follows
-# B, so that the operating point reads as true.
+# B, so that the operating point reads as true, with the start-up's P low.
 proc synthetic {gain p1 p2 {ibranch 3.03}} {
     set r 100e3
     return [list "* stand-in bandgap" ".subckt bandgap VDD VSS VREF VCORE" \
@@ -147,7 +147,7 @@ proc synthetic {gain p1 p2 {ibranch 3.03}} {
         "XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.66" \
         "XR1_4 R1_3 e8 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.66" \
         "RE8 e8 VSS 20k" "EA a VSS b VSS 1" "RCORE VCORE VSS 100k" "RREF VREF VSS 100k" \
-        ".ends bandgap"]
+        "RP p VSS 1k" ".ends bandgap"]
 }
 
 proc loop_run {case netlist header args} {

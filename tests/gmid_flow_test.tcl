@@ -222,7 +222,7 @@ expect_error refuse/no_phase_margin {*role table's design section has no 'phase_
 set path [variant x_unknown [list "node_x \{gates \{M7\}" "node_x \{gates \{M7 M99\}"]]
 expect_error refuse/x_unknown {*node X names M99 among its gates*} {gmid::size::run $path $tables}
 set path [variant filter_unreachable {"noise_target 64e-6" "noise_target 1e-7"}]
-expect_error refuse/filter_unreachable {*no CF from 1e-11 to 6e-11 F*} {gmid::size::run $path $tables}
+expect_error refuse/filter_unreachable {*no CF from 1e-11 to 2.03e-11 F*} {gmid::size::run $path $tables}
 
 set path [variant nokit {"kit sky130A" "kit nokit"}]
 expect_error refuse/nokit {*kit 'nokit'*} {gmid::size::run $path $tables}

@@ -17,7 +17,7 @@ namespace eval bandgap::schematic {
         {{Filter} {{SF CF} {RF}}}
         {{Start-up} {{MR RT MT} {RP MSU} {MXD RXD SX}}}
         {{Power-good} {{MPT1 MPA1 MPB1 MNA1 MNB1} {MPT2 MPA2 MPB2 MNB2 MNA2}
-            {MH MHR MHP MHN} {MD CD MR1 MR2 MR3} {MBP1 MBN1 MBP2 MBN2}}}
+            {MHS MHD MHQ RH MHT} {MHA MHB MHL1 MHL2 MHP MHN} {MD CD MR1 MR2 MR3} {MBP1 MBN1 MBP2 MBN2}}}
     }
     variable groups_across 3
     variable columns 10

@@ -45,7 +45,7 @@ C {code.sym} 400 650 0 0 {name=START only_toplevel=false
 value=".ic v(xdut.a)=0 v(xdut.b)=0 v(xdut.g)=0 v(xdut.x)=0 v(xdut.y)=0 v(xdut.tail)=0 v(vcore)=0 v(vref)=0
 + v(xdut.s1)=0 v(xdut.s2)=0 v(xdut.s3)=0 v(xdut.s8)=0 v(xdut.s9)=0 v(xdut.s7)=0 v(xdut.s10)=0 v(xdut.s11)=0
 + v(xdut.p)=0 v(xdut.t)=0 v(xdut.dly)=0 v(xdut.sfg)=0 v(xdut.e8)=0 v(xdut.e3)=0 v(xdut.xd)=0 v(xdut.sxd)=0
-+ v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0 v(xdut.db2)=0 v(xdut.ct1)=0 v(xdut.ct2)=0 v(xdut.h)=0 v(xdut.hb)=0
++ v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0 v(xdut.db2)=0 v(xdut.ct1)=0 v(xdut.ct2)=0 v(xdut.hd)=0 v(xdut.q)=0 v(xdut.ht)=0 v(xdut.hm)=0 v(xdut.hc)=0 v(xdut.hb)=0
 + v(xdut.dlyb)=0"}
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control

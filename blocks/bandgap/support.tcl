@@ -17,10 +17,16 @@ devices {
     MPB2 {kind pfet_01v8_lvt l 4 stack 1 unit 4 w 4 fingers 1 finger_w 4}
     MNB2 {kind nfet_01v8 l 8 stack 1 unit 8 w 10 fingers 5 finger_w 2}
     MNA2 {kind nfet_01v8 l 8 stack 1 unit 8 w 12 fingers 6 finger_w 2}
-    MH   {kind pfet_01v8_lvt l 1 stack 1 unit 1 w 4 fingers 1 finger_w 4}
-    MHR  {kind nfet_01v8 l 20 stack 1 unit 20 w 1 fingers 1 finger_w 1}
-    MHP  {kind pfet_01v8 l 1 stack 1 unit 1 w 0.84 fingers 1 finger_w 0.84}
-    MHN  {kind nfet_01v8 l 1 stack 1 unit 1 w 0.42 fingers 1 finger_w 0.42}
+    MHS  {kind pfet_01v8 l 12 stack 1 unit 12 w 2 fingers 1 finger_w 2}
+    MHD  {kind nfet_01v8 l 4 stack 1 unit 4 w 2 fingers 1 finger_w 2}
+    MHQ  {kind nfet_01v8 l 4 stack 1 unit 4 w 2 fingers 1 finger_w 2}
+    MHT  {kind nfet_01v8 l 4 stack 1 unit 4 w 2 fingers 1 finger_w 2}
+    MHA  {kind nfet_01v8 l 4 stack 1 unit 4 w 4 fingers 1 finger_w 4}
+    MHB  {kind nfet_01v8 l 4 stack 1 unit 4 w 4 fingers 1 finger_w 4}
+    MHL1 {kind pfet_01v8 l 4 stack 1 unit 4 w 2 fingers 1 finger_w 2}
+    MHL2 {kind pfet_01v8 l 4 stack 1 unit 4 w 2 fingers 1 finger_w 2}
+    MHP  {kind pfet_01v8 l 0.5 stack 1 unit 0.5 w 2 fingers 1 finger_w 2}
+    MHN  {kind nfet_01v8 l 2 stack 1 unit 2 w 0.42 fingers 1 finger_w 0.42}
     MD   {kind pfet_01v8 l 60 stack 3 unit 20 w 1 fingers 1 finger_w 1}
     MR1  {kind nfet_01v8 l 0.5 stack 1 unit 0.5 w 0.42 fingers 1 finger_w 0.42}
     MR2  {kind nfet_01v8 l 0.5 stack 1 unit 0.5 w 0.42 fingers 1 finger_w 0.42}
@@ -35,6 +41,7 @@ resistors {
     RT  {width 0.35 length 182 units 5}
     RP  {width 0.35 length 184 units 7}
     RXD {width 0.35 length 9.8 units 1}
+    RH  {width 0.35 length 107 units 2}
 }
 
 capacitors {

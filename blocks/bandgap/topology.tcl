@@ -56,10 +56,17 @@ devices {
     MPB2 {mos {d db2 g b s ct2 b ct2}}
     MNB2 {mos {d db2 g db2 s VSS b VSS}}
     MNA2 {mos {d o2 g db2 s VSS b VSS}}
-    MH   {mos {d h g VCORE s VDD b VDD}}
-    MHR  {mos {d h g y s VSS b VSS}}
-    MHP  {mos {d hb g h s VDD b VDD}}
-    MHN  {mos {d hb g h s VSS b VSS}}
+    MHS  {mos {d hd g g s VDD b VDD}}
+    MHD  {mos {d hd g hd s VSS b VSS}}
+    MHQ  {mos {d q g hd s VSS b VSS}}
+    RH   {res {p VDD m q b VSS}}
+    MHT  {mos {d ht g hd s VSS b VSS}}
+    MHA  {mos {d hc g VCORE s ht b VSS}}
+    MHB  {mos {d hm g q s ht b VSS}}
+    MHL1 {mos {d hm g hm s VDD b VDD}}
+    MHL2 {mos {d hc g hm s VDD b VDD}}
+    MHP  {mos {d hb g hc s VDD b VDD}}
+    MHN  {mos {d hb g hc s VSS b VSS}}
     MD   {mos {d dly g g s VDD b VDD}}
     CD   {cap {top dly bottom VSS}}
     MR1  {mos {d dly g o1 s VSS b VSS}}
