@@ -65,9 +65,9 @@ signoff: build/cells/built rings schematic
 	    $(STAGE) signoff:$$config signoff run $$config || exit 1; \
 	done
 
-# the op bench at the corner crossings, on the schematic and outside CI
+# the op, loop, noise and start-up benches at the corner crossings, on the schematic and outside CI
 crossings: schematic
-	$(STAGE) crossings signoff sim signoff/crossings.toml op --schematic
+	$(STAGE) crossings sh -c "signoff sim signoff/crossings.toml op --schematic && signoff sim signoff/crossings.toml loop --schematic && signoff sim signoff/crossings.toml noise --schematic && signoff sim signoff/crossings.toml startup --schematic"
 
 test: build/cells/built build/gmid/built
 	$(STAGE) tests tclsh tests/run.tcl

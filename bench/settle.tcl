@@ -8,7 +8,7 @@ namespace eval settle {
     variable band 0.01
     # SF counts as open once its gate is above this share of VDD
     variable gate_share 0.5
-    variable columns {time vref vcore vdd sfg s3 vref_dc ramp_end}
+    variable columns {time vref vcore vdd sfg s3 p b e8 vref_dc drop_dc ramp_end}
 }
 
 # The table that the start-up testbench writes with one time column, as a
@@ -126,6 +126,42 @@ proc settle::opening {samples final} {
         vdd [dict get $values vdd]]
 }
 
+# R1's drop where the start-up last lets go, when P falls through half of
+# VDD, over its drop at the DC operating point
+proc settle::trip {samples} {
+    set drop_dc [settle::constant $samples drop_dc]
+    if {!($drop_dc > 0)} {
+        error [format "R1's drop at the DC operating point is %g V, where it must be above zero" $drop_dc]
+    }
+    set last [lindex $samples end]
+    if {[dict get $last p] >= 0.5 * [dict get $last vdd]} {
+        error [format "the start-up still pulls G at the end of the run: P is at %.3f V with VDD at %.3f V" \
+            [dict get $last p] [dict get $last vdd]]
+    }
+    set found {}
+    set previous {}
+    foreach sample $samples {
+        if {$previous ne ""} {
+            set level0 [expr {[dict get $previous p] - 0.5 * [dict get $previous vdd]}]
+            set level1 [expr {[dict get $sample p] - 0.5 * [dict get $sample vdd]}]
+            if {$level0 > 0 && $level1 <= 0} {
+                set found [list $previous $sample [expr {$level0 / ($level0 - $level1)}]]
+            }
+        }
+        set previous $sample
+    }
+    if {![llength $found]} {
+        error "P never rises above half of VDD, so the start-up never ran"
+    }
+    lassign $found previous sample fraction
+    set drops {}
+    foreach one [list $previous $sample] {
+        lappend drops [expr {[dict get $one b] - [dict get $one e8]}]
+    }
+    lassign $drops drop0 drop1
+    return [expr {($drop0 + $fraction * ($drop1 - $drop0)) / $drop_dc}]
+}
+
 proc settle::figures {path} {
     variable columns
     set samples [settle::read $path $columns]
@@ -138,7 +174,8 @@ proc settle::figures {path} {
         sf_open_us [format %.4f [expr {1e6 * [dict get $open time]}]] \
         vref_error_open_pct [format %.5f [dict get $open error_pct]] \
         m3_vsd_open_v [format %.4f [dict get $open m3_vsd]] \
-        vdd_open_v [format %.4f [dict get $open vdd]]]
+        vdd_open_v [format %.4f [dict get $open vdd]] \
+        startup_ratio [format %.4f [settle::trip $samples]]]
 }
 
 # tclsh bench/settle.tcl [FILE]

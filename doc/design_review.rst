@@ -18,8 +18,9 @@ the cap_mim_m3_1 capacitor, and the resistor thermal-noise method. The gm/ID
 flow has sized every transistor of the core and the OTA, as the sizing note
 describes, and the bandgap's schematic with its op, tempsweep, ac and loop
 benches meets the tempco, spread, current and psrr rows and our own rows on
-the schematic. The noise, start-up and dip benches and the layout do not
-exist yet, so many covering runs belong to a later part of the plan, section
+the schematic, and its noise, start-up and dip benches meet the noise and
+settling rows and our own start-up rows there. The layout does not exist
+yet, so many covering runs belong to a later part of the plan, section
 Order of work. Such a row names the part it waits for, and it is completed
 when that part lands.
 
@@ -117,10 +118,15 @@ that stands.
        from length.
      - The headroom rule for M3 in the role table, the psrr row at 125 C and
        the crossing run at 1.62 V.
-     - Partly covered. The flow holds the M3 rule with 315 mV to spare at
-       ff, 125 C and 135 mV at 1.62 V, and refuses 0.35 V of degeneration
-       in the test ``refuse/m3``. The psrr row and the crossing runs are not
-       built yet, and the row is completed when they land.
+     - Covered on the schematic. The flow holds the M3 rule with 315 mV to
+       spare at ff, 125 C and 135 mV at 1.62 V, and refuses 0.35 V of
+       degeneration in the test ``refuse/m3``. The psrr row is met with at
+       least 77.93 dB at fs, 125 C, and the crossing run at ff with high
+       resistors, 125 C and 1.62 V reads M3 208 mV above VDSsat
+       (``make crossings`` of 2026-12-25, in the bandgap note's section
+       Corner crossings). There the power-good holds SF closed, because
+       M3's headroom equals its comparator's trip, so the noise row is
+       missed at that crossing and stays listed in ``signoff/pending``.
    * - 6
      - A start-up that lets go when VREF reaches about 0.8 V leaves the loop a
        step of 36 to 60 %. At a crossover of 10 to 15 kHz that takes 43 to
@@ -133,9 +139,13 @@ that stands.
        removed the latch.
      - The settling row with 1 us and 1 ms ramps at each corner and
        temperature.
-     - Not built yet. The start-up with its replica and the X preset are
-       drawn in the schematic (``doc/schematic.rst``), and the row is
-       completed when the start-up bench lands.
+     - Covered on the schematic. The start-up bench settles within 1 % in
+       at most 44.2 us, at ss, 125 C after a 1 us ramp, and the start-up
+       lets go at 0.12 to 0.55 of the final current (``signoff run
+       signoff/bandgap.toml`` of 2026-12-25 on the schematic). The settling
+       first missed the limit at ss (59 us), because CF hangs on VCORE while
+       SF is closed, and the flow now bounds ln(100) R2 CF to 16 us, which
+       took CF from 36 to 20 pF (``doc/schematic.rst``, section Settling).
    * - 7
      - Signing off each primitive parameter set with mismatch samples at all
        corners and temperatures would add about 3 700 ngspice runs to the
@@ -216,8 +226,10 @@ that stands.
      - Both terms are in the budget. The budget was redone again for the
        output filter in finding 14.
      - The noise row at 125 C.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       noise bench land.
+     - Covered on the schematic. The noise bench reads 53.05 uVrms at sf,
+       125 C and 31.39 to 53.05 uVrms over the five corners at 125 C
+       (``signoff run signoff/bandgap.toml`` of 2026-12-25 on the
+       schematic).
    * - 12
      - The kit's PNP model alone puts the core at about 86 uV from Q1 and Q8 at
        3 uA, and 68 uV at 5 uA with 2 + 16 units, even with a noiseless OTA.
@@ -227,12 +239,11 @@ that stands.
      - An RC filter at the output, RF and CF, with the switch SF that bypasses
        RF during start-up.
      - The noise row. The benches print VCORE's noise as well.
-     - Partly covered. The gm/ID flow's PNP tables put Q1 and Q8 at
-       107.7 uV at VCORE and 38.4 uV at VREF at tt, 27 C, and its total at
-       VREF is 41.4 uV there and 64.0 uV at sf, -40 C, the worst point,
-       with the filter of finding 19. The noise bench is not built yet, and
-       the row is completed when the bandgap schematic and its noise bench
-       land.
+     - Covered on the schematic. The noise bench reads 62.64 uVrms at VREF
+       at sf, -40 C, the worst point, against the flow's 64.0 uV, and
+       161 to 211 uVrms at VCORE, which shows what the filter removes
+       (``signoff run signoff/bandgap.toml`` of 2026-12-25 on the
+       schematic).
    * - 13
      - ngspice gives the res_xhigh_po body almost no thermal noise. A 100 kOhm
        segment showed 1.5 nV/rtHz in .noise, where a plain resistor gives
@@ -243,13 +254,13 @@ that stands.
        value, and it reports that it did.
      - A test that compares the noise of the kit resistor and of its
        substitute with 4kTR.
-     - Partly covered. ``lib/bench/plain_resistors.tcl`` writes the copy,
+     - Covered. ``lib/bench/plain_resistors.tcl`` writes the copy,
        and ``tests/res_noise_test.tcl`` compares a 99.4 kOhm kit resistor
        (1.93 nV/rtHz) and its substitute (40.58 nV/rtHz) with 4kTR
        (40.58 nV/rtHz), as the primitives note gives in its section Resistor
-       thermal noise. The row res_noise applies the method to the extracted
-       resistor array. The row is completed when the bandgap's noise bench
-       uses the same method.
+       thermal noise. The bandgap's noise bench ``bench/noise.tcl`` runs on
+       such a copy, replacing 244 res_xhigh_po units, and prints how many it
+       replaced.
    * - 14
      - The first filter, 20 MOhm with 10 pF, was taken for a 0.8 Hz pole. Its
        pole is at 796 Hz, where it passes about 0.69 of a 1/f spectrum and
@@ -260,8 +271,10 @@ that stands.
        0.55 of the 1/f noise and adds 14 uV of kT/C. The noise table is
        redone.
      - The noise row at 27 C and 125 C.
-     - Not built yet. The row is completed when the bandgap schematic and its
-       noise bench land.
+     - Covered on the schematic, with the filter that finding 19 set:
+       40.32 uVrms at tt, 27 C and 58.25 uVrms at sf, 27 C, the worst at
+       27 C (``signoff run signoff/bandgap.toml`` of 2026-12-25 on the
+       schematic).
    * - 15
      - A start-up trip at 90 % of the final current does not track it. The
        final current goes as T / R and a trip from res_xhigh_po and an nfet
@@ -277,11 +290,14 @@ that stands.
      - The settling row at each corner and temperature, and the two design
        faults failing tempco for the right reason.
      - Partly covered. The start-up is drawn without a latch, with its trip
-       from RT and MT. Its ratio to the final current, printed by the op
-       bench, is 0.53 to 0.55 at -40 C, 0.43 to 0.50 at 27 C and 0.33 to
-       0.34 at 125 C in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic, except 0.11 at ff, 125 C, where it let go
-       during the ramp. The power-good is keyed on VA - VB and M3's headroom
-       with a delay. The settling row and the faults are not built yet.
+       from RT and MT. Its ratio to the final current, printed by the
+       start-up bench, is 0.53 to 0.55 at -40 C, 0.43 to 0.50 at 27 C and
+       0.33 to 0.34 at 125 C in ``signoff run signoff/bandgap.toml`` of
+       2026-12-25 on the schematic, except 0.12 at ff, 125 C, where it let
+       go during the ramp. The power-good is keyed on VA - VB and M3's headroom with a
+       delay. The settling row is met on the schematic at every corner and
+       temperature with both ramps (at most 44.2 us). The faults wait for
+       the layout.
    * - 16
      - A2 cannot be lowered to about 0.1, because M7's degeneration must match
        the load's and the load's is held to about 0.3 V at 125 C. A 30 to
@@ -300,8 +316,9 @@ that stands.
        loop-gain bench of the sized core at tt, 27 C
        (``tests/gmid_loop_test.tcl``) reads 28.7 kHz with 71.4 degrees. On
        the schematic the loop bench crosses over at 22.9 to 35.9 kHz with at
-       least 69.19 degrees at every corner and temperature, 28.6 kHz and
-       70.7 degrees at tt, 27 C, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic.
+       least 69.31 degrees at every corner and temperature, and at 28.6 kHz
+       with 70.8 degrees at tt, 27 C, in ``signoff run
+       signoff/bandgap.toml`` of 2026-12-25 on the schematic.
    * - 17
      - Through RF, VREF becomes a high-impedance node. A DC load of 1 nA at
        125 C would move it by 50 mV, and no bench draws a DC current.
@@ -324,8 +341,8 @@ Second review
 The second review of the plan brought two further cases, both about start-up
 and the hand-over to the output filter. Both hold on reading the plan, which
 latches the start-up off and starts the power-good delay on the OTA output
-alone. We take both fixes as rules for the start-up and the power-good, which
-are not designed yet. Neither case has been simulated yet.
+alone. We took both fixes as rules for the start-up and the power-good, and
+the start-up and dip benches of the schematic now cover both.
 
 .. list-table::
    :header-rows: 1
@@ -352,11 +369,11 @@ are not designed yet. Neither case has been simulated yet.
      - The latch is removed. The start-up pulls G low whenever the replica
        current is below its trip. A start-up case is added in which VDD dips
        to 0.5 V, stays there until CC is empty, and returns.
-     - Not built yet. The start-up is drawn without a latch. The start-up and
-       settling benches of the bandgap schematic cover it, with the dip as a
-       case of the start-up bench.
-       Until then it falls under the bandgap's settling rows listed in
-       ``signoff/pending``.
+     - Covered on the schematic. The dip bench lowers VDD to 0.5 V for
+       200 us, checks that the branch current fell below 1 % of nominal, and
+       reads VREF back within 1 % in at most 40.9 us (ss, 125 C) with the
+       branch current restored (own rows dip and dip_restart, ``signoff run
+       signoff/bandgap.toml`` of 2026-12-25 on the schematic).
    * - 2
      - On a 1 ms ramp at 125 C, SF opens before M3 has headroom and freezes a
        low VREF. The OTA regulates from about 1.2 V, the pair's source of
@@ -372,10 +389,15 @@ are not designed yet. Neither case has been simulated yet.
      - The delay starts only when M3 also has headroom, that is when
        VDD - I RS - VCORE is above M3's VDSsat. It restarts whenever either
        condition is lost.
-     - Not built yet. The power-good is drawn with M3's headroom among its
-       conditions (``doc/schematic.rst``). The settling bench of the bandgap
-       schematic covers it with the 1 ms ramp at 125 C. Until then it falls under the bandgap's
-       settling rows listed in ``signoff/pending``.
+     - Covered on the schematic, after a second mend. The first headroom
+       detector, one lvt pfet against an nfet sink, tripped between 0.07
+       and 0.58 V over the corners and let SF open at 1.42 V at tt, 125 C
+       with VCORE 1.1 % low, so VREF ended outside 1 %. The comparator
+       that replaced it asks for VDD - VCORE above a PTAT drop across RH.
+       With the 1 ms ramp at 125 C, SF now opens with VDD at 1.67 to
+       1.74 V, M3 at least 0.37 V from source to drain and VREF within
+       0.03 % (own rows sf_headroom and sf_error, ``signoff run
+       signoff/bandgap.toml`` of 2026-12-25 on the schematic).
 
 The sized circuit
 -----------------
@@ -411,12 +433,11 @@ benches, as each row says.
        M3's headroom, followed by a delay.
      - The settling row with 1 us and 1 ms ramps at each corner and
        temperature, and the supply-dip case of the start-up bench.
-     - Not built yet. The start-up, the X preset and the power-good are drawn
-       in the schematic (``doc/schematic.rst``). The row is completed when
-       its start-up and settling benches land. A first study outside the
-       benches found that VCORE then settles with R2 CF, because CF hangs on
-       VCORE while SF is closed, and that the slow corners settle later than
-       50 us.
+     - Covered on the schematic. With the X preset, the start-up bench
+       settles within 1 % in 18.4 to 44.2 us after a 1 us ramp over every
+       corner and temperature, after CF was bounded by the flow's settling
+       tail (finding 6), and the dip case restarts (``signoff run
+       signoff/bandgap.toml`` of 2026-12-25 on the schematic).
    * - 19
      - The kit's PNP beta falls to 4.1 at sf, -40 C (14.5 at tt, 27 C), so
        the base current's flicker rises. The sized circuit gave 89.1 uV at
@@ -429,11 +450,12 @@ benches, as each row says.
      - The flow's noise at every corner and temperature, with the hand case
        ``noise/sf_m40_*_hand`` of ``tests/gmid_flow_test.tcl``, and the noise
        row at every corner and temperature.
-     - Partly covered. The flow picks CF = 36 pF and RF = 118.2 MOhm, a
-       pole of 37.4 Hz and RF CF of 4.26 ms, for 35 169 um2, and predicts
-       64.0 uV at sf, -40 C as the worst point and 41.4 uV at tt, 27 C. Its
-       PNP term at sf, -40 C reads 62.3 uV at VREF against 62.3 uV by hand.
-       The noise bench of the schematic is not built yet.
+     - Covered on the schematic. The flow picks CF = 20 pF and
+       RF = 217.3 MOhm, a pole of 36.6 Hz and RF CF of 4.35 ms, with CF
+       bounded by the settling tail of finding 6, and predicts 64.0 uV at
+       sf, -40 C as the worst point and 42.0 uV at tt, 27 C. The noise bench
+       reads 62.64 and 40.32 uVrms there (``signoff run
+       signoff/bandgap.toml`` of 2026-12-25 on the schematic).
    * - 20
      - CC was oversized. The flow counted CC alone at X and left out M7's
        gate, 16.3 pF, so CC came out at 54.4 pF and the loop crossed at
@@ -470,8 +492,13 @@ benches, as each row says.
      - The spread row and the 200-sample study.
      - Partly covered. The role table holds M2, the largest mirror term, to
        1.5 mV instead of the plan's 2.0 mV, and the flow predicts a sigma of
-       4.73 mV against 6.25 mV.
-       The 200-sample study is pending as ``release:study:monte_carlo``.
+       4.73 mV against 6.25 mV. The spread row's 30 samples give sigma /
+       mean of 0.00358 at -40 C, 0.00383 at 27 C and 0.00444 at 125 C
+       (``signoff run signoff/bandgap.toml`` of 2026-12-25 on the
+       schematic), within the 0.005 but with less margin than the earlier
+       draw of 0.00373, because the devices added to the power-good change
+       which random values each device draws. The 200-sample study is
+       pending as ``release:study:monte_carlo``.
    * - 23
      - VREF peaks at 15 to 20 C, so the 125 C end sets the box (29 ppm/C).
      - minor

@@ -611,8 +611,8 @@ counts for both R1 and R2, since only one resistor can take the middle unit.
 
 RF has no units in the sizes. Its cell takes the fewest 0.35 um units that
 reach its value at the longest unit of 200 um, and then the length that gives
-each unit an equal share, so 118.2 MOhm becomes 81 units of 197.87 um,
-about 59 100 squares in 14502 um2. The value must come within 0.1 % of RF, which
+each unit an equal share, so 217.3 MOhm becomes 148 units of 199.085 um,
+in a cell of 26 069 um2. The value must come within 0.1 % of RF, which
 only a unit of a few um could miss on the grid.
 
 ``res_array::unit_length WIDTH OHMS`` gives the ``length`` of one unit of a
@@ -759,8 +759,8 @@ the model's equations at tt.
      - 173.38 kOhm
      - 173.36 kOhm
    * - res_array_rf, RF
-     - 118.20 MOhm
-     - 118.16 MOhm
+     - 217.30 MOhm
+     - 217.17 MOhm
    * - res_array_part, R1
      - 8.9930 kOhm
      - 8.9928 kOhm
@@ -773,9 +773,9 @@ deck, which drives each resistor's A end with its B end and SUB at ground.
 All run on the netlists that the generator writes, with the kit's tt models.
 Signoff's run of the bench on the extracted default cell reads the same R1
 and R2 to five digits. The rows of res_array_bandgap and res_array_rf are
-from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25 after those cells
-followed the sizes with R2's short unit. The sizes ask for 17.98, 35.96 and
-173.39 kOhm and 118.2 MOhm, and the test holds each simulated value to its
+from ``tclsh tests/res_bench_test.tcl`` on 2026-12-25, the latter after CF
+was bounded by the settling tail. The sizes ask for 17.98, 35.96 and
+173.39 kOhm and 217.3 MOhm, and the test holds each simulated value to its
 hand value, summed over its units at their own lengths, and to the sizes
 within 0.3 %. R2's short unit of 7.23 um is 2.581 kOhm by hand, 0.574 of a
 whole unit.
@@ -926,11 +926,11 @@ The cells of ``lib/cells.tcl`` are:
      - 3.405
      - 2094.4
    * - mim_cap_cf
-     - w 29.85, l 29.85, 4 rows, 5 columns
-     - 20
-     - 36.000
-     - 37.63
-     - 20156.3
+     - w 28.72, l 28.72, 3 rows, 4 columns
+     - 12
+     - 20.000
+     - not run
+     - 11455
    * - mim_cap_cc
      - w 29.635, l 29.635, 5 rows, 5 columns
      - 25
@@ -947,20 +947,21 @@ The cells of ``lib/cells.tcl`` are:
 The model value is the kit's tt formula, 2 fF/um2 over (w + 0.15 um)(l + 0.15 um)
 for each unit. The 0.15 um edge term adds 1.5 % to a 20 um unit and 16 % to a
 2 um one. The bench column is the capacitance bench below on the extracted
-cell. For CF and CC it comes from ``signoff sim`` on 2026-12-25 with a scratch
-copy of the bench that names the cell, outside CI, run on the cells that
-follow the sizes, CF's on the 36 pF cell of the repaired R2/R1. The areas of
-mim_cap and mim_cap_unit are from the landing run named in the section
-Sign-off, that of CC from the run on the sizes and that of CF from the run
-on the repaired R2/R1, both named there.
+cell. For CC it comes from ``signoff sim`` on 2026-12-25 with a scratch
+copy of the bench that names the cell, outside CI, run on the cell that
+follows the sizes. That bench was not run on the 20 pF cell of CF. The areas
+of mim_cap and mim_cap_unit are from the landing run named in the section
+Sign-off, that of CC from the run on the sizes named there, and that of CF
+from the primitives' sign-off run of 2026-12-25 after CF was bounded by the
+settling tail.
 
-mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 36 pF and CC as
+mim_cap_cf and mim_cap_cc follow the sizes, which give CF as 20 pF and CC as
 44.36 pF at the time of writing. Each takes the fewest square units of at most
 30 um that reach its value by the formula above, rounded up to fill an array
 whose columns equal its rows or exceed them by one, so that the array stays
 near square. The side is then the one on the grid that gives the value, which
-must come within 0.5 %. CF needs 20 units of 30 um and is drawn as 4 by 5
-units of 29.85 um, and CC needs 25 and is drawn as 5 by 5 units of
+must come within 0.5 %. CF needs 12 units of 30 um and is drawn as 3 by 4
+units of 28.72 um, and CC needs 25 and is drawn as 5 by 5 units of
 29.635 um.
 
 Capacitance

@@ -45,7 +45,8 @@ M3, M8 and M9 each have their own source resistor of 4 array units. The
 input pair M5 and M6 sits in its own n-well on the pair's common source,
 with A on M5, whose drain carries the diode side M10 of the load. M7 drives
 G into the diode M8. CC hangs from X to ground, and VCORE reaches VREF
-through RF (81 units of 0.35 x 197.87 um) with CF to ground.
+through RF (148 units of 0.35 x 199.085 um, 217.3 MOhm) with CF (20 pF) to
+ground.
 
 Start-up
 --------
@@ -57,8 +58,8 @@ G down. Once the core runs, MT pulls P to ground and MSU is off. The start-up
 then takes about 0.35 uA: RP's 0.18 uA and the replica's current. A trip
 built from a resistor and an nfet threshold cannot follow the PTAT current
 over temperature, so its ratio to the final current falls from about 0.53
-at -40 C to 0.33 at 125 C. The op bench prints this ratio at every corner
-and temperature as ``startup_ratio``. It stays below 0.667, the branch
+at -40 C to 0.33 at 125 C. The start-up bench prints this ratio at every
+corner and temperature as ``startup_ratio``. It stays below 0.667, the branch
 current with the PNP drawn 1:4, so that a core with that fault still starts.
 
 X preset
@@ -83,20 +84,33 @@ VREF has settled and no junction leakage flows through RF.
 
 Two small comparators watch VA - VB. Each is an lvt pair (4/4 um) with its
 own tail from G and an nfet mirror load drawn 5 to 6, so its output rises
-when the input difference passes about 6 mV in one direction. MH, an lvt
-pfet from VDD with its gate on VCORE, against a sink MHR of some tens of nA,
-watches M3's headroom, and an inverter makes its output high when the
-headroom is lost. Each of the three signals discharges the delay capacitor
-CD (2.4 pF) through its own nfet, and MD (three 1/20 um parts in series from
+when the input difference passes about 6 mV in one direction. A third
+comparator watches M3's headroom. MHS, a pfet on G, feeds an nfet mirror
+(MHD, MHQ, MHT) that draws about 0.2 uA, a copy of the core's current,
+through RH (two 0.35 x 107 um units, about 1.6 MOhm) from VDD, so that node Q sits I RH below VDD. An nfet pair
+(MHA on VCORE, MHB on Q) with a pfet mirror load compares VCORE with Q, and
+the inverter MHP, MHN turns its output into HB, which is high while VCORE
+is above Q. Each of the three signals discharges the delay capacitor CD
+(2.4 pF) through its own nfet, and MD (three 1/20 um parts in series from
 G) charges it. Two inverters drive SF's gate from CD, so SF opens only once
 CD has charged without any of the three firing, and a fault restarts the
 delay.
 
-MH compares VDD - VCORE with its own VSG at a small current, about 0.3 to
-0.4 V, rather than with M3's VDSsat plus I RS, about 0.2 V. It is the
-stricter of the two and is met with margin at 1.8 V. It has not been
-characterised over corners yet, and at 1.62 V it may hold SF closed at the
-cold corners, which leaves VREF unfiltered but correct.
+The headroom that the comparator asks for, VDD - VCORE above I RH, is a
+ratio of two res_xhigh_po values times the PTAT current, so it follows
+the threshold voltages only through MHS, which has no source resistor
+while M3 has. Printed from the op bench's operating points of 2026-12-25
+outside the benches, it is 0.30 V at tt, 27 C and 0.36 to 0.40 V at tt, ff
+and fs, 125 C, against 0.58 V that M3 has at 1.8 V. On the start-up bench
+M3's source-drain voltage is then at least 0.37 V when SF opens, and VREF
+within 0.042 % of its final value.
+
+The first headroom detector was a single lvt pfet against an nfet sink. Its trip moved from 0.07 to 0.58 V over the
+corners, and at 125 C with the 1 ms ramp it let SF open at 1.42 V with
+VCORE 1.1 % low (tt) and left VREF outside the 1 % band for milliseconds.
+At 1.62 V and 125 C, M3 has about 0.4 V, which is at the trip, and at ff
+with high resistors SF stays closed there. VREF is then right but
+unfiltered (``doc/bandgap.rst``, section Corner crossings).
 
 Testbenches
 -----------
@@ -118,8 +132,7 @@ nominal 3.03 uA.
    * - op
      - ``xschem/tb_op.sch``
      - ``ibranch_ua``, ``va_vb_mv`` (fails above 3 mV), ``vref_v``,
-       ``idd_ua``, VDS - VDSsat of M5, M9, M3 and M7, ``vref_vcore_uv``,
-       ``startup_ratio`` from a 1 us ramp
+       ``idd_ua``, VDS - VDSsat of M5, M9, M3 and M7, ``vref_vcore_uv``
    * - tempsweep
      - ``xschem/tb_tempsweep.sch``, run by ``bench/tempsweep.tcl``
      - ``tempco_ppm`` by the box method, ``peak_c``, ``vref27_v``,
@@ -136,6 +149,18 @@ nominal 3.03 uA.
      - ``vn_uvrms`` at VREF and ``vn_vcore_uvrms`` from 10 Hz to 100 kHz,
        ngspice's own totals ``vn_ngspice_uvrms`` and
        ``vn_vcore_ngspice_uvrms``, ``ibranch_ua``, ``replaced_resistors``
+   * - startup
+     - ``xschem/tb_startup.sch``, with ``bench/settle.tcl`` after it
+     - ``settle_us`` and ``vcore_settle_us`` from the end of a VDD ramp of
+       ``ramp_us``, ``sf_open_us``, and VREF's error
+       ``vref_error_open_pct``, M3's source-drain voltage ``m3_vsd_open_v``
+       and ``vdd_open_v`` when SF opens, and ``startup_ratio``, R1's drop
+       where the start-up last lets go over its DC value
+   * - dip
+     - ``xschem/tb_dip.sch``, with ``bench/dip.tcl`` after it
+     - ``settle_us`` after the dip, ``ibranch_after_ua``, and
+       ``ibranch_dip_ua``, ``x_dip_v``, ``g_dip_v`` and ``vref_dip_v`` at
+       the end of the dip
 
 The loop bench opens G in a copy of the netlist that signoff hands it. A
 device whose gate alone is on G (M1, M2, M3, M9, the replica, the
@@ -162,6 +187,49 @@ have their own tests on synthetic circuits with hand values
 ``tests/bench_noise_test.tcl``, ``tests/bench_loop_test.tcl``), and the decks' own checks are tested on the
 bandgap and on stand-ins in ``tests/bandgap_bench_test.tcl``.
 
+The start-up bench solves the DC operating point at 1.8 V first and takes
+VREF there as the final value. It then ramps VDD from 0 V, with every node
+starting at 0 V, in 1 us or 1 ms, and runs on for 250 us after the ramp.
+``bench/settle.tcl`` finds the last sample after the ramp's end that lies
+outside 1 % of the final value and interpolates where VREF enters the band
+after it. The settling time runs from the ramp's end to that entry, and is
+zero when VREF is inside the band from the ramp's end on. A run that ends
+outside the band fails, and so does one in which SF is still closed at the
+end. The bench also reads the last moment SF's gate rises through half of
+VDD, and VREF's error, M3's source-drain voltage and VDD at that moment.
+Two own rows hold SF's opening: M3 must have at least 0.25 V, and VREF's
+error must be within 0.1 %, because what is left decays only with RF CF,
+over milliseconds.
+
+The dip bench starts the bandgap with a 1 us ramp, holds VDD at 1.8 V until
+300 us, lowers it to 0.5 V in 1 us, holds it there for 200 us and raises
+it to 1.8 V again in 1 us. At 0.5 V the branch current falls below 1 % of
+its 3.03 uA within a few us, because 0.5 V is below the VBE that the PNPs
+need to carry it. P goes high, MSU pulls G to ground within a few us and
+SX joins X to the preset diode, which is the state of a cold start. X follows
+MXD's gate at the start-up's small current and falls to 0.5 to 0.58 V at
+-40 C and 0.12 to 0.21 V at 125 C, and CC with it. CF discharges only
+slowly, so VREF is still at 0.29 to 0.77 V when VDD returns. The 200 us is
+therefore many times what the core needs to stop, and a longer dip only
+lowers VREF further on CF, which makes the restart look more like the cold
+start that the start-up bench already covers. ``bench/dip.tcl`` checks that
+the branch current was below 1 % of its nominal value over the last 5 us of
+the dip, and fails otherwise, since such a run would not test a restart.
+It then takes VREF's settling from the end of the return ramp as the start-up
+bench does, and the branch current over the last 5 us of the run. Both are
+own rows at every corner and temperature.
+
+Both transient benches set reltol back to 1e-4 before the transient. At
+1e-5, which the operating point needs, the 125 C runs took three to four
+times longer for the same settling time (32.81 against 32.77 us at tt,
+125 C in one trial). The settling search, the opening of SF and the dip's
+restart check have their own tests on synthetic waveforms with hand values
+in ``tests/bench_settle_test.tcl``: an exponential entering the band from
+below and from above, a last excursion ending just before and just after
+50 us, both edges of the band, a band taken about a DC value the run never
+reaches, SF's gate pulsing twice, a dip whose branch current stays just
+under or just over 1 % of nominal, and garbled and missing runs.
+
 False operating points
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -179,19 +247,44 @@ run printed overflow errors, which void a run. The benches therefore:
   gates or from devices that may start off,
 * run with reltol of 1e-5 and up to 500 Newton steps (``[spice]`` of
   ``signoff/bandgap.toml``),
-* judge each operating point by VA - VB, VREF - VCORE and the branch current,
-  and solve a false one again with gmin of 1e-14, 1e-13 and 1e-11,
+* judge each operating point by VA - VB, VREF - VCORE, the branch current
+  and P, and solve a false one again with gmin of 1e-14, 1e-13 and 1e-11,
 * in the temperature sweep, ramp VDD from 0 V where every gmin fails, and
   solve a point that is still false in a run of its own.
 
-A point that no attempt solves fails the bench.
+A point that no attempt solves fails the bench. P joined the judge after the
+temperature sweep at ss took a point at -2 C with RT's nodes at -29 kV. MT
+was off and the start-up held the core near its trip with VA - VB at
+1.3 mV, under the 1.5 mV bound, and VREF 1.1 % low, which made the box
+69 ppm/C. The nodeset now also holds the nodes of RT, RP and RH. With RF
+drawn as 148 units the loop bench saw singular matrices at 27 C at ff, fs
+and sf. A pivot threshold of 1e-2 instead of 1e-3 in ``signoff/bandgap.toml``
+and a gmin of 1e-11 in the loop bench avoid them, and the latter moved the
+DC loop gain at ff, 27 C by 0.02 dB.
+
+The start remains fragile. When ngspice's first Newton step throws a node
+of a resistor chain to about 1e90 V, the kit's res_xhigh_po overflows and
+ngspice prints an error. ngspice then finds the true point by gmin
+stepping, but signoff voids any run that printed an error. Which run this
+strikes moves with every change to the start. With Q's nodeset at 1.55 V
+instead of 1.5 V it struck sample 22 at tt, -40 C, and with every inner node
+of every resistor chain in the nodeset, sample 29 at tt, 27 C, both through
+RS7. The committed nodeset is one under which every run of
+``signoff/bandgap.toml`` passes, and the runs are fixed, so CI sees the same.
+
+Judging P has a side effect on the test with the OTA's inputs swapped. The
+retry there now lands on the swapped loop's unstable balance, where VA - VB
+is a few uV, so the op bench no longer fails. The two cases stay in as known
+misses, and the loop bench, which reads the positive feedback from the
+phase at the start of its sweep, fails on the same copy.
 
 Results
 -------
 
 Every figure below is from ``signoff run signoff/bandgap.toml`` on the
 schematic, on 2026-12-25, five corners with their resistor and capacitor
-corners, at -40, 27 and 125 C unless said otherwise.
+corners, at -40, 27 and 125 C unless said otherwise, with CF of 20 pF and
+the power-good's headroom comparator.
 
 .. list-table:: The specification's rows and our own, on the schematic
    :header-rows: 1
@@ -208,39 +301,71 @@ corners, at -40, 27 and 125 C unless said otherwise.
      - 17.98 ppm/C at tt, peak at 35 C
    * - spread, sigma / mean of 30 samples
      - at most 0.005
-     - 0.00373
+     - 0.00444
      - tt, 125 C
-     - 0.00318 at tt, -40 C
-   * - current
-     - at most 30 uA
-     - 24.79 uA
-     - ff, 125 C
-     - 10.82 uA at ss, -40 C
+     - 0.00358 at tt, -40 C
    * - noise at VREF, 10 Hz to 100 kHz
      - at most 80 uVrms
      - 62.64 uVrms
      - sf, -40 C
      - 31.39 uVrms at fs, 125 C
+   * - current
+     - at most 30 uA
+     - 25.52 uA
+     - ff, 125 C
+     - 11.21 uA at ss, -40 C
    * - psrr at VREF, 1 kHz
      - at least 50 dB
-     - 77.88 dB
+     - 77.93 dB
      - fs, 125 C
-     - 85.98 dB at ss, 27 C
+     - 86.42 dB
+   * - settling, 1 us and 1 ms ramps
+     - at most 50 us
+     - 44.20 us
+     - ss, 125 C, 1 us ramp
+     - 0 us on the 1 ms ramp at most points
    * - phase margin (own row)
      - at least 45 degrees
-     - 69.19 degrees
+     - 69.31 degrees
      - ff, -40 C
-     - 74.35 degrees at fs, 125 C
+     - 74.45 degrees at fs, 125 C
    * - DC loop gain (own row)
      - at least 20 dB
      - 22.89 dB
      - fs, 125 C
-     - 41.05 dB at sf, 27 C
+     - 41.04 dB
    * - branch current (own row)
      - at least 1.01 uA
      - 2.05 uA
      - ss, -40 C
      - 4.76 uA at ff, 125 C
+   * - dip, settling after the dip (own row)
+     - at most 50 us
+     - 40.88 us
+     - ss, 125 C
+     - 11.37 us at ss, 27 C
+   * - dip, branch current after it (own row)
+     - at least 1.01 uA
+     - 2.05 uA
+     - ss, -40 C
+     - 4.76 uA at ff, 125 C
+   * - M3's source-drain voltage when SF opens (own row)
+     - at least 0.25 V
+     - 0.373 V
+     - ff, 125 C, 1 ms ramp
+     - 0.536 V
+   * - VREF's error when SF opens (own row)
+     - within 0.1 %
+     - -0.042 %
+     - ss, 125 C, 1 us ramp
+     - 0.0003 % at tt, -40 C, 1 ms ramp
+
+The 30 samples of the spread row give sigma / mean of 0.00358 at -40 C,
+0.00383 at 27 C and 0.00444 at 125 C. Before the power-good gained its
+comparator the same seeds gave 0.00318 to 0.00373. The added devices change
+which random values each device draws, so the two are different draws of
+the same spread, and 30 samples pin sigma only to about 13 %. The
+200-sample study outside CI will decide the margin.
 
 The op bench's other figures, from the same run:
 
@@ -250,39 +375,62 @@ The op bench's other figures, from the same run:
   (64 mV), for M3 at ff, 125 C (373 mV) and for M7 at sf, -40 C (423 mV).
   The first two are the thin margins that the sizing note foresaw, and the
   DC loop gain is least where M5's is.
-* VREF - VCORE stays under 0.3 uV, so RF carries no current that shows.
-* ``startup_ratio`` is 0.53 to 0.55 at -40 C, 0.43 to 0.50 at 27 C and 0.33
-  to 0.34 at 125 C, except 0.11 at ff, 125 C, where the start-up let go
-  during the ramp, before VDD had reached 1.8 V.
+* VREF - VCORE stays under 0.04 uV, so RF carries no current that shows.
 
-The loop bench crosses over at 28.6 kHz with 70.7 degrees at tt, 27 C,
+The start-up bench's ``startup_ratio`` on the 1 us ramp is 0.53 to 0.55 at
+-40 C, 0.43 to 0.50 at 27 C and 0.33 to 0.34 at 125 C, except 0.12 at ff,
+125 C, where the start-up lets go during the ramp, before VDD has reached
+1.8 V. After a 1 us ramp SF opens 57 to 128 us after the start, with VREF
+within 0.042 % of its final value. On the 1 ms ramp SF opens with VDD at
+1.67 to 1.80 V, and at 125 C only once VDD has reached 1.67 to 1.74 V,
+where M3 has 0.37 to 0.44 V from source to drain.
+
+The loop bench crosses over at 28.6 kHz with 70.8 degrees at tt, 27 C,
 against the flow's 32.1 kHz and 68.2 degrees, 11 % lower, as the sizing
 note's own loop-gain test found on the core alone (28.7 kHz). The psrr at
 VCORE, before the filter, is 49.5 dB at fs, 125 C, and RF and CF add the
 rest.
 
-The noise row is from ``signoff sim signoff/bandgap.toml noise`` on the
-same schematic, with RF of 217.3 MOhm and CF of 20 pF. VREF's noise falls
-with temperature at every corner and is 62.64 uVrms at sf, -40 C and
-40.32 uVrms at tt, 27 C, against the flow's 64.00 and 42.04 uVrms. VCORE,
-before the filter, carries 161 uVrms (ss, -40 C) to 211 uVrms (sf, 125 C)
-in the same band, about 20 % below the flow's 227 uVrms at tt, 27 C. The
-difference is not traced yet. In the flow's terms most of VCORE's noise
-comes from the OTA, whose noise the loop shapes, and the schematic's loop
-crosses over about 11 % lower than the flow's.
+VREF's noise falls with temperature at every corner and is 62.64 uVrms at
+sf, -40 C and 40.32 uVrms at tt, 27 C, against the flow's 64.00 and
+42.04 uVrms. VCORE, before the filter, carries 161 uVrms (ss, -40 C) to
+211 uVrms (sf, 125 C) in the same band, about 20 % below the flow's
+227 uVrms at tt, 27 C. The difference is not traced yet. In the flow's
+terms most of VCORE's noise comes from the OTA, whose noise the loop
+shapes, and the schematic's loop crosses over about 11 % lower than the
+flow's.
 
 The tempco agrees with the flow: 17.98 ppm/C at tt and 20.73 ppm/C at sf
 here, against the flow's 17.8 and 20.4 ppm/C on its sweep of the sized
 core with an ideal loop, and 18.16 ppm/C from the flow's second simulation
 with the OTA.
 
+Settling
+~~~~~~~~
+
+While SF is closed, CF hangs on VCORE. M3's current charges it through
+R2 and Q3, so once the loop holds the branch current VCORE settles with
+(R2 + VT / I) CF. With the flow's first filter, CF of 36 pF and 118.2 MOhm,
+that was about 6.6 us, and the start-up bench settled within 1 % in up to
+59 us at ss. CF cannot be charged faster without a second path into VCORE,
+which would have to let go without disturbing it, so we bounded CF
+instead. The flow's filter choice now refuses any CF whose ln(100) R2 CF
+exceeds 16 us, which allows 20.04 pF, and takes 20 pF with 217.3 MOhm at
+the same noise target and nearly the same pole (36.6 Hz).
+
+At tt, 27 C the start-up lets go 6.7 us after the start with the branch
+current at 0.446 of its final value, and VREF is then at 0.34 V. The loop,
+crossing over at 28.6 kHz, has a time constant of 5.56 us, and CF adds
+(R2 + VT / I) CF = 3.64 us. Taken as two real poles, the remaining step of
+0.554 comes within 1 % after 28.0 us, or 33.7 us after the end of the ramp.
+Taken as the loop alone plus CF's time constant, it is 31.7 us. The bench
+reads 30.46 us, 4 to 10 % under the hand estimate.
+
 Open items
 ----------
 
-The start-up and supply-dip benches are not drawn yet, so the settling
-row of the specification is not measured on the schematic. A first transient study of this schematic outside the benches
-showed the cause that will set the settling row. While SF is closed, CF
-(36 pF) hangs on VCORE, which only M3's current charges, and VCORE then
-settles with R2 CF, about 6.7 us at tt and more at ss. At ss the study
-entered the 1 % band about 60 us after a 1 us ramp, against the
-specification's 50 us.
+Nothing is open on the schematic at the specification's five corners. At
+the corner crossings, which ``doc/bandgap.rst`` gives, the noise row is
+missed at ff with high resistors, 125 C and 1.62 V, because the power-good
+holds SF closed where M3's headroom equals its comparator's trip.
+

@@ -289,7 +289,13 @@ and the drains 0.07 pF. Before CX counted M7's gate the flow put CC at
 
 The filter that meets 64 uV everywhere has its pole near 37 Hz for any CF
 of the list, and the least area lies between 30 and 45 pF, where it is
-flat within 1 000 um2. The flow takes 36 pF with 118.2 MOhm. The noise at
+flat within 1 000 um2. While SF is closed during start-up, though, CF hangs
+on VCORE, which comes within 1 % of its value only after about
+ln(100) R2 CF, and with 36 pF the start-up bench settled in up to 59 us at
+ss. The role table therefore bounds that tail at 16 us, which allows CF up
+to 20.04 pF, and the flow takes 20 pF with 217.3 MOhm. That costs about
+14 400 um2 more of res_xhigh_po for RF and saves 8 000 um2 of MIM, which
+the plan stacks over the arrays anyway. The noise at
 the worst point, sf at -40 C, is nearly all the PNP pair's. The lower pole
 also loosens the OTA's and the mirror's noise budgets at VREF, so the load
 and M7 now meet them at L = 12 um instead of 16 um. The mirror would meet

@@ -111,7 +111,7 @@ proc chain {lines from to} {
 }
 
 set r1 [chain $bandgap b e8]
-foreach name {op ac tempsweep noise} {
+foreach name {op ac tempsweep noise startup dip} {
     expect_true replica/$name {[chain [testbench $name] r1_replica 0] eq $r1} \
         "R1's replica of tb_$name is not R1's units [join $r1]"
 }
@@ -122,8 +122,15 @@ expect_true replica/r1_has_units {[llength $r1] >= 2} "R1 has [llength $r1] unit
 lassign [run_bench bandgap op $bandgap] code output
 expect_true op/passes {$code == 0} "exit $code: [string range $output end-400 end]"
 expect_near op/vref [figure $output vref_v] 1.227 0.01
-set ratio [figure $output startup_ratio]
-expect_true op/startup_ratio {[string is double -strict $ratio] && $ratio > 0.2 && $ratio < 0.667} \
+
+# the start-up on a 1 us ramp lets go between a fifth of the final current
+# and the 1:4 PNP's
+lassign [run_bench bandgap_startup startup [list ".param ramp_us=1" {*}$bandgap]] code startup_output
+expect_true startup/runs {$code == 0} "exit $code: [string range $startup_output end-400 end]"
+set code [catch {exec tclsh bench/settle.tcl [file join $scratch bandgap_startup startup.txt]} startup_output]
+expect_true startup/post {$code == 0} $startup_output
+set ratio [figure $startup_output startup_ratio]
+expect_true startup/startup_ratio {[string is double -strict $ratio] && $ratio > 0.2 && $ratio < 0.667} \
     "startup_ratio '$ratio' lies outside 0.2 to the 1:4 PNP current"
 
 # The branch current by hand: VT ln 8 over R1, where the kit's PNP puts

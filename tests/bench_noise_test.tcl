@@ -225,6 +225,7 @@ proc bench {case netlist {variables {}}} {
 # A stand-in whose VCORE is the node of R1's units, fed with a set current,
 # and whose VREF hangs from it through 1 MOhm onto the testbench's 1 pF. The
 # kit's units give no noise, so VCORE is 4kT R1 of their plain copy alone.
+# P sits low, as the operating point's judge expects of a started core.
 proc stand_in {current} {
     set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ir1 VSS b dc ${current}u"]
     set from b
@@ -233,7 +234,7 @@ proc stand_in {current} {
         lappend lines "xr1_$index $from $to VSS sky130_fd_pr__res_xhigh_po_5p73 L=12.660 mult=1 m=1"
         set from $to
     }
-    lappend lines "ea a VSS b VSS 1" "ecore VCORE VSS b VSS 1" "rf VCORE VREF 1meg" ".ends bandgap"
+    lappend lines "ea a VSS b VSS 1" "ecore VCORE VSS b VSS 1" "rf VCORE VREF 1meg" "rp p VSS 1k" ".ends bandgap"
     return $lines
 }
 

@@ -57,14 +57,31 @@ proc supply {t} {
     return [expr {min(1.8, max(0.0, 1.8 * ($t + 1e-6) / 1e-6))}]
 }
 
-set startup_header {time v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) vref_dc ramp_end}
+# P: at VDD until the start-up lets go at the given times, back at VDD
+# in between
+proc startup_p {falls t} {
+    set high 1
+    foreach {fall rise} $falls {
+        if {$t >= $fall && ($rise eq "" || $t < $rise)} {
+            set high 0
+        }
+    }
+    return [expr {$high ? [supply $t] : 0.0}]
+}
 
-proc startup {case vref {open 60e-6} {to 100e-6} {dc ""}} {
+# R1's drop rises to 50 mV over 10 us
+proc drop_rise {t} {
+    return [expr {0.05 * min(1.0, max(0.0, $t / 10e-6))}]
+}
+
+set startup_header {time v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) v(xdut.p) v(xdut.b) v(xdut.e8) vref_dc drop_dc ramp_end}
+
+proc startup {case vref {open 60e-6} {to 100e-6} {dc ""} {falls {5e-6}} {drop_dc 0.05}} {
     if {$dc eq ""} {
         set dc $::final
     }
     return [write_table $case $::startup_header [list $vref $vref supply [list gate $open] {constant 1.75} \
-        [list constant $dc] {constant 0}] -1e-6 $to]
+        [list startup_p $falls] drop_rise {constant 0} [list constant $dc] [list constant $drop_dc] {constant 0}] -1e-6 $to]
 }
 
 proc figures {case script path} {
@@ -124,7 +141,8 @@ if {[llength $values]} {
 proc pulse {t} {
     return [expr {($t >= 20e-6 && $t < 25e-6) || $t >= 70e-6 ? 1.8 : 0.0}]
 }
-set path [write_table pulse $startup_header {{charge 0} {charge 0} supply pulse {constant 1.75} {constant 1.2} {constant 0}} -1e-6 100e-6]
+set path [write_table pulse $startup_header {{charge 0} {charge 0} supply pulse {constant 1.75} {startup_p 5e-6} drop_rise
+    {constant 0} {constant 1.2} {constant 0.05} {constant 0}} -1e-6 100e-6]
 set values [figures pulse bench/settle.tcl $path]
 if {[llength $values]} {
     expect_near pulse/last [dict get $values sf_open_us] 70 0.011
@@ -134,16 +152,36 @@ harness::expect_refused_run never_opens "*SF is still closed at the end of the r
 harness::expect_refused_run always_open "*SF never closed*" \
     [harness::script bench/settle.tcl [startup always_open {constant 1.2} -2e-6]]
 
+# the start-up lets go at 5 us with half of R1's final drop, or again at
+# 30 us with all of it; a start-up that never lets go, never runs, or a
+# drop of zero at the operating point fails
+set values [figures trip bench/settle.tcl [startup trip {constant 1.2}]]
+if {[llength $values]} {
+    expect_near trip/ratio [dict get $values startup_ratio] 0.5 0.002
+}
+set values [figures trip_again bench/settle.tcl [startup trip_again {constant 1.2} 60e-6 100e-6 "" {5e-6 20e-6 30e-6}]]
+if {[llength $values]} {
+    expect_near trip_again/last [dict get $values startup_ratio] 1.0 0.002
+}
+harness::expect_refused_run trip_held "*the start-up still pulls G at the end*" \
+    [harness::script bench/settle.tcl [startup trip_held {constant 1.2} 60e-6 100e-6 "" {5e-6 20e-6}]]
+harness::expect_refused_run trip_never "*the start-up never ran*" \
+    [harness::script bench/settle.tcl [startup trip_never {constant 1.2} 60e-6 100e-6 "" {-2e-6}]]
+harness::expect_refused_run trip_no_drop "*R1's drop at the DC operating point is 0 V*" \
+    [harness::script bench/settle.tcl [startup trip_no_drop {constant 1.2} 60e-6 100e-6 "" {5e-6} 0]]
+
 # garbled and missing runs
 harness::expect_refused_run missing "*there is no file*" [harness::script bench/settle.tcl [file join $scratch none.txt]]
-set path [write_table names {time v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) vref_final ramp_end} \
-    {{constant 1.2} {constant 1.2} supply {gate 60e-6} {constant 1.75} {constant 1.2} {constant 0}} -1e-6 100e-6]
+set path [write_table names {time v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) v(xdut.p) v(xdut.b) v(xdut.e8) vref_final drop_dc ramp_end} \
+    {{constant 1.2} {constant 1.2} supply {gate 60e-6} {constant 1.75} {startup_p 5e-6} drop_rise {constant 0}
+    {constant 1.2} {constant 0.05} {constant 0}} -1e-6 100e-6]
 harness::expect_refused_run names "*should match*vref_dc*" [harness::script bench/settle.tcl $path]
 set path [write_table varying $startup_header \
-    {{constant 1.2} {constant 1.2} supply {gate 60e-6} {constant 1.75} {charge 0} {constant 0}} -1e-6 100e-6]
+    {{constant 1.2} {constant 1.2} supply {gate 60e-6} {constant 1.75} {startup_p 5e-6} drop_rise {constant 0}
+    {charge 0} {constant 0.05} {constant 0}} -1e-6 100e-6]
 harness::expect_refused_run varying "*vref_dc should hold one value*" [harness::script bench/settle.tcl $path]
 set path [startup garbled {constant 1.2}]
-harness::rewrite $path [lreplace [harness::lines_of $path] 50 50 "1e-6 1.2 1.2 nan 0 1.75 1.2 0"]
+harness::rewrite $path [lreplace [harness::lines_of $path] 50 50 "1e-6 1.2 1.2 nan 0 1.75 0 0.005 0 1.2 0.05 0"]
 harness::expect_refused_run garbled "*not a number*" [harness::script bench/settle.tcl $path]
 set path [startup backwards {constant 1.2}]
 set lines [harness::lines_of $path]

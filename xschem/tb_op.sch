@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bandgap operating point, and the start-up trip on a 1 us ramp} 0 -300 0 0 0.5 0.5 {}
+T {Bandgap operating point} 0 -300 0 0 0.5 0.5 {}
 C {vsource.sym} 100 0 0 0 {name=VDD value="dc \{vdd\} pwl 0 0 1u \{vdd\}" savecurrent=false}
 C {lab_pin.sym} 100 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 100 30 0 0 {name=l8 lab=0}
@@ -41,12 +41,6 @@ C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
 value="tcleval([exec cat xschem/nodeset.spice]
 + v(xdut.g)=0.65
 )"}
-C {code.sym} 400 650 0 0 {name=START only_toplevel=false
-value=".ic v(xdut.a)=0 v(xdut.b)=0 v(xdut.g)=0 v(xdut.x)=0 v(xdut.y)=0 v(xdut.tail)=0 v(vcore)=0 v(vref)=0
-+ v(xdut.s1)=0 v(xdut.s2)=0 v(xdut.s3)=0 v(xdut.s8)=0 v(xdut.s9)=0 v(xdut.s7)=0 v(xdut.s10)=0 v(xdut.s11)=0
-+ v(xdut.p)=0 v(xdut.t)=0 v(xdut.dly)=0 v(xdut.sfg)=0 v(xdut.e8)=0 v(xdut.e3)=0 v(xdut.xd)=0 v(xdut.sxd)=0
-+ v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0 v(xdut.db2)=0 v(xdut.ct1)=0 v(xdut.ct2)=0 v(xdut.hd)=0 v(xdut.q)=0 v(xdut.ht)=0 v(xdut.hm)=0 v(xdut.hc)=0 v(xdut.hb)=0
-+ v(xdut.dlyb)=0"}
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control
 set num_threads=1
@@ -79,15 +73,5 @@ print m5_margin_v m9_margin_v m3_margin_v m7_margin_v
 let vref_vcore_uv = (v(vref) - v(vcore)) * 1e6
 print vref_vcore_uv
 
-* Start-up trip: R1's drop where the start-up lets go of G, over its final
-* value. The ramp starts from 0 V at every node that has a nodeset, because
-* with uic ngspice would otherwise start from the nodeset.
-let drop = v(xdut.b) - v(xdut.e8)
-set final = \\"$&drop\\"
-tran 0.05u 30u uic
-let drop = v(xdut.b) - v(xdut.e8)
-meas tran trip_drop find drop when v(xdut.p) = 0.9 fall = last
-let startup_ratio = trip_drop / $final
-print startup_ratio
 .endc
 "}

@@ -65,6 +65,7 @@ if ibranch_ua lt 1.01
   quit 1
 end
 let vref_dc = v(vref)
+let drop_dc = v(xdut.b) - v(xdut.e8)
 let ramp = v(ramp_us) * 1e-6
 let step = ramp / 2000
 if step lt 0.1u
@@ -73,6 +74,7 @@ end
 let stop = ramp + 250u
 print vref_dc
 set vref_dc = \\"$&vref_dc\\"
+set drop_dc = \\"$&drop_dc\\"
 set ramp = \\"$&ramp\\"
 
 * The transient needs less than the operating point's reltol of 1e-5, which
@@ -82,9 +84,10 @@ option reltol=1e-4
 * From 0 V at every node, as in tb_op
 tran $&step $&stop 0 $&step uic
 let vref_dc = time * 0 + $vref_dc
+let drop_dc = time * 0 + $drop_dc
 let ramp_end = time * 0 + $ramp
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) vref_dc ramp_end
+wrdata startup.txt v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) v(xdut.p) v(xdut.b) v(xdut.e8) vref_dc drop_dc ramp_end
 .endc
 "}

@@ -15,7 +15,7 @@ On a fresh machine with the tools below, two commands run everything from the pr
 
 The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem/bandgap.tcl` from the device table in `blocks/bandgap/`, one kit instance per device, finger stack or resistor unit. Both are committed, and `make draw` redraws them after the sizes or the topology change. A test fails when they differ from what the script draws. `make schematic` netlists the schematic with xschem in batch mode into `build/xschem/bandgap.spice`, a `.subckt bandgap VDD VSS VREF VCORE`, and every testbench `xschem/tb_NAME.sch` into `build/xschem/tb_NAME.spice`. A testbench places `bandgap.sym` through `xschem/xschemrc`, which adds our folder to the kit's symbol path.
 
-The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch` and `tb_ac.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl` and the temperature sweep `bench/tempsweep.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches.
+The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop and noise benches at the corner crossings of `signoff/crossings.toml`, outside CI.
 
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 |---|---|
 | `lib/` | the Magic Tcl generators, their shared helpers and the list of built cells |
 | `lib/bench/` | the primitives' benches, the plain-resistor copy that restores the res_xhigh_po thermal noise in .noise, and the loop-gain bench by double injection |
-| `bench/` | the bandgap's bench arithmetic: the box tempco, PSRR, the branch current from R1's replica, and the loop and temperature-sweep commands |
+| `bench/` | the bandgap's bench arithmetic: the box tempco, PSRR, the branch current from R1's replica, the noise integral, the 1 % settling search and the dip's restart check, and the loop, temperature-sweep and noise commands |
 | `checks/` | the project's own layout checks |
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
 | `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, the device table and the sizes of the start-up and power-good, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
