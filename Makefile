@@ -67,7 +67,8 @@ signoff: build/cells/built rings schematic
 
 # the op, loop, noise and start-up benches at the corner crossings, on the schematic and outside CI
 crossings: schematic
-	$(STAGE) crossings sh -c "signoff sim signoff/crossings.toml op --schematic && signoff sim signoff/crossings.toml loop --schematic && signoff sim signoff/crossings.toml noise --schematic && signoff sim signoff/crossings.toml startup --schematic"
+	$(STAGE) crossings sh -c 'status=0; for bench in op loop noise startup; do \
+	    signoff sim signoff/crossings.toml $$bench --schematic || status=1; done; exit $$status'
 
 test: build/cells/built build/gmid/built
 	$(STAGE) tests tclsh tests/run.tcl
