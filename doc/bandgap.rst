@@ -19,8 +19,8 @@ Corner crossings
 The specification's five corners pair each process corner with one
 resistor and one capacitor corner, but its ranges also allow the other
 pairings. Before the corners are closed, we run the op bench once at the
-crossings that those corners do not hold, and the loop and noise benches
-with it:
+crossings that those corners do not hold, and the start-up, loop and noise
+benches with it:
 
 * ss devices with low resistors at -40 C,
 * ff devices with high resistors at 125 C and a 1.62 V supply,
@@ -34,15 +34,17 @@ take the low one, which gave the higher start-up ratio. Because signoff
 refuses an analog configuration without a typical corner, tt at 27 C is run
 alongside as a reference.
 
-The figures below are from ``taskset -c 0,1 make crossings`` on 2026-12-25,
-on the schematic with the headroom comparator of the power-good, which
-netlists the schematic and runs ``signoff sim signoff/crossings.toml`` for
-the op, loop and noise benches. They are without mismatch. The margins are
-VDS - VDSsat of the devices with the least headroom, and the start-up ratio
-is R1's drop where the start-up lets go over its final value, on a 1 us
-ramp.
+The figures below are from ``taskset -c 0,1 make crossings`` on 2026-12-25
+at 22:05, on the schematic with the headroom comparator of the power-good.
+It netlists the schematic and runs ``signoff sim signoff/crossings.toml``
+for the op, loop, noise and start-up benches, with the solver settings of
+the bandgap's own configuration. They are without mismatch. The margins are
+VDS - VDSsat of the devices with the least headroom. The start-up ratio is
+R1's drop where the start-up lets go over its final value, and the settling
+time is the time from the end of a 1 us ramp until VREF stays within 1 % of
+its DC operating point, both from the start-up bench.
 
-.. list-table:: Op, loop and noise benches at the crossings, schematic
+.. list-table:: Op, start-up, loop and noise benches at the crossings, schematic
    :header-rows: 1
 
    * - Process, R, C
@@ -54,6 +56,7 @@ ramp.
      - IDD (uA)
      - M5, M9, M3, M7 margin (mV)
      - Start-up ratio
+     - Settling (us)
      - Phase margin (degrees)
      - DC loop gain (dB)
      - Noise at VREF (uVrms)
@@ -65,7 +68,8 @@ ramp.
      - 0.004
      - 16.44
      - 563, 387, 426, 516
-     - 0.432
+     - 0.447
+     - 30.5
      - 70.8
      - 40.8
      - 40.3
@@ -78,6 +82,7 @@ ramp.
      - 15.05
      - 847, 113, 457, 449
      - 0.564
+     - 19.4
      - 68.2
      - 40.4
      - 40.4
@@ -90,6 +95,7 @@ ramp.
      - 15.05
      - 847, 113, 457, 449
      - 0.560
+     - 31.6
      - 72.2
      - 40.4
      - 37.2
@@ -101,19 +107,21 @@ ramp.
      - 0.001
      - 20.53
      - 170, 569, 208, 425
-     - 0.165
+     - none (SF closed)
+     - none (SF closed)
      - 69.6
      - 34.8
      - 175.1
    * - sf, high, high
      - 1.8
      - -40
-     - 2.043
-     - 1.2211
-     - 0.014
-     - 11.18
-     - 944, 89, 469, 442
-     - 0.499
+     - 2.043 (a)
+     - 1.2211 (a)
+     - 0.014 (a)
+     - 11.18 (a)
+     - 944, 89, 469, 442 (a)
+     - 0.508 (b)
+     - 37.8 (b)
      - 71.9
      - 40.3
      - 62.1
@@ -125,7 +133,8 @@ ramp.
      - 0.006
      - 14.29
      - 730, 273, 433, 490
-     - 0.415
+     - 0.429
+     - 39.6
      - 72.0
      - 41.0
      - 57.6
@@ -137,7 +146,8 @@ ramp.
      - 0.001
      - 18.87
      - 407, 543, 389, 558
-     - 0.352
+     - 0.347
+     - 41.8
      - 71.7
      - 41.1
      - 52.3
@@ -150,6 +160,7 @@ ramp.
      - 15.13
      - 605, 327, 457, 496
      - 0.561
+     - 20.5
      - 69.7
      - 39.9
      - 34.7
@@ -161,7 +172,8 @@ ramp.
      - 0.003
      - 19.32
      - 389, 501, 419, 539
-     - 0.456
+     - 0.452
+     - 22.6
      - 69.8
      - 39.9
      - 32.6
@@ -173,10 +185,23 @@ ramp.
      - -0.039
      - 25.55
      - 62, 757, 371, 599
-     - 0.347
+     - 0.346
+     - 26.1
      - 76.0
      - 21.4
      - 31.5
+
+(a) signoff voided the op run at sf with high resistors and -40 C, because
+ngspice printed an error: an overflow in the kit's res_xhigh_po model at the
+first Newton step from the nodeset. ngspice recovered and printed these
+figures in the run's log, which is where they were read. They are not
+figures that signoff accepted.
+
+(b) the start-up run at the same point was voided by the same overflow at
+its initial operating point. The transient itself ran to its end, and these
+two figures come from running the start-up bench's own script,
+``SIGNOFF_DIR=build/signoff/crossings.sim.startup/spec/startup/sf_high_res_m40_ramp_us_1
+SIGNOFF_RAMP_US=1 tclsh bench/settle.tcl``, on that run by hand.
 
 The core started and regulated at all ten points. The branch current
 stayed at 2.04 uA or more against the 1.01 uA that the benches need, and
@@ -185,24 +210,27 @@ VA - VB within 0.04 mV of zero. The current row, at most 30 uA, is met with
 the branch current to 4.76 uA. The phase margin is at least 68.2 degrees
 and the DC loop gain at least 21.4 dB, at fs with low resistors and 125 C,
 where M5 keeps only 62 mV above VDSsat. That is the thinnest margin of the
-block, 1.4 dB above our own row of 20 dB.
+block, 1.4 dB above our own row of 20 dB. Settling after a 1 us ramp takes
+at most 41.8 us, at sf with high resistors and 125 C, where the specification
+allows 50 us.
 
-The noise row is missed at ff with high resistors, 125 C and 1.62 V, with
-175.1 uVrms against 80 uVrms. VREF is right there (1.2223 V), but SF stays
-closed: VDD - VCORE is 0.398 V, and the power-good's headroom comparator
-asks for 0.399 V at that corner, so VREF carries VCORE's noise unfiltered.
-A lower trip would open SF there, but on a 1 ms ramp at 125 C and 1.8 V it
-would also open SF with M3's source-drain voltage near 0.26 V, where VCORE
-is still about 0.08 % low by interpolation between the start-up runs at
-125 C, against our own rows of 0.25 V and 0.1 %. The trip spreads over the
-corners because MHS, which sets the comparator's current, has no source
-resistor while M3 has, and a degenerated copy of M3 in its place would
-remove that part. That has not been tried, and the case stays listed in
-``signoff/pending``.
+Two rows are missed at ff with high resistors, 125 C and 1.62 V, and both
+for one cause: SF stays closed. VREF is right there (1.2223 V), but
+VDD - VCORE is 0.398 V, and the power-good's headroom comparator asks for
+0.399 V at that corner. VREF then carries VCORE's noise unfiltered, 175.1
+uVrms against 80 uVrms, and it follows VCORE only through RF and CF, whose
+time constant is 4.3 ms, so it does not settle within 50 us; the start-up
+bench stops with "SF is still closed at the end of the run" and gives no
+settling time or start-up ratio there. A lower trip would open SF there,
+but on a 1 ms ramp at 125 C and 1.8 V it would also open SF with M3's
+source-drain voltage near 0.26 V, where VCORE is still about 0.08 % low by
+interpolation between the start-up runs at 125 C, against our own rows of
+0.25 V and 0.1 %. The trip spreads over the corners because MHS, which sets
+the comparator's current, has no source resistor while M3 has, and a
+degenerated copy of M3 in its place would remove that part. That has not
+been tried, and the case stays listed in ``signoff/pending``.
 
 The start-up ratio reaches 0.564 at ss with low resistors and -40 C, below
-the 0.667 of a core with its PNP drawn 1:4. At ff, 125 C and 1.62 V the
-start-up lets go at 0.165 of the final branch current, during the ramp, and
-the loop takes the rest. M3's margin there is 208 mV, against the gm/ID
-flow's 135 mV of headroom, because the flow's VDSsat of 2 / (gm/ID) is
-pessimistic.
+the 0.667 of a core with its PNP drawn 1:4. At ff, 125 C and 1.62 V, M3's
+margin is 208 mV, against the gm/ID flow's 135 mV of headroom, because the
+flow's VDSsat of 2 / (gm/ID) is pessimistic.

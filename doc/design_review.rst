@@ -125,8 +125,9 @@ that stands.
        resistors, 125 C and 1.62 V reads M3 208 mV above VDSsat
        (``make crossings`` of 2026-12-25, in the bandgap note's section
        Corner crossings). There the power-good holds SF closed, because
-       M3's headroom equals its comparator's trip, so the noise row is
-       missed at that crossing and stays listed in ``signoff/pending``.
+       M3's headroom equals its comparator's trip, so the noise and
+       settling rows are missed at that crossing and stay listed in
+       ``signoff/pending``.
    * - 6
      - A start-up that lets go when VREF reaches about 0.8 V leaves the loop a
        step of 36 to 60 %. At a crossover of 10 to 15 kHz that takes 43 to

@@ -110,7 +110,8 @@ corners, and at 125 C with the 1 ms ramp it let SF open at 1.42 V with
 VCORE 1.1 % low (tt) and left VREF outside the 1 % band for milliseconds.
 At 1.62 V and 125 C, M3 has about 0.4 V, which is at the trip, and at ff
 with high resistors SF stays closed there. VREF is then right but
-unfiltered (``doc/bandgap.rst``, section Corner crossings).
+unfiltered, and it follows VCORE only through RF and CF, so it does not
+settle within 50 us (``doc/bandgap.rst``, section Corner crossings).
 
 Testbenches
 -----------
@@ -430,7 +431,10 @@ Open items
 ----------
 
 Nothing is open on the schematic at the specification's five corners. At
-the corner crossings, which ``doc/bandgap.rst`` gives, the noise row is
-missed at ff with high resistors, 125 C and 1.62 V, because the power-good
-holds SF closed where M3's headroom equals its comparator's trip.
+the corner crossings, which ``doc/bandgap.rst`` gives, the noise and
+settling rows are missed at ff with high resistors, 125 C and 1.62 V,
+because the power-good holds SF closed where M3's headroom equals its
+comparator's trip. At sf with high resistors and -40 C, the op and start-up
+runs are voided by an overflow in the kit's res_xhigh_po model at the first
+Newton step, and their figures there are read from the runs' logs.
 

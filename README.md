@@ -15,7 +15,7 @@ On a fresh machine with the tools below, two commands run everything from the pr
 
 The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem/bandgap.tcl` from the device table in `blocks/bandgap/`, one kit instance per device, finger stack or resistor unit. Both are committed, and `make draw` redraws them after the sizes or the topology change. A test fails when they differ from what the script draws. `make schematic` netlists the schematic with xschem in batch mode into `build/xschem/bandgap.spice`, a `.subckt bandgap VDD VSS VREF VCORE`, and every testbench `xschem/tb_NAME.sch` into `build/xschem/tb_NAME.spice`. A testbench places `bandgap.sym` through `xschem/xschemrc`, which adds our folder to the kit's symbol path.
 
-The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop and noise benches at the corner crossings of `signoff/crossings.toml`, outside CI.
+The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop, noise and start-up benches at the corner crossings of `signoff/crossings.toml`, outside CI.
 
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
