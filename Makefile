@@ -18,7 +18,7 @@ XSCHEM_BATCH = set bespice_listen_port {}
 TESTBENCH_DIR = xschem
 TESTBENCHES = $(patsubst $(TESTBENCH_DIR)/%.sch,build/xschem/%.spice,$(wildcard $(TESTBENCH_DIR)/tb_*.sch))
 
-.PHONY: all layout netlist gmid sizes schematic draw rings signoff crossings test lock clean
+.PHONY: all layout netlist gmid sizes schematic draw rings signoff crossings venv datasheet test lock clean
 
 all: signoff
 
@@ -70,7 +70,36 @@ crossings: schematic
 	$(STAGE) crossings sh -c 'status=0; for bench in op loop noise startup; do \
 	    signoff sim signoff/crossings.toml $$bench --schematic || status=1; done; exit $$status'
 
-test: build/cells/built build/gmid/built
+# CACE and its packages, pinned, in a virtual environment of our own
+VENV = build/venv
+venv: $(VENV)/installed
+
+$(VENV)/installed: cace/requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(STAGE) venv $(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -r cace/requirements.txt
+	touch $@
+
+# the specification's corners as model headers for the CACE testbenches
+build/cace/corners/built: cace/corners.tcl signoff/bandgap.limits.toml signoff/bandgap.toml
+	tclsh cace/corners.tcl signoff/bandgap.limits.toml signoff/bandgap.toml $(@D)
+	touch $@
+
+# The whole datasheet on the schematic, outside CI: CACE for the rows that
+# its testbenches print, signoff for the rest, the plots, and the summary
+# in doc/, which is committed
+JOBS ?= 2
+datasheet: schematic $(VENV)/installed build/cace/corners/built
+	rm -rf build/datasheet
+	$(STAGE) datasheet:cace $(VENV)/bin/python cace/run.py cace/bandgap.yaml build/datasheet/cace --jobs $(JOBS)
+	$(STAGE) datasheet:signoff signoff run signoff/bandgap.toml
+	$(VENV)/bin/python cace/plots.py build/signoff/bandgap/spec build/datasheet/plots
+	cp build/datasheet/cace/runs/RUN_*/parameters/*/*.png build/datasheet/plots/
+	$(VENV)/bin/python cace/summary.py signoff/bandgap.limits.toml signoff/bandgap.toml \
+	    build/signoff/bandgap/spec/values.csv build/datasheet/cace/figures.tsv doc/bandgap_datasheet.rst \
+	    --command "make datasheet JOBS=$(JOBS)" --date "$$(date -u '+%Y-%m-%d %H:%M UTC')"
+
+test: build/cells/built build/gmid/built $(VENV)/installed build/cace/corners/built
 	$(STAGE) tests tclsh tests/run.tcl
 	$(MAKE) all
 

@@ -1,17 +1,4 @@
-"""Draws the bandgap's datasheet plots from the run folders that
-'signoff run signoff/bandgap.toml' leaves under build/signoff/bandgap/spec/.
-
-    build/venv/bin/python cace/plots.py SPEC_FOLDER OUT_FOLDER
-
-noise_density.png: the output noise density at VREF and at VCORE at the five
-process corners at 27 C and at sf, -40 C, from noise/CORNER_temp_T/, each
-curve's legend with its integral from 10 Hz to 100 kHz as bench/noise.tcl takes it.
-vref_histogram.png: VREF of the mismatch samples at tt at -40, 27 and 125 C,
-from op/tt_temp_T_sample_N/run.log, with the mean, mean +- 3 sigma and sigma/mean.
-
-Every input is read before anything is drawn; a missing or garbled one stops
-the script with one line on stderr naming the file, and no image is written.
-"""
+"""Noise density and mismatch histograms of the bandgap, from signoff's run folders."""
 
 import math
 import os

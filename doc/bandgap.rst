@@ -9,9 +9,193 @@ VREF through RF and CF, a filter of 217.3 MOhm and 20 pF that removes most
 of the core's noise. VREF drives gate loads only. A start-up pulls the
 mirror's gate G down until the core runs. SF bypasses RF during start-up,
 and a power-good opens it once VA - VB and M3's headroom have held for a
-delay. At tt, 27 C, VREF is 1.2273 V and the block takes 16.4 uA in the
-crossing run below. The schematic and its benches are described in the
-bandgap schematic note.
+delay. At tt, 27 C, VREF is 1.2273 V and the block takes 16.4 uA. The
+schematic and its benches are described in the bandgap schematic note.
+
+This datasheet gives figures of the schematic. The layout, and with it
+the extracted figures and the area, come later.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.8 V supply
+   * - VSS
+     - ground
+     - ground and substrate
+   * - VREF
+     - output
+     - the reference, through RF; for gate loads only
+   * - VCORE
+     - output
+     - the core's output before the filter, for tests; it carries the
+       core's full noise
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 1.8 V; the corner crossings also run 1.62 V
+   * - Temperature
+     - -40 to 125 C
+   * - Load on VREF
+     - a gate, 1 pF in every bench; DC load below 0.46 pA for a 0.1 mV error
+   * - Supply ramp
+     - 1 us to 1 ms from 0 V
+
+Figures
+-------
+
+Every row of the specification and our own rows hold on the schematic at
+the five corners (tt, and ss, ff, sf and fs with their resistor and
+capacitor corners) and at -40, 27 and 125 C. The generated table in the
+bandgap datasheet summary gives each row's worst figure, where it occurs
+and its margin, from ``make datasheet`` (see below). In short:
+
+.. list-table:: Worst figures on the schematic, from ``make datasheet JOBS=6`` of 2026-12-25 22:31 UTC
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Run by
+   * - Tempco, box method
+     - at most 50 ppm/C
+     - 20.73 ppm/C
+     - sf
+     - signoff
+   * - Spread, sigma / mean of 30 samples
+     - at most 0.005
+     - 0.00444 (0.00358 at -40 C, 0.00383 at 27 C)
+     - tt, 125 C
+     - signoff
+   * - Noise at VREF, 10 Hz to 100 kHz
+     - at most 80 uVrms
+     - 62.64 uVrms
+     - sf, -40 C
+     - signoff
+   * - Supply current
+     - at most 30 uA
+     - 25.52 uA
+     - ff, 125 C
+     - CACE
+   * - PSRR at 1 kHz
+     - at least 50 dB
+     - 77.93 dB
+     - fs, 125 C
+     - CACE
+   * - Settling after a 1 us or 1 ms ramp
+     - at most 50 us
+     - 44.20 us
+     - ss, 125 C, 1 us
+     - signoff
+   * - Phase margin (own row)
+     - at least 45 degrees
+     - 69.31 degrees
+     - ff, -40 C
+     - signoff
+   * - DC loop gain (own row)
+     - at least 20 dB
+     - 22.89 dB
+     - fs, 125 C
+     - signoff
+   * - Branch current (own row)
+     - at least 1.01 uA
+     - 2.045 uA
+     - ss, -40 C
+     - CACE
+   * - Settling after a dip to 0.5 V (own row)
+     - at most 50 us
+     - 40.88 us
+     - ss, 125 C
+     - signoff
+
+The datasheet is run by CACE from ``cace/bandgap.yaml`` on the same xschem
+testbenches that signoff runs. CACE drives the rows whose figure a
+testbench prints by itself: the supply current, the branch current and
+the PSRR. The other rows need our own scripts around ngspice, and signoff
+runs them (``signoff run signoff/bandgap.toml``), with the plain ngspice
+decks and Tcl scripts of the bandgap schematic note:
+
+* tempco, because the sweep solves the points where ngspice lands on a
+  false operating point again in runs of their own, which CACE cannot do.
+  CACE runs the same sweep for the curves of VREF against temperature,
+* spread, because its 30 samples use signoff's fixed seeds,
+* noise, because the plain-resistor copy of the netlist needs an ngspice
+  run per corner and temperature to give each resistor its value,
+* settling, dip and the start-up rows, because of the 1 % settling search
+  and the restart check. CACE draws the start-up waveforms,
+* phase margin and loop gain, because the loop is opened by double
+  injection in a script.
+
+How CACE and signoff stay in step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbenches spell the supply as the parameter ``vdd``, which signoff
+sets, and the start-up ramp as ``ramp_us``. Each testbench that CACE
+drives holds one more code block, netlisted only when CACE has filled in
+its conditions (its ``spice_ignore`` is true while ``CACE{corner}`` is
+still unfilled). It includes the corner's model header, sets
+``.temp CACE{temperature}`` and ``.param vdd=CACE{vdd}``, includes the
+bandgap's netlist, and writes the testbench's figures in SI units for
+CACE. The model headers in ``build/cace/corners/`` are written by
+``cace/corners.tcl`` from the specification's corners and the solver
+options of ``signoff/bandgap.toml``. The test ``tests/cace_test.tcl``
+fails when the datasheet's corners, temperatures, limits or units part
+from the specification, when a header differs from the one signoff
+writes for the same corner, when the CACE block reaches signoff's
+netlists, and when CACE's current at tt, 27 C or PSRR at ss, -40 C part
+from signoff's by more than 0.5 %. CI runs it, and with it CACE on the
+current at tt, 27 C.
+
+``make datasheet`` runs CACE on every parameter with one ngspice thread
+per run, then ``signoff run signoff/bandgap.toml``, draws the plots into
+``build/datasheet/plots/`` (VREF against temperature at the five corners,
+the start-up at the slowest and fastest corners, the noise density at
+VREF and VCORE, and a histogram of the 30 samples at each temperature),
+and writes the bandgap datasheet summary into ``doc/``, where it is
+committed with the command and date of the run that made it.
+
+Output resistance and DC load
+-----------------------------
+
+RF sets VREF's output resistance at DC, 217.3 MOhm by the sizing flow and
+217.17 MOhm by the resistor bench at tt, 27 C. A DC current drawn from
+VREF moves it by that current times RF, so an error of 0.1 mV allows
+0.46 pA. The plan's 2 pA at 125 C, which would have given 0.1 mV through
+the first filter's 50 MOhm, gives 0.43 mV here, 0.035 % of VREF. We
+checked this with the op bench at tt with a current source on VREF
+(``ILOAD VREF 0 2p`` added to the op deck that signoff writes), which
+moved VREF by 434.2 uV at -40 and 27 C and by 429.0 uV at 125 C, so RF is
+217.1 and 214.5 MOhm there; 100 pA at 27 C moved it by 21.7 mV. A MOS gate
+leaks far less than that, but the junction leakage of a switch or ESD
+diode on VREF can reach it at 125 C, and such a load needs a buffer.
+
+Noise
+-----
+
+The noise figures restore the thermal noise of every resistor. The kit
+gives the res_xhigh_po body no noise in ngspice, so the noise bench runs
+.noise on a copy of the netlist in which each res_xhigh_po body is a plain
+resistor of the value that ngspice gives it at that corner and
+temperature, and prints how many it replaced. Without that, RF's own
+noise would be missing from VREF. The PNP's flicker term is the kit
+model's own (KF near 5e-11), and it dominates the core's noise. At VREF
+the filter's pole near 37 Hz leaves the lowest decades of that flicker,
+and the worst corner is sf at -40 C, where the PNP's beta is lowest.
 
 Corner crossings
 ----------------

@@ -328,8 +328,13 @@ that stands.
        tempco, spread and settling benches run once at 125 C with that load,
        outside CI. A buffered variant is left to a later block.
      - The run with the datasheet's load, outside CI.
-     - Not built yet. The row is completed when the datasheet and the runs
-       outside CI land.
+     - Partly covered. The bandgap datasheet gives VREF's output resistance,
+       RF's 217 MOhm, and 0.46 pA as the largest DC load for a 0.1 mV
+       error, checked by the op deck at tt with 2 pA drawn from VREF: 434.2
+       uV at 27 C and 429.0 uV at 125 C (runs of 2026-12-25, outside CI,
+       in the datasheet's section Output resistance and DC load). The
+       tempco, spread and settling benches with that load at 125 C have
+       not been run, and the row stays open until they are.
 
 .. note::
 

@@ -38,13 +38,13 @@ C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
 C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="tcleval([exec cat xschem/nodeset.spice]
+value="tcleval([exec cat $env(POHAKU_ROOT)/xschem/nodeset.spice]
 + v(xdut.g)=0.65
 )"}
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control
 set num_threads=1
-[exec cat xschem/op_retry.ctl]
+[exec cat $env(POHAKU_ROOT)/xschem/op_retry.ctl]
 .endc
 )"}
 C {code_shown.sym} 0 650 0 0 {name=FIGURES only_toplevel=false
@@ -64,5 +64,21 @@ set wr_singlescale
 set wr_vecnames
 ac dec 20 10 100k
 wrdata ac.txt v(vdd) v(vref) v(vcore)
+.endc
+"}
+C {code.sym} 1200 300 0 0 {name=CACE only_toplevel=false
+spice_ignore="tcleval([expr \{[string match CACE* CACE\{corner\}] ? \{true\} : \{false\}\}])"
+value="* Corner, temperature, supply and bandgap under CACE, which signoff
+* brings itself, so that this block is netlisted only under CACE
+.include CACE\{root\}/build/cace/corners/CACE\{corner\}.spice
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+.control
+meas ac vref_db find vdb(vref) at=1k
+meas ac vcore_db find vdb(vcore) at=1k
+let cace_psrr = -vref_db
+let cace_psrr_vcore = -vcore_db
+echo $&cace_psrr $&cace_psrr_vcore > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
 C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="tcleval([exec cat xschem/nodeset.spice]
+value="tcleval([exec cat $env(POHAKU_ROOT)/xschem/nodeset.spice]
 + v(xdut.g)=0.65
 )"}
 C {code.sym} 400 650 0 0 {name=START only_toplevel=false
@@ -50,7 +50,7 @@ value=".ic v(xdut.a)=0 v(xdut.b)=0 v(xdut.g)=0 v(xdut.x)=0 v(xdut.y)=0 v(xdut.ta
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control
 set num_threads=1
-[exec cat xschem/op_retry.ctl]
+[exec cat $env(POHAKU_ROOT)/xschem/op_retry.ctl]
 .endc
 )"}
 C {vsource.sym} 100 200 0 0 {name=VRAMP value="dc \{ramp_us\}" savecurrent=false}
@@ -89,5 +89,20 @@ let ramp_end = time * 0 + $ramp
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vref) v(vcore) v(vdd) v(xdut.sfg) v(xdut.s3) v(xdut.p) v(xdut.b) v(xdut.e8) vref_dc drop_dc ramp_end
+.endc
+"}
+C {code.sym} 1200 300 0 0 {name=CACE only_toplevel=false
+spice_ignore="tcleval([expr \{[string match CACE* CACE\{corner\}] ? \{true\} : \{false\}\}])"
+value="* Corner, temperature, supply and bandgap under CACE, which signoff
+* brings itself, so that this block is netlisted only under CACE
+.include CACE\{root\}/build/cace/corners/CACE\{corner\}.spice
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.param ramp_us=CACE\{ramp_us\}
+.include CACE\{DUT_path\}
+.control
+unset wr_vecnames
+set wr_singlescale
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data v(vref) v(vdd) v(vcore)
 .endc
 "}

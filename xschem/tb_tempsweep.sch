@@ -38,8 +38,22 @@ C {lab_pin.sym} 900 330 0 0 {name=l22 lab=0}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=0}
 T {R1 replica: four units as R1 draws them, 1 uA} 780 -160 0 0 0.3 0.3 {}
 C {code.sym} 400 450 0 0 {name=NODESET only_toplevel=false
-value="tcleval([exec cat xschem/nodeset.spice]
+value="tcleval([exec cat $env(POHAKU_ROOT)/xschem/nodeset.spice]
 + v(xdut.g)=0.65
 )"}
 C {code.sym} 0 300 0 0 {name=SWEEP only_toplevel=false
-value="tcleval([string map [list @op_retry@ [exec cat xschem/op_retry.ctl]] [exec cat xschem/tempsweep.ctl]])"}
+value="tcleval([string map [list @op_retry@ [exec cat $env(POHAKU_ROOT)/xschem/op_retry.ctl]] [exec cat $env(POHAKU_ROOT)/xschem/tempsweep.ctl]])"}
+C {code.sym} 1200 300 0 0 {name=CACE only_toplevel=false
+spice_ignore="tcleval([expr \{[string match CACE* CACE\{corner\}] ? \{true\} : \{false\}\}])"
+value="* Corner, temperature, supply and bandgap under CACE, which signoff
+* brings itself, so that this block is netlisted only under CACE
+.include CACE\{root\}/build/cace/corners/CACE\{corner\}.spice
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+.control
+* CACE reads numbers only, so the line of names goes
+shell sed -i 1d tempsweep.txt
+shell cp tempsweep.txt CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

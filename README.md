@@ -17,7 +17,9 @@ The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem
 
 The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop, noise and start-up benches at the corner crossings of `signoff/crossings.toml`, outside CI.
 
-`.ci/run` installs the Debian packages it needs, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
+The bandgap's CACE datasheet is `cace/bandgap.yaml`, on the same testbenches. `make venv` installs CACE and the packages it imports, pinned in `cace/requirements.txt`, into a virtual environment in `build/venv`, and `make test` does so first. `make datasheet` runs the whole datasheet on the schematic outside CI: CACE for the supply current, the branch current and the PSRR and for the curves, `signoff run signoff/bandgap.toml` for the rows that need our own scripts, the plots in `build/datasheet/plots/`, and the summary `doc/bandgap_datasheet.rst`, which is committed. `JOBS=N` sets how many ngspice runs CACE starts at once, each with one thread. The testbenches read their shared lines through the environment variable `POHAKU_ROOT`, which `xschem/xschemrc` and `cace/run.py` set to the project's root.
+
+`.ci/run` installs the Debian packages it needs, then CACE into the virtual environment, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
 ## Tools
 
@@ -30,6 +32,8 @@ The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `
 | Tcl 8.6 with tcltest | generators, tests |
 | GNU make, rsync | the build |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
+| Python 3.11 with venv, and CACE 2.13 from PyPI | the bandgap's datasheet and its plots |
+| patch | the tests' planted faults |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so those rows are still open.
 
@@ -44,6 +48,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
 | `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, the device table and the sizes of the start-up and power-good, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
 | `xschem/` | the bandgap's schematic and symbol with the script that draws them, the project's xschemrc and the testbenches |
+| `cace/` | the CACE datasheet, its pinned packages, the corner headers' generator, the script that runs CACE and judges its figures, the plots and the summary |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, their inputs in `tests/cases/` and the list of known misses |
 | `doc/` | design notes and the design review table |
