@@ -8,7 +8,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 STAGE = sh .ci/stage
 CONFIGS = signoff/primitives.toml signoff/bandgap.toml
 GENERATORS = $(wildcard lib/*.tcl)
-BANDGAP_CELLS = blocks/bandgap/cells.tcl blocks/bandgap/sizes.tcl
+BANDGAP_CELLS = blocks/bandgap/cells.tcl blocks/bandgap/sizes.tcl blocks/bandgap/support.tcl
 ROLES = blocks/bandgap/roles.tcl
 
 # xschem in batch mode, without X or a home folder. No run listens on the

@@ -19,27 +19,216 @@ Cells of the bandgap
 
 The bandgap's own cells are not typed in. ``blocks/bandgap/cells.tcl`` reads
 the sizes that the gm/ID flow writes into ``blocks/bandgap/sizes.tcl`` and
-derives the parameter sets of res_array_bandgap, res_array_rf, mim_cap_cf,
-mim_cap_cc, mirror_pair_pmos5, mirror_pair_input and mirror_pair_load, which
-``lib/cells.tcl`` lists after its other cells. New sizes therefore redraw these
-cells at the next ``make layout``. How each set is derived is described with
-its generator below.
+the sizes of the start-up, the X preset, the power-good and the filter switch
+in ``blocks/bandgap/support.tcl``, and derives a parameter set for every cell
+that the bandgap places, except the PNP array, which is the default cell
+pnp_array. ``lib/cells.tcl`` lists these sets after its other cells, so new
+sizes redraw the cells at the next ``make layout``. From the sizes come
+res_array_bandgap, res_array_rf, mim_cap_cf, mim_cap_cc, mirror_pair_pmos5,
+mirror_pair_input, mirror_pair_load and mirror_pair_m7, and how each of them
+is derived is described with its generator below. From the support sizes
+come one mirror_pair cell for each size of transistor, the resistor cells
+res_array_rt, res_array_rp, res_array_rxd and res_array_rh, and mim_cap_cd.
 
-The script refuses a sizes file that is missing or garbled or lacks a part or
-key that it needs. It also refuses a mirror device with an odd number of
-fingers, because every device has two units that take half its fingers each,
-mirror devices of one cell that differ in kind, finger width, length or finger
-count, core resistors of differing widths or unit values, and an RF that
-brings units of its own. A set that passes and still lies outside a
-generator's range is refused by that generator's check at build, like any
-other set, and no range was eased for these cells.
+M7 has a cell of its own. It cannot join the load mirror of M10 and M11,
+because mirror_pair draws one finger width for every device of a row, and
+M7's fingers are 10.265 um wide against the load's 10.135 um. Drawn at the
+load's width, M7 would come out 1.3 % narrow. mirror_pair_m7 therefore holds
+M7 alone in two units of 8 fingers (pattern AA), as every core device has two
+units. The level above can place mirror_pair_load and mirror_pair_m7 side by
+side in one substrate ring.
+
+A support transistor is drawn as a mirror_pair cell with one device and the
+pattern A, so its single unit holds all its fingers, and an odd count such as
+MNA1's five is drawn as it is. Transistors that agree in kind, length, stack,
+unit, width, finger count and finger width share one cell, named after the
+first of them in the support sizes. MPA1, MPB1, MPA2 and MPB2, for example,
+are all placed as mirror_pair_mpa1, and MBN2 of the second inverter before
+SF's gate uses mirror_pair_mr1 like MR1, MR2 and MR3, which discharge CD.
+Sizes are compared as numbers, so 4 and 4.0 are one size. MD's 60 um gate is a
+stack of three 20 um gates, since 20 um is the longest gate of the kit's
+models. Every support size lies within the generator's ranges, and no range
+was eased.
+
+Each support resistor is one res_array cell with the width, the unit length
+and the unit count of the support sizes, its units in series from unit 1 and
+one dummy at each end. CD is given as one unit of 34.5 by 34.5 um, 2.401 pF
+by the kit's formula, but mim_cap stops at 30 um a side. mim_cap_cd is
+therefore derived as CF and CC are, in the fewest square units of at most
+30 um, here one row of two units of 24.35 um, within 0.01 % of the value.
+Note that the schematic still draws CD as one unit of 34.5 um.
+
+.. list-table:: Cells of M7 and the support sizes
+   :header-rows: 1
+
+   * - Cell
+     - Parameters
+     - Devices
+     - Area, um2
+   * - mirror_pair_m7
+     - w 10.265, l 12, fingers 8, pattern AA (nfet_01v8)
+     - M7
+     - 4180.1
+   * - mirror_pair_sf
+     - pfet_01v8_lvt, w 1, l 0.35
+     - SF
+     - 65.3
+   * - mirror_pair_mr
+     - pfet_01v8, w 4, l 12
+     - MR
+     - 508.2
+   * - mirror_pair_mt
+     - w 1, l 2
+     - MT
+     - 107.8
+   * - mirror_pair_msu
+     - w 1, l 1
+     - MSU
+     - 81.0
+   * - mirror_pair_mxd
+     - w 10.265, l 12, fingers 4
+     - MXD
+     - 1448.6
+   * - mirror_pair_sx
+     - w 1, l 0.5
+     - SX
+     - 67.5
+   * - mirror_pair_mpt1
+     - pfet_01v8, w 2, l 12
+     - MPT1, MPT2, MHS
+     - 423.9
+   * - mirror_pair_mpa1
+     - pfet_01v8_lvt, w 4, l 4
+     - MPA1, MPB1, MPA2, MPB2
+     - 218.9
+   * - mirror_pair_mna1
+     - w 2, l 8, fingers 5
+     - MNA1, MNB2
+     - 637.0
+   * - mirror_pair_mnb1
+     - w 2, l 8, fingers 6
+     - MNB1, MNA2
+     - 721.5
+   * - mirror_pair_mhd
+     - w 2, l 4
+     - MHD, MHQ, MHT
+     - 179.5
+   * - mirror_pair_mha
+     - w 4, l 4
+     - MHA, MHB
+     - 215.6
+   * - mirror_pair_mhl1
+     - pfet_01v8, w 2, l 4
+     - MHL1, MHL2
+     - 182.6
+   * - mirror_pair_mhp
+     - pfet_01v8, w 2, l 0.5
+     - MHP
+     - 77.0
+   * - mirror_pair_mhn
+     - w 0.42, l 2
+     - MHN
+     - 100.8
+   * - mirror_pair_md
+     - pfet_01v8, w 1, l 20, stack 3
+     - MD
+     - 970.3
+   * - mirror_pair_mr1
+     - w 0.42, l 0.5
+     - MR1, MR2, MR3, MBN2
+     - 63.2
+   * - mirror_pair_mbp1
+     - pfet_01v8, w 0.84, l 1
+     - MBP1
+     - 81.5
+   * - mirror_pair_mbn1
+     - w 0.42, l 1
+     - MBN1
+     - 75.7
+   * - mirror_pair_mbp2
+     - pfet_01v8, w 0.84, l 0.5
+     - MBP2
+     - 68.1
+   * - res_array_rt
+     - width 0.35, length 182, units 5
+     - RT
+     - 1435.4
+   * - res_array_rp
+     - width 0.35, length 184, units 7
+     - RP
+     - 1768.3
+   * - res_array_rxd
+     - width 0.35, length 9.8, units 1
+     - RXD
+     - 73.1
+   * - res_array_rh
+     - width 0.35, length 107, units 2
+     - RH
+     - 582.1
+   * - mim_cap_cd
+     - w 24.35, l 24.35, 1 row, 2 columns
+     - CD
+     - 1631.1
+
+Every support mirror cell has one device, the pattern A and a common source,
+and one finger unless the table gives more. A device without a kind in the
+table is an nfet_01v8. mirror_pair_sf has the parameters of the fixed cell
+mirror_pair_switch. The areas are from the run on the support cells named in
+the section Sign-off.
+
+Placement
+~~~~~~~~~
+
+``bandgap::cells::placement`` tells the layout where every device of
+``blocks/bandgap/topology.tcl`` is drawn. It returns a dict from each device,
+in the order of the topology, to its cell and to the cell's port for each of
+the device's terminals, and for a mirror cell also to the device's letter in
+the pattern. A shared cell is placed once for every device that names it.
+For example:
+
+.. code-block:: tcl
+
+   M1  {cell mirror_pair_pmos5 letter A ports {d D1 g G s S1 b B}}
+   RS1 {cell res_array_bandgap ports {p RS1A m RS1B b SUB}}
+   Q8  {cell pnp_array ports {c C b B e E8}}
+   MHQ {cell mirror_pair_mhd letter A ports {d D1 g G s S b B}}
+
+The terminals are those of the topology: d, g, s and b of a transistor, p, m
+and b of a resistor, top and bottom of a capacitor, and c, b and e of a PNP.
+A resistor's p end is its A port, where its series chain starts. Q1, Q8 and
+Q3 are the emitters E1, E8 and E3 of pnp_array. The procedure takes the
+paths of the sizes, the support sizes and the topology, and each defaults to
+the file in ``blocks/bandgap/``.
+
+The placement is refused for a topology that names a device twice, a device
+that has no cell, a sized device that the topology leaves out, and a device
+whose type or terminals differ from those of its cell. It is also refused
+for a PNP whose unit count in the sizes differs from the units that
+pnp_array draws on its emitter, one for Q1 and Q3 and eight for Q8.
+
+Refusals and tests
+~~~~~~~~~~~~~~~~~~
+
+The script refuses a sizes or support file that is missing or garbled or
+lacks a part or key that it needs. It also refuses a core mirror device with
+an odd number of fingers, because every core device has two units that take
+half its fingers each, mirror devices of one cell that differ in kind,
+finger width, length or finger count, any transistor whose W or l disagrees
+with its fingers and stack, core resistors of differing widths or unit
+values, and an RF that brings units of its own. A set that passes and still
+lies outside a generator's range is refused by that generator's check at
+build, like any other set, and no range was eased for these cells.
 
 ``tests/bandgap_cells_test.tcl`` compares the built netlists in
-``build/cells/`` with the sizes: each device's total W, gate length and
-finger count, each resistor's value from its units' w and l by the kit's model
-within 0.2 %, and each capacitor by the kit's formula within 0.5 %. A copy of
-the sizes under ``build/tests/`` with one value changed must fail the
-comparison, and every refusal above has its case.
+``build/cells/`` with both sizes files: each transistor's total W, gate
+length and finger count in the cell that the placement gives it, each
+resistor's value from its units' w and l by the kit's model within 0.2 %,
+and each capacitor by the kit's formula within 0.5 %. A copy of the sizes or
+the support sizes under ``build/tests/`` with one value changed must fail
+the comparison, also for a device whose cell is shared, and every refusal
+above has its case. The test also requires that the placement names every
+device of the topology exactly once with ports that the built cell has, and
+a placement with a device left out or named twice must fail that check.
 
 Common-centroid PNP array
 -------------------------
@@ -330,12 +519,14 @@ generator refuses it like any other device it does not know.
      - an nfet_01v8 pair with 40 um gates
      - 2293.5
 
-The cells mirror_pair_pmos5, mirror_pair_input and mirror_pair_load follow
-the sizes. Every device of the sizes has an even finger count, and each
-pattern gives a device two units, so a unit holds half the device's fingers,
-with ``w`` the finger width and ``l`` the gate length of the sizes. The
-parameters above are those of the sizes at the time of writing, and the
-areas are from the sign-off run on them named in the section Sign-off.
+The cells mirror_pair_pmos5, mirror_pair_input, mirror_pair_load and
+mirror_pair_m7 follow the sizes. Every device of the sizes has an even finger
+count, and each pattern gives a device two units, so a unit holds half the
+device's fingers, with ``w`` the finger width and ``l`` the gate length of the
+sizes. The parameters above are those of the sizes at the time of writing, and
+the areas are from the sign-off run on them named in the section Sign-off.
+mirror_pair_m7 is listed with the support cells in the section Cells of the
+bandgap.
 
 The PMOS array puts the diode M8 in the middle, then M2, M3, M1 and M9
 outwards, in the order of how far each device's error moves VREF. At the
@@ -1310,6 +1501,34 @@ areas and the extracted wiring of those three cells in this document are
 from that run's ``report.json``. CF's bench figure of 37.63 pF is from
 ``signoff sim`` on a scratch copy of the bench that names mim_cap_cf, run
 after it at tt.
+
+Run on the support cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+When mirror_pair_m7 and the cells of the support sizes came in, we ran
+``make layout`` and ``signoff run signoff/primitives.toml`` in the work tree
+on 2026-12-25 from 22:44 to 22:46 UTC, on four cores, with signoff 1.6c. The
+list had 55 cells, 26 of them new.
+
+.. list-table:: Checks with the support cells
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - all 55 cells clean, the 26 new ones among them
+   * - lvs
+     - the 49 cells with devices match; the six rings are open as above, and
+       ``make rings`` passes on all six
+   * - pex
+     - all 55 cells extracted, with "c" parasitics
+   * - spec
+     - every row met (13 of 13)
+
+The areas of the new cells are from that run's ``report.json``. Because lvs
+does not compare resistor bodies, we read the extracted netlists of the four
+support resistors, and every segment there has the ``l`` of the support
+sizes, dummies included.
 
 Range sweeps
 ~~~~~~~~~~~~

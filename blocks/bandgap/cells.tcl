@@ -1,4 +1,4 @@
-# Parameter sets of the bandgap's primitive cells, derived from sizes.tcl
+# Parameter sets of the bandgap's primitive cells, derived from sizes.tcl and support.tcl
 
 namespace eval bandgap::cells {
     variable here [file dirname [file normalize [info script]]]
@@ -9,8 +9,16 @@ namespace eval bandgap::cells {
         mirror_pair_pmos5 {devices {M1 M2 M3 M8 M9} pattern EACBDDBCAE gate shared source separate}
         mirror_pair_input {devices {M5 M6} pattern ABBA gate split source common}
         mirror_pair_load  {devices {M10 M11} pattern ABBA gate shared source separate}
+        mirror_pair_m7    {devices {M7} pattern AA gate shared source common}
     }
     variable device_keys {kind l stack unit w fingers finger_w}
+
+    # the schematic's PNPs and their emitters in pnp_array
+    variable pnps {Q1 E1 Q8 E8 Q3 E3}
+    variable pnp_cell pnp_array
+
+    # generator of each device type of topology.tcl
+    variable generators {mos mirror_pair res res_array cap mim_cap pnp pnp_array}
 
     # core resistors and RF
     variable dummies 2
@@ -30,14 +38,14 @@ namespace eval bandgap::cells {
 
 # The loop variable lives in the namespace, so that a caller's own global
 # variables are left alone
-foreach bandgap::cells::file {common res_array mirror_pair mim_cap} {
+foreach bandgap::cells::file {common res_array mirror_pair mim_cap pnp_array} {
     source [file join $bandgap::cells::lib $bandgap::cells::file.tcl]
 }
 
 # reading sizes.tcl
 
-# The dict of a sizes file, read after its comment lines
-proc bandgap::cells::sizes {path} {
+# A Tcl dict file read after its comment lines
+proc bandgap::cells::read_dict {path} {
     if {[catch {open $path} channel]} {
         error "bandgap cells: $path cannot be read"
     }
@@ -49,10 +57,16 @@ proc bandgap::cells::sizes {path} {
             lappend lines $line
         }
     }
-    set sizes [join $lines \n]
-    if {[catch {dict size $sizes}]} {
+    set text [join $lines \n]
+    if {[catch {dict size $text}]} {
         error "bandgap cells: $path is not a Tcl dict after its comment lines"
     }
+    return $text
+}
+
+# The dict of a sizes file, sizes.tcl or support.tcl
+proc bandgap::cells::sizes {path} {
+    set sizes [bandgap::cells::read_dict $path]
     foreach section {devices resistors capacitors} {
         if {![dict exists $sizes $section]} {
             error "bandgap cells: $path has no section '$section'"
@@ -97,9 +111,10 @@ proc bandgap::cells::value {sizes section part key {kind real}} {
     return $value
 }
 
-# One device as {kind l stack unit w fingers finger_w}, checked for its even
-# finger count and for W and l that agree with its fingers and stack
-proc bandgap::cells::device {sizes name} {
+# One device as {kind l stack unit w fingers finger_w}, checked for W and l
+# that agree with its fingers and stack, and unless split is false for an
+# even finger count
+proc bandgap::cells::device {sizes name {split true}} {
     variable device_keys
     set device {}
     foreach key $device_keys {
@@ -109,7 +124,7 @@ proc bandgap::cells::device {sizes name} {
         dict set device $key [bandgap::cells::value $sizes devices $name $key $kind]
     }
     dict with device {
-        if {$fingers % 2} {
+        if {$split && $fingers % 2} {
             error "bandgap cells: $name has $fingers fingers, an odd count, so they cannot be split between its two units"
         }
         if {abs($w - $fingers * $finger_w) > 1e-4 * $w} {
@@ -323,14 +338,7 @@ proc bandgap::cells::mim_farads {side} {
     return [expr {$mim_density * ($side + $mim_edge) ** 2}]
 }
 
-# Square units in a near-square array: the fewest units of at most the
-# largest side, rounded up to fill rows x columns with columns equal to rows
-# or one more
 proc bandgap::cells::capacitor {sizes name} {
-    variable largest_mim
-    variable mim_density
-    variable mim_edge
-    variable mim_tolerance
     if {![dict exists $sizes capacitors $name]} {
         error "bandgap cells: capacitors has no $name"
     }
@@ -338,6 +346,28 @@ proc bandgap::cells::capacitor {sizes name} {
     if {![string is double -strict $value] || $value <= 0} {
         error "bandgap cells: capacitor $name must be a number of farads above 0, not '$value'"
     }
+    return [bandgap::cells::mim_array $name $value]
+}
+
+# A capacitor of support.tcl, given as count units of w x l, at the kit's value
+proc bandgap::cells::support_capacitor {support name} {
+    variable mim_density
+    variable mim_edge
+    set w [bandgap::cells::value $support capacitors $name w]
+    set l [bandgap::cells::value $support capacitors $name l]
+    set count [bandgap::cells::value $support capacitors $name count int]
+    set value [expr {$count * $mim_density * ($w + $mim_edge) * ($l + $mim_edge)}]
+    return [bandgap::cells::mim_array $name $value]
+}
+
+# Square units in a near-square array: the fewest units of at most the
+# largest side, rounded up to fill rows x columns with columns equal to rows
+# or one more
+proc bandgap::cells::mim_array {name value} {
+    variable largest_mim
+    variable mim_density
+    variable mim_edge
+    variable mim_tolerance
     set fewest [expr {int(ceil($value / [bandgap::cells::mim_farads $largest_mim] - 1e-9))}]
     set columns [expr {int(ceil(sqrt($fewest) - 1e-9))}]
     set rows [expr {int(ceil(double($fewest) / $columns - 1e-9))}]
@@ -351,29 +381,157 @@ proc bandgap::cells::capacitor {sizes name} {
     return [list mim_cap [list w $side l $side rows $rows columns $columns]]
 }
 
+# support devices and resistors
+
+# Support devices of one size share a cell, named after the first of them in
+# support.tcl, as {cell set names}. Each is one unit of all its fingers, so
+# an odd finger count is drawn as it is.
+proc bandgap::cells::switches {support} {
+    set groups {}
+    foreach name [dict keys [dict get $support devices]] {
+        set device [bandgap::cells::device $support $name false]
+        set found ""
+        foreach {cell group} $groups {
+            if {[bandgap::cells::same_size [dict get $group size] $device]} {
+                set found $cell
+                break
+            }
+        }
+        if {$found eq ""} {
+            dict set groups mirror_pair_[string tolower $name] [dict create size $device names [list $name]]
+        } else {
+            dict with groups $found {
+                lappend names $name
+            }
+        }
+    }
+
+    set switches {}
+    dict for {cell group} $groups {
+        dict with group {}
+        lappend switches $cell [list mirror_pair [list \
+            device [dict get $size kind] w [dict get $size finger_w] l [dict get $size unit] \
+            stack [dict get $size stack] fingers [dict get $size fingers] \
+            devices 1 pattern A source common]] $names
+    }
+    return $switches
+}
+
+proc bandgap::cells::same_size {first second} {
+    variable device_keys
+    foreach key $device_keys {
+        set a [dict get $first $key]
+        set b [dict get $second $key]
+        if {$key eq "kind" ? $a ne $b : $a != $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A resistor of support.tcl as its units in series
+proc bandgap::cells::support_resistor {support name} {
+    set width [bandgap::cells::value $support resistors $name width]
+    set length [bandgap::cells::value $support resistors $name length]
+    set units [bandgap::cells::value $support resistors $name units int]
+    set numbers {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend numbers $unit
+    }
+    return [list res_array [list width $width length $length units $units \
+        resistors [list $name series [bandgap::cells::ranges $numbers]] matched {}]]
+}
+
 # every set
 
-# The bandgap's cells as {cell generator parameters} triples, with the
-# parameters that differ from the generator's defaults
-proc bandgap::cells::sets {{path ""}} {
-    variable here
+# Ports of each device of a mirror cell, by its terminals in topology.tcl
+proc bandgap::cells::mirror_places {set names} {
+    lassign $set generator params
+    set params [dict merge [mirror_pair::defaults] $params]
+    set letters [mirror_pair::letters [llength $names]]
+    set places {}
+    set index 0
+    foreach name $names {
+        set letter [lindex $letters $index]
+        incr index
+        dict set places $name [list letter $letter ports [list d D$index \
+            g [mirror_pair::gate_net $params $index] s [mirror_pair::source_net $params $index] b B]]
+    }
+    return $places
+}
+
+proc bandgap::cells::resistor_place {name} {
+    return [list ports [list p ${name}A m ${name}B b SUB]]
+}
+
+# Every derived cell as {cell generator parameters places}, places being a
+# dict of each device that the cell draws to its letter and ports
+proc bandgap::cells::derive {path support_path} {
     variable mirrors
+    set sizes [bandgap::cells::sizes $path]
+    set support [bandgap::cells::sizes $support_path]
+    set derived {}
+
+    # core and RF
+    set units [lindex [bandgap::cells::core $sizes] 0]
+    set places {}
+    foreach name [dict keys $units] {
+        dict set places $name [bandgap::cells::resistor_place $name]
+    }
+    lappend derived res_array_bandgap {*}[bandgap::cells::resistor_array $sizes] $places
+    lappend derived res_array_rf {*}[bandgap::cells::rf_array $sizes] [dict create RF [bandgap::cells::resistor_place RF]]
+    foreach name {CC CF} {
+        lappend derived mim_cap_[string tolower $name] {*}[bandgap::cells::capacitor $sizes $name] \
+            [dict create $name {ports {top TOP bottom BOT}}]
+    }
+    foreach cell [dict keys $mirrors] {
+        set set [bandgap::cells::mirror $sizes $cell]
+        lappend derived $cell {*}$set [bandgap::cells::mirror_places $set [dict get $mirrors $cell devices]]
+    }
+
+    # support
+    foreach {cell set names} [bandgap::cells::switches $support] {
+        set places {}
+        foreach name $names {
+            set places [dict merge $places [bandgap::cells::mirror_places $set [list $name]]]
+        }
+        lappend derived $cell {*}$set $places
+    }
+    foreach name [dict keys [dict get $support resistors]] {
+        lappend derived res_array_[string tolower $name] {*}[bandgap::cells::support_resistor $support $name] \
+            [dict create $name [bandgap::cells::resistor_place $name]]
+    }
+    foreach name [dict keys [dict get $support capacitors]] {
+        lappend derived mim_cap_[string tolower $name] {*}[bandgap::cells::support_capacitor $support $name] \
+            [dict create $name {ports {top TOP bottom BOT}}]
+    }
+
+    set cells {}
+    foreach {cell generator params places} $derived {
+        if {$cell in $cells} {
+            error "bandgap cells: two sets are named $cell"
+        }
+        lappend cells $cell
+    }
+    return $derived
+}
+
+proc bandgap::cells::paths {path support_path} {
+    variable here
     if {$path eq ""} {
         set path [file join $here sizes.tcl]
     }
-    set sizes [bandgap::cells::sizes $path]
-    set derived [list \
-        res_array_bandgap [bandgap::cells::resistor_array $sizes] \
-        res_array_rf [bandgap::cells::rf_array $sizes] \
-        mim_cap_cc [bandgap::cells::capacitor $sizes CC] \
-        mim_cap_cf [bandgap::cells::capacitor $sizes CF]]
-    foreach cell [dict keys $mirrors] {
-        lappend derived $cell [bandgap::cells::mirror $sizes $cell]
+    if {$support_path eq ""} {
+        set support_path [file join $here support.tcl]
     }
+    return [list $path $support_path]
+}
 
+# The bandgap's cells as {cell generator parameters} triples, with the
+# parameters that differ from the generator's defaults
+proc bandgap::cells::sets {{path ""} {support_path ""}} {
     set sets {}
-    foreach {cell set} $derived {
-        lassign $set generator params
+    foreach {cell generator params places} [bandgap::cells::derive {*}[bandgap::cells::paths $path $support_path]] {
         set defaults [${generator}::defaults]
         dict for {key value} $params {
             if {[dict exists $defaults $key] && [dict get $defaults $key] eq $value} {
@@ -383,4 +541,95 @@ proc bandgap::cells::sets {{path ""}} {
         lappend sets $cell $generator $params
     }
     return $sets
+}
+
+# placement
+
+# PNP units of a device, single or ratio
+proc bandgap::cells::pnp_units {sizes name option} {
+    foreach key {units ratio} {
+        if {![dict exists $sizes pnp $key]} {
+            error "bandgap cells: pnp of the sizes has no '$key'"
+        }
+        set $key [dict get $sizes pnp $key]
+        if {![string is entier -strict [set $key]] || [set $key] < 1} {
+            error "bandgap cells: $key of pnp must be a whole number above 0, not '[set $key]'"
+        }
+    }
+    switch -- $option {
+        single { return $units }
+        ratio { return [expr {$units * $ratio}] }
+    }
+    error "bandgap cells: PNP $name must be 'single' or 'ratio', not '$option'"
+}
+
+# Each device of topology.tcl, in its order, to its cell and the cell's port
+# of each of its terminals, and to its letter in a mirror cell:
+#   M1 {cell mirror_pair_pmos5 letter A ports {d D1 g G s S1 b B}}
+# A cell shared by devices of one size is placed once for each of them.
+proc bandgap::cells::placement {{path ""} {support_path ""} {topology_path ""}} {
+    variable here
+    variable pnps
+    variable pnp_cell
+    variable generators
+    if {$topology_path eq ""} {
+        set topology_path [file join $here topology.tcl]
+    }
+    lassign [bandgap::cells::paths $path $support_path] path support_path
+    set sizes [bandgap::cells::sizes $path]
+    set topology [bandgap::cells::read_dict $topology_path]
+    if {![dict exists $topology devices]} {
+        error "bandgap cells: $topology_path has no section 'devices'"
+    }
+    set devices [dict get $topology devices]
+    if {[catch {llength $devices} count] || $count % 2} {
+        error "bandgap cells: section 'devices' of $topology_path is not a Tcl dict"
+    }
+
+    # where each device is drawn
+    set found {}
+    foreach {cell generator params places} [bandgap::cells::derive $path $support_path] {
+        dict for {name place} $places {
+            dict set found $name [list $generator [dict merge [list cell $cell] $place]]
+        }
+    }
+    set units [pnp_array::unit_nets [pnp_array::defaults]]
+    foreach {name emitter} $pnps {
+        set drawn [llength [lsearch -all -exact [dict values $units] $emitter]]
+        dict set found $name [list pnp_array [list cell $pnp_cell ports [list c C b B e $emitter]] $drawn]
+    }
+
+    set placement {}
+    foreach {name entry} $devices {
+        if {[dict exists $placement $name]} {
+            error "bandgap cells: $topology_path names $name twice"
+        }
+        if {![dict exists $found $name]} {
+            error "bandgap cells: $name of $topology_path has no cell"
+        }
+        lassign $entry type nets option
+        lassign [dict get $found $name] generator place drawn
+        if {![dict exists $generators $type] || [dict get $generators $type] ne $generator} {
+            error "bandgap cells: $name of $topology_path is a $type, but its cell [dict get $place cell] is a $generator"
+        }
+        if {[catch {lsort [dict keys $nets]} terminals] || $terminals ne [lsort [dict keys [dict get $place ports]]]} {
+            error "bandgap cells: $name of $topology_path has terminals '$nets', but its cell gives [join [dict keys [dict get $place ports]] {, }]"
+        }
+
+        # pnp_array draws one ratio only
+        if {$type eq "pnp"} {
+            set want [bandgap::cells::pnp_units $sizes $name $option]
+            if {$drawn != $want} {
+                error "bandgap cells: $name needs $want PNP units, but $pnp_cell draws $drawn on [dict get $place ports e]"
+            }
+        }
+        dict set placement $name $place
+    }
+
+    dict for {name value} $found {
+        if {![dict exists $placement $name]} {
+            error "bandgap cells: $name has a cell, but $topology_path does not name it"
+        }
+    }
+    return $placement
 }
