@@ -18,7 +18,7 @@ XSCHEM_BATCH = set bespice_listen_port {}
 TESTBENCH_DIR = xschem
 TESTBENCHES = $(patsubst $(TESTBENCH_DIR)/%.sch,build/xschem/%.spice,$(wildcard $(TESTBENCH_DIR)/tb_*.sch))
 
-.PHONY: all layout netlist gmid sizes schematic draw rings signoff crossings venv datasheet test lock clean
+.PHONY: all layout bandgap-layout netlist gmid sizes schematic draw rings signoff crossings venv datasheet test lock clean
 
 all: signoff
 
@@ -28,6 +28,12 @@ layout netlist: build/cells/built
 build/cells/built: $(GENERATORS) $(BANDGAP_CELLS)
 	$(STAGE) layout $(MAGIC) lib/build.tcl
 	touch $@
+
+# the bandgap's top cell from the primitive cells, beside them in build/cells
+bandgap-layout: build/cells/bandgap.mag
+
+build/cells/bandgap.mag: build/cells/built blocks/bandgap/layout.tcl blocks/bandgap/topology.tcl
+	$(STAGE) bandgap-layout $(MAGIC) blocks/bandgap/layout.tcl
 
 # device, PNP and core tables of the gm/ID flow, spread over the cores
 gmid: build/gmid/built
@@ -60,7 +66,7 @@ draw:
 rings: build/cells/built
 	$(STAGE) rings $(MAGIC) checks/ring_lvs_run.tcl
 
-signoff: build/cells/built rings schematic
+signoff: build/cells/built build/cells/bandgap.mag rings schematic
 	for config in $(CONFIGS); do \
 	    $(STAGE) signoff:$$config signoff run $$config || exit 1; \
 	done

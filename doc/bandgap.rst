@@ -12,8 +12,9 @@ and a power-good opens it once VA - VB and M3's headroom have held for a
 delay. At tt, 27 C, VREF is 1.2273 V and the block takes 16.4 uA. The
 schematic and its benches are described in the bandgap schematic note.
 
-This datasheet gives figures of the schematic. The layout, and with it
-the extracted figures and the area, come later.
+The figures in the table below are of the schematic. The layout, signed
+off on its extracted netlist, is described in its own section, with the
+extracted figures.
 
 Ports
 -----
@@ -196,6 +197,67 @@ noise would be missing from VREF. The PNP's flicker term is the kit
 model's own (KF near 5e-11), and it dominates the core's noise. At VREF
 the filter's pole near 37 Hz leaves the lowest decades of that flicker,
 and the worst corner is sf at -40 C, where the PNP's beta is lowest.
+
+Layout
+------
+
+.. figure:: img/bandgap_layout.png
+
+   The bandgap's top cell, drawn by KLayout from ``build/bandgap/bandgap.gds``
+   with ``doc/img/bandgap_layout.py``; the image is generated.
+
+``blocks/bandgap/layout.tcl`` draws the top cell ``bandgap`` in Magic from
+our own primitive cells only, with the parameter sets that
+``blocks/bandgap/cells.tcl`` derives from the sizes. ``make bandgap-layout``
+writes ``build/cells/bandgap.mag``, beside the primitive cells, and
+``build/bandgap/bandgap.gds``. A cell that holds several devices (the PMOS
+mirror array, the input pair, the NMOS load, the core resistor array and
+the PNP array) is placed once. A cell of one device is placed once for each
+device of that size, named after the device.
+
+The cells stand in two rows about one routing channel. The top row holds
+the PMOS devices and the capacitors, the bottom row the resistors, the PNP
+array and the NMOS devices, so that every port reaches the channel from its
+own side. From left to right the bottom row holds RF, the core resistor
+array with its end dummies, the PNP array in its substrate ring, the NMOS
+load and M7 together in one substrate ring, then the start-up and
+power-good devices and their resistors. The top row holds the PMOS mirror
+array and the lvt input pair, each in its own n-well ring (the input pair's
+on its common source, tail), the PMOS support devices, and CC, CF and CD.
+The capacitors stand beside the arrays, not over them: every array's ports
+leave upward or downward on metal 3, and a capacitor on metal 3 and 4 over
+an array would leave those wires no room.
+
+Every port is read from its cell's own label and the wire under it, so a
+resized cell still connects. A port leaves on metal 3, straight where it
+lies clear of the cell's other ports, and otherwise along its own track to
+a column beside the cell. The columns are ordered so that no column crosses
+another port's track. In the channel every net runs on metal 4. The nets
+are packed onto the channel's tracks from the left, and where a column from
+the top row and one from the bottom row share an x, the top one's net runs
+above. VDD and VSS run there as 3 um metal 4 rails. VDD, VSS, VREF and
+VCORE are labelled as ports on their rails, and every other net is named
+on its own. The substrate taps of the PNP's collector, the resistors and
+the substrate rings reach VSS through the substrate and the NMOS devices'
+wired taps.
+
+The wiring is plain, and the matching rests on the cells. R1 and R2 are
+one array, and each PMOS source reaches its own RS on a net of its own.
+The channel does not route pairs of nets alike, so A and B reach the input
+pair along different paths, and that stays open.
+
+The block measures about 2110 by 410 um, 0.858 mm2 (``bandgap.area_um2``
+= 857,790 um2 in signoff's run). The cells themselves take 0.130 mm2: RF
+26,000 um2, CC 24,600, the PMOS array 21,000, the core resistor array
+14,400, CF 11,500, the input pair 7,000, the NMOS load and M7 8,700, and the
+start-up and power-good cells 12,200 together. The rows are as long as the
+PMOS array and the tall cells (RF, CC) set the rows' heights, so most of
+the block is empty. The stretch row of 40,000 um2 is below the cells'
+own area at these sizes.
+
+The top cell passes signoff's DRC (the kit's full deck), its LVS against
+the xschem schematic and its extraction. The schematic draws CD in the two
+24.35 um units of its cell, so that the two compare like with like.
 
 Corner crossings
 ----------------

@@ -56,7 +56,8 @@ one dummy at each end. CD is given as one unit of 34.5 by 34.5 um, 2.401 pF
 by the kit's formula, but mim_cap stops at 30 um a side. mim_cap_cd is
 therefore derived as CF and CC are, in the fewest square units of at most
 30 um, here one row of two units of 24.35 um, within 0.01 % of the value.
-Note that the schematic still draws CD as one unit of 34.5 um.
+The schematic draws CD in the same two units, so that LVS of the bandgap
+compares like with like.
 
 .. list-table:: Cells of M7 and the support sizes
    :header-rows: 1

@@ -703,6 +703,20 @@ proc res_array::draw {params} {
     sub_ring::paint_ring {*}$inner $ring_width
     lassign $outer ox0 oy0 ox1 oy1
 
+    # Inner nets are named too, so that a bench can set or probe a node
+    # between two units in the extracted netlist
+    set ports [res_array::ports $params]
+    foreach end {bottom top} {
+        dict for {net place} [dict get $tracks $end] {
+            if {$net ni $ports} {
+                lassign $place track left right
+                lassign [dict get $track_y $end $track] y0 y1
+                pohaku::area $left $y0 [expr {$left + ($y1 - $y0)}] $y1
+                label $net FreeSans 0.3um 0 0 0 c metal2
+            }
+        }
+    }
+
     # ports on their tracks, SUB on the ring
     set index 0
     foreach port [res_array::ports $params] {

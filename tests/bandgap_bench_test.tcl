@@ -178,9 +178,8 @@ expect_true swapped/says_no_regulation {[string match "*does not regulate*" $out
 # stand-ins with a set branch current and set VA - VB and VREF - VCORE
 
 # R1's units carry the current, so the bench's figure is that current in uA.
-# The four devices are those whose VDSsat the op bench reads.
 proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""} {startup 0}} {
-    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ir1 VSS b dc ${current}u"]
+    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ve3 e3 VSS dc 0.65" "ir1 VSS b dc ${current}u"]
     set from b
     set index 0
     foreach unit $::r1 {
@@ -192,12 +191,7 @@ proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""} {startup 0}} {
     set source [expr {$offset eq "" ? "vab a a_int dc $va_vb" : "bab a a_int v = $offset"}]
     lappend lines "ea a_int VSS b VSS 1" $source \
         "vcore VCORE VSS dc 1.2" "vref VREF VCORE dc $vref_vcore" \
-        "vtail tail VSS dc 1.2" "vy y VSS dc 0.6" "vg g VSS dc 0.65" "vs9 s9 VSS dc 1.75" \
-        "vs3 s3 VSS dc 1.75" "vs7 s7 VSS dc 0.05" "vp p VSS dc $startup" \
-        "xm5 y a tail tail sky130_fd_pr__pfet_01v8_lvt w=9 l=16" \
-        "xm9 tail g s9 VDD sky130_fd_pr__pfet_01v8 w=10 l=12" \
-        "xm3 VCORE g s3 VDD sky130_fd_pr__pfet_01v8 w=10 l=12" \
-        "xm7 g a s7 VSS sky130_fd_pr__nfet_01v8 w=10 l=12" ".ends bandgap"
+        "vp p VSS dc $startup" ".ends bandgap"
     return $lines
 }
 

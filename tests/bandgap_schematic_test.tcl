@@ -338,7 +338,6 @@ proc schematic_check::pnp {name nets option sizes own} {
 
 proc schematic_check::capacitor {name nets sizes support own} {
     variable capacitor_tolerance
-    variable length_tolerance
     dict with nets {}
     if {[dict keys $own] ne [list X$name]} {
         error "$name is drawn as [dict keys $own], not X$name"
@@ -358,10 +357,12 @@ proc schematic_check::capacitor {name nets sizes support own} {
             error [format "%s is %.6g F, %.3f %% off %s F" $name $farads [expr {100 * ($farads / $value - 1)}] $value]
         }
     } elseif {[dict exists $support capacitors $name]} {
+        # drawn in the units that its cell splits it into, so held to its value
         set entry [dict get $support capacitors $name]
-        if {abs($w - [dict get $entry w]) > $length_tolerance || abs($l - [dict get $entry l]) > $length_tolerance
-                || $count != [dict get $entry count]} {
-            error "$name is $count x $w x $l um, not [dict get $entry count] x [dict get $entry w] x [dict get $entry l] um"
+        set value [schematic_check::capacitance [dict get $entry w] [dict get $entry l] [dict get $entry count]]
+        if {abs($farads - $value) > $capacitor_tolerance * $value} {
+            error [format "%s is %.6g F, %.3f %% off %d x %s x %s um" $name $farads [expr {100 * ($farads / $value - 1)}] \
+                [dict get $entry count] [dict get $entry w] [dict get $entry l]]
         }
     } else {
         error "$name has no size in sizes.tcl or support.tcl"
@@ -558,7 +559,7 @@ foreach {case edits pattern} {
     rf_unit       {{^XRF_148 .*\n} {} {^(XRF_147 RF_146) RF_147 } {\1 VREF }}   "*RF has 147 units, not 148*"
     mf_off        {{^(XCC .* MF=)25 m=25} {\124 m=24}}                          "*CC is * F, -4.0* % off 4.436e-11 F*"
     mf_alone      {{^(XCF .* MF=)12 } {\113 }}                                  "*XCF has mf=13 and m=12*"
-    support_cap   {{^(XCD .* W=)34\.5 } {\134.505 }}                           "*CD is 1 x 34.505 x 34.5 um, not 1 x 34.5 x 34.5 um*"
+    support_cap   {{^(XCD .* W=)24\.350 } {\124.500 }}                          "*CD is * F, 0.6* % off 1 x 34.5 x 34.5 um*"
     pnp_units     {{^(XQ8 .* m=)8 mult=8} {\17 mult=7}}                        "*XQ8 has 7 units, not 8*"
     missing       {{^XMBN2 .*\n} {}}                                            "*MBN2 of topology.tcl is not in the netlist*"
     extra         {{^(\.ends)} {XEXTRA a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1 m=1\n\1}} "*XEXTRA is no device of topology.tcl*"
@@ -597,7 +598,7 @@ foreach {case path keys value pattern} [list \
     ratio      $sizes_file   {pnp ratio} 7 "*XQ8 has 8 units, not 7*" \
     rt_units   $support_file {resistors RT units} 6 "*RT has 5 units, not 6*" \
     mt_fingers $support_file {devices MT fingers} 2 "*XMT has 1 fingers, not 2*" \
-    cd_count   $support_file {capacitors CD count} 2 "*CD is 1 x 34.5 x 34.5 um, not 2 x 34.5 x 34.5 um*" \
+    cd_count   $support_file {capacitors CD count} 2 "*CD is * F, -50.0* % off 2 x 34.5 x 34.5 um*" \
 ] {
     set copy [sizes_copy sizes_$case $path $keys $value]
     if {$path eq $sizes_file} {

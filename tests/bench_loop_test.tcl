@@ -132,7 +132,8 @@ proc stand_ins {name {temperature ""} {skip {}}} {
 # Three stages around g: M1 from g into R and C at n1, M5 a flat inverter of
 # gain 1, and M7 into g, where the diode M8 of 10 uS and CG make the second
 # pole. T0 = gain. M2 feeds R1's four units with ibranch uA, and A follows
-# B, so that the operating point reads as true, with the start-up's P low.
+# B, so that the operating point reads as true, with the start-up's P low
+# and E3 0.2 V under VCORE, as Q3's emitter sits under a started VCORE.
 proc synthetic {gain p1 p2 {ibranch 3.03}} {
     set r 100e3
     return [list "* stand-in bandgap" ".subckt bandgap VDD VSS VREF VCORE" \
@@ -147,7 +148,7 @@ proc synthetic {gain p1 p2 {ibranch 3.03}} {
         "XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.66" \
         "XR1_4 R1_3 e8 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.66" \
         "RE8 e8 VSS 20k" "EA a VSS b VSS 1" "RCORE VCORE VSS 100k" "RREF VREF VSS 100k" \
-        "RP p VSS 1k" ".ends bandgap"]
+        "RP p VSS 1k" "VE3 e3 VSS dc -0.2" ".ends bandgap"]
 }
 
 proc loop_run {case netlist header args} {

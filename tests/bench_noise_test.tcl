@@ -225,9 +225,10 @@ proc bench {case netlist {variables {}}} {
 # A stand-in whose VCORE is the node of R1's units, fed with a set current,
 # and whose VREF hangs from it through 1 MOhm onto the testbench's 1 pF. The
 # kit's units give no noise, so VCORE is 4kT R1 of their plain copy alone.
-# P sits low, as the operating point's judge expects of a started core.
+# P sits low and Q3's emitter E3 well below VCORE, as the operating point's
+# judge expects of a started core.
 proc stand_in {current} {
-    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ir1 VSS b dc ${current}u"]
+    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ve3 e3 VSS dc 0.3" "ir1 VSS b dc ${current}u"]
     set from b
     for {set index 1} {$index <= 4} {incr index} {
         set to [expr {$index == 4 ? "e8" : "r1_$index"}]

@@ -42,6 +42,7 @@ set files [list \
     tests/gmid_loop_test.tcl tclsh \
     tests/gmid_tempco_test.tcl tclsh \
     tests/gmid_sized_core_test.tcl tclsh \
+    tests/bandgap_layout_test.tcl tclsh \
     tests/cace_test.tcl tclsh \
     tests/datasheet_plots_test.tcl tclsh \
 ]

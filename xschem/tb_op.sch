@@ -64,12 +64,6 @@ let vref_v = v(vref)
 let idd_ua = -i(vdd) * 1e6
 print vref_v idd_ua
 
-* VDS - VDSsat of the devices with the least headroom
-let m5_margin_v = v(xdut.tail) - v(xdut.y) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m9_margin_v = v(xdut.s9) - v(xdut.tail) - abs(@m.xdut.xm9.msky130_fd_pr__pfet_01v8[vdsat])
-let m3_margin_v = v(xdut.s3) - v(vcore) - abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-let m7_margin_v = v(xdut.g) - v(xdut.s7) - abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-print m5_margin_v m9_margin_v m3_margin_v m7_margin_v
 let vref_vcore_uv = (v(vref) - v(vcore)) * 1e6
 print vref_vcore_uv
 

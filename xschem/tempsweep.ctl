@@ -20,7 +20,7 @@ while temperature lt 125.5
     dc vdd 0 $&supply 20m
     let last = length(v(vref)) - 1
     let ibranch_ua = (v(xdut.b)[last] - v(xdut.e8)[last]) / v(r1_replica)[last]
-    let false_point = abs(v(xdut.a)[last] - v(xdut.b)[last]) gt 1.5m or abs(v(vref)[last] - v(vcore)[last]) gt 0.5m or ibranch_ua lt 1.01 or v(xdut.p)[last] gt 0.9
+    let false_point = abs(v(xdut.a)[last] - v(xdut.b)[last]) gt 1.5m or abs(v(vref)[last] - v(vcore)[last]) gt 0.5m or ibranch_ua lt 1.01 or ibranch_ua gt 8 or v(vcore)[last] - v(xdut.e3)[last] lt 0.1 or v(xdut.p)[last] gt 0.9
     let vref_now = v(vref)[last]
     let vcore_now = v(vcore)[last]
   end

@@ -633,3 +633,45 @@ proc bandgap::cells::placement {{path ""} {support_path ""} {topology_path ""}} 
     }
     return $placement
 }
+
+# layout instances
+
+# The layout's instances as name -> {cell CELL ports {label net}}. A cell
+# that holds several devices is placed once and named after the cell, and
+# a cell of one device once for each device that uses it, named after the
+# device. devices is the devices dict of topology.tcl.
+proc bandgap::cells::instances {devices {placement ""}} {
+    if {$placement eq ""} {
+        set placement [bandgap::cells::placement]
+    }
+    set users {}
+    dict for {device entry} $placement {
+        if {![dict exists $devices $device]} {
+            error "bandgap cells: $device has a cell, but the topology does not name it"
+        }
+        dict lappend users [dict get $entry cell] $device
+    }
+    set instances {}
+    dict for {device entry} $placement {
+        set cell [dict get $entry cell]
+        set shared 0
+        foreach other [dict get $users $cell] {
+            if {$other ne $device && [dict get $placement $other ports] ne [dict get $entry ports]} {
+                set shared 1
+            }
+        }
+        set name [expr {$shared ? $cell : $device}]
+        set nets [lindex [dict get $devices $device] 1]
+        if {![dict exists $instances $name]} {
+            dict set instances $name [dict create cell $cell ports {}]
+        }
+        foreach {terminal label} [dict get $entry ports] {
+            set net [dict get $nets $terminal]
+            if {[dict exists $instances $name ports $label] && [dict get $instances $name ports $label] ne $net} {
+                error "bandgap cells: port $label of $name is [dict get $instances $name ports $label] for one device and $net for $device"
+            }
+            dict set instances $name ports $label $net
+        }
+    }
+    return $instances
+}

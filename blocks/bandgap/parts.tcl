@@ -77,8 +77,10 @@ proc bandgap::parts::capacitor {sizes support name} {
     if {![dict exists $support capacitors $name]} {
         error "bandgap parts: no size for capacitor $name in sizes.tcl or support.tcl"
     }
-    set entry [dict get $support capacitors $name]
-    return [list [dict get $entry w] [dict get $entry l] [dict get $entry count]]
+    # drawn as its cell splits it into units
+    set params [lindex [bandgap::cells::support_capacitor $support $name] 1]
+    return [list [dict get $params w] [dict get $params l] \
+        [expr {[dict get $params rows] * [dict get $params columns]}]]
 }
 
 # A core device is checked as its mirror cell draws it; a support device

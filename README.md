@@ -13,9 +13,11 @@ On a fresh machine with the tools below, two commands run everything from the pr
 
 `make gmid` builds the gm/ID tables into `build/gmid/` (257 ngspice runs, about half a minute on two cores), and `make test` builds them first, because the sizing tests read them. `make sizes` reruns the sizing on those tables and rewrites `blocks/bandgap/sizes.tcl` and `doc/sizing_tables.rst`, which are committed. It runs ngspice too, five temperature sweeps of the core with the sized mirror that set R2/R1, and prints the R2/R1 choices it weighed with their tempco and array area; a sweep whose deck has not changed since it last ended well is not run again. A test fails when they differ from what the flow writes. The bandgap's primitive cells in `lib/cells.tcl` are derived from those sizes, so `make` redraws them after `make sizes`.
 
+`make bandgap-layout` draws the bandgap's top cell from those cells with `blocks/bandgap/layout.tcl` into `build/cells/bandgap.mag`, beside the cells it places, and writes its GDS to `build/bandgap/bandgap.gds`; `make` does so before sign-off. `doc/img/bandgap_layout.py` draws the committed picture of it, `doc/img/bandgap_layout.png`, with `$PYTHON_EXE` (KLayout's Python module).
+
 The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem/bandgap.tcl` from the device table in `blocks/bandgap/`, one kit instance per device, finger stack or resistor unit. Both are committed, and `make draw` redraws them after the sizes or the topology change. A test fails when they differ from what the script draws. `make schematic` netlists the schematic with xschem in batch mode into `build/xschem/bandgap.spice`, a `.subckt bandgap VDD VSS VREF VCORE`, and every testbench `xschem/tb_NAME.sch` into `build/xschem/tb_NAME.spice`. A testbench places `bandgap.sym` through `xschem/xschemrc`, which adds our folder to the kit's symbol path.
 
-The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the schematic while the bandgap has no layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop, noise and start-up benches at the corner crossings of `signoff/crossings.toml`, outside CI.
+The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the extracted netlist of the bandgap's layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop, noise and start-up benches at the corner crossings of `signoff/crossings.toml`, outside CI.
 
 The bandgap's CACE datasheet is `cace/bandgap.yaml`, on the same testbenches. `make venv` installs CACE and the packages it imports, pinned in `cace/requirements.txt`, into a virtual environment in `build/venv`, and `make test` does so first. `make datasheet` runs the whole datasheet on the schematic outside CI: CACE for the supply current, the branch current and the PSRR and for the curves, `signoff run signoff/bandgap.toml` for the rows that need our own scripts, the plots in `build/datasheet/plots/`, and the summary `doc/bandgap_datasheet.rst`, which is committed. `JOBS=N` sets how many ngspice runs CACE starts at once, each with one thread. The testbenches read their shared lines through the environment variable `POHAKU_ROOT`, which `xschem/xschemrc` and `cace/run.py` set to the project's root.
 
@@ -46,7 +48,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means a configuration is s
 | `bench/` | the bandgap's bench arithmetic: the box tempco, PSRR, the branch current from R1's replica, the noise integral, the 1 % settling search and the dip's restart check, and the loop, temperature-sweep and noise commands |
 | `checks/` | the project's own layout checks |
 | `gmid/` | the gm/ID flow: device, noise, mismatch, PNP and core tables, and the sizing |
-| `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, the device table and the sizes of the start-up and power-good, and the script that turns the sizes into the parameter sets of the bandgap's primitive cells |
+| `blocks/bandgap/` | the bandgap's role table, the sizes the flow writes from it, the device table and the sizes of the start-up and power-good, the script that turns the sizes into the parameter sets of the bandgap's primitive cells, and the top cell's layout script |
 | `xschem/` | the bandgap's schematic and symbol with the script that draws them, the project's xschemrc and the testbenches |
 | `cace/` | the CACE datasheet, its pinned packages, the corner headers' generator, the script that runs CACE and judges its figures, the plots and the summary |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
