@@ -14,6 +14,8 @@ namespace eval loop {
     # ibranch_ua and false_point
     variable nodeset_file [file join [file dirname $here] xschem nodeset.spice]
     variable retry_file [file join [file dirname $here] xschem op_retry.ctl]
+    # gmin of the first run, then of each repeat after a singular matrix
+    variable gmins {1e-11 1e-12 3e-11 1e-10}
 }
 
 # An element line as its positional tokens (name, nodes, values, model) and
@@ -160,7 +162,7 @@ proc loop::split {netlist} {
 
 # The deck's lines for the netlist, header, supply and temperature. The
 # header's own .temp holds where it has one.
-proc loop::deck {netlist header vdd temperature} {
+proc loop::deck {netlist header vdd temperature {gmin 1e-11}} {
     variable cell
     variable net
     variable drive
@@ -185,7 +187,7 @@ proc loop::deck {netlist header vdd temperature} {
     # operating point of the opened loop gave singular matrices in the
     # res_xhigh_po chains; 1e-11 moved the DC loop gain at ff, 27 C by 0.02 dB.
     set bench [list \
-        ".option gmin=1e-11" \
+        ".option gmin=$gmin" \
         "vdd vdd 0 dc $vdd" \
         "xdut vdd 0 vref vcore $net $drive ${cell}_open" \
         "cload vref 0 1p" \
@@ -231,9 +233,22 @@ proc loop::run {netlist_path header vdd temperature folder floor} {
         error "the floor '$floor' is not a current in A"
     }
 
+    # On the extracted netlist a singular matrix came back with 1e-11 at
+    # ss, 27 C, where 1e-12 holds, and with 1e-11 and 1e-10 at fs, 27 C,
+    # where 1e-12 and 3e-11 hold, so the run is repeated with the next gmin
+    # until one holds. At fs, 27 C the DC loop gain read 40.12 dB with 1e-12,
+    # 40.05 dB with 3e-11 and 39.48 dB with 3e-10.
     set netlist [plain_resistors::read_netlist $netlist_path]
-    set lines [loop::deck $netlist [file normalize $header] $vdd $temperature]
-    set output [plain_resistors::ngspice $folder loop $lines "the loop bench"]
+    foreach gmin $loop::gmins {
+        set lines [loop::deck $netlist [file normalize $header] $vdd $temperature $gmin]
+        if {![catch {plain_resistors::ngspice $folder loop $lines "the loop bench"} output]} {
+            break
+        }
+        if {![string match "*singular matrix*" $output] || $gmin eq [lindex $loop::gmins end]} {
+            error $output
+        }
+        puts stderr "loop: a singular matrix with a gmin of $gmin, run again with the next"
+    }
 
     # the off state and a false point report nothing
     set ibranch [loop_gain::figure $output ibranch_ua]

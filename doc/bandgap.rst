@@ -14,7 +14,7 @@ schematic and its benches are described in the bandgap schematic note.
 
 The figures in the table below are of the schematic. The layout, signed
 off on its extracted netlist, is described in its own section, with the
-extracted figures.
+extracted figures beside them.
 
 Ports
 -----
@@ -246,8 +246,9 @@ one array, and each PMOS source reaches its own RS on a net of its own.
 The channel does not route pairs of nets alike, so A and B reach the input
 pair along different paths, and that stays open.
 
-The block measures about 2110 by 410 um, 0.858 mm2 (``bandgap.area_um2``
-= 857,790 um2 in signoff's run). The cells themselves take 0.130 mm2: RF
+The block measures about 2110 by 405 um, 0.853 mm2 (``bandgap.area_um2``
+= 852,741 um2 in the signoff run below). The cells themselves take 0.130
+mm2: RF
 26,000 um2, CC 24,600, the PMOS array 21,000, the core resistor array
 14,400, CF 11,500, the input pair 7,000, the NMOS load and M7 8,700, and the
 start-up and power-good cells 12,200 together. The rows are as long as the
@@ -256,8 +257,92 @@ the block is empty. The stretch row of 40,000 um2 is below the cells'
 own area at these sizes.
 
 The top cell passes signoff's DRC (the kit's full deck), its LVS against
-the xschem schematic and its extraction. The schematic draws CD in the two
-24.35 um units of its cell, so that the two compare like with like.
+the xschem schematic and its extraction with coupling capacitance. The
+schematic draws CD in the two 24.35 um units of its cell, so that the two
+compare like with like. Signoff drops the cells' shorted dummies in LVS.
+
+Every row holds on the extracted netlist at the five corners and -40, 27
+and 125 C. The figures below are from ``signoff run signoff/bandgap.toml``
+on 2026-12-26 from 00:16 to 00:38 (taskset -c 4-7), with the loop bench's
+figures from ``signoff sim signoff/bandgap.toml loop`` on the extracted
+netlist at 00:40, after its gmin repeats were added.
+
+.. list-table:: Worst figures on the extracted netlist, against the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Where
+     - Schematic
+   * - Tempco
+     - at most 50 ppm/C
+     - 20.73 ppm/C
+     - sf
+     - 20.73 ppm/C, sf
+   * - Spread, sigma / mean
+     - at most 0.005
+     - 0.00461 (0.00400 at -40 C, 0.00419 at 27 C)
+     - tt, 125 C
+     - 0.00444, tt, 125 C
+   * - Noise at VREF
+     - at most 80 uVrms
+     - 61.72 uVrms
+     - sf, -40 C
+     - 62.64 uVrms, sf, -40 C
+   * - Supply current
+     - at most 30 uA
+     - 25.52 uA
+     - ff, 125 C
+     - 25.52 uA, ff, 125 C
+   * - PSRR at 1 kHz
+     - at least 50 dB
+     - 73.01 dB
+     - fs, 125 C
+     - 77.93 dB, fs, 125 C
+   * - Settling
+     - at most 50 us
+     - 47.49 us
+     - ss, 125 C, 1 us ramp
+     - 44.20 us, ss, 125 C
+   * - Phase margin
+     - at least 45 degrees
+     - 69.61 degrees
+     - fs, -40 C
+     - 69.31 degrees, ff, -40 C
+   * - DC loop gain
+     - at least 20 dB
+     - 22.88 dB
+     - fs, 125 C
+     - 22.89 dB, fs, 125 C
+   * - Branch current
+     - at least 1.01 uA
+     - 2.045 uA
+     - ss, -40 C
+     - 2.045 uA, ss, -40 C
+   * - Settling after the dip
+     - at most 50 us
+     - 39.45 us
+     - ss, 125 C
+     - 40.88 us, ss, 125 C
+   * - M3's headroom when SF opens
+     - at least 0.25 V
+     - 0.384 V
+     - ff, 125 C, 1 ms ramp
+     - 0.373 V, ff, 125 C
+   * - VREF's error when SF opens
+     - within 0.1 %
+     - 0.041 %
+     - ss, 125 C, 1 ms ramp
+     - -0.042 %, ss, 125 C
+
+The largest change is the PSRR, which falls by 4.9 dB. With CF first at the
+far end of the top row, VREF's wire ran the whole length of the channel
+beside the supply rail and the PSRR fell to 49.5 dB at fs, 27 C, under the
+limit. CF and SF now sit above RF, so that VREF's wire is 8 um long and lies
+next to VSS, and what is left is the coupling of the short wire and of the
+cells. Settling after a 1 us ramp takes 3.3 us longer, and keeps 2.5 us of
+margin. The stretch row of area is missed by a factor of 21.
 
 Corner crossings
 ----------------
@@ -285,7 +370,9 @@ at 22:05, on the schematic with the headroom comparator of the power-good.
 It netlists the schematic and runs ``signoff sim signoff/crossings.toml``
 for the op, loop, noise and start-up benches, with the solver settings of
 the bandgap's own configuration. They are without mismatch. The margins are
-VDS - VDSsat of the devices with the least headroom. The start-up ratio is
+VDS - VDSsat of the devices with the least headroom, which the op bench
+printed at the time of this run and no longer prints since the layout,
+because the extracted netlist renames the devices it read. The start-up ratio is
 R1's drop where the start-up lets go over its final value, and the settling
 time is the time from the end of a 1 us ramp until VREF stays within 1 % of
 its DC operating point, both from the start-up bench.

@@ -133,7 +133,7 @@ nominal 3.03 uA.
    * - op
      - ``xschem/tb_op.sch``
      - ``ibranch_ua``, ``va_vb_mv`` (fails above 3 mV), ``vref_v``,
-       ``idd_ua``, VDS - VDSsat of M5, M9, M3 and M7, ``vref_vcore_uv``
+       ``idd_ua``, ``vref_vcore_uv``
    * - tempsweep
      - ``xschem/tb_tempsweep.sch``, run by ``bench/tempsweep.tcl``
      - ``tempco_ppm`` by the box method, ``peak_c``, ``vref27_v``,
@@ -375,7 +375,9 @@ The op bench's other figures, from the same run:
 * VDS - VDSsat is least for M5 at fs, 125 C (69 mV), for M9 at sf, -40 C
   (64 mV), for M3 at ff, 125 C (373 mV) and for M7 at sf, -40 C (423 mV).
   The first two are the thin margins that the sizing note foresaw, and the
-  DC loop gain is least where M5's is.
+  DC loop gain is least where M5's is. The op bench printed these margins
+  from the devices' own VDSsat until the layout; it no longer does,
+  because the extracted netlist renames the devices that it read.
 * VREF - VCORE stays under 0.04 uV, so RF carries no current that shows.
 
 The start-up bench's ``startup_ratio`` on the 1 us ramp is 0.53 to 0.55 at

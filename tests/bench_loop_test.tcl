@@ -243,4 +243,41 @@ expect_refused never_crosses "*loop bench failed: Error: measure*crossover_hz*ou
 expect_refused garbled_vdd "*the supply '1.8V' is not a voltage*" $good $models -vdd 1.8V
 expect_refused unknown_option "*unknown option '-corner'*" $good $models -corner tt
 
+# the repeats with the next gmin after a singular matrix, with ngspice
+# replaced by a stand-in that answers by the gmin in the deck
+source bench/loop.tcl
+rename plain_resistors::ngspice real_ngspice
+proc plain_resistors::ngspice {folder name lines what} {
+    regexp {gmin=(\S+)} [join $lines \n] -> gmin
+    lappend ::gmins_run $gmin
+    if {$gmin in $::singular_at} {
+        error "plain_resistors: the ngspice run of $what failed: Warning: singular matrix:  check node xdut.rf_147"
+    }
+    if {$gmin in $::broken_at} {
+        error "plain_resistors: the ngspice run of $what failed: Error: no such vector"
+    }
+    return "ibranch_ua = 3.03\nfalse_point = 0\ndc_gain_db = 40\ncrossover_hz = 2.5e4\nphase_margin_deg = 70\n"
+}
+foreach {case singular broken want ran} {
+    first_clean {} {} ok {1e-11}
+    repeat {1e-11} {} ok {1e-11 1e-12}
+    repeat_twice {1e-11 1e-12} {} ok {1e-11 1e-12 3e-11}
+    repeat_order {1e-12} {} ok {1e-11}
+    all_singular {1e-11 1e-12 3e-11 1e-10} {} "*singular matrix*" {1e-11 1e-12 3e-11 1e-10}
+    no_repeat_on_error {} {1e-11} "*no such vector*" {1e-11}
+    error_after_repeat {1e-11} {1e-12} "*no such vector*" {1e-11 1e-12}
+} {
+    set ::singular_at $singular
+    set ::broken_at $broken
+    set ::gmins_run {}
+    set code [catch {loop::run $good [lindex $models 0] 1.8 27 [file join $scratch retry_$case] $branch::floor} result]
+    if {$want eq "ok"} {
+        expect_true retry/$case {$code == 0 && [dict get $result phase_margin_deg] == 70 && $::gmins_run eq $ran} "$code $result, ran $::gmins_run"
+    } else {
+        expect_true retry/$case {$code == 1 && [string match $want $result] && $::gmins_run eq $ran} "$code $result, ran $::gmins_run"
+    }
+}
+rename plain_resistors::ngspice {}
+rename real_ngspice plain_resistors::ngspice
+
 harness::finish
