@@ -109,7 +109,12 @@ def table(limits_path, configuration_path, signoff_path, cace_path):
         name = row["name"]
         unit = row.get("unit", "")
         if row.get("stretch"):
-            lines.append((name, limit_text(row), "not measured", "", "", unit, "stretch row, no layout yet"))
+            if name in signoff:
+                value, place = worst(row, signoff[name])
+                lines.append((name, limit_text(row), f"{value:.5g}", place, f"{margin(row, value):.4g}", unit,
+                              "stretch row, printed only"))
+            else:
+                lines.append((name, limit_text(row), "not measured", "", "", unit, "stretch row, no figure in this run"))
             continue
         if name in CACE_ROWS:
             key = CACE_ROWS[name]
