@@ -74,28 +74,8 @@ proc good_folder {case {last 30}} {
 # dict of the exit code, standard output and standard error, as
 # harness::script does for a Tcl script
 proc plots {case args} {
-    set errors [file join $::scratch $case stderr.txt]
     file mkdir [file join $::scratch $case]
-    file delete $errors
-    set code [catch {exec $::python cace/plots.py {*}$args 2> $errors} output options]
-    set message ""
-    if {[file exists $errors]} {
-        set channel [open $errors]
-        set message [string trim [read $channel]]
-        close $channel
-    }
-    if {$code} {
-        lassign [dict get $options -errorcode] kind pid status
-        if {$kind eq "CHILDSTATUS"} {
-            set code $status
-            regsub {\n?child process exited abnormally$} $output {} output
-        } else {
-            set code -1
-            set message "$output $message"
-            set output ""
-        }
-    }
-    return [dict create code $code output $output stderr $message]
+    return [harness::program [file join $::scratch $case stderr.txt] $::python cace/plots.py {*}$args]
 }
 
 proc out_folder {case} {

@@ -114,12 +114,16 @@ proc harness::figure {output name} {
 }
 
 # Runs a Tcl script with the arguments and returns a dict of its exit
-# code, standard output and standard error; the error goes through a file
-# in ::scratch so that the two stay apart
+# code, standard output and standard error
 proc harness::script {path args} {
-    set errors [file join $::scratch stderr.txt]
+    return [harness::program [file join $::scratch stderr.txt] tclsh $path {*}$args]
+}
+
+# Runs a program with the arguments, as harness::script does; the error
+# goes through the file given so that the two stay apart
+proc harness::program {errors args} {
     file delete $errors
-    set code [catch {exec tclsh $path {*}$args 2> $errors} output options]
+    set code [catch {exec {*}$args 2> $errors} output options]
     set message ""
     if {[file exists $errors]} {
         set channel [open $errors]

@@ -58,21 +58,6 @@ proc bandgap::layout::read_text {path what} {
     return $text
 }
 
-# Tcl dict file after its comment lines
-proc bandgap::layout::read_dict {path} {
-    set lines {}
-    foreach line [split [bandgap::layout::read_text $path "dict file"] \n] {
-        if {![string match #* [string trimleft $line]]} {
-            lappend lines $line
-        }
-    }
-    set text [join $lines \n]
-    if {[catch {dict size $text}]} {
-        error "bandgap layout: '$path' is not a Tcl dict after its comment lines"
-    }
-    return $text
-}
-
 # The size of a .mag file's unit in um: Magic writes magscale only where
 # the unit is not its default of 0.01 um
 proc bandgap::layout::unit {text} {
@@ -115,7 +100,7 @@ proc bandgap::layout::cell_box {cell} {
 # Instance name -> {cell ports {label net}}, from the topology
 proc bandgap::layout::instances {} {
     variable here
-    set topology [bandgap::layout::read_dict [file join $here topology.tcl]]
+    set topology [bandgap::cells::read_dict [file join $here topology.tcl]]
     return [bandgap::cells::instances [dict get $topology devices]]
 }
 
