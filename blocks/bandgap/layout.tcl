@@ -288,7 +288,6 @@ proc bandgap::layout::build {} {
     variable bottom_row
     variable rings
     variable ring_groups
-    variable out
     variable pitch
     variable wire
     variable rail
@@ -388,7 +387,6 @@ proc bandgap::layout::build {} {
                 }
             }
         }
-        dict set rows ${row}_width $cursor
     }
 
     # trunks and the vertical constraints between rows
@@ -440,7 +438,6 @@ proc bandgap::layout::draw {plan} {
     variable ring_space
     variable ring_width
     variable channel_margin
-    variable rail
 
     set instances [dict get $plan instances]
     set channel [dict get $plan channel]
