@@ -160,9 +160,9 @@ proc loop::split {netlist} {
     return [dict create lines $opened loads $loads drivers $drivers body $body]
 }
 
-# The deck's lines for the netlist, header, supply and temperature. The
-# header's own .temp holds where it has one.
-proc loop::deck {netlist header vdd temperature {gmin 1e-11}} {
+# The deck's lines for the netlist, header, supply, temperature and gmin.
+# The header's own .temp holds where it has one.
+proc loop::deck {netlist header vdd temperature gmin} {
     variable cell
     variable net
     variable drive

@@ -178,8 +178,8 @@ expect_true swapped/says_no_regulation {[string match "*does not regulate*" $out
 # stand-ins with a set branch current and set VA - VB and VREF - VCORE
 
 # R1's units carry the current, so the bench's figure is that current in uA.
-proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""} {startup 0}} {
-    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ve3 e3 VSS dc 0.65" "ir1 VSS b dc ${current}u"]
+proc stand_in {current {va_vb 0} {vref_vcore 0} {offset ""} {startup 0} {e3 0.65}} {
+    set lines [list ".subckt bandgap VDD VSS VREF VCORE" "ve8 e8 VSS dc 0.6" "ve3 e3 VSS dc $e3" "ir1 VSS b dc ${current}u"]
     set from b
     set index 0
     foreach unit $::r1 {
@@ -212,15 +212,20 @@ foreach {case va_vb fails} {regulation_inside 2.9m 0 regulation_past 3.1m 1} {
     lassign [run_bench $case op [stand_in 3.0 $va_vb]] code output
     expect_true $case/gate {[string match "*does not regulate*" $output] == $fails} [string range $output end-400 end]
 }
-foreach {case va_vb vref_vcore startup retried} {
-    retry_none 1.4m 0 0 0
-    retry_va_vb 1.6m 0 0 1
-    retry_vref 0 0.6m 0 1
-    retry_vref_inside 0 0.4m 0 0
-    retry_startup 0 0 0.95 1
-    retry_startup_inside 0 0 0.85 0
+# VCORE sits at 1.2 V, so E3 at 1.11 V leaves R2 less than 0.1 V
+foreach {case current va_vb vref_vcore startup e3 retried} {
+    retry_none 3.0 1.4m 0 0 0.65 0
+    retry_va_vb 3.0 1.6m 0 0 0.65 1
+    retry_vref 3.0 0 0.6m 0 0.65 1
+    retry_vref_inside 3.0 0 0.4m 0 0.65 0
+    retry_startup 3.0 0 0 0.95 0.65 1
+    retry_startup_inside 3.0 0 0 0.85 0.65 0
+    retry_branch_high 8.1 0 0 0 0.65 1
+    retry_branch_inside 7.9 0 0 0 0.65 0
+    retry_e3 3.0 0 0 0 1.11 1
+    retry_e3_inside 3.0 0 0 0 1.09 0
 } {
-    lassign [run_bench $case tempsweep [stand_in 3.0 $va_vb $vref_vcore "" $startup]] code output
+    lassign [run_bench $case tempsweep [stand_in $current $va_vb $vref_vcore "" $startup $e3]] code output
     set tries [llength [regexp -all -inline {a false operating point} $output]]
     if {$retried} {
         # three settings of gmin and the ramp at every point, and no row
