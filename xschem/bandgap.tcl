@@ -103,7 +103,7 @@ proc bandgap::schematic::arrange {instances} {
     variable columns
 
     # instances by their topology device
-    set topology [bandgap::parts::read_dict [file join $bandgap::parts::here topology.tcl]]
+    set topology [bandgap::cells::read_dict [file join $bandgap::parts::here topology.tcl]]
     set owned {}
     foreach instance $instances {
         set label [lindex $instance 0]
@@ -279,7 +279,7 @@ proc bandgap::schematic::write {path lines} {
 }
 
 proc bandgap::schematic::main {folder} {
-    set topology [bandgap::parts::read_dict [file join $bandgap::parts::here topology.tcl]]
+    set topology [bandgap::cells::read_dict [file join $bandgap::parts::here topology.tcl]]
     set ports [dict get $topology ports]
     set instances [bandgap::parts::instances]
     file mkdir $folder

@@ -8,25 +8,6 @@ namespace eval bandgap::parts {
 
 source [file join $bandgap::parts::here cells.tcl]
 
-# A Tcl dict file read after its comment lines
-proc bandgap::parts::read_dict {path} {
-    if {[catch {open $path} channel]} {
-        error "bandgap parts: $path cannot be read"
-    }
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {![string match #* [string trimleft $line]]} {
-            lappend lines $line
-        }
-    }
-    close $channel
-    set text [join $lines \n]
-    if {[catch {dict size $text}]} {
-        error "bandgap parts: $path is not a Tcl dict after its comment lines"
-    }
-    return $text
-}
-
 proc bandgap::parts::model {width} {
     variable widths
     foreach {value code} $widths {
@@ -117,8 +98,8 @@ proc bandgap::parts::instances {{sizes_path ""} {support_path ""} {topology_path
         }
     }
     set sizes [bandgap::cells::sizes $sizes_path]
-    set support [bandgap::parts::read_dict $support_path]
-    set topology [bandgap::parts::read_dict $topology_path]
+    set support [bandgap::cells::read_dict $support_path]
+    set topology [bandgap::cells::read_dict $topology_path]
     set instances {}
     dict for {name entry} [dict get $topology devices] {
         lassign $entry type nets option
@@ -176,7 +157,7 @@ proc bandgap::parts::instances {{sizes_path ""} {support_path ""} {topology_path
 # The instances as a SPICE subcircuit in the form xschem writes them
 proc bandgap::parts::spice {{name bandgap} args} {
     variable here
-    set topology [bandgap::parts::read_dict [file join $here topology.tcl]]
+    set topology [bandgap::cells::read_dict [file join $here topology.tcl]]
     set lines [list ".subckt $name [dict get $topology ports]"]
     foreach instance [bandgap::parts::instances {*}$args] {
         lassign $instance label model nets params
