@@ -6,7 +6,7 @@ endif
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE = sh .ci/stage
-CONFIGS = signoff/primitives.toml signoff/bandgap.toml
+CONFIGS = signoff/primitives.toml signoff/bandgap.toml signoff/crossings_cold.toml
 GENERATORS = $(wildcard lib/*.tcl)
 BANDGAP_CELLS = blocks/bandgap/cells.tcl blocks/bandgap/sizes.tcl blocks/bandgap/support.tcl
 ROLES = blocks/bandgap/roles.tcl
@@ -18,7 +18,7 @@ XSCHEM_BATCH = set bespice_listen_port {}
 TESTBENCH_DIR = xschem
 TESTBENCHES = $(patsubst $(TESTBENCH_DIR)/%.sch,build/xschem/%.spice,$(wildcard $(TESTBENCH_DIR)/tb_*.sch))
 
-.PHONY: all layout bandgap-layout netlist gmid sizes schematic draw rings signoff crossings venv datasheet test lock clean
+.PHONY: all layout bandgap-layout netlist gmid sizes schematic draw rings signoff crossings cold-study venv datasheet test lock clean
 
 all: signoff
 
@@ -75,6 +75,11 @@ signoff: build/cells/built build/cells/bandgap.mag rings schematic
 crossings: schematic
 	$(STAGE) crossings sh -c 'status=0; for bench in op loop noise startup; do \
 	    signoff sim signoff/crossings.toml $$bench --schematic || status=1; done; exit $$status'
+
+# cold starts at every corner, passive corner and temperature, on the extracted netlist and outside CI
+cold-study: build/cells/built build/cells/bandgap.mag schematic
+	$(STAGE) cold-study sh -c 'status=0; for bench in coldstart coldop; do \
+	    signoff sim signoff/coldstart_study.toml $$bench || status=1; done; exit $$status'
 
 # CACE and its packages, pinned, in a virtual environment of our own
 VENV = build/venv

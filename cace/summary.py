@@ -141,9 +141,10 @@ def write(lines, path, command, date):
         stream.write(".. Written by cace/summary.py from the run below; do not edit\n\n")
         stream.write("Bandgap datasheet summary\n")
         stream.write("=========================\n\n")
-        stream.write(f"Made by ``{command}`` on {date}, on the schematic. The worst figure of\n")
-        stream.write("each row is the one with the least margin over every corner and\n")
-        stream.write("temperature that the row names.\n\n")
+        stream.write(f"Made by ``{command}`` on {date}. CACE runs the xschem testbenches\n")
+        stream.write("on the schematic, and signoff runs its rows on the extracted netlist of\n")
+        stream.write("the layout. The worst figure of each row is the one with the least\n")
+        stream.write("margin over every corner and temperature that the row names.\n\n")
         stream.write(".. list-table::\n   :header-rows: 1\n\n")
         stream.write("   * - Row\n     - Limit\n     - Worst\n     - Unit\n     - Where\n     - Margin\n     - Driven by\n")
         for name, limit, value, place, room, unit, driver in lines:

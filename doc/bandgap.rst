@@ -12,9 +12,10 @@ and a power-good opens it once VA - VB and M3's headroom have held for a
 delay. At tt, 27 C, VREF is 1.2273 V and the block takes 16.4 uA. The
 schematic and its benches are described in the bandgap schematic note.
 
-The figures in the table below are of the schematic. The layout, signed
-off on its extracted netlist, is described in its own section, with the
-extracted figures beside them.
+The figures in the table below are from the datasheet's run: CACE's rows on
+the schematic, the others on the extracted netlist of the layout. The
+layout is described in its own section, with the extracted figures beside
+the schematic's.
 
 Ports
 -----
@@ -48,7 +49,9 @@ Operating conditions
    * - Condition
      - Range
    * - VDD
-     - 1.8 V; the corner crossings also run 1.62 V
+     - 1.8 V. At 1.62 V the core starts at every process and passive corner
+       from -40 to 125 C, but SF stays closed at most of them, so VREF is
+       unfiltered there (section Corner crossings)
    * - Temperature
      - -40 to 125 C
    * - Load on VREF
@@ -59,13 +62,14 @@ Operating conditions
 Figures
 -------
 
-Every row of the specification and our own rows hold on the schematic at
-the five corners (tt, and ss, ff, sf and fs with their resistor and
-capacitor corners) and at -40, 27 and 125 C. The generated table in the
-bandgap datasheet summary gives each row's worst figure, where it occurs
-and its margin, from ``make datasheet`` (see below). In short:
+Every row of the specification and our own rows hold on the extracted
+netlist at the five corners (tt, and ss, ff, sf and fs with their resistor
+and capacitor corners) and at -40, 27 and 125 C, and the rows that CACE
+drives hold on the schematic there too. The generated table in the bandgap
+datasheet summary gives each row's worst figure, where it occurs and its
+margin, from ``make datasheet`` (see below). In short:
 
-.. list-table:: Worst figures on the schematic, from ``make datasheet JOBS=6`` of 2026-12-25 22:31 UTC
+.. list-table:: Worst figures from ``make datasheet JOBS=4`` of 2026-12-26 14:11 UTC: CACE's rows on the schematic, signoff's on the extracted netlist
    :header-rows: 1
 
    * - Row
@@ -80,12 +84,12 @@ and its margin, from ``make datasheet`` (see below). In short:
      - signoff
    * - Spread, sigma / mean of 30 samples
      - at most 0.005
-     - 0.00444 (0.00358 at -40 C, 0.00383 at 27 C)
+     - 0.00413 (0.00374 at -40 C, 0.00385 at 27 C)
      - tt, 125 C
      - signoff
    * - Noise at VREF, 10 Hz to 100 kHz
      - at most 80 uVrms
-     - 62.64 uVrms
+     - 61.72 uVrms
      - sf, -40 C
      - signoff
    * - Supply current
@@ -100,13 +104,13 @@ and its margin, from ``make datasheet`` (see below). In short:
      - CACE
    * - Settling after a 1 us or 1 ms ramp
      - at most 50 us
-     - 44.20 us
-     - ss, 125 C, 1 us
+     - 31.15 us
+     - ss, -40 C, 1 us
      - signoff
    * - Phase margin (own row)
      - at least 45 degrees
-     - 69.31 degrees
-     - ff, -40 C
+     - 69.62 degrees
+     - fs, -40 C
      - signoff
    * - DC loop gain (own row)
      - at least 20 dB
@@ -120,8 +124,8 @@ and its margin, from ``make datasheet`` (see below). In short:
      - CACE
    * - Settling after a dip to 0.5 V (own row)
      - at most 50 us
-     - 40.88 us
-     - ss, 125 C
+     - 27.28 us
+     - ss, -40 C
      - signoff
 
 The datasheet is run by CACE from ``cace/bandgap.yaml`` on the same xschem
@@ -262,10 +266,10 @@ schematic draws CD in the two 24.35 um units of its cell, so that the two
 compare like with like. Signoff drops the cells' shorted dummies in LVS.
 
 Every row holds on the extracted netlist at the five corners and -40, 27
-and 125 C. The figures below are from ``signoff run signoff/bandgap.toml``
-on 2026-12-26 from 00:16 to 00:38 (taskset -c 4-7), with the loop bench's
-figures from ``signoff sim signoff/bandgap.toml loop`` on the extracted
-netlist at 00:40, after its gmin repeats were added.
+and 125 C. The extracted figures below are from the ``signoff run
+signoff/bandgap.toml`` of ``make datasheet JOBS=4`` on 2026-12-26, from
+13:51 to 14:11, which ended in SIGNOFF PASS. The schematic's are from the
+schematic note, section Results.
 
 .. list-table:: Worst figures on the extracted netlist, against the schematic
    :header-rows: 1
@@ -282,9 +286,9 @@ netlist at 00:40, after its gmin repeats were added.
      - 20.73 ppm/C, sf
    * - Spread, sigma / mean
      - at most 0.005
-     - 0.00461 (0.00400 at -40 C, 0.00419 at 27 C)
+     - 0.00413 (0.00374 at -40 C, 0.00385 at 27 C)
      - tt, 125 C
-     - 0.00444, tt, 125 C
+     - 0.00480, tt, 125 C (two samples at -40 C voided)
    * - Noise at VREF
      - at most 80 uVrms
      - 61.72 uVrms
@@ -297,17 +301,17 @@ netlist at 00:40, after its gmin repeats were added.
      - 25.52 uA, ff, 125 C
    * - PSRR at 1 kHz
      - at least 50 dB
-     - 73.01 dB
+     - 72.89 dB
      - fs, 125 C
      - 77.93 dB, fs, 125 C
    * - Settling
      - at most 50 us
-     - 47.49 us
-     - ss, 125 C, 1 us ramp
-     - 44.20 us, ss, 125 C
+     - 31.15 us
+     - ss, -40 C, 1 us ramp
+     - 36.50 us, ss, -40 C
    * - Phase margin
      - at least 45 degrees
-     - 69.61 degrees
+     - 69.62 degrees
      - fs, -40 C
      - 69.31 degrees, ff, -40 C
    * - DC loop gain
@@ -322,27 +326,28 @@ netlist at 00:40, after its gmin repeats were added.
      - 2.045 uA, ss, -40 C
    * - Settling after the dip
      - at most 50 us
-     - 39.45 us
-     - ss, 125 C
-     - 40.88 us, ss, 125 C
+     - 27.28 us
+     - ss, -40 C
+     - 23.03 us, ss, -40 C
    * - M3's headroom when SF opens
      - at least 0.25 V
      - 0.384 V
      - ff, 125 C, 1 ms ramp
-     - 0.373 V, ff, 125 C
+     - 0.371 V, ff, 125 C
    * - VREF's error when SF opens
      - within 0.1 %
-     - 0.041 %
-     - ss, 125 C, 1 ms ramp
-     - -0.042 %, ss, 125 C
+     - 0.059 %
+     - fs, -40 C, 1 ms ramp
+     - -0.051 %, ss, 125 C
 
-The largest change is the PSRR, which falls by 4.9 dB. With CF first at the
+The largest change is the PSRR, which falls by 5.0 dB. With CF first at the
 far end of the top row, VREF's wire ran the whole length of the channel
 beside the supply rail and the PSRR fell to 49.5 dB at fs, 27 C, under the
 limit. CF and SF now sit above RF, so that VREF's wire is 8 um long and lies
 next to VSS, and what is left is the coupling of the short wire and of the
-cells. Settling after a 1 us ramp takes 3.3 us longer, and keeps 2.5 us of
-margin. The stretch row of area is missed by a factor of 21.
+cells. Settling after a 1 us ramp is 5.4 us shorter on the extracted
+netlist at its worst point, and after the dip 4.2 us longer. The stretch
+row of area is missed by a factor of 21.
 
 Corner crossings
 ----------------
@@ -360,22 +365,17 @@ benches with it:
 
 The other crossings are at 1.8 V. Each process corner keeps its own
 capacitor corner, except ss with low resistors. The MIM corner reaches only
-the start-up ramp and the loop there, and we ran both capacitor corners and
-take the low one, which gave the higher start-up ratio. Because signoff
-refuses an analog configuration without a typical corner, tt at 27 C is run
-alongside as a reference.
+the start-up ramp and the loop there, and both capacitor corners are in the
+table. Because signoff refuses an analog configuration without a typical
+corner, tt at 27 C is run alongside as a reference.
 
-The figures below are from ``taskset -c 0,1 make crossings`` on 2026-12-25
-at 22:05, on the schematic with the headroom comparator of the power-good.
-It netlists the schematic and runs ``signoff sim signoff/crossings.toml``
-for the op, loop, noise and start-up benches, with the solver settings of
-the bandgap's own configuration. They are without mismatch. The margins are
-VDS - VDSsat of the devices with the least headroom, which the op bench
-printed at the time of this run and no longer prints since the layout,
-because the extracted netlist renames the devices it read. The start-up ratio is
-R1's drop where the start-up lets go over its final value, and the settling
-time is the time from the end of a 1 us ramp until VREF stays within 1 % of
-its DC operating point, both from the start-up bench.
+The figures below are from ``signoff sim signoff/crossings.toml BENCH
+--schematic -j 3`` for the op, loop, noise and start-up benches in turn, as
+``make crossings`` runs them, on 2026-12-26 from 14:13 to 14:29, on the
+schematic. They are without mismatch. The start-up ratio is R1's drop where
+the start-up lets go over its final value, and the settling time is the
+time from the end of a 1 us ramp until VREF stays within 1 % of its DC
+operating point, both from the start-up bench.
 
 .. list-table:: Op, start-up, loop and noise benches at the crossings, schematic
    :header-rows: 1
@@ -387,7 +387,6 @@ its DC operating point, both from the start-up bench.
      - VREF (V)
      - VA - VB (mV)
      - IDD (uA)
-     - M5, M9, M3, M7 margin (mV)
      - Start-up ratio
      - Settling (us)
      - Phase margin (degrees)
@@ -399,10 +398,9 @@ its DC operating point, both from the start-up bench.
      - 3.031
      - 1.2273
      - 0.004
-     - 16.44
-     - 563, 387, 426, 516
-     - 0.447
-     - 30.5
+     - 16.43
+     - 0.754
+     - 20.4
      - 70.8
      - 40.8
      - 40.3
@@ -413,9 +411,8 @@ its DC operating point, both from the start-up bench.
      - 1.2242
      - 0.012
      - 15.05
-     - 847, 113, 457, 449
-     - 0.564
-     - 19.4
+     - 0.928
+     - 28.3
      - 68.2
      - 40.4
      - 40.4
@@ -426,9 +423,8 @@ its DC operating point, both from the start-up bench.
      - 1.2242
      - 0.012
      - 15.05
-     - 847, 113, 457, 449
-     - 0.560
-     - 31.6
+     - 0.975
+     - 21.2
      - 72.2
      - 40.4
      - 37.2
@@ -439,7 +435,6 @@ its DC operating point, both from the start-up bench.
      - 1.2223
      - 0.001
      - 20.53
-     - 170, 569, 208, 425
      - none (SF closed)
      - none (SF closed)
      - 69.6
@@ -448,13 +443,12 @@ its DC operating point, both from the start-up bench.
    * - sf, high, high
      - 1.8
      - -40
-     - 2.043 (a)
-     - 1.2211 (a)
-     - 0.014 (a)
-     - 11.18 (a)
-     - 944, 89, 469, 442 (a)
-     - 0.508 (b)
-     - 37.8 (b)
+     - 2.043
+     - 1.2211
+     - 0.014
+     - 11.18
+     - 0.877
+     - 27.1
      - 71.9
      - 40.3
      - 62.1
@@ -465,9 +459,8 @@ its DC operating point, both from the start-up bench.
      - 1.2247
      - 0.006
      - 14.29
-     - 730, 273, 433, 490
-     - 0.429
-     - 39.6
+     - 0.740
+     - 31.6
      - 72.0
      - 41.0
      - 57.6
@@ -478,22 +471,20 @@ its DC operating point, both from the start-up bench.
      - 1.2211
      - 0.001
      - 18.87
-     - 407, 543, 389, 558
-     - 0.347
-     - 41.8
+     - 0.564
+     - 30.3
      - 71.7
      - 41.1
      - 52.3
    * - fs, low, low
      - 1.8
      - -40
-     - 2.766
+     - 2.765
      - 1.2248
      - 0.008
      - 15.13
-     - 605, 327, 457, 496
-     - 0.561
-     - 20.5
+     - 0.922
+     - 22.0
      - 69.7
      - 39.9
      - 34.7
@@ -504,11 +495,10 @@ its DC operating point, both from the start-up bench.
      - 1.2284
      - 0.003
      - 19.32
-     - 389, 501, 419, 539
-     - 0.452
+     - 0.765
      - 22.6
-     - 69.8
-     - 39.9
+     - void (a)
+     - void (a)
      - 32.6
    * - fs, low, low
      - 1.8
@@ -517,24 +507,18 @@ its DC operating point, both from the start-up bench.
      - 1.2256
      - -0.039
      - 25.55
-     - 62, 757, 371, 599
-     - 0.346
-     - 26.1
+     - 0.413
+     - 23.0
      - 76.0
      - 21.4
      - 31.5
 
-(a) signoff voided the op run at sf with high resistors and -40 C, because
-ngspice printed an error: an overflow in the kit's res_xhigh_po model at the
-first Newton step from the nodeset. ngspice recovered and printed these
-figures in the run's log, which is where they were read. They are not
-figures that signoff accepted.
-
-(b) the start-up run at the same point was voided by the same overflow at
-its initial operating point. The transient itself ran to its end, and these
-two figures come from running the start-up bench's own script,
-``SIGNOFF_DIR=build/signoff/crossings.sim.startup/spec/startup/sf_high_res_m40_ramp_us_1
-SIGNOFF_RAMP_US=1 tclsh bench/settle.tcl``, on that run by hand.
+(a) signoff voided the loop run at fs with low resistors and 27 C. At the
+loop bench's operating point ngspice's dynamic gmin stepping failed before
+true gmin stepping solved the point, and the loop bench takes any failed
+stepping as a failed run, because ngspice's figures after it can read
+slightly off; it repeats a run with another gmin only after a singular
+matrix. The op, noise and start-up benches ran at that point.
 
 The core started and regulated at all ten points. The branch current
 stayed at 2.04 uA or more against the 1.01 uA that the benches need, and
@@ -542,28 +526,82 @@ VA - VB within 0.04 mV of zero. The current row, at most 30 uA, is met with
 25.55 uA at fs with low resistors and 125 C, where the low resistors raise
 the branch current to 4.76 uA. The phase margin is at least 68.2 degrees
 and the DC loop gain at least 21.4 dB, at fs with low resistors and 125 C,
-where M5 keeps only 62 mV above VDSsat. That is the thinnest margin of the
-block, 1.4 dB above our own row of 20 dB. Settling after a 1 us ramp takes
-at most 41.8 us, at sf with high resistors and 125 C, where the specification
-allows 50 us.
+1.4 dB above our own row of 20 dB and the thinnest margin of the block.
+Settling after a 1 us ramp takes at most 31.6 us, at sf with high resistors
+and 27 C, where the specification allows 50 us. After a 1 us ramp the
+start-up ratio reads 0.41 to 0.98, because the preset drives the branch
+current past its final value before the start-up lets go.
 
 Two rows are missed at ff with high resistors, 125 C and 1.62 V, and both
 for one cause: SF stays closed. VREF is right there (1.2223 V), but
 VDD - VCORE is 0.398 V, and the power-good's headroom comparator asks for
-0.399 V at that corner. VREF then carries VCORE's noise unfiltered, 175.1
-uVrms against 80 uVrms, and it follows VCORE only through RF and CF, whose
-time constant is 4.3 ms, so it does not settle within 50 us; the start-up
-bench stops with "SF is still closed at the end of the run" and gives no
-settling time or start-up ratio there. A lower trip would open SF there,
-but on a 1 ms ramp at 125 C and 1.8 V it would also open SF with M3's
-source-drain voltage near 0.26 V, where VCORE is still about 0.08 % low by
-interpolation between the start-up runs at 125 C, against our own rows of
-0.25 V and 0.1 %. The trip spreads over the corners because MHS, which sets
-the comparator's current, has no source resistor while M3 has, and a
+0.399 V at that corner (printed from the op bench's operating point of
+2026-12-25, outside the benches; the op figures in the table are the same
+now). VREF then carries VCORE's noise unfiltered, 175.1 uVrms against
+80 uVrms, and it follows VCORE only through RF and CF, whose time constant
+is 4.3 ms, so it does not settle within 50 us; the start-up bench stops
+with "SF is still closed at the end of the run" and gives no settling time
+or start-up ratio there. A lower trip would open SF there, but on a 1 ms
+ramp at 125 C and 1.8 V it would also open SF with M3's source-drain
+voltage near 0.26 V, where VCORE is still about 0.08 % low by interpolation
+between the start-up runs at 125 C, against our own rows of 0.25 V and
+0.1 %. The trip spreads over the corners because MHS, which sets the
+comparator's current, has no source resistor while M3 has, and a
 degenerated copy of M3 in its place would remove that part. That has not
 been tried, and the case stays listed in ``signoff/pending``.
 
-The start-up ratio reaches 0.564 at ss with low resistors and -40 C, below
-the 0.667 of a core with its PNP drawn 1:4. At ff, 125 C and 1.62 V, M3's
-margin is 208 mV, against the gm/ID flow's 135 mV of headroom, because the
-flow's VDSsat of 2 / (gm/ID) is pessimistic.
+Cold starts
+~~~~~~~~~~~
+
+The start-up is not latched, so a start could end where the core and the
+start-up hold each other below the start-up's release; the schematic note,
+section Start-up, gives the mechanism and the mend. Three runs look for
+that state on the extracted netlist, each start from 0 V with every node
+at 0 V and judged 250 us after the end of the ramp.
+
+``signoff/crossings_cold.toml``, which ``make`` signs off, holds the
+crossing where the fault was found, ss with low resistors and capacitors at
+-40 C. From its ``signoff run`` of 2026-12-26, 14:50 to 14:58: after ramps
+of 100 us and 1 ms to 1.78 V VREF settles within 1 % in at most 5.60 us
+from the ramp's end, and in 120 mismatch samples the operating point that
+source stepping reaches at 1.8 V, raising VDD through the start-up's hold,
+has P at most 1.95 mV and SF's gate at 1.8 V in every sample. At 1.62 V and
+-40 C the core starts at tt, ss and ss with low resistors after ramps of
+1 us and 1 ms, with P at most 1.6 mV and the branch current 2.04 to
+2.76 uA, but SF stays closed (below).
+
+``make cold-study`` runs the same benches from ``signoff/coldstart_study.toml``
+at the nine pairings of a process corner with a passive corner (tt, and ss,
+ff, sf and fs with low or high resistors and capacitors). From ``signoff
+sim signoff/coldstart_study.toml coldstart`` of 2026-12-26, 13:24 to 14:12:
+at 1.8 V, at -40, 27 and 125 C and after ramps of 1, 100 and 1000 us, all
+81 starts end with P at most 2.9 mV, the branch current at least 2.04 uA
+and SF open, and so do all 60 starts of 20 mismatch samples at ss with low
+passives and -40 C on the three ramps. From ``signoff sim
+signoff/coldstart_study.toml coldop`` of 2026-12-26, 14:37 to 15:00, the
+held start at 1.8 V and -40 C with 120 mismatch samples at each of the nine
+pairings: all 1065 samples that ran end with P at most 1.95 mV and SF's
+gate at 1.8 V. Fifteen samples were voided, because the kit's res_xhigh_po
+overflowed during ngspice's search (3 at ss with high passives, 4 at ff
+with high, 2 at sf with high, 5 at fs with low and 1 at fs with high), so
+signoff reports that row as not measured. The lowest supply from which the
+core starts at -40 C is given in the schematic note, section Start-up.
+
+At 1.62 V the core started at every one of those corners and temperatures.
+From ``signoff sim signoff/coldstart_study.toml coldstart --samples 0 --at
+vdd=1.62 --at ramp_us=1,1000`` of 2026-12-26, 13:48 to 14:45, on the
+extracted netlist: at all 54 points P is at most 2.9 mV and the branch
+current at least 2.03 uA. SF stayed closed at 43 of them: at -40 C at every
+corner but fs with low resistors after a 1 us ramp, at 27 C at tt, ss, ff
+and sf, and at 125 C at tt, at ss, ff and fs with high resistors and at sf
+with either. It opened at fs with low resistors at 27 and 125 C, at fs with
+high resistors at 27 C, and at ss and ff with low resistors at 125 C. Where
+SF stays closed, VREF carries VCORE's noise and supply ripple unfiltered.
+At 125 C, 250 us after
+a 1 ms ramp, VREF was 3 to 4.5 mV under its value after a 1 us ramp at tt
+and at sf with either resistor corner, and at fs with high resistors and
+-40 C VREF was 6 mV over its value after a 1 ms ramp 250 us after a 1 us
+ramp, so the block had not settled at those points by then. The cold starts at 1.62 V and -40 C at tt, ss and ss with low
+resistors are rows of ``signoff/crossings_cold.toml``; their SF row is
+missed and listed in ``signoff/pending``, while the rows of the core's start
+are met.

@@ -3,9 +3,10 @@
 Bandgap datasheet summary
 =========================
 
-Made by ``make datasheet JOBS=6`` on 2026-12-25 22:31 UTC, on the schematic. The worst figure of
-each row is the one with the least margin over every corner and
-temperature that the row names.
+Made by ``make datasheet JOBS=4`` on 2026-12-26 14:11 UTC. CACE runs the xschem testbenches
+on the schematic, and signoff runs its rows on the extracted netlist of
+the layout. The worst figure of each row is the one with the least
+margin over every corner and temperature that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +27,17 @@ temperature that the row names.
      - plain scripts through signoff
    * - spread
      - at most 0.005
-     - 0.0044383
+     - 0.004127
      - 
      - tt temp=125, sigma/mean of 30 samples
-     - 0.0005617
+     - 0.000873
      - plain scripts through signoff
    * - noise
      - at most 80
-     - 62.64
+     - 61.723
      - uVrms
      - sf temp=-40
-     - 17.36
+     - 18.28
      - plain scripts through signoff
    * - current
      - at most 30
@@ -44,41 +45,41 @@ temperature that the row names.
      - uA
      - ff temperature=125
      - 4.481
-     - CACE (signoff's scripts: 25.519)
+     - CACE (signoff's scripts: 25.521)
    * - psrr
      - at least 50
-     - 77.934
+     - 77.935
      - dB
      - fs temperature=125
      - 27.93
-     - CACE (signoff's scripts: 77.934)
+     - CACE (signoff's scripts: 72.891)
    * - settling
      - at most 50
-     - 44.196
+     - 31.153
      - us
-     - ss ramp_us=1 temp=125
-     - 5.804
+     - ss ramp_us=1 temp=-40
+     - 18.85
      - plain scripts through signoff
    * - area
      - at most 40000
-     - not measured
+     - 8.5274e+05
      - um2
-     - 
-     - 
-     - stretch row, no layout yet
+     - the bounding box of bandgap
+     - -8.127e+05
+     - stretch row, printed only
    * - phase_margin
      - at least 45
-     - 69.309
+     - 69.618
      - degrees
-     - ff temp=-40
-     - 24.31
+     - fs temp=-40
+     - 24.62
      - plain scripts through signoff
    * - loop_gain
      - at least 20
-     - 22.891
+     - 22.885
      - dB
      - fs temp=125
-     - 2.891
+     - 2.885
      - plain scripts through signoff
    * - ibranch
      - at least 1.01
@@ -89,10 +90,10 @@ temperature that the row names.
      - CACE (signoff's scripts: 2.0453)
    * - dip
      - at most 50
-     - 40.875
+     - 27.277
      - us
-     - ss temp=125
-     - 9.125
+     - ss temp=-40
+     - 22.72
      - plain scripts through signoff
    * - dip_restart
      - at least 1.01
@@ -103,15 +104,15 @@ temperature that the row names.
      - plain scripts through signoff
    * - sf_headroom
      - at least 0.25
-     - 0.3725
+     - 0.3844
      - V
      - ff ramp_us=1000 temp=125
-     - 0.1225
+     - 0.1344
      - plain scripts through signoff
    * - sf_error
      - at least -0.1, at most 0.1
-     - -0.04176
+     - 0.05946
      - %
-     - ss ramp_us=1 temp=125
-     - 0.05824
+     - fs ramp_us=1000 temp=-40
+     - 0.04054
      - plain scripts through signoff

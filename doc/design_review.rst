@@ -11,18 +11,10 @@ finding, and no finding eased a limit of the specification. This document keeps 
 project's table of those findings. Each row names the test or run that covers
 the finding and says how far that run exists today.
 
-So far only the primitive library is signed off alone. It holds the
-common-centroid pnp_05v5 1:8 array with its dummy ring, the substrate and
-n-well guard rings, the interdigitated MOS mirror, the res_xhigh_po array and
-the cap_mim_m3_1 capacitor, and the resistor thermal-noise method. The gm/ID
-flow has sized every transistor of the core and the OTA, as the sizing note
-describes, and the bandgap's schematic with its op, tempsweep, ac and loop
-benches meets the tempco, spread, current and psrr rows and our own rows on
-the schematic, and its noise, start-up and dip benches meet the noise and
-settling rows and our own start-up rows there. The layout does not exist
-yet, so many covering runs belong to a later part of the plan, section
-Order of work. Such a row names the part it waits for, and it is completed
-when that part lands.
+The primitive library is signed off alone, and the bandgap is laid out from
+it and signed off on its extracted netlist at the specification's five
+corners. Where a covering run belongs to a later part of the plan, section
+Order of work, the row names the part it waits for.
 
 Findings
 --------
@@ -146,7 +138,7 @@ that stands.
        signoff/bandgap.toml`` of 2026-12-25 on the schematic). The settling
        first missed the limit at ss (59 us), because CF hangs on VCORE while
        SF is closed, and the flow now bounds ln(100) R2 CF to 16 us, which
-       took CF from 36 to 20 pF (``doc/schematic.rst``, section Settling).
+       took CF from 36 to 20 pF (the Bandgap schematic note, section Settling).
    * - 7
      - Signing off each primitive parameter set with mismatch samples at all
        corners and temperatures would add about 3 700 ngspice runs to the
@@ -498,13 +490,16 @@ benches, as each row says.
      - The spread row and the 200-sample study.
      - Partly covered. The role table holds M2, the largest mirror term, to
        1.5 mV instead of the plan's 2.0 mV, and the flow predicts a sigma of
-       4.73 mV against 6.25 mV. The spread row's 30 samples give sigma /
-       mean of 0.00358 at -40 C, 0.00383 at 27 C and 0.00444 at 125 C
-       (``signoff run signoff/bandgap.toml`` of 2026-12-25 on the
-       schematic), within the 0.005 but with less margin than the earlier
-       draw of 0.00373, because the devices added to the power-good change
-       which random values each device draws. The 200-sample study is
-       pending as ``release:study:monte_carlo``.
+       4.73 mV against 6.25 mV. On the extracted netlist the spread row's
+       30 samples give sigma / mean of 0.00374 at -40 C, 0.00385 at 27 C
+       and 0.00413 at 125 C (the ``signoff run signoff/bandgap.toml`` of
+       ``make datasheet`` on 2026-12-26, 13:51 to 14:11). On the schematic
+       the same seeds give 0.00411 at 27 C and 0.00480 at 125 C, and 0.00381
+       at -40 C from 28 samples, because the kit's res_xhigh_po overflowed
+       in two (``signoff sim signoff/bandgap.toml op --schematic`` of
+       2026-12-26). Each added device changes which random values the
+       others draw, so every change of the circuit is a new draw. The
+       200-sample study is pending as ``release:study:monte_carlo``.
    * - 23
      - VREF peaks at 15 to 20 C, so the 125 C end sets the box (29 ppm/C).
      - minor
@@ -609,3 +604,22 @@ primitives note and the landing run that it names.
      - This agrees with the plan's supply-current budget, which assumes
        almost no change of resistance with temperature. It is a property of
        the model in ngspice, and the datasheet must say so.
+
+Findings from the bandgap's runs
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - MSU held G an nfet VGS up, so at -40 C with slow devices the
+       start-up stayed on below its release: VREF 16 % low at 1.78 V.
+     - serious
+     - MSU feeds RSU's current into MXD, and M7 pulls G.
+     - ``signoff/crossings_cold.toml``; ``make cold-study``

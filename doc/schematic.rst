@@ -53,27 +53,103 @@ Start-up
 
 The start-up is not latched. A replica MR of the mirror (pfet_01v8,
 4/12 um, gate on G, source on VDD) feeds RT (6.7 MOhm). While RT's voltage
-is below the threshold of MT, RP (10 MOhm) holds node P high, and MSU pulls
-G down. Once the core runs, MT pulls P to ground and MSU is off. The start-up
-then takes about 0.35 uA: RP's 0.18 uA and the replica's current. A trip
-built from a resistor and an nfet threshold cannot follow the PTAT current
-over temperature, so its ratio to the final current falls from about 0.53
-at -40 C to 0.33 at 125 C. The start-up bench prints this ratio at every
-corner and temperature as ``startup_ratio``. It stays below 0.667, the branch
-current with the PNP drawn 1:4, so that a core with that fault still starts.
+is below the threshold of MT, RP (10 MOhm) holds node P high. MSU, an nfet
+with its gate on P, then passes the current of RSU (one 0.35 x 60 um unit,
+about 0.44 MOhm, from VDD) into MXD, the X preset's diode, and SX joins X to
+MXD's gate. M7, whose gate is then on X, draws four times MXD's current from
+G. The start-up therefore pulls G through M7, which can take G down to its
+own saturation voltage, and not through a device that holds G one nfet VGS
+above ground. At -40 C with slow transistors that VGS and the mirror's VSG
+together take nearly the whole supply, and a pull that stops at an nfet VGS
+forces less current than the start-up needs to let go.
+
+Once the core runs, MT pulls P to ground, MSU and SX are off and RSU carries
+no current. The start-up then takes about 0.35 uA: RP's 0.18 uA and the
+replica's current. With P held at VDD by a source in a copy of the extracted
+netlist, RSU carries 1.48 to 3.48 uA, the branch current is 3.24 to
+7.91 uA and MT sinks 200 to 580 times the current that RP can supply, at the
+five process corners with either resistor corner, at -40, 27 and 125 C and
+at 1.62, 1.8 and 1.98 V (a study of 2026-12-26 on a copy of the extracted
+netlist with a source on P, whose decks were not kept). No state with P
+high can therefore persist at these points.
+
+A trip built from a resistor and an nfet threshold cannot follow the PTAT
+current over temperature. The start-up bench prints ``startup_ratio``, R1's
+drop where P falls through half of VDD over its final value. On a 1 ms
+ramp, where the current follows the supply slowly, it is 0.53 to 0.72 at
+-40 C, 0.43 to 0.60 at 27 C and 0.31 to 0.41 at 125 C on the extracted
+netlist. It is above 0.667, the branch current with the PNP drawn 1:4, at
+fs, -40 C (0.715), so a core with that fault need not let the start-up go
+there; ``tests/bandgap_bench_test.tcl`` starts such a core at tt, -40 C.
+After a 1 us ramp the branch current overshoots before MR, RT and MT
+follow, and the ratio reads 0.92 to 2.05 (``signoff run
+signoff/bandgap.toml`` of 2026-12-26, 13:17 to 13:43).
+
+The lowest supply from which the core starts at -40 C was found on the
+extracted netlist by ramping VDD from 0 V in 1 ms to each supply from 1.10
+to 1.60 V in steps of 50 mV, with ``signoff sim
+signoff/coldstart_study.toml coldstart --samples 0 --corner CORNER --at
+vdd=... --at ramp_us=1000`` on 2026-12-26 from 14:46 to 15:12, without
+mismatch. The core counts as started when P is below 0.2 V 250 us after the
+ramp, which at every corner came with the branch current above 1.01 uA.
+Below that supply P stays at VDD, because the mirror and MR cannot carry
+enough current into RT for MT to trip. The next column gives the lowest
+supply from which VREF is within 1 % of its value after the same ramp to
+1.8 V. Both are the lowest supply of the scan, so the true edge lies up to
+50 mV lower. Every higher supply of the scan started, as did the 1.62 V and
+1.8 V runs of the cold-start study (Bandgap reference note, section Cold
+starts), so no 1 ms ramp to a scanned supply above the first start held
+the core; 1 us ramps were not scanned below 1.62 V.
+
+.. list-table:: Lowest supply of the scan from which the core starts at -40 C, extracted
+   :header-rows: 1
+
+   * - Process, resistors and capacitors
+     - Core starts from
+     - VREF within 1 % from
+   * - tt
+     - 1.30 V
+     - 1.40 V
+   * - ss, low
+     - 1.40 V
+     - 1.50 V
+   * - ss, high
+     - 1.40 V
+     - 1.45 V
+   * - ff, low
+     - 1.25 V
+     - 1.40 V
+   * - ff, high
+     - 1.25 V
+     - 1.40 V
+   * - sf, low
+     - 1.40 V
+     - 1.55 V
+   * - sf, high
+     - 1.35 V
+     - 1.50 V
+   * - fs, low
+     - 1.25 V
+     - 1.40 V
+   * - fs, high
+     - 1.25 V
+     - 1.35 V
 
 X preset
 --------
 
-MSU pulls G through MXD, an nfet diode drawn as four of M7's sixteen
-fingers with four times RS7 in its source, so that M7 with its gate on
-MXD's carries four times MXD's current at the same density and I RS. While
-P is high, SX joins X to MXD's gate. X, with CC on it, is thus charged by
-the start-up's current instead of by the pair's difference current alone,
-and M7 conducts as soon as the start-up lets go. MXD carries MSU's current,
-which falls as the start-up lets go, so the preset sits near M7's gate
-voltage at the trip rather than at the final current, and the loop takes
-the rest of the step.
+MXD is an nfet diode drawn as four of M7's sixteen fingers with four times
+RS7 in its source, so that M7 with its gate on MXD's carries four times
+MXD's current at the same density and I RS. While P is high, SX joins X to
+MXD's gate. X, with CC on it, is thus charged by RSU's current instead of by
+the pair's difference current alone, and M7 conducts as soon as the
+start-up lets go. The preset sits at M7's gate voltage for four times RSU's
+current, above the final current. After a 1 us ramp P falls 11.5 to
+21.3 us after the start, and the branch current peaks at 1.6 to 3.0 times
+its final value within 3 us of that, before the loop brings X back; VREF
+is within 1 % of its final value 20.6 to 31.2 us after the ramp (extracted
+netlist, from the start-up bench's waveforms of the ``signoff run
+signoff/bandgap.toml`` of 2026-12-26, 13:17 to 13:43).
 
 Power-good and SF
 -----------------
@@ -109,9 +185,10 @@ The first headroom detector was a single lvt pfet against an nfet sink. Its trip
 corners, and at 125 C with the 1 ms ramp it let SF open at 1.42 V with
 VCORE 1.1 % low (tt) and left VREF outside the 1 % band for milliseconds.
 At 1.62 V and 125 C, M3 has about 0.4 V, which is at the trip, and at ff
-with high resistors SF stays closed there. VREF is then right but
-unfiltered, and it follows VCORE only through RF and CF, so it does not
-settle within 50 us (``doc/bandgap.rst``, section Corner crossings).
+with high resistors SF stays closed there. VREF
+is then right but unfiltered, and it follows VCORE only through RF and CF,
+so it does not settle within 50 us (the Bandgap reference note, section
+Corner crossings).
 
 Testbenches
 -----------
@@ -166,7 +243,7 @@ nominal 3.03 uA.
 The loop bench opens G in a copy of the netlist that signoff hands it. A
 device whose gate alone is on G (M1, M2, M3, M9, the replica, the
 comparators' tails and MD) stays on the load side, and everything else on G
-(M8, M7, MSU) moves to the driver side. The temperature sweep solves one
+(M8 and M7) moves to the driver side. The temperature sweep solves one
 operating point a degree from -40 to 125 C rather than running ngspice's DC
 sweep, for the reason given below.
 
@@ -206,11 +283,13 @@ The dip bench starts the bandgap with a 1 us ramp, holds VDD at 1.8 V until
 300 us, lowers it to 0.5 V in 1 us, holds it there for 200 us and raises
 it to 1.8 V again in 1 us. At 0.5 V the branch current falls below 1 % of
 its 3.03 uA within a few us, because 0.5 V is below the VBE that the PNPs
-need to carry it. P goes high, MSU pulls G to ground within a few us and
-SX joins X to the preset diode, which is the state of a cold start. X follows
-MXD's gate at the start-up's small current and falls to 0.5 to 0.58 V at
--40 C and 0.12 to 0.21 V at 125 C, and CC with it. CF discharges only
-slowly, so VREF is still at 0.29 to 0.77 V when VDD returns. The 200 us is
+need to carry it. P goes high, MSU passes RSU's current into MXD and SX
+joins X to MXD's gate, which is the state of a cold start, and M7 holds G
+at ground. At the end of the dip X sits at 0.56 to 0.59 V at -40 C and
+0.18 to 0.28 V at 125 C, and CC with it. CF discharges only slowly, so VREF
+is still at 0.70 to 1.01 V at -40 C and 0.30 to 0.33 V at 125 C when VDD
+returns (extracted netlist, from the dip bench's waveforms of the
+``signoff run signoff/bandgap.toml`` of 2026-12-26, 13:17 to 13:43). The 200 us is
 therefore many times what the core needs to stop, and a longer dip only
 lowers VREF further on CF, which makes the restart look more like the cold
 start that the start-up bench already covers. ``bench/dip.tcl`` checks that
@@ -282,10 +361,11 @@ phase at the start of its sweep, fails on the same copy.
 Results
 -------
 
-Every figure below is from ``signoff run signoff/bandgap.toml`` on the
-schematic, on 2026-12-25, five corners with their resistor and capacitor
-corners, at -40, 27 and 125 C unless said otherwise, with CF of 20 pF and
-the power-good's headroom comparator.
+Every figure below is from ``signoff sim signoff/bandgap.toml BENCH
+--schematic -j 3``, run for each bench on the schematic on 2026-12-26 from
+13:44 to 14:48, five corners with their resistor and capacitor corners, at
+-40, 27 and 125 C unless said otherwise, with CF of 20 pF, the power-good's
+headroom comparator and the start-up with RSU.
 
 .. list-table:: The specification's rows and our own, on the schematic
    :header-rows: 1
@@ -302,9 +382,9 @@ the power-good's headroom comparator.
      - 17.98 ppm/C at tt, peak at 35 C
    * - spread, sigma / mean of 30 samples
      - at most 0.005
-     - 0.00444
+     - 0.00480
      - tt, 125 C
-     - 0.00358 at tt, -40 C
+     - 0.00381 at tt, -40 C, of 28 samples
    * - noise at VREF, 10 Hz to 100 kHz
      - at most 80 uVrms
      - 62.64 uVrms
@@ -322,9 +402,9 @@ the power-good's headroom comparator.
      - 86.42 dB
    * - settling, 1 us and 1 ms ramps
      - at most 50 us
-     - 44.20 us
-     - ss, 125 C, 1 us ramp
-     - 0 us on the 1 ms ramp at most points
+     - 36.50 us
+     - ss, -40 C, 1 us ramp
+     - 0 us on the 1 ms ramp at every point
    * - phase margin (own row)
      - at least 45 degrees
      - 69.31 degrees
@@ -342,9 +422,9 @@ the power-good's headroom comparator.
      - 4.76 uA at ff, 125 C
    * - dip, settling after the dip (own row)
      - at most 50 us
-     - 40.88 us
-     - ss, 125 C
-     - 11.37 us at ss, 27 C
+     - 23.03 us
+     - ss, -40 C
+     - 15.42 us at ff, -40 C
    * - dip, branch current after it (own row)
      - at least 1.01 uA
      - 2.05 uA
@@ -352,21 +432,25 @@ the power-good's headroom comparator.
      - 4.76 uA at ff, 125 C
    * - M3's source-drain voltage when SF opens (own row)
      - at least 0.25 V
-     - 0.373 V
+     - 0.371 V
      - ff, 125 C, 1 ms ramp
      - 0.536 V
    * - VREF's error when SF opens (own row)
      - within 0.1 %
-     - -0.042 %
+     - -0.051 %
      - ss, 125 C, 1 us ramp
-     - 0.0003 % at tt, -40 C, 1 ms ramp
+     - 0.001 % at sf, -40 C, 1 ms ramp
 
-The 30 samples of the spread row give sigma / mean of 0.00358 at -40 C,
-0.00383 at 27 C and 0.00444 at 125 C. Before the power-good gained its
-comparator the same seeds gave 0.00318 to 0.00373. The added devices change
-which random values each device draws, so the two are different draws of
-the same spread, and 30 samples pin sigma only to about 13 %. The
-200-sample study outside CI will decide the margin.
+The 30 samples of the spread row give sigma / mean of 0.00411 at 27 C and
+0.00480 at 125 C. At -40 C two samples were voided: ngspice's Newton from
+the nodeset did not converge within the configuration's 100 steps, and the
+kit's res_xhigh_po overflowed in the gmin stepping after it. The other 28
+give 0.00381. signoff therefore reports the schematic's spread row as not
+measured; on the extracted netlist, which signoff signs off, all 90 samples
+ran (the Bandgap reference note, section Layout). Each device added to the
+circuit changes which random values the others draw, so each change of the
+circuit is a new draw of the same spread, and 30 samples pin sigma only to
+about 13 %. The 200-sample study outside CI will decide the margin.
 
 The op bench's other figures, from the same run:
 
@@ -380,13 +464,14 @@ The op bench's other figures, from the same run:
   because the extracted netlist renames the devices that it read.
 * VREF - VCORE stays under 0.04 uV, so RF carries no current that shows.
 
-The start-up bench's ``startup_ratio`` on the 1 us ramp is 0.53 to 0.55 at
--40 C, 0.43 to 0.50 at 27 C and 0.33 to 0.34 at 125 C, except 0.12 at ff,
-125 C, where the start-up lets go during the ramp, before VDD has reached
-1.8 V. After a 1 us ramp SF opens 57 to 128 us after the start, with VREF
-within 0.042 % of its final value. On the 1 ms ramp SF opens with VDD at
-1.67 to 1.80 V, and at 125 C only once VDD has reached 1.67 to 1.74 V,
-where M3 has 0.37 to 0.44 V from source to drain.
+The start-up bench's ``startup_ratio`` on the 1 ms ramp is 0.50 to 0.53
+at -40 C, 0.41 to 0.44 at 27 C and 0.29 to 0.32 at 125 C. After a 1 us ramp
+it is 0.88 to 0.93 at -40 C, 0.73 to 0.78 at 27 C and 0.39 to 0.60 at
+125 C, because the preset drives the branch current past the trip before
+the start-up lets go. After a 1 us ramp SF opens 60 to 134 us after the
+start, with VREF within 0.051 % of its final value. On the 1 ms ramp SF
+opens with VDD at 1.67 to 1.80 V, and at 125 C only once VDD has reached
+1.67 to 1.74 V, where M3 has 0.37 to 0.44 V from source to drain.
 
 The loop bench crosses over at 28.6 kHz with 70.8 degrees at tt, 27 C,
 against the flow's 32.1 kHz and 68.2 degrees, 11 % lower, as the sizing
@@ -421,22 +506,27 @@ instead. The flow's filter choice now refuses any CF whose ln(100) R2 CF
 exceeds 16 us, which allows 20.04 pF, and takes 20 pF with 217.3 MOhm at
 the same noise target and nearly the same pole (36.6 Hz).
 
-At tt, 27 C the start-up lets go 6.7 us after the start with the branch
-current at 0.446 of its final value, and VREF is then at 0.34 V. The loop,
-crossing over at 28.6 kHz, has a time constant of 5.56 us, and CF adds
-(R2 + VT / I) CF = 3.64 us. Taken as two real poles, the remaining step of
-0.554 comes within 1 % after 28.0 us, or 33.7 us after the end of the ramp.
-Taken as the loop alone plus CF's time constant, it is 31.7 us. The bench
-reads 30.46 us, 4 to 10 % under the hand estimate.
+At tt, 27 C after a 1 us ramp, X charges through RSU for about 13 us while
+the branch carries almost no current. At 14.1 us M7 conducts and P falls,
+with the branch current at 0.77 of its final value and VREF at 0.01 V, and
+the branch current peaks at 2.17 times its final value 3 us later. VREF,
+on CF through SF, then rises and stays within 1 % of its final value from
+21.4 us, 20.45 us after the ramp (the start-up bench's waveform of the
+schematic run above). By hand, M3 at twice the final current, 6.06 uA,
+charges CF to 1.21 V in CF V / I = 4.0 us, and the 1 % tail of
+(R2 + VT / I) CF = 3.64 us adds ln(100) times that at most; the 7.3 us from
+the release to the 1 % band lies between the two bounds of 4.0 and 20.8 us.
 
 Open items
 ----------
 
-Nothing is open on the schematic at the specification's five corners. At
-the corner crossings, which ``doc/bandgap.rst`` gives, the noise and
-settling rows are missed at ff with high resistors, 125 C and 1.62 V,
-because the power-good holds SF closed where M3's headroom equals its
-comparator's trip. At sf with high resistors and -40 C, the op and start-up
-runs are voided by an overflow in the kit's res_xhigh_po model at the first
-Newton step, and their figures there are read from the runs' logs.
-
+On the schematic at the specification's five corners every row holds but
+the spread row, which signoff reports as not measured, because two of its
+samples at tt, -40 C were voided by an overflow in the kit's res_xhigh_po
+model (section Results). At the corner crossings, which the Bandgap
+reference note gives, the noise and settling rows are missed at ff with
+high resistors, 125 C and 1.62 V, because the power-good holds SF closed
+where M3's headroom equals its comparator's trip, and the loop run at fs
+with low resistors and 27 C was voided by a failed gmin stepping. At
+1.62 V SF stays closed at most corners although the core starts (the same
+note, section Cold starts).

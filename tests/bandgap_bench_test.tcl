@@ -7,6 +7,7 @@ source gmid/kit.tcl
 source lib/common.tcl
 source lib/res_array.tcl
 source bench/tempsweep.tcl
+source blocks/bandgap/parts.tcl
 set scratch [file join $root build tests bandgap_bench]
 file delete -force $scratch
 file mkdir $scratch
@@ -40,15 +41,15 @@ set ngbehavior=hsa
 
 # Runs the testbench on a netlist at tt in its own folder, and returns the
 # exit code and the output
-proc run_bench {case name netlist {temperature 27} {edits {}}} {
+proc run_bench {case name netlist {temperature 27} {edits {}} {vdd 1.8} {params {}} {corner tt}} {
     set folder [file join $::scratch $case]
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel [string trim $::spiceinit]
     close $channel
-    set lines [list "* $case" {*}[gmid::header sky130A tt] \
+    set lines [list "* $case" {*}[gmid::header sky130A $corner] \
         ".include $::env(PDK_ROOT)/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice" \
-        ".temp $temperature" ".param vdd=1.8" {*}$netlist]
+        ".temp $temperature" ".param vdd=$vdd" {*}[lmap param $params {string cat ".param " $param}] {*}$netlist]
     foreach line [testbench $name] {
         dict for {pattern replacement} $edits {
             regsub -- $pattern $line $replacement line
@@ -111,7 +112,7 @@ proc chain {lines from to} {
 }
 
 set r1 [chain $bandgap b e8]
-foreach name {op ac tempsweep noise startup dip} {
+foreach name {op ac tempsweep noise startup dip coldop coldstart} {
     expect_true replica/$name {[chain [testbench $name] r1_replica 0] eq $r1} \
         "R1's replica of tb_$name is not R1's units [join $r1]"
 }
@@ -141,6 +142,96 @@ foreach unit $r1 {
 }
 set hand [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(8) / $r1_ohm * 1e6 * 1.013}]
 expect_near op/ibranch_by_hand [figure $output ibranch_ua] $hand [expr {0.02 * $hand}]
+
+# cold starts
+
+# The held start-up lets go at the operating point, and its figures agree
+# with the op bench's own
+set op_output $output
+lassign [run_bench bandgap_coldop coldop $bandgap] code output
+expect_true coldop/passes {$code == 0} "exit $code: [string range $output end-400 end]"
+expect_true coldop/released {[figure $output p_v] < 0.05} "P at [figure $output p_v] V"
+expect_true coldop/sf_open {[figure $output sfg_v] > 1.75} "SF's gate at [figure $output sfg_v] V"
+expect_near coldop/ibranch_against_op [figure $output ibranch_ua] [figure $op_output ibranch_ua] 0.001
+expect_near coldop/vref_against_op [figure $output vref_v] [figure $op_output vref_v] 0.0002
+
+# The held start refuses a point away from the run's supply: the supply's
+# reading edited to 1.5 % (just past 1 %) and to 0.5 % under vdd_set
+foreach {case factor fails} {off_supply_past 0.985 1 off_supply_inside 0.995 0} {
+    lassign [run_bench coldop_$case coldop $bandgap 27 [list {vdd_set=\{vdd\}} "vdd_set=\{vdd/$factor\}"]] code output
+    expect_true coldop/$case {($code != 0) == $fails && [string match "*not at the supply*" $output] == $fails} \
+        "exit $code: [string range $output end-300 end]"
+}
+
+# and a point with T away from the supply's middle by just more than the
+# supply, or just less, with the same reading at the first and the retried
+# point
+foreach {case offset fails} {off_range_past 0.01 1 off_range_inside -0.01 0} {
+    set moved "(vdd_set + $offset + vdd_set / 2)"
+    lassign [run_bench coldop_$case coldop $bandgap 27 [list {v\(xdut\.t\) - vdd_set / 2} "$moved - vdd_set / 2"]] code output
+    expect_true coldop/$case {($code != 0) == $fails && [string match "*VCORE outside the supply*" $output] == $fails} \
+        "exit $code: [string range $output end-300 end]"
+}
+
+# without the supply's value the bench cannot judge the point: ngspice
+# exits with an error or prints one, which voids a run in signoff
+lassign [run_bench coldop_no_supply_value coldop $bandgap 27 [list {^\.csparam vdd_set=.*$} {* no supply value}]] code output
+expect_true coldop/no_supply_value_fails {$code != 0 || [regexp -line {^\s*Error} $output]} \
+    "exit $code: [string range $output end-300 end]"
+
+# 250 us after a 1 us ramp the state is the DC operating point's
+lassign [run_bench bandgap_coldstart coldstart $bandgap 27 {} 1.8 {ramp_us=1}] code output
+expect_true coldstart/passes {$code == 0} "exit $code: [string range $output end-400 end]"
+expect_true coldstart/released {[figure $output p_end_v] < 0.05} "P at [figure $output p_end_v] V"
+expect_true coldstart/sf_open {[figure $output sfg_end_v] > 1.75} "SF's gate at [figure $output sfg_end_v] V"
+expect_near coldstart/ibranch_against_op [figure $output ibranch_end_ua] [figure $op_output ibranch_ua] 0.01
+expect_near coldstart/vref_against_op [figure $output vref_end_v] [figure $op_output vref_v] 0.002
+
+# The start-up as first drawn, MSU taking G into MXD, holds the core at
+# 1.62 V and -40 C, and both benches show P held high; the bandgap as drawn
+# now lets go there
+set patched [file join $scratch clamped]
+file mkdir [file join $patched blocks bandgap]
+file copy -force blocks/bandgap/topology.tcl [file join $patched blocks bandgap]
+set applied [catch {exec patch -p1 -d $patched -i [file join $root tests faults startup_clamped.patch]} message]
+expect_true clamped/patch_applies {!$applied} $message
+set clamped [bandgap::parts::spice bandgap "" "" [file join $patched blocks bandgap topology.tcl]]
+foreach {case netlist held} [list cold_drawn $bandgap 0 cold_clamped $clamped 1] {
+    lassign [run_bench ${case}_op coldop $netlist -40 {} 1.62] code output
+    expect_true $case/op_runs {$code == 0} "exit $code: [string range $output end-400 end]"
+    set p [figure $output p_v]
+    expect_true $case/op_held {[string is double -strict $p] && ($p > 1.0) == $held} "P at '$p' V"
+    lassign [run_bench ${case}_start coldstart $netlist -40 {} 1.62 {ramp_us=1}] code output
+    expect_true $case/start_runs {$code == 0} "exit $code: [string range $output end-400 end]"
+    set p [figure $output p_end_v]
+    set ibranch [figure $output ibranch_end_ua]
+    expect_true $case/start_held {[string is double -strict $p] && ($p > 1.0) == $held} "P at '$p' V"
+    expect_true $case/start_branch {[string is double -strict $ibranch] && ($ibranch < 1.01) == $held} \
+        "branch current '$ibranch' uA"
+}
+
+# With the PNP drawn 1:4 the core settles at two thirds of its current, and
+# the start-up must still let go of it where its trip is highest, at -40 C
+set quarter {}
+foreach line $bandgap {
+    if {[regexp -nocase {^xq8 } $line]} {
+        set line [regsub -all {(m|mult)=8\M} $line {\1=4}]
+    }
+    lappend quarter $line
+}
+expect_true quarter/edited {[llength [lsearch -all -regexp $quarter {(?i)^xq8 .* m=4 mult=4}]] == 1} "Q8 was not drawn as four units"
+lassign [run_bench quarter_start coldstart $quarter -40 {} 1.8 {ramp_us=1}] code output
+expect_true quarter/start_runs {$code == 0} "exit $code: [string range $output end-400 end]"
+set p [figure $output p_end_v]
+expect_true quarter/released {[string is double -strict $p] && $p < 0.05} "P at '$p' V"
+
+# On a 1 ms ramp the start-up lets go at its static trip, which is highest
+# at fs, -40 C (0.715 of the final current on the extracted netlist), above
+# the two thirds that the 1:4 core reaches
+lassign [run_bench quarter_fs_slow coldstart $quarter -40 {} 1.8 {ramp_us=1000} fs] code output
+expect_true quarter/fs_slow_runs {$code == 0} "exit $code: [string range $output end-400 end]"
+set p [figure $output p_end_v]
+expect_true quarter/fs_slow_released {[string is double -strict $p] && $p < 0.05} "P at '$p' V"
 
 # the off state: the mirror's supply cut, so that no branch carries current
 

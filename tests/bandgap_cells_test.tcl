@@ -600,7 +600,7 @@ expect_true sets/cells {[lsort $names] eq [lsort {
     mirror_pair_mpt1 mirror_pair_mpa1 mirror_pair_mna1 mirror_pair_mnb1 mirror_pair_mhd mirror_pair_mha
     mirror_pair_mhl1 mirror_pair_mhp mirror_pair_mhn mirror_pair_md mirror_pair_mr1 mirror_pair_mbp1
     mirror_pair_mbn1 mirror_pair_mbp2
-    res_array_rt res_array_rp res_array_rxd res_array_rh mim_cap_cd}]} $names
+    res_array_rt res_array_rp res_array_rsu res_array_rxd res_array_rh mim_cap_cd}]} $names
 
 # M7 alone, in two units of half its fingers
 set params [derived $sizes_file mirror_pair_m7]

@@ -61,13 +61,13 @@ expect_true split/resistor {[opened_line $opened RG] eq "RG VSS g_drive 1meg"} [
 expect_true split/source_on_g {[opened_line $opened MX] eq "MX q g_drive g_drive VSS nmos w=1 l=1"} [opened_line $opened MX]
 expect_true split/ends {[opened_line $opened .ends] eq ".ends bandgap_open"} [opened_line $opened .ends]
 
-# the project's own netlist: the mirror's gates stay, the diode M8, M7 and
-# the start-up's pull-down MSU drive
+# the project's own netlist: the mirror's gates stay, and the diode M8 and
+# M7 drive
 set project [bandgap::parts::spice]
 set opened [loop::split [plain_resistors::read_netlist [netlist_file project $project]]]
 expect_true project/loads {[lsort [dict get $opened loads]] eq [lsort {XM1 XM2 XM3 XM9 XMR XMPT1 XMPT2 XMHS XMD_1 XMD_2 XMD_3}]} \
     [dict get $opened loads]
-expect_true project/drivers {[lsort [dict get $opened drivers]] eq [lsort {XM8 XM7 XMSU}]} [dict get $opened drivers]
+expect_true project/drivers {[lsort [dict get $opened drivers]] eq [lsort {XM8 XM7}]} [dict get $opened drivers]
 set chain [branch::chain [dict get $opened body]]
 set names {}
 foreach unit $chain {

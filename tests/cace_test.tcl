@@ -43,7 +43,7 @@ set corners [corners::read_corners signoff/bandgap.limits.toml]
 expect_true corners/names {[lmap corner $corners {dict get $corner name}] eq {tt ss ff sf fs}}
 expect_true corners/ss_high {[dict get [lindex $corners 1] res] eq "high" && [dict get [lindex $corners 1] cap] eq "high"}
 expect_true corners/tt_nominal {![dict exists [lindex $corners 0] res]}
-expect_true corners/options {[corners::read_options signoff/bandgap.toml] eq "reltol=1e-5 itl1=500 pivrel=1e-2"}
+expect_true corners/options {[corners::read_options signoff/bandgap.toml] eq "reltol=1e-5 itl1=100 pivrel=1e-2"}
 
 set header [corners::header [lindex $corners 1] "reltol=1e-5" $env(PDK_ROOT)]
 expect_true corners/ss_parts {[string match "*parameters_fet_ss.spice*parameters_res_high.spice*parameters_cap_high.spice*rescap/res_high__cap_high.spice*" $header]}

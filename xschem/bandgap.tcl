@@ -15,7 +15,7 @@ namespace eval bandgap::schematic {
         {{PNP and resistors} {{Q1} {R1 Q8} {R2 Q3}}}
         {{OTA} {{M5 M6} {M10 RS10} {M11 RS11} {M7 RS7} {CC}}}
         {{Filter} {{SF CF} {RF}}}
-        {{Start-up} {{MR RT MT} {RP MSU} {MXD RXD SX}}}
+        {{Start-up} {{MR RT MT} {RP RSU MSU} {MXD RXD SX}}}
         {{Power-good} {{MPT1 MPA1 MPB1 MNA1 MNB1} {MPT2 MPA2 MPB2 MNB2 MNA2}
             {MHS MHD MHQ RH MHT} {MHA MHB MHL1 MHL2 MHP MHN} {MD CD MR1 MR2 MR3} {MBP1 MBN1 MBP2 MBN2}}}
     }

@@ -8,4 +8,4 @@
 + v(xdut.e8)=0.6 v(xdut.e3)=0.7 v(xdut.xd)=0 v(xdut.sxd)=0 v(xdut.o1)=0 v(xdut.o2)=0 v(xdut.da1)=0.5 v(xdut.db2)=0.5
 + v(xdut.ct1)=1.2 v(xdut.ct2)=1.2 v(xdut.hd)=0.57 v(xdut.q)=1.5 v(xdut.ht)=0.6 v(xdut.hm)=0.77 v(xdut.hc)=1.75 v(xdut.hb)=0 v(xdut.dlyb)=0
 + v(xdut.rt_1)=1.33 v(xdut.rt_2)=1.0 v(xdut.rt_3)=0.67 v(xdut.rt_4)=0.33 v(xdut.rh_1)=1.65
-+ v(xdut.rp_1)=1.54 v(xdut.rp_2)=1.29 v(xdut.rp_3)=1.03 v(xdut.rp_4)=0.77 v(xdut.rp_5)=0.51 v(xdut.rp_6)=0.26
++ v(xdut.rp_1)=1.54 v(xdut.rp_2)=1.29 v(xdut.rp_3)=1.03 v(xdut.rp_4)=0.77 v(xdut.rp_5)=0.51 v(xdut.rp_6)=0.26 v(xdut.su)=1.8

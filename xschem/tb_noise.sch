@@ -44,6 +44,10 @@ value="tcleval([exec cat $env(POHAKU_ROOT)/xschem/nodeset.spice]
 C {code.sym} 0 300 0 0 {name=OPERATING_POINT only_toplevel=false
 value="tcleval(.control
 set num_threads=1
+* On the plain-resistor copy of the extracted netlist at tt, -40 C, Newton
+* from the nodeset needs more than the 100 steps that the configuration
+* sets, and gmin stepping then took over. 500 steps reach the same point.
+option itl1=500
 [exec cat $env(POHAKU_ROOT)/xschem/op_retry.ctl]
 .endc
 )"}

@@ -24,7 +24,7 @@ namespace eval bandgap::layout {
     variable bottom_row {
         RF res_array_bandgap pnp_array mirror_pair_load M7
         MT MSU MXD SX MNA1 MNB1 MNB2 MNA2 MHD MHQ MHT MHA MHB MHN MR1 MR2 MR3 MBN1 MBN2
-        RT RP RXD RH
+        RT RP RSU RXD RH
     }
     # cells that get a guard ring, with its generator and net
     variable rings {

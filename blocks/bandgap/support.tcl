@@ -40,6 +40,7 @@ devices {
 resistors {
     RT  {width 0.35 length 182 units 5}
     RP  {width 0.35 length 184 units 7}
+    RSU {width 0.35 length 60 units 1}
     RXD {width 0.35 length 9.8 units 1}
     RH  {width 0.35 length 107 units 2}
 }

@@ -41,7 +41,8 @@ devices {
     RT  {res {p t m VSS b VSS}}
     MT  {mos {d p g t s VSS b VSS}}
     RP  {res {p VDD m p b VSS}}
-    MSU {mos {d g g p s xd b VSS}}
+    RSU {res {p VDD m su b VSS}}
+    MSU {mos {d su g p s xd b VSS}}
     MXD {mos {d xd g xd s sxd b VSS}}
     RXD {res {p sxd m VSS b VSS}}
     SX  {mos {d x g p s xd b VSS}}

@@ -17,9 +17,9 @@ On a fresh machine with the tools below, two commands run everything from the pr
 
 The bandgap's schematic `xschem/bandgap.sch` and its symbol are drawn by `xschem/bandgap.tcl` from the device table in `blocks/bandgap/`, one kit instance per device, finger stack or resistor unit. Both are committed, and `make draw` redraws them after the sizes or the topology change. A test fails when they differ from what the script draws. `make schematic` netlists the schematic with xschem in batch mode into `build/xschem/bandgap.spice`, a `.subckt bandgap VDD VSS VREF VCORE`, and every testbench `xschem/tb_NAME.sch` into `build/xschem/tb_NAME.spice`. A testbench places `bandgap.sym` through `xschem/xschemrc`, which adds our folder to the kit's symbol path.
 
-The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch` and `tb_dip.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the extracted netlist of the bandgap's layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop, noise and start-up benches at the corner crossings of `signoff/crossings.toml`, outside CI.
+The bandgap's testbenches `xschem/tb_op.sch`, `tb_tempsweep.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_startup.sch`, `tb_dip.sch`, `tb_coldop.sch` and `tb_coldstart.sch` read their nodeset from `xschem/nodeset.spice` and their shared control lines from `xschem/*.ctl` when they are netlisted, and the loop bench reads the same two files. `signoff/bandgap.toml` runs them on the extracted netlist of the bandgap's layout, with the loop bench `bench/loop.tcl`, the temperature sweep `bench/tempsweep.tcl` and the noise bench `bench/noise.tcl` as signoff commands around the netlists. `doc/schematic.rst` describes the schematic and its benches, and `doc/bandgap.rst` the block for its users. `make crossings` runs the op, loop, noise and start-up benches at the corner crossings of `signoff/crossings.toml`, outside CI. `signoff/crossings_cold.toml` holds the cold starts at the crossing of slow transistors with low resistors and capacitors at -40 C, under mismatch and at 1.62 V, on the extracted netlist, and `make` signs it off with the other configurations. `make cold-study` runs the same cold-start benches at every process corner with either passive corner from -40 to 125 C, with 20 mismatch samples of the cold start at ss with low resistors and capacitors at -40 C, and the held start with 120 mismatch samples at -40 C at each process and passive corner, from `signoff/coldstart_study.toml`, outside CI.
 
-The bandgap's CACE datasheet is `cace/bandgap.yaml`, on the same testbenches. `make venv` installs CACE and the packages it imports, pinned in `cace/requirements.txt`, into a virtual environment in `build/venv`, and `make test` does so first. `make datasheet` runs the whole datasheet on the schematic outside CI: CACE for the supply current, the branch current and the PSRR and for the curves, `signoff run signoff/bandgap.toml` for the rows that need our own scripts, the plots in `build/datasheet/plots/`, and the summary `doc/bandgap_datasheet.rst`, which is committed. `JOBS=N` sets how many ngspice runs CACE starts at once, each with one thread. The testbenches read their shared lines through the environment variable `POHAKU_ROOT`, which `xschem/xschemrc` and `cace/run.py` set to the project's root.
+The bandgap's CACE datasheet is `cace/bandgap.yaml`, on the same testbenches. `make venv` installs CACE and the packages it imports, pinned in `cace/requirements.txt`, into a virtual environment in `build/venv`, and `make test` does so first. `make datasheet` runs the whole datasheet outside CI: CACE on the schematic for the supply current, the branch current and the PSRR and for the curves, `signoff run signoff/bandgap.toml` on the extracted netlist for the rows that need our own scripts, the plots in `build/datasheet/plots/`, and the summary `doc/bandgap_datasheet.rst`, which is committed. `JOBS=N` sets how many ngspice runs CACE starts at once, each with one thread. The testbenches read their shared lines through the environment variable `POHAKU_ROOT`, which `xschem/xschemrc` and `cace/run.py` set to the project's root.
 
 `.ci/run` installs the Debian packages it needs, then CACE into the virtual environment, checks that the rest is present and runs `make test`, then prints `signoff/pending`. Each stage prints the time it took.
 
