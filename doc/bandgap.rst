@@ -363,7 +363,9 @@ benches with it:
 * sf devices with high resistors, and fs devices with low resistors, each
   at -40, 27 and 125 C.
 
-The other crossings are at 1.8 V. Each process corner keeps its own
+The other crossings are at 1.8 V. Of these four benches, only ff with high
+resistors at 125 C was run at 1.62 V; the cold starts below run 1.62 V at
+every process and passive corner. Each process corner keeps its own
 capacitor corner, except ss with low resistors. The MIM corner reaches only
 the start-up ramp and the loop there, and both capacitor corners are in the
 table. Because signoff refuses an analog configuration without a typical
@@ -532,8 +534,9 @@ and 27 C, where the specification allows 50 us. After a 1 us ramp the
 start-up ratio reads 0.41 to 0.98, because the preset drives the branch
 current past its final value before the start-up lets go.
 
-Two rows are missed at ff with high resistors, 125 C and 1.62 V, and both
-for one cause: SF stays closed. VREF is right there (1.2223 V), but
+The rows measured at ff with high resistors, 125 C and 1.62 V are those of
+the op, loop, noise and start-up benches, and two of them are missed there,
+both for one cause: SF stays closed. VREF is right there (1.2223 V), but
 VDD - VCORE is 0.398 V, and the power-good's headroom comparator asks for
 0.399 V at that corner (printed from the op bench's operating point of
 2026-12-25, outside the benches; the op figures in the table are the same
@@ -597,7 +600,9 @@ and sf, and at 125 C at tt, at ss, ff and fs with high resistors and at sf
 with either. It opened at fs with low resistors at 27 and 125 C, at fs with
 high resistors at 27 C, and at ss and ff with low resistors at 125 C. Where
 SF stays closed, VREF carries VCORE's noise and supply ripple unfiltered.
-At 125 C, 250 us after
+At 27 C the headroom comparator holds SF closed although VDD - VCORE is
+0.39 V against its trip of 0.28 to 0.30 V (at tt, and at ff and sf with low
+resistors, printed from copies of the study's decks). At 125 C, 250 us after
 a 1 ms ramp, VREF was 3 to 4.5 mV under its value after a 1 us ramp at tt
 and at sf with either resistor corner, and at fs with high resistors and
 -40 C VREF was 6 mV over its value after a 1 ms ramp 250 us after a 1 us

@@ -185,7 +185,10 @@ The first headroom detector was a single lvt pfet against an nfet sink. Its trip
 corners, and at 125 C with the 1 ms ramp it let SF open at 1.42 V with
 VCORE 1.1 % low (tt) and left VREF outside the 1 % band for milliseconds.
 At 1.62 V and 125 C, M3 has about 0.4 V, which is at the trip, and at ff
-with high resistors SF stays closed there. VREF
+with high resistors SF stays closed there. At 27 C and 1.62 V the
+comparator holds SF closed at tt, ss, ff and sf although M3 is above the
+trip: VDD - VCORE is 0.39 V against a trip of 0.28 to 0.30 V (the cold-start
+study at 1.62 V in the Bandgap reference note, section Cold starts). VREF
 is then right but unfiltered, and it follows VCORE only through RF and CF,
 so it does not settle within 50 us (the Bandgap reference note, section
 Corner crossings).
