@@ -43,11 +43,15 @@ that stands.
        carries the diode side of the NMOS load.
      - The operating-point bench, which fails when VA - VB exceeds a few
        millivolts, and the loop-gain bench, which prints the phase margin.
-     - Covered on the schematic. In ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic, VA - VB stays within 0.05 mV at
-       every corner and temperature, and the loop bench reads at least
-       69.19 degrees of phase margin. ``tests/bandgap_bench_test.tcl`` swaps
-       the OTA's inputs in a copy of the netlist, and the op bench then fails
-       with "does not regulate". Extraction waits for the layout.
+     - Covered on the extracted netlist. In the ``signoff run
+       signoff/bandgap.toml`` of ``make datasheet`` on 2026-12-26, 13:51 to
+       14:11, VA - VB stays within 0.05 mV at every corner and temperature,
+       and the loop bench reads at least 69.62 degrees of phase margin.
+       ``tests/bandgap_bench_test.tcl`` swaps the OTA's inputs in a copy of
+       the netlist. The loop bench fails on that copy, but the op bench can
+       land on the swapped loop's unstable balance and regulate there, and
+       the loop bench's message no longer names the positive feedback; both
+       are listed misses in ``tests/known_misses``.
    * - 2
      - M8 had no source degeneration while M1 to M3 had 0.15 V of it. M8 ran
        with more overdrive and took about three times its share, M9 about
@@ -63,7 +67,7 @@ that stands.
        degeneration each, and M7 the load's per unit current, and the gm/ID
        flow predicts 16.15 uA at tt, 27 C and 24.79 uA at ff, 125 C. The
        op bench of the schematic reads 15.92 uA at tt, 27 C and 24.79 uA at
-       ff, 125 C, the worst point, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. Extraction waits for the layout.
+       ff, 125 C, the worst point, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. On the extracted netlist the current row reads 25.52 uA at ff, 125 C (the ``signoff run`` of ``make datasheet`` on 2026-12-26, 13:51 to 14:11).
    * - 3
      - A CC of a few pF put the crossover at 230 to 450 kHz, above the pole at
        G near 85 kHz and the load pole near 120 kHz, so the loop had no phase
@@ -79,8 +83,10 @@ that stands.
      - Covered on the schematic. The loop bench, ``bench/loop.tcl``, opens
        G in the schematic's netlist and reads at least 69.19 degrees (ff,
        -40 C) over the five corners at -40, 27 and 125 C, and the psrr row
-       at least 77.88 dB at VREF (fs, 125 C), in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. Extraction waits for
-       the layout.
+       at least 77.88 dB at VREF (fs, 125 C), in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. On the extracted
+       netlist the phase margin is at least 69.62 degrees (fs, -40 C) and
+       the psrr 72.89 dB (fs, 125 C), in the ``signoff run`` of ``make
+       datasheet`` on 2026-12-26, 13:51 to 14:11.
    * - 4
      - An OTA load at gm/ID 4 has a VGS of 1.0 to 1.1 V at 125 C. That lifts
        the first-stage output above the pair's source, near 0.95 V at ff and
@@ -480,7 +486,10 @@ benches, as each row says.
      - Covered on the schematic. The op bench reads VDS - VDSsat of 69 mV for
        M5 at fs, 125 C and 64 mV for M9 at sf, -40 C, and the loop bench a
        DC loop gain of 22.89 dB at fs, 125 C, the least, above the own row's
-       20 dB, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. Extraction waits for the layout.
+       20 dB, in ``signoff run signoff/bandgap.toml`` of 2026-12-25 on the schematic. On the extracted netlist the DC loop gain is 22.885 dB
+       at fs, 125 C, in the ``signoff run`` of ``make datasheet`` on
+       2026-12-26, 13:51 to 14:11; the op bench no longer prints the
+       margins, because the extracted netlist renames the devices it read.
    * - 22
      - Thirty samples gave sigma / mean of 0.0041 with a 90 % range up to
        0.0053, most of it the pair's offset.
@@ -604,6 +613,78 @@ primitives note and the landing run that it names.
      - This agrees with the plan's supply-current budget, which assumes
        almost no change of resistance with temperature. It is a property of
        the model in ngspice, and the datasheet must say so.
+
+The sub-1 V reference
+---------------------
+
+The review of the plan for the sub-1 V current-mode reference brought five
+cases, read against its locked specification. The plan's fixes stand as
+written. The reference is not designed yet, and ``signoff/pending`` lists
+it as ``subref:*``, so every covering run below waits for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - Input pair headroom of the plan's first sub-1 V amplifier: a
+       pfet_01v8_lvt pair fed from a half tap of R2 leaves saturation by
+       about 0.2 V at fs, 125 C, and the full node does not help it cold at
+       1.62 V.
+     - serious
+     - An nfet_01v8_lvt pair on A and B with a pfet_01v8_lvt mirror load, one
+       stage, output at G; headroom rules for the pair and tail at every
+       corner and temperature at 1.62 V and at the vmin limit.
+     - A vmin row at every corner and temperature, and the flow's headroom
+       rules with their tests.
+     - Waits for the sub-1 V reference; not run.
+   * - 26
+     - Spread budget of the sub-1 V reference: with the inputs at half taps
+       the offset's gain to VCORE is 11.9, and the offset and the tap
+       dividers give about 0.96 % against 0.5 %.
+     - serious
+     - Full-node inputs, the pair sized for 0.2 mV, M3 sized against M1 and
+       M2 like a matched pair, and all three terms in the flow.
+     - The spread row of 30 samples and the 200-sample study outside CI.
+     - Waits for the sub-1 V reference; not run.
+   * - 27
+     - Noise of the sub-1 V reference without a filter: the pair's white
+       noise times 11.9, the PNPs' flicker and M3 exceed the noise limit, and
+       a slower loop settles in 135 us.
+     - serious
+     - The bandgap's RF, CF, SF and power-good at the output, sized by the
+       flow for at most 64 uV at the worst corner; SF as an nfet at 0.6 V.
+     - The noise row at every corner and temperature.
+     - Waits for the sub-1 V reference; not run.
+   * - 28
+     - Start-up of the sub-1 V reference in the PNP-off states: a start-up
+       that lets go at 40 to 46 % of the final current leaves about half the
+       mismatch samples at -40 C in a stuck state that a mirror-current check
+       calls started.
+     - serious
+     - The start-up holds G low until Q1's emitter is above a replica PNP fed
+       with a few tens of nA; Q1's current is the started figure in every
+       bench.
+     - The settling row with 1 us and 1 ms ramps at every corner and
+       temperature and over 30 mismatch samples at tt, and a start-up case
+       with the offset of each sign.
+     - Waits for the sub-1 V reference; not run.
+   * - 29
+     - Supply current of the sub-1 V reference: the budget left out the
+       second stage and the kit's res_xhigh_po temperature coefficients, 18.9
+       to 24.5 uA against 20 uA, and the DC load on VCORE was taken as 0.1 %
+       where it is 0.17 %.
+     - moderate
+     - One-stage amplifier, branch currents near 3.3 uA at tt, 27 C and a 2
+       uA tail, budgeted with the kit's coefficients; 3.6 nA for 0.1 %.
+     - The current row at ff, 125 C, and the flow's current total against it.
+     - Waits for the sub-1 V reference; not run.
 
 Findings from the bandgap's runs
 --------------------------------
