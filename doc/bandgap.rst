@@ -255,7 +255,7 @@ The block measures about 2110 by 405 um, 0.853 mm2 (``bandgap.area_um2``
 mm2: RF
 26,000 um2, CC 24,600, the PMOS array 21,000, the core resistor array
 14,400, CF 11,500, the input pair 7,000, the NMOS load and M7 8,700, and the
-start-up and power-good cells 12,200 together. The rows are as long as the
+start-up and power-good cells 12,500 together. The rows are as long as the
 PMOS array and the tall cells (RF, CC) set the rows' heights, so most of
 the block is empty. The stretch row of 40,000 um2 is below the cells'
 own area at these sizes.

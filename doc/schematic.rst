@@ -200,9 +200,10 @@ The testbenches are drawn in xschem and netlisted by ``make schematic``.
 Each places the bandgap with 1 pF and no DC current on VREF, and a replica
 of R1 (four units as R1 draws them) fed with 1 uA. R1's drop over the
 replica's is the PTAT branch current in uA at the corner and temperature of
-the run, mismatch of R1 aside. Every bench fails, and prints no figure but
-the branch current, when that current is below 1.01 uA, a third of its
-nominal 3.03 uA.
+the run, mismatch of R1 aside. Every bench but the two cold-start benches
+fails, and prints no figure but the branch current, when that current is
+below 1.01 uA, a third of its nominal 3.03 uA; the cold-start benches print
+the branch current for their rows to judge.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +243,18 @@ nominal 3.03 uA.
      - ``settle_us`` after the dip, ``ibranch_after_ua``, and
        ``ibranch_dip_ua``, ``x_dip_v``, ``g_dip_v`` and ``vref_dip_v`` at
        the end of the dip
+   * - coldop
+     - ``xschem/tb_coldop.sch``
+     - ``ibranch_ua``, ``p_v``, ``sfg_v`` and ``vref_v`` at the operating
+       point that source stepping reaches by raising every source from 0 V
+       through the start-up's hold; it fails on a point off the supply,
+       with T, RT or VCORE outside the supply, or with P low and the core
+       off after its Newton retry from a held start
+   * - coldstart
+     - ``xschem/tb_coldstart.sch``
+     - ``ibranch_end_ua``, ``p_end_v``, ``sfg_end_v`` and ``vref_end_v``
+       250 us after VDD has ramped from 0 V in ``ramp_us``, every node
+       starting at 0 V
 
 The loop bench opens G in a copy of the netlist that signoff hands it. A
 device whose gate alone is on G (M1, M2, M3, M9, the replica, the
