@@ -79,8 +79,11 @@ drop where P falls through half of VDD over its final value. On a 1 ms
 ramp, where the current follows the supply slowly, it is 0.53 to 0.72 at
 -40 C, 0.43 to 0.60 at 27 C and 0.31 to 0.41 at 125 C on the extracted
 netlist. It is above 0.667, the branch current with the PNP drawn 1:4, at
-fs, -40 C (0.715), so a core with that fault need not let the start-up go
-there; ``tests/bandgap_bench_test.tcl`` starts such a core at tt, -40 C.
+fs, -40 C (0.715), so on the extracted netlist a core with that fault need
+not let the start-up go there. ``tests/bandgap_bench_test.tcl`` starts such
+a core on the schematic at tt, -40 C after a 1 us ramp and at fs, -40 C
+after a 1 ms ramp, where the schematic's ratio is 0.53; the fault on the
+extracted netlist is not run.
 After a 1 us ramp the branch current overshoots before MR, RT and MT
 follow, and the ratio reads 0.92 to 2.05 (``signoff run
 signoff/bandgap.toml`` of 2026-12-26, 13:17 to 13:43).

@@ -39,8 +39,9 @@ set numdgt=10
 set ngbehavior=hsa
 }
 
-# Runs the testbench on a netlist at tt in its own folder, and returns the
-# exit code and the output
+# Runs the testbench on a netlist at a corner of the gm/ID flow's headers,
+# tt unless named, in its own folder, and returns the exit code and the
+# output
 proc run_bench {case name netlist {temperature 27} {edits {}} {vdd 1.8} {params {}} {corner tt}} {
     set folder [file join $::scratch $case]
     file mkdir $folder
@@ -225,9 +226,10 @@ expect_true quarter/start_runs {$code == 0} "exit $code: [string range $output e
 set p [figure $output p_end_v]
 expect_true quarter/released {[string is double -strict $p] && $p < 0.05} "P at '$p' V"
 
-# On a 1 ms ramp the start-up lets go at its static trip, which is highest
-# at fs, -40 C (0.715 of the final current on the extracted netlist), above
-# the two thirds that the 1:4 core reaches
+# On a 1 ms ramp the start-up lets go near its static trip, which is highest
+# at fs, -40 C: 0.715 of the final current on the extracted netlist, above
+# the two thirds that the 1:4 core reaches, and 0.53 on the schematic that
+# this case runs
 lassign [run_bench quarter_fs_slow coldstart $quarter -40 {} 1.8 {ramp_us=1000} fs] code output
 expect_true quarter/fs_slow_runs {$code == 0} "exit $code: [string range $output end-400 end]"
 set p [figure $output p_end_v]
